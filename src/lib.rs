@@ -1,0 +1,6 @@
+pub mod design;
+pub mod kit;
+pub mod layout;
+pub mod netlist;
+pub mod pending;
+pub mod spec;

@@ -1,0 +1,98 @@
+use std::path::{Path, PathBuf};
+use std::process::ExitCode;
+
+use anyhow::{bail, Result};
+use clap::{Parser, Subcommand};
+
+use powrix::{kit, layout, netlist, pending, spec::Spec};
+
+#[derive(Parser)]
+#[command(name = "powrix", version, about = "Sizes, draws and signs off the rect144 active rectifier")]
+struct Cli {
+    #[command(subcommand)]
+    command: Command,
+}
+
+#[derive(Subcommand)]
+enum Command {
+    /// Device tables (gm/ID, ft, Cgg/W) from ngspice sweeps
+    Tables {
+        #[arg(long, default_value = "ihp-sg13g2")]
+        kit: String,
+        #[arg(long, value_delimiter = ',')]
+        dev: Vec<String>,
+    },
+    /// Sizes the block from its specification and the device tables
+    Size {
+        block: String,
+        #[arg(long)]
+        spec: Option<PathBuf>,
+    },
+    /// Writes netlists, layouts and abstracts of every cell
+    Emit {
+        block: String,
+        /// Output folder; views land in OUT/BLOCK/
+        out: PathBuf,
+        #[arg(long)]
+        spec: Option<PathBuf>,
+        #[arg(long)]
+        spice: bool,
+        #[arg(long)]
+        gds: bool,
+        #[arg(long)]
+        lef: bool,
+    },
+    /// Runs signoff on a set of corners
+    Verify {
+        block: String,
+        #[arg(long)]
+        set: Option<String>,
+    },
+}
+
+const PENDING: &str = "signoff/pending";
+
+fn not_built(key: &str) -> Result<()> {
+    match pending::row(Path::new(PENDING), key) {
+        Ok(row) => bail!("not built yet; open in {PENDING}:\n  {row}"),
+        Err(e) => bail!("not built yet (row {key}); {e}"),
+    }
+}
+
+fn run(cli: Cli) -> Result<()> {
+    match cli.command {
+        Command::Tables { .. } => not_built("powrix:tables"),
+        Command::Size { .. } => not_built("powrix:size"),
+        Command::Verify { .. } => not_built("powrix:verify"),
+        Command::Emit { block, out, spec, spice, gds, lef } => {
+            let spec_path = spec.unwrap_or_else(|| PathBuf::from(format!("specs/{block}.toml")));
+            let spec = Spec::read(&spec_path)?;
+            if spec.block != block {
+                bail!("{} describes block {}, not {block}", spec_path.display(), spec.block);
+            }
+            let kit = kit::Kit::open(&spec.kit)?;
+            let design = spec.design();
+            design.check()?;
+            let dir = out.join(&block);
+            design.write_json(&dir.join("sized.json"))?;
+            let all = !(spice || gds || lef);
+            if spice || all {
+                netlist::emit(&design, &dir)?;
+            }
+            if gds || lef || all {
+                layout::emit(&design, &kit, &dir, gds || all, lef || all)?;
+            }
+            Ok(())
+        }
+    }
+}
+
+fn main() -> ExitCode {
+    match run(Cli::parse()) {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(e) => {
+            eprintln!("powrix: {e:#}");
+            ExitCode::FAILURE
+        }
+    }
+}

@@ -1,0 +1,111 @@
+use std::path::Path;
+
+use anyhow::{bail, Context, Result};
+use serde::Deserialize;
+
+use crate::design::{Cell, Design, Device, DeviceKind, Direction, MosNets, Port, Ring, TieKind};
+use crate::kit;
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Spec {
+    pub block: String,
+    pub kit: String,
+    pub switch: SwitchSpec,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct SwitchSpec {
+    pub nmos_w_um: f64,
+    pub nmos_l_um: f64,
+    pub pmos_w_um: f64,
+    pub pmos_l_um: f64,
+    pub finger_w_max_um: f64,
+}
+
+impl Spec {
+    pub fn read(path: &Path) -> Result<Spec> {
+        let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+        Spec::parse(&text).with_context(|| format!("in {}", path.display()))
+    }
+
+    pub fn parse(text: &str) -> Result<Spec> {
+        let spec: Spec = toml::from_str(text)?;
+        spec.check()?;
+        Ok(spec)
+    }
+
+    fn check(&self) -> Result<()> {
+        if self.kit != kit::KIT_NAME {
+            bail!(kit::KitError::UnknownKit(self.kit.clone()));
+        }
+        let s = &self.switch;
+        for (model, w, l) in [("sg13_hv_nmos", s.nmos_w_um, s.nmos_l_um), ("sg13_hv_pmos", s.pmos_w_um, s.pmos_l_um)] {
+            let facts = kit::device(model)?;
+            if l < facts.min_l_um - 1e-9 {
+                bail!("{model}: l = {l} um is below the kit's minimum of {} um", facts.min_l_um);
+            }
+            if w < facts.min_w_um - 1e-9 {
+                bail!("{model}: w = {w} um is below the kit's minimum of {} um", facts.min_w_um);
+            }
+        }
+        if s.finger_w_max_um < kit::DEVICES[0].min_w_um {
+            bail!("finger_w_max_um = {} um is below the minimum device width", s.finger_w_max_um);
+        }
+        Ok(())
+    }
+
+    /// The sized circuit of the cells drawn so far.
+    pub fn design(&self) -> Design {
+        let s = &self.switch;
+        let fingers = |w: f64| (w / s.finger_w_max_um - 1e-9).ceil().max(1.0) as u32;
+        let port = |name: &str, direction| Port { name: name.into(), direction };
+        let mos = |name: &str, kind, w_um, l_um, [d, g, src, b]: [&str; 4]| Device {
+            name: name.into(),
+            kind,
+            w_um,
+            l_um,
+            ng: fingers(w_um),
+            nets: MosNets { d: d.into(), g: g.into(), s: src.into(), b: b.into() },
+        };
+
+        let swn = Cell {
+            name: "swn".into(),
+            ports: vec![port("RFP", Direction::Inout), port("RFN", Direction::Inout), port("VSS", Direction::Inout)],
+            devices: vec![
+                mos("MNP", DeviceKind::HvNmos, s.nmos_w_um, s.nmos_l_um, ["RFP", "RFN", "VSS", "VSS"]),
+                mos("MNN", DeviceKind::HvNmos, s.nmos_w_um, s.nmos_l_um, ["RFN", "RFP", "VSS", "VSS"]),
+            ],
+            rings: vec![Ring { kind: TieKind::Ptap, net: "VSS".into(), encloses: vec!["MNP".into(), "MNN".into()] }],
+        };
+
+        // The n-well is tied to VOUT, so the leg's drain-to-well diode is the cold-start path
+        let swp = Cell {
+            name: "swp".into(),
+            ports: vec![
+                port("LEG", Direction::Inout),
+                port("G", Direction::Input),
+                port("VOUT", Direction::Output),
+                port("VSS", Direction::Inout),
+            ],
+            devices: vec![mos("MP", DeviceKind::HvPmos, s.pmos_w_um, s.pmos_l_um, ["LEG", "G", "VOUT", "VOUT"])],
+            rings: vec![
+                Ring { kind: TieKind::Ntap, net: "VOUT".into(), encloses: vec!["MP".into()] },
+                Ring { kind: TieKind::Ptap, net: "VSS".into(), encloses: vec!["MP".into()] },
+            ],
+        };
+
+        Design { block: self.block.clone(), kit: self.kit.clone(), cells: vec![swn, swp] }
+    }
+}
+
+/// Writes a file under a temporary name beside it, then renames it, so no partial file keeps the final name.
+pub fn write_atomic(path: &Path, bytes: &[u8]) -> Result<()> {
+    let dir = path.parent().filter(|p| !p.as_os_str().is_empty()).unwrap_or(Path::new("."));
+    std::fs::create_dir_all(dir).with_context(|| format!("creating {}", dir.display()))?;
+    let mut tmp = tempfile::NamedTempFile::new_in(dir)?;
+    std::io::Write::write_all(&mut tmp, bytes)?;
+    tmp.persist(path).with_context(|| format!("writing {}", path.display()))?;
+    Ok(())
+}
