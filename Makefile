@@ -1,0 +1,39 @@
+# powrix: build the tool, emit the views of rect144, run the tests and the sign-off.
+
+BLOCK   := rect144
+BUILD   := build
+JOBS    ?= $(shell nproc)
+POWRIX  := target/release/powrix
+SIGNOFF ?= signoff
+
+export PDK := ihp-sg13g2
+
+.PHONY: all tool emit test unit signoff clean
+
+all: emit
+
+tool:
+	cargo build --release --locked -j $(JOBS)
+
+emit: tool
+	$(POWRIX) emit $(BLOCK) --spice --gds --lef $(BUILD)/
+
+unit:
+	cargo test --release --locked -j $(JOBS)
+
+# Only a last line SIGNOFF PASS is signed off; SIGNOFF OPEN means every miss is listed in signoff/pending.
+signoff: emit
+	@mkdir -p $(BUILD)
+	$(SIGNOFF) run signoff/$(BLOCK).toml 2>&1 | tee $(BUILD)/signoff.out
+	@echo "---- signoff/pending: what is not met or not built yet"
+	@grep -v -E '^\s*(#|$$)' signoff/pending
+	@last=$$(tail -n 1 $(BUILD)/signoff.out); \
+	case "$$last" in \
+	  "SIGNOFF PASS"|"SIGNOFF OPEN") echo "make test: $$last" ;; \
+	  *) echo "make test: signoff ended with '$$last'"; exit 1 ;; \
+	esac
+
+test: unit signoff
+
+clean:
+	rm -rf $(BUILD)

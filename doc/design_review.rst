@@ -1,0 +1,109 @@
+Design review findings
+======================
+
+The plan of powrix was reviewed before design work, and a second reading of the plan and the
+specification followed. This table keeps every serious finding with its failing case, its
+severity, the fix (or the reason there is none) and the test or run that covers it. A finding
+whose covering part is not built yet says "open" and has its row in ``signoff/pending``.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - R1
+     - No fixed comparator offset or pulse code places both switch edges over the corners.
+       The gate path moves by about 0.3 ns between ss_85 and ff_m20, and reverse charge uses its
+       5 % when an edge is 0.10 to 0.15 ns late.
+     - blocks release 1
+     - 4-bit t_d and t_pw delay lines, latched edge flags and a controller that steps the codes.
+     - open: the steady bench at ss_85 and ff_m20 with its search log (rows
+       ``rect144:spec:qrev``, ``rect144:spec:vce``).
+   * - R2
+     - qrev was set by the integrator and by gate charge. Trapezoidal ringing on the PSP terminal
+       currents is rectified by the sign split (10.4 % at 20 ps, 49.6 % at 10 ps with ideal timing).
+     - blocks release 1
+     - ``method=gear`` in every configuration (``[spice] options`` of ``signoff/rect144.toml``),
+       windowed net charge, and a second measurement from the channel currents.
+     - gear is set in ``signoff/rect144.toml``. Open: the step-halving run and the channel-current
+       comparison need the steady bench.
+   * - R3
+     - The rectifier may stall at the passive level (1.35 V at 2.2 V drive), where the control is
+       2.4 times slower and the first pulses return more charge than they deliver.
+     - blocks release 1
+     - vamp of 2.5 V (locked), control from the passive level with the reset codes, binding row
+       ``coldstart_reach``.
+     - open: the coldstart bench at every corner (row ``rect144:spec:coldstart_reach``).
+   * - R4
+     - The CI budget did not close (139 to 160 CPU-minutes against 100).
+     - blocks release 1
+     - Short bench forms in CI, a ceiling of 120 PSP instances, 8 samples in CI.
+     - open: the run-cost measurement on a stand-in netlist comes with the second piece of work.
+   * - R5
+     - Halving the NMOS switch moves PCE by about one point, so the fault may pass spec:pce.
+     - costs days
+     - A second fault entry on spec:vce, and a prediction of both effects by ``size``.
+     - open: rows ``powrix:fault:halve_nmos_switch`` and ``powrix:fault:halve_nmos_switch_vce``.
+   * - R6
+     - The full set could not list a miss, and ``verify`` could not name the CI set.
+     - costs days
+     - The variant ``rect144-full`` and ``powrix verify --set ci|full``.
+     - open: rows ``powrix:fullset`` and ``powrix:verify``.
+   * - R7
+     - The first piece of work was several days.
+     - costs days
+     - Ten pieces of about three hours.
+     - No test. The issues follow the plan's order of work.
+
+Second reading of the plan
+--------------------------
+
+These cases were found by reading the plan and the specification, and nothing was simulated.
+All three concern parts that are not built yet (the flag and delay cells, the coldstart and
+steady benches), so no simulation could show them. Each one holds for the plan as written, so
+its rule is written below and its row in ``signoff/pending`` names it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - S1
+     - Only gate A's edges are sensed and both legs share one TD and PW code pair. A 5 % slower
+       path to gate B (4.6 ns from decision to turn-off) turns B off 0.23 ns late, about 12 % reverse
+       charge on that leg, and no flag shows it.
+     - blocks release 1
+     - Rule: each leg has its own flag pair (turned on early, turned off late) and its own TD and PW
+       codes, and the bench controller searches each leg apart. The pins of rect144 grow to
+       TD_A, TD_B, PW_A, PW_B, FON_A, FON_B, FOFF_A and FOFF_B.
+     - open: the 8-sample qrev row at tt_27 (row ``rect144:spec:qrev_mc8``) with the per-leg
+       search.
+   * - S2
+     - No bench runs the controller from the cold-start state, and reach_pct can compare a stuck
+       output with itself. At ss_85 with the tt reset codes, a late turn-on reads as "early" and the
+       search moves the wrong way.
+     - blocks release 1
+     - Rule: coldstart runs the flag search from the cold-started state with no node reset, and
+       compares its output with a separate run from the saved healthy state with searched codes,
+       at every corner.
+     - open: the coldstart bench (row ``rect144:spec:coldstart_reach``).
+   * - S3
+     - Pin-based qrev lets gate charge at turn-off cancel real reverse charge. A 0.25 ns late
+       turn-off returns about 0.5 pC, while the rising gate of a 200 um switch (about 0.4 pF over
+       2 V) pushes about 0.4 pC into VOUT in the same window, so the row reads 3 % and passes.
+     - blocks release 1
+     - Rule: qrev is computed from each switch's channel current, or from the pin current less the
+       measured gate and junction displacement charge, at every corner and sample and on the
+       extracted view.
+     - open: the steady bench (row ``rect144:spec:qrev``).

@@ -1,0 +1,48 @@
+# powrix
+
+powrix sizes, draws and signs off the RF-to-DC front end of a millimetre-sized implant: a 144 MHz
+full-wave active rectifier (`rect144`) on the 3.3 V devices of IHP SG13G2. One typed model of the
+sized circuit writes the SPICE netlists, the layouts (GDS) and the abstracts (LEF) of every cell.
+
+## Use
+
+```
+make          # builds the tool and emits the views of rect144
+make test     # unit tests, then signoff run signoff/rect144.toml
+```
+
+`make test` passes when the last line of the sign-off is `SIGNOFF PASS` or `SIGNOFF OPEN`. Only
+`SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every check that failed is listed in
+`signoff/pending`, which `make test` prints after the run.
+
+## What it needs
+
+| tool | for |
+|---|---|
+| Rust (cargo) | the tool itself |
+| KLayout (`klayout`) | the kit's device PCells, run as `klayout -zz` |
+| ihp-sg13g2 under `$PDK_ROOT` | models, PCells, rule decks |
+| `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, benches and faults |
+| Magic, Netgen, ngspice | called by signoff |
+
+`.ci/run` is the CI script. It checks these tools and calls `make test`.
+
+## Where the outputs land
+
+| path | what |
+|---|---|
+| `build/rect144/sized.json` | the sized circuit |
+| `build/rect144/<cell>.spice` | netlist of each cell |
+| `build/rect144/<cell>.gds`, `<cell>.lef` | layout and abstract of each cell |
+| `build/signoff/rect144/report.json` | the sign-off report, with each tool's script and log |
+| `build/signoff.out` | what the last `make test` printed from signoff |
+
+The cells drawn so far are `swn` (the cross-coupled NMOS pair) and `swp` (one high-side PMOS
+switch). Everything the plan holds that is not built yet is a row of `signoff/pending`.
+
+## Commands
+
+```
+powrix emit rect144 --spice --gds --lef build/   # views of every cell from specs/rect144.toml
+powrix tables | size | verify                    # not built yet; each names its row in signoff/pending
+```
