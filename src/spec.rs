@@ -24,6 +24,13 @@ pub struct SwitchSpec {
     pub finger_w_max_um: f64,
 }
 
+impl SwitchSpec {
+    /// Gate fingers of a device of total width w_um, none wider than finger_w_max_um.
+    pub fn fingers(&self, w_um: f64) -> u32 {
+        (w_um / self.finger_w_max_um - 1e-9).ceil().max(1.0) as u32
+    }
+}
+
 impl Spec {
     pub fn read(path: &Path) -> Result<Spec> {
         let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
@@ -41,17 +48,27 @@ impl Spec {
             bail!(kit::KitError::UnknownKit(self.kit.clone()));
         }
         let s = &self.switch;
+        if !s.finger_w_max_um.is_finite() || s.finger_w_max_um < kit::DEVICES[0].min_w_um {
+            bail!("finger_w_max_um = {} um is below the minimum device width", s.finger_w_max_um);
+        }
         for (model, w, l) in [("sg13_hv_nmos", s.nmos_w_um, s.nmos_l_um), ("sg13_hv_pmos", s.pmos_w_um, s.pmos_l_um)] {
             let facts = kit::device(model)?;
-            if l < facts.min_l_um - 1e-9 {
+            if !l.is_finite() || l < facts.min_l_um - 1e-9 {
                 bail!("{model}: l = {l} um is below the kit's minimum of {} um", facts.min_l_um);
             }
-            if w < facts.min_w_um - 1e-9 {
+            if !w.is_finite() || w < facts.min_w_um - 1e-9 {
                 bail!("{model}: w = {w} um is below the kit's minimum of {} um", facts.min_w_um);
             }
-        }
-        if s.finger_w_max_um < kit::DEVICES[0].min_w_um {
-            bail!("finger_w_max_um = {} um is below the minimum device width", s.finger_w_max_um);
+
+            // Splitting just above finger_w_max_um can leave fingers narrower than the device minimum
+            let ng = s.fingers(w);
+            if w / f64::from(ng) < facts.min_w_um - 1e-9 {
+                bail!(
+                    "{model}: w = {w} um in {ng} fingers of at most {} um gives fingers below the kit's minimum of {} um",
+                    s.finger_w_max_um,
+                    facts.min_w_um
+                );
+            }
         }
         Ok(())
     }
@@ -59,14 +76,13 @@ impl Spec {
     /// The sized circuit of the cells drawn so far.
     pub fn design(&self) -> Design {
         let s = &self.switch;
-        let fingers = |w: f64| (w / s.finger_w_max_um - 1e-9).ceil().max(1.0) as u32;
         let port = |name: &str, direction| Port { name: name.into(), direction };
         let mos = |name: &str, kind, w_um, l_um, [d, g, src, b]: [&str; 4]| Device {
             name: name.into(),
             kind,
             w_um,
             l_um,
-            ng: fingers(w_um),
+            ng: s.fingers(w_um),
             nets: MosNets { d: d.into(), g: g.into(), s: src.into(), b: b.into() },
         };
 

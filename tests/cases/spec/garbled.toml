@@ -1,0 +1,5 @@
+block = "rect144"
+kit = "ihp-sg13g2"
+
+[switch
+nmos_w_um = 200.0
