@@ -1,7 +1,7 @@
 use std::fmt::Write;
 use std::path::Path;
 
-use anyhow::Result;
+use anyhow::{bail, Result};
 
 use crate::design::{Cell, Design};
 use crate::spec::write_atomic;
@@ -10,6 +10,30 @@ use crate::spec::write_atomic;
 pub fn um(value: f64) -> String {
     let rounded = (value * 1000.0).round() / 1000.0;
     format!("{rounded}u")
+}
+
+/// Fails on a cell, device or net name that a SPICE deck cannot carry as one token.
+pub fn check_names(cell: &Cell) -> Result<()> {
+    let token = |what: &str, name: &str| -> Result<()> {
+        if name.is_empty() {
+            bail!("cell {:?}: empty {what} name", cell.name);
+        }
+        if let Some(c) = name.chars().find(|c| !c.is_ascii_graphic() || "=(),;'\"".contains(*c)) {
+            bail!("cell {:?}: {what} name {name:?} holds {c:?}, which SPICE cannot take in a name", cell.name);
+        }
+        Ok(())
+    };
+    token("cell", &cell.name)?;
+    for p in &cell.ports {
+        token("port", &p.name)?;
+    }
+    for d in &cell.devices {
+        token("device", &d.name)?;
+        for n in [&d.nets.d, &d.nets.g, &d.nets.s, &d.nets.b] {
+            token("net", n)?;
+        }
+    }
+    Ok(())
 }
 
 /// One subcircuit: ports in the cell's order, one kit device line per device.
@@ -44,6 +68,10 @@ pub fn cell_file(design: &Design, cell: &Cell) -> String {
 
 /// Writes DIR/<cell>.spice for every cell.
 pub fn emit(design: &Design, dir: &Path) -> Result<()> {
+    // Names first, so a bad name leaves no file of any cell behind
+    for cell in &design.cells {
+        check_names(cell)?;
+    }
     for cell in &design.cells {
         write_atomic(&dir.join(format!("{}.spice", cell.name)), cell_file(design, cell).as_bytes())?;
     }

@@ -1,0 +1,146 @@
+use std::collections::BTreeSet;
+use std::path::{Path, PathBuf};
+
+use powrix::design::Design;
+use powrix::netlist::{self, um};
+use powrix::spec::Spec;
+
+fn rect144() -> Design {
+    Spec::read(&PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("specs/rect144.toml")).unwrap().design()
+}
+
+fn files_in(dir: &Path) -> BTreeSet<String> {
+    std::fs::read_dir(dir).unwrap().map(|e| e.unwrap().file_name().into_string().unwrap()).collect()
+}
+
+fn emit_error(design: &Design) -> String {
+    let dir = tempfile::tempdir().unwrap();
+    let err = netlist::emit(design, dir.path()).expect_err("a bad name was written");
+    assert!(files_in(dir.path()).is_empty(), "files left: {:?}", files_in(dir.path()));
+    format!("{err:#}")
+}
+
+// SUBCIRCUITS
+
+#[test]
+fn ports_in_cell_order() {
+    let design = rect144();
+    let swp = netlist::subckt(design.cell("swp").unwrap());
+    assert_eq!(swp.lines().next().unwrap(), ".subckt swp LEG G VOUT VSS");
+    let swn = netlist::subckt(design.cell("swn").unwrap());
+    assert_eq!(swn.lines().next().unwrap(), ".subckt swn RFP RFN VSS");
+}
+
+#[test]
+fn device_lines_carry_nets_and_sizes() {
+    let design = rect144();
+    let swn = netlist::subckt(design.cell("swn").unwrap());
+    let lines: Vec<&str> = swn.lines().collect();
+    assert_eq!(lines[1], "XMNP RFP RFN VSS VSS sg13_hv_nmos w=200u l=0.45u ng=20 m=1");
+    assert_eq!(lines[2], "XMNN RFN RFP VSS VSS sg13_hv_nmos w=200u l=0.45u ng=20 m=1");
+    let swp = netlist::subckt(design.cell("swp").unwrap());
+    assert_eq!(swp.lines().nth(1).unwrap(), "XMP LEG G VOUT VOUT sg13_hv_pmos w=150u l=0.4u ng=15 m=1");
+}
+
+#[test]
+fn doubled_width_shows() {
+    let mut design = rect144();
+    let device = &mut design.cells[0].devices[0];
+    device.w_um *= 2.0;
+    device.ng *= 2;
+    let swn = netlist::subckt(&design.cells[0]);
+    assert!(swn.lines().nth(1).unwrap().contains(" w=400u l=0.45u ng=40 "), "{swn}");
+    assert!(swn.lines().nth(2).unwrap().contains(" w=200u l=0.45u ng=20 "), "{swn}");
+}
+
+#[test]
+fn one_subcircuit_per_cell_file() {
+    let design = rect144();
+    for cell in &design.cells {
+        let text = netlist::cell_file(&design, cell);
+        assert!(text.starts_with('*'), "title line missing: {text}");
+        assert_eq!(text.matches(".subckt ").count(), 1, "{text}");
+        assert_eq!(text.matches(".ends ").count(), 1, "{text}");
+        assert!(text.contains(&format!(".subckt {} ", cell.name)));
+        assert!(text.trim_end().ends_with(&format!(".ends {}", cell.name)));
+        assert_eq!(text.lines().filter(|l| l.starts_with('X')).count(), cell.devices.len());
+    }
+}
+
+// NUMBERS
+
+#[test]
+fn um_has_no_float_noise() {
+    assert_eq!(um(200.0), "200u");
+    assert_eq!(um(0.45), "0.45u");
+    assert_eq!(um(0.44999999), "0.45u");
+    assert_eq!(um(0.15 * 3.0), "0.45u");
+    assert_eq!(um(0.1 + 0.2), "0.3u");
+    assert_eq!(um(200.0 / 3.0), "66.667u");
+    assert_eq!(um(10.0 / 3.0 * 3.0), "10u");
+}
+
+// FILES
+
+#[test]
+fn emit_writes_one_file_per_cell() {
+    let design = rect144();
+    let dir = tempfile::tempdir().unwrap();
+    netlist::emit(&design, dir.path()).unwrap();
+    let expected: BTreeSet<String> = design.cells.iter().map(|c| format!("{}.spice", c.name)).collect();
+    assert_eq!(files_in(dir.path()), expected);
+    for cell in &design.cells {
+        let text = std::fs::read_to_string(dir.path().join(format!("{}.spice", cell.name))).unwrap();
+        assert_eq!(text, netlist::cell_file(&design, cell));
+    }
+}
+
+#[test]
+fn failed_rename_leaves_no_temporary_file() {
+    let design = rect144();
+    let dir = tempfile::tempdir().unwrap();
+
+    // A folder under the final name of the second cell makes its rename fail
+    std::fs::create_dir(dir.path().join("swp.spice")).unwrap();
+    assert!(netlist::emit(&design, dir.path()).is_err());
+    let expected: BTreeSet<String> = ["swn.spice".to_string(), "swp.spice".to_string()].into();
+    assert_eq!(files_in(dir.path()), expected);
+    assert!(dir.path().join("swp.spice").is_dir());
+}
+
+// NAMES
+
+#[test]
+fn net_with_whitespace_fails() {
+    let mut design = rect144();
+    design.cells[1].devices[0].nets.g = "G 1".into();
+    let text = emit_error(&design);
+    assert!(text.contains("swp") && text.contains("\"G 1\""), "{text}");
+}
+
+#[test]
+fn empty_net_fails() {
+    let mut design = rect144();
+    design.cells[0].devices[1].nets.b = String::new();
+    let text = emit_error(&design);
+    assert!(text.contains("swn") && text.contains("empty net"), "{text}");
+}
+
+#[test]
+fn bad_cell_names_fail() {
+    let mut design = rect144();
+    design.cells[1].name = "sw p".into();
+    assert!(emit_error(&design).contains("\"sw p\""));
+    design.cells[1].name = String::new();
+    assert!(emit_error(&design).contains("empty cell"));
+}
+
+#[test]
+fn bad_port_and_device_names_fail() {
+    let mut design = rect144();
+    design.cells[0].ports[0].name = "RF\tP".into();
+    assert!(emit_error(&design).contains("port"));
+    let mut design = rect144();
+    design.cells[0].devices[0].name = "M=1".into();
+    assert!(emit_error(&design).contains("device"));
+}
