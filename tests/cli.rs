@@ -1,0 +1,105 @@
+use std::path::Path;
+use std::process::{Command, Output};
+
+use powrix::pending;
+
+const ROOT: &str = env!("CARGO_MANIFEST_DIR");
+
+fn powrix(args: &[&str]) -> Command {
+    let mut command = Command::new(env!("CARGO_BIN_EXE_powrix"));
+    command.args(args).current_dir(ROOT);
+    command
+}
+
+/// The error text of a run that must fail.
+fn fails(command: &mut Command) -> String {
+    let out: Output = command.output().unwrap();
+    let stderr = String::from_utf8_lossy(&out.stderr).into_owned();
+    assert!(!out.status.success(), "exited 0; stderr: {stderr}");
+    stderr
+}
+
+fn pending_row(key: &str) -> String {
+    pending::row(&Path::new(ROOT).join("signoff/pending"), key).unwrap()
+}
+
+// STEPS NOT BUILT
+
+#[test]
+fn tables_prints_its_pending_row() {
+    let stderr = fails(&mut powrix(&["tables"]));
+    assert!(stderr.contains(&pending_row("powrix:tables")), "{stderr}");
+}
+
+#[test]
+fn size_prints_its_pending_row() {
+    let stderr = fails(&mut powrix(&["size", "rect144"]));
+    assert!(stderr.contains(&pending_row("powrix:size")), "{stderr}");
+}
+
+#[test]
+fn verify_prints_its_pending_row() {
+    let stderr = fails(&mut powrix(&["verify", "rect144"]));
+    assert!(stderr.contains(&pending_row("powrix:verify")), "{stderr}");
+}
+
+// EMIT
+
+#[test]
+fn emit_of_unknown_block_names_the_spec_file() {
+    let out = tempfile::tempdir().unwrap();
+    let stderr = fails(&mut powrix(&["emit", "nosuch", out.path().to_str().unwrap()]));
+    assert!(stderr.contains("specs/nosuch.toml"), "{stderr}");
+    assert!(!out.path().join("nosuch").exists());
+}
+
+#[test]
+fn emit_of_wrong_kit_names_the_kit() {
+    let out = tempfile::tempdir().unwrap();
+    let args = ["emit", "rect144", out.path().to_str().unwrap(), "--spice", "--spec", "tests/cases/spec/nokit.toml"];
+    let stderr = fails(&mut powrix(&args));
+    assert!(stderr.contains("unknown kit nokit"), "{stderr}");
+    assert!(!out.path().join("rect144").exists());
+}
+
+#[test]
+fn emit_of_spec_for_another_block_fails() {
+    let out = tempfile::tempdir().unwrap();
+    let args = ["emit", "swn", out.path().to_str().unwrap(), "--spice", "--spec", "specs/rect144.toml"];
+    let stderr = fails(&mut powrix(&args));
+    assert!(stderr.contains("rect144") && stderr.contains("swn"), "{stderr}");
+}
+
+#[test]
+fn emit_without_pdk_root_fails() {
+    let out = tempfile::tempdir().unwrap();
+    let args = ["emit", "rect144", out.path().to_str().unwrap(), "--spice"];
+    let stderr = fails(powrix(&args).env_remove("PDK_ROOT"));
+    assert!(stderr.contains("PDK_ROOT"), "{stderr}");
+    let stderr = fails(powrix(&args).env("PDK_ROOT", ""));
+    assert!(stderr.contains("PDK_ROOT"), "{stderr}");
+    assert!(!out.path().join("rect144").exists());
+}
+
+#[test]
+fn emit_with_pdk_root_lacking_the_kit_names_the_path() {
+    let out = tempfile::tempdir().unwrap();
+    let empty = tempfile::tempdir().unwrap();
+    let args = ["emit", "rect144", out.path().to_str().unwrap(), "--spice"];
+    let stderr = fails(powrix(&args).env("PDK_ROOT", empty.path()));
+    assert!(stderr.contains(&empty.path().join("ihp-sg13g2").display().to_string()), "{stderr}");
+}
+
+#[test]
+fn emit_spice_writes_sized_json_and_netlists() {
+    assert!(std::env::var_os("PDK_ROOT").is_some(), "PDK_ROOT must name the folder that holds ihp-sg13g2");
+    let out = tempfile::tempdir().unwrap();
+    let status = powrix(&["emit", "rect144", out.path().to_str().unwrap(), "--spice"]).status().unwrap();
+    assert!(status.success());
+    let mut files: Vec<String> = std::fs::read_dir(out.path().join("rect144"))
+        .unwrap()
+        .map(|e| e.unwrap().file_name().into_string().unwrap())
+        .collect();
+    files.sort();
+    assert_eq!(files, ["sized.json", "swn.spice", "swp.spice"]);
+}
