@@ -60,6 +60,14 @@ impl Spec {
                 bail!("{model}: w = {w} um is below the kit's minimum of {} um", facts.min_w_um);
             }
 
+            // The PCell draws broken devices off the grid, so L and each finger must sit on it
+            let finger = w / f64::from(s.fingers(w));
+            for (what, value) in [("l", l), ("finger width", finger)] {
+                if !on_grid(value) {
+                    bail!("{model}: {what} = {value} um is off the kit's {} um grid", kit::rules::GRID_UM);
+                }
+            }
+
             // Splitting just above finger_w_max_um can leave fingers narrower than the device minimum
             let ng = s.fingers(w);
             if w / f64::from(ng) < facts.min_w_um - 1e-9 {
@@ -114,6 +122,12 @@ impl Spec {
 
         Design { block: self.block.clone(), kit: self.kit.clone(), cells: vec![swn, swp] }
     }
+}
+
+/// True when a length in um is a whole number of grid steps.
+pub fn on_grid(um: f64) -> bool {
+    let steps = um / kit::rules::GRID_UM;
+    (steps - steps.round()).abs() < 1e-6
 }
 
 /// Writes a file under a temporary name beside it, then renames it, so no partial file keeps the final name.

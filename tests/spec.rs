@@ -118,8 +118,22 @@ fn finger_count_just_above_10_um_is_exact() {
 
 #[test]
 fn finger_count_just_below_10_um_adds_one() {
+    // 190 um and 150 um split into 20 and 16 fingers that stay on the 5 nm grid
     let ng = fingers(case("finger_max_9999.toml"));
-    assert_eq!(ng, [("MNP".into(), 21), ("MNN".into(), 21), ("MP".into(), 16)]);
+    assert_eq!(ng, [("MNP".into(), 20), ("MNN".into(), 20), ("MP".into(), 16)]);
+}
+
+#[test]
+fn fingers_off_the_grid_fail() {
+    // 200 um in 21 fingers is 9.5238 um a finger
+    let text = refused("finger_off_grid.toml");
+    assert!(text.contains("finger width") && text.contains("grid"), "{text}");
+}
+
+#[test]
+fn length_off_the_grid_fails() {
+    let text = refused("nmos_l_off_grid.toml");
+    assert!(text.contains("l = 0.452") && text.contains("grid"), "{text}");
 }
 
 #[test]
@@ -127,6 +141,6 @@ fn design_keeps_the_total_width() {
     let design = Spec::read(&case("finger_max_9999.toml")).unwrap().design();
     let swn = design.cell("swn").unwrap();
     let mnp = swn.device("MNP").unwrap();
-    assert_eq!(mnp.w_um, 200.0);
+    assert_eq!(mnp.w_um, 190.0);
     assert!(mnp.finger_w_um() <= 9.999);
 }
