@@ -24,6 +24,7 @@ pub const GAT_B1: Rule = rule("Gat.b1", 0.25, "space between unrelated 3.3 V Gat
 pub const GAT_C: Rule = rule("Gat.c", 0.18, "GatPoly end cap over Activ");
 pub const GAT_D: Rule = rule("Gat.d", 0.07, "GatPoly space to Activ");
 pub const TGO_A: Rule = rule("TGO.a", 0.27, "ThickGateOx extension over Activ");
+pub const TGO_B: Rule = rule("TGO.b", 0.27, "ThickGateOx space to Activ outside the thick gate");
 pub const TGO_C: Rule = rule("TGO.c", 0.34, "ThickGateOx extension over GatPoly over Activ");
 pub const TGO_E: Rule = rule("TGO.e", 0.86, "ThickGateOx space");
 pub const TGO_F: Rule = rule("TGO.f", 0.86, "ThickGateOx width");
@@ -39,6 +40,7 @@ pub const PSD_A: Rule = rule("pSD.a", 0.31, "pSD width");
 pub const PSD_C: Rule = rule("pSD.c", 0.18, "pSD enclosure of P+Activ in NWell");
 pub const PSD_C1: Rule = rule("pSD.c1", 0.03, "pSD enclosure of P+Activ in PWell");
 pub const PSD_D: Rule = rule("pSD.d", 0.18, "pSD space to unrelated N+Activ in PWell");
+pub const PSD_D1: Rule = rule("pSD.d1", 0.03, "pSD space to N+Activ in NWell");
 pub const PSD_I1: Rule = rule("pSD.i1", 0.40, "pSD enclosure of a PFET gate inside ThickGateOx");
 pub const PSD_J1: Rule = rule("pSD.j1", 0.40, "pSD space to an NFET gate inside ThickGateOx");
 
@@ -66,6 +68,7 @@ pub const V1_B1: Rule = rule("V1.b1", 0.29, "Via1 space in an array of more than
 pub const V1_C1: Rule = rule("V1.c1", 0.05, "Metal1 end cap enclosure of Via1");
 pub const VN_A: Rule = rule("Vn.a", 0.19, "Via2 to Via4 width");
 pub const VN_B: Rule = rule("Vn.b", 0.22, "Via(n) space");
+pub const VN_B1: Rule = rule("Vn.b1", 0.29, "Via(n) space in an array of more than 3 x 3");
 pub const VN_C1: Rule = rule("Vn.c1", 0.05, "Metal(n) end cap enclosure of Via(n)");
 
 // LATCH-UP
@@ -74,8 +77,8 @@ pub const LU_B: Rule = rule("LU.b", 20.0, "N+Activ in PWell to a substrate tie, 
 
 /// Every rule above, for the test that compares them with the kit's technology parameters.
 pub const ALL: &[Rule] = &[
-    ACT_A, ACT_B, GAT_A3, GAT_A4, GAT_B, GAT_B1, GAT_C, GAT_D, TGO_A, TGO_C, TGO_E, TGO_F, NW_A, NW_C1, NW_D1,
-    NW_E, NW_F, NW_F1, PSD_A, PSD_C, PSD_C1, PSD_D, PSD_I1, PSD_J1, CNT_A, CNT_B, CNT_B1, CNT_C, CNT_D, CNT_E,
+    ACT_A, ACT_B, GAT_A3, GAT_A4, GAT_B, GAT_B1, GAT_C, GAT_D, TGO_A, TGO_B, TGO_C, TGO_E, TGO_F, NW_A, NW_C1, NW_D1,
+    NW_E, NW_F, NW_F1, PSD_A, PSD_C, PSD_C1, PSD_D, PSD_D1, PSD_I1, PSD_J1, CNT_A, CNT_B, CNT_B1, CNT_C, CNT_D, CNT_E,
     CNT_F, M1_A, M1_B, M1_C1, M1_E, M1_F, MN_A, MN_B, MN_C1, MN_E, MN_F, V1_A, V1_B, V1_B1, V1_C1, VN_A, VN_B,
-    VN_C1, LU_A, LU_B,
+    VN_B1, VN_C1, LU_A, LU_B,
 ];
