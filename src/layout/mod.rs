@@ -1,11 +1,57 @@
+use std::ffi::OsStr;
 use std::path::Path;
 
-use anyhow::Result;
+use anyhow::{Context, Result};
 
 use crate::design::Design;
 use crate::kit::Kit;
 
+pub mod gds;
+pub mod geom;
+pub mod lef;
+pub mod pcell;
+pub mod place;
+pub mod ring;
+pub mod route;
+pub mod switch;
+
+/// The device cells and their terminal shapes, kept beside the views.
+pub const PCELL_GDS: &str = "pcells.gds";
+pub const PCELL_JSON: &str = "pcells.json";
+
 /// Writes DIR/<cell>.gds and DIR/<cell>.lef for every cell.
-pub fn emit(_design: &Design, _kit: &Kit, _dir: &Path, _gds: bool, _lef: bool) -> Result<()> {
-    anyhow::bail!("the layout generator is not built yet")
+pub fn emit(design: &Design, kit: &Kit, dir: &Path, gds: bool, lef: bool) -> Result<()> {
+    emit_with(design, kit, dir, gds, lef, std::env::var_os("PATH").as_deref())
+}
+
+/// As emit, with KLayout looked up on SEARCH_PATH.
+pub fn emit_with(design: &Design, kit: &Kit, dir: &Path, gds: bool, lef: bool, search_path: Option<&OsStr>) -> Result<()> {
+    let mut outputs = Vec::new();
+    for cell in &design.cells {
+        if gds {
+            outputs.push(dir.join(format!("{}.gds", cell.name)));
+        }
+        if lef {
+            outputs.push(dir.join(format!("{}.lef", cell.name)));
+        }
+    }
+    for path in &outputs {
+        pcell::remove_stale(path)?;
+    }
+
+    let job = pcell::job(design)?;
+    let klayout = pcell::Klayout::find_in(search_path, kit)?;
+    let terminals = klayout.run(&job, &dir.join(PCELL_GDS), &dir.join(PCELL_JSON))?;
+    let devices = gds::read(&dir.join(PCELL_GDS))?;
+
+    for cell in &design.cells {
+        let drawing = switch::draw(cell, &terminals).with_context(|| format!("drawing cell {}", cell.name))?;
+        if gds {
+            gds::write(&gds::library(&drawing, &devices)?, &dir.join(format!("{}.gds", cell.name)))?;
+        }
+        if lef {
+            lef::write(&lef::library(&drawing, cell)?, &dir.join(format!("{}.lef", cell.name)))?;
+        }
+    }
+    Ok(())
 }
