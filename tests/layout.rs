@@ -43,7 +43,8 @@ fn boxes(lib: &GdsLibrary, cell: &str) -> BTreeMap<Layer, Vec<Rect>> {
         if let GdsElement::GdsBoundary(b) = e {
             let xs = b.xy.iter().map(|p| p.x);
             let ys = b.xy.iter().map(|p| p.y);
-            let r = Rect::new(xs.clone().min().unwrap(), ys.clone().min().unwrap(), xs.max().unwrap(), ys.max().unwrap());
+            let r =
+                Rect::new(xs.clone().min().unwrap(), ys.clone().min().unwrap(), xs.max().unwrap(), ys.max().unwrap());
             map.entry(Layer { layer: b.layer, datatype: b.datatype }).or_default().push(r);
         }
     }
@@ -67,7 +68,18 @@ fn gds_holds_devices_layers_and_a_label_on_metal_for_every_port() {
         }
 
         let shapes = boxes(&lib, &cell.name);
-        for layer in [layers::ACTIV, layers::GATPOLY, layers::CONT, layers::METAL1, layers::VIA1, layers::METAL2, layers::VIA2, layers::METAL3, layers::PSD, layers::THICKGATEOX] {
+        for layer in [
+            layers::ACTIV,
+            layers::GATPOLY,
+            layers::CONT,
+            layers::METAL1,
+            layers::VIA1,
+            layers::METAL2,
+            layers::VIA2,
+            layers::METAL3,
+            layers::PSD,
+            layers::THICKGATEOX,
+        ] {
             assert!(shapes.contains_key(&layer), "{} has nothing on {layer:?}", cell.name);
         }
         if cell.rings.iter().any(|r| r.kind == powrix::design::TieKind::Ntap) {
@@ -88,7 +100,9 @@ fn gds_holds_devices_layers_and_a_label_on_metal_for_every_port() {
             for t in labels {
                 let metal = Metal::ALL
                     .into_iter()
-                    .find(|m| t.layer == m.drawing().layer && [m.pin().datatype, m.text().datatype].contains(&t.texttype))
+                    .find(|m| {
+                        t.layer == m.drawing().layer && [m.pin().datatype, m.text().datatype].contains(&t.texttype)
+                    })
                     .unwrap_or_else(|| panic!("label {} sits on {}/{}, no metal", t.string, t.layer, t.texttype));
                 let at = (t.xy.x, t.xy.y);
                 assert!(shapes[&metal.drawing()].iter().any(|r| inside(r, at)), "label {} is off its metal", t.string);
@@ -118,8 +132,11 @@ fn lef_pins_lie_on_their_own_nets_metal_and_the_size_is_the_cells() {
         let lib = LefLibrary::open(dir.path().join(format!("{}.lef", cell.name))).unwrap();
         let mac = &lib.macros[0];
         assert_eq!(mac.name, cell.name);
-        let (w, h) = mac.size.clone().unwrap();
-        assert_eq!(lef_rects(&[LefGeometry::Shape(LefShape::Rect(lef21::LefPoint::new(0, 0), lef21::LefPoint::new(w, h)))])[0], drawing.boundary);
+        let (w, h) = mac.size.unwrap();
+        assert_eq!(
+            lef_rects(&[LefGeometry::Shape(LefShape::Rect(lef21::LefPoint::new(0, 0), lef21::LefPoint::new(w, h)))])[0],
+            drawing.boundary
+        );
 
         let pins: Vec<&str> = mac.pins.iter().map(|p| p.name.as_str()).collect();
         assert_eq!(pins, cell.port_names());
@@ -127,9 +144,13 @@ fn lef_pins_lie_on_their_own_nets_metal_and_the_size_is_the_cells() {
             for layer in pin.ports.iter().flat_map(|p| &p.layers) {
                 let metal = Metal::ALL.into_iter().find(|m| m.lef_name() == layer.layer_name).unwrap();
                 for r in lef_rects(&layer.geometries) {
-                    let own = drawing.metal().any(|(m, s)| m == metal && s.net.as_deref() == Some(&pin.name) && s.rect.contains(&r));
+                    let own = drawing
+                        .metal()
+                        .any(|(m, s)| m == metal && s.net.as_deref() == Some(&pin.name) && s.rect.contains(&r));
                     assert!(own, "pin {} of {} at {r:?} is not on its own {metal:?}", pin.name, cell.name);
-                    let other = drawing.metal().find(|(m, s)| *m == metal && s.net.as_deref() != Some(&pin.name) && s.rect.intersect(&r).is_some());
+                    let other = drawing.metal().find(|(m, s)| {
+                        *m == metal && s.net.as_deref() != Some(&pin.name) && s.rect.intersect(&r).is_some()
+                    });
                     assert!(other.is_none(), "pin {} of {} overlaps {:?}", pin.name, cell.name, other);
                 }
             }
@@ -145,7 +166,11 @@ fn lef_pins_lie_on_their_own_nets_metal_and_the_size_is_the_cells() {
             covers.extend(lef_rects(&layer.geometries).into_iter().map(|r| (layer.layer_name.clone(), r)));
         }
         for (metal, shape) in drawing.metal() {
-            assert!(covers.iter().any(|(l, r)| l == metal.lef_name() && r.contains(&shape.rect)), "{metal:?} at {:?} is uncovered", shape.rect);
+            assert!(
+                covers.iter().any(|(l, r)| l == metal.lef_name() && r.contains(&shape.rect)),
+                "{metal:?} at {:?} is uncovered",
+                shape.rect
+            );
         }
     }
 }

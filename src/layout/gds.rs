@@ -50,7 +50,11 @@ pub fn library(drawing: &Drawing, devices: &GdsLibrary) -> Result<GdsLibrary> {
         if !copied.insert(name.clone()) {
             continue;
         }
-        let cell = devices.structs.iter().find(|s| s.name == name).ok_or_else(|| anyhow!("the device GDS has no cell {name}"))?;
+        let cell = devices
+            .structs
+            .iter()
+            .find(|s| s.name == name)
+            .ok_or_else(|| anyhow!("the device GDS has no cell {name}"))?;
         for elem in &cell.elems {
             match elem {
                 GdsElement::GdsStructRef(r) => wanted.push(r.name.clone()),

@@ -93,8 +93,8 @@ impl Rect {
     }
 }
 
-pub fn bbox<'a>(rects: impl IntoIterator<Item = &'a Rect>) -> Option<Rect> {
-    rects.into_iter().fold(None, |acc: Option<Rect>, r| Some(acc.map_or(*r, |a| a.union(r))))
+pub fn bbox(rects: impl IntoIterator<Item = Rect>) -> Option<Rect> {
+    rects.into_iter().fold(None, |acc: Option<Rect>, r| Some(acc.map_or(r, |a| a.union(&r))))
 }
 
 // METALS AND VIAS
@@ -166,29 +166,14 @@ pub struct Cut {
     pub array_limit: usize,
 }
 
-pub const CONT: Cut = Cut {
-    layer: layers::CONT,
-    size: rules::CNT_A,
-    space: rules::CNT_B,
-    array_space: rules::CNT_B1,
-    array_limit: 4,
-};
+pub const CONT: Cut =
+    Cut { layer: layers::CONT, size: rules::CNT_A, space: rules::CNT_B, array_space: rules::CNT_B1, array_limit: 4 };
 
-pub const VIA1: Cut = Cut {
-    layer: layers::VIA1,
-    size: rules::V1_A,
-    space: rules::V1_B,
-    array_space: rules::V1_B1,
-    array_limit: 3,
-};
+pub const VIA1: Cut =
+    Cut { layer: layers::VIA1, size: rules::V1_A, space: rules::V1_B, array_space: rules::V1_B1, array_limit: 3 };
 
-pub const VIA2: Cut = Cut {
-    layer: layers::VIA2,
-    size: rules::VN_A,
-    space: rules::VN_B,
-    array_space: rules::VN_B1,
-    array_limit: 3,
-};
+pub const VIA2: Cut =
+    Cut { layer: layers::VIA2, size: rules::VN_A, space: rules::VN_B, array_space: rules::VN_B1, array_limit: 3 };
 
 impl Cut {
     /// Enclosure by metal on every side: the end cap rule, so no side needs to be told from another.
@@ -306,7 +291,7 @@ impl Drawing {
     }
 
     pub fn layer_bbox(&self, layer: Layer) -> Option<Rect> {
-        bbox(self.shapes.iter().filter(|s| s.layer == layer).map(|s| &s.rect))
+        bbox(self.shapes.iter().filter(|s| s.layer == layer).map(|s| s.rect))
     }
 
     /// Moves everything by (dx, dy).

@@ -37,7 +37,8 @@ fn layers(shapes: BTreeMap<Metal, Vec<Rect>>) -> Vec<LefLayerGeometries> {
 pub fn library(drawing: &Drawing, cell: &Cell) -> Result<LefLibrary> {
     let mut mac = LefMacro::new(drawing.name.as_str());
     mac.class = Some(LefMacroClass::Block { tp: None });
-    mac.foreign = Some(LefForeign { cell_name: drawing.name.clone(), pt: Some(LefPoint::new(0, 0)), orient: Default::default() });
+    mac.foreign =
+        Some(LefForeign { cell_name: drawing.name.clone(), pt: Some(LefPoint::new(0, 0)), orient: Default::default() });
     mac.origin = Some(LefPoint::new(0, 0));
     mac.size = Some((um(drawing.boundary.width()), um(drawing.boundary.height())));
 

@@ -25,7 +25,14 @@ pub fn emit(design: &Design, kit: &Kit, dir: &Path, gds: bool, lef: bool) -> Res
 }
 
 /// As emit, with KLayout looked up on SEARCH_PATH.
-pub fn emit_with(design: &Design, kit: &Kit, dir: &Path, gds: bool, lef: bool, search_path: Option<&OsStr>) -> Result<()> {
+pub fn emit_with(
+    design: &Design,
+    kit: &Kit,
+    dir: &Path,
+    gds: bool,
+    lef: bool,
+    search_path: Option<&OsStr>,
+) -> Result<()> {
     let mut outputs = Vec::new();
     for cell in &design.cells {
         if gds {

@@ -136,11 +136,23 @@ impl Terminals {
         for request in &job.devices {
             let drawn = self.device(&request.cell)?;
             if drawn.pcell != request.pcell || drawn.params != request.params {
-                bail!("cell {} was drawn as {} {:?}, not {} {:?}", drawn.cell, drawn.pcell, drawn.params, request.pcell, request.params);
+                bail!(
+                    "cell {} was drawn as {} {:?}, not {} {:?}",
+                    drawn.cell,
+                    drawn.pcell,
+                    drawn.params,
+                    request.pcell,
+                    request.params
+                );
             }
             let ng: usize = request.params.get("ng").map_or(Ok(1), |n| n.parse())?;
             if drawn.gates.len() != ng || drawn.sd.len() != ng + 1 {
-                bail!("cell {} has {} gates and {} source or drain columns for ng = {ng}", drawn.cell, drawn.gates.len(), drawn.sd.len());
+                bail!(
+                    "cell {} has {} gates and {} source or drain columns for ng = {ng}",
+                    drawn.cell,
+                    drawn.gates.len(),
+                    drawn.sd.len()
+                );
             }
             if let Some(column) = drawn.sd.iter().position(|c| c.contacts == 0) {
                 bail!("cell {} has no contact in column {column}", drawn.cell);

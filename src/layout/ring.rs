@@ -106,7 +106,7 @@ fn loop_sides(inner: Rect, width: i32) -> [Rect; 4] {
 /// every side and Metal1 over the whole loop.
 pub fn draw(drawing: &mut Drawing, kind: TieKind, net: &str, inside: &Inside) -> Result<TieRing> {
     let keepouts = inside.keepouts(kind);
-    let Some(core) = bbox(keepouts.iter().map(|(r, _)| r)) else {
+    let Some(core) = bbox(keepouts.iter().map(|(r, _)| *r)) else {
         bail!("a {kind:?} ring of net {net} has nothing inside");
     };
     let mut inner = core;

@@ -21,6 +21,30 @@ impl Side {
         }
     }
 
+    /// The edge of R that faces the Activ.
+    pub fn inner_edge(self, r: &Rect) -> i32 {
+        match self {
+            Side::Top => r.y0,
+            Side::Bottom => r.y1,
+        }
+    }
+
+    /// Y moved outward by D.
+    pub fn outward(self, y: i32, d: i32) -> i32 {
+        match self {
+            Side::Top => y + d,
+            Side::Bottom => y - d,
+        }
+    }
+
+    /// The one of A and B further out.
+    pub fn further(self, a: i32, b: i32) -> i32 {
+        match self {
+            Side::Top => a.max(b),
+            Side::Bottom => a.min(b),
+        }
+    }
+
     /// A band from EDGE outward by OFFSET, HEIGHT tall, across X0..X1.
     pub fn band(self, x0: i32, x1: i32, edge: i32, offset: i32, height: i32) -> Rect {
         match self {
@@ -85,7 +109,12 @@ pub fn widen_columns(drawing: &mut Drawing, device: &Placed) -> Result<Vec<(Rect
     for pair in wide.windows(2) {
         let space = pair[1].0.x0 - pair[0].0.x1;
         if space < rule(rules::M1_B) {
-            bail!("columns of {} are {space} nm apart once widened for Via1; {} needs {} um", device.device.name, rules::M1_B.name, rules::M1_B.um);
+            bail!(
+                "columns of {} are {space} nm apart once widened for Via1; {} needs {} um",
+                device.device.name,
+                rules::M1_B.name,
+                rules::M1_B.um
+            );
         }
     }
     Ok(wide)
@@ -124,14 +153,20 @@ pub fn gate_strap(drawing: &mut Drawing, device: &Placed, side: Side) -> Result<
 
     let offset = gate_strap_offset();
     let metal = side.band(x0, x1, edge, offset, gate_strap_height());
-    let contact_row = side.band(x0, x1, edge, offset + (gate_strap_height() - rule(rules::CNT_A)) / 2, rule(rules::CNT_A));
+    let contact_row =
+        side.band(x0, x1, edge, offset + (gate_strap_height() - rule(rules::CNT_A)) / 2, rule(rules::CNT_A));
     let poly_start = rule(rules::GAT_D).max(finger_end - nm(0.05));
     let contact_far = (contact_row.y1 - edge).abs().max((contact_row.y0 - edge).abs());
     let poly = side.band(x0, x1, edge, poly_start, contact_far + rule(rules::CNT_D) - poly_start);
 
     let contact_near = (contact_row.y0 - edge).abs().min((contact_row.y1 - edge).abs());
     if contact_near < rule(rules::CNT_E) {
-        bail!("gate contacts of {} sit {contact_near} nm from the Activ; {} needs {} um", device.device.name, rules::CNT_E.name, rules::CNT_E.um);
+        bail!(
+            "gate contacts of {} sit {contact_near} nm from the Activ; {} needs {} um",
+            device.device.name,
+            rules::CNT_E.name,
+            rules::CNT_E.um
+        );
     }
 
     drawing.add(layers::GATPOLY, poly, Some(net));
@@ -228,4 +263,39 @@ pub fn check_shorts(drawing: &Drawing) -> Result<()> {
         }
     }
     Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn straps_fill_the_fingers_and_refuse_when_too_narrow() {
+        let slots = strap_slots(0, 10_000, 6).unwrap();
+        assert_eq!(slots.len(), 6);
+        for pair in slots.windows(2) {
+            assert!(pair[1].0 - pair[0].1 >= rule(rules::MN_E));
+        }
+        assert!(slots.last().unwrap().1 <= 10_000);
+        // Each strap must take a Via1 and a Via2 with their end caps: 0.29 um
+        let just_fits = 2 * VIA1.landing() + Metal::M2.wide_space();
+        assert!(strap_slots(0, just_fits, 2).is_ok());
+        assert!(strap_slots(0, just_fits - 10, 2).is_err());
+    }
+
+    #[test]
+    fn shorts_and_close_shapes_of_two_nets_are_found() {
+        let mut drawing = Drawing::new("t");
+        drawing.add(layers::METAL2, Rect::new(0, 0, 1000, 1000), Some("A"));
+        drawing.add(layers::METAL2, Rect::new(1000 + rule(rules::MN_B), 0, 3000, 1000), Some("B"));
+        assert!(check_shorts(&drawing).is_ok());
+        drawing.add(layers::METAL2, Rect::new(1000 + rule(rules::MN_B) - 5, 0, 1500, 1000), Some("B"));
+        assert!(check_shorts(&drawing).is_err());
+    }
+
+    #[test]
+    fn bars_and_bands_face_their_side() {
+        assert_eq!(Side::Top.band(0, 10, 100, 20, 5), Rect::new(0, 120, 10, 125));
+        assert_eq!(Side::Bottom.band(0, 10, 100, 20, 5), Rect::new(0, 75, 10, 80));
+    }
 }

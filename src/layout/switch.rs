@@ -42,7 +42,12 @@ fn plan(cell: &Cell, rings: &[(TieKind, String)]) -> Result<Plan> {
     let edge_nets: BTreeSet<String> = strap_nets.iter().filter(|n| Some(*n) == outer_net.as_ref()).cloned().collect();
     let mut bus_nets: Vec<String> = strap_nets.into_iter().filter(|n| !edge_nets.contains(n)).collect();
     if bus_nets.len() > 2 {
-        bail!("cell {} has {} nets that need a Metal3 bar ({}); a switch cell has room for two", cell.name, bus_nets.len(), bus_nets.join(", "));
+        bail!(
+            "cell {} has {} nets that need a Metal3 bar ({}); a switch cell has room for two",
+            cell.name,
+            bus_nets.len(),
+            bus_nets.join(", ")
+        );
     }
 
     // Nets that drive a gate come first, so each gate strap faces its own bar
@@ -118,7 +123,7 @@ pub fn draw(cell: &Cell, terminals: &Terminals) -> Result<Drawing> {
             drawing.device_metal.push(Shape { layer: layers::METAL1, rect, net: Some(net.to_string()) });
         }
     }
-    let activ = bbox(row.iter().map(|p| p.activ()).collect::<Vec<_>>().iter()).context("empty row")?;
+    let activ = bbox(row.iter().map(|p| p.activ())).context("empty row")?;
     let heights: BTreeSet<i32> = row.iter().map(|p| p.activ().height()).collect();
     if heights.len() != 1 {
         bail!("devices of cell {} have fingers of different widths; straps span one finger width", cell.name);
@@ -135,7 +140,8 @@ pub fn draw(cell: &Cell, terminals: &Terminals) -> Result<Drawing> {
     // STRAPS
     let count = ((activ.height() as f64 / nm(STRAP_PITCH_UM) as f64).round() as usize).max(2) & !1;
     let slots = route::strap_slots(activ.y0, activ.y1, count)?;
-    let slot_net = |p: &Placed, k: usize| if k % 2 == 0 { p.device.nets.s.clone() } else { p.device.nets.d.clone() };
+    let slot_net =
+        |p: &Placed, k: usize| if k.is_multiple_of(2) { p.device.nets.s.clone() } else { p.device.nets.d.clone() };
     let mut straps: Vec<Strap> = Vec::new();
     for p in &row {
         let a = p.activ();
@@ -161,7 +167,7 @@ pub fn draw(cell: &Cell, terminals: &Terminals) -> Result<Drawing> {
     }
 
     // Thick oxide over the whole row and its gate straps, so no GatPoly crosses its edge
-    let mut thick = bbox(row.iter().filter_map(|p| p.thickgateox()).collect::<Vec<_>>().iter()).context("devices without ThickGateOx")?;
+    let mut thick = bbox(row.iter().filter_map(|p| p.thickgateox())).context("devices without ThickGateOx")?;
     for g in &gates {
         thick = thick.union(&g.poly.expand(rule(rules::TGO_C)));
     }
@@ -170,11 +176,11 @@ pub fn draw(cell: &Cell, terminals: &Terminals) -> Result<Drawing> {
     // RINGS
     let mut inside = Inside {
         activ: Some(activ),
-        poly: bbox(row.iter().flat_map(|p| p.gates()).chain(gates.iter().map(|g| g.poly)).collect::<Vec<_>>().iter()),
+        poly: bbox(row.iter().flat_map(|p| p.gates()).chain(gates.iter().map(|g| g.poly))),
         thickgateox: Some(thick),
         metal1: drawing.layer_bbox(layers::METAL1),
-        psd: bbox(row.iter().filter_map(|p| p.psd()).collect::<Vec<_>>().iter()),
-        nwell: bbox(row.iter().filter_map(|p| p.nwell()).collect::<Vec<_>>().iter()),
+        psd: bbox(row.iter().filter_map(|p| p.psd())),
+        nwell: bbox(row.iter().filter_map(|p| p.nwell())),
         ..Default::default()
     };
     if polarity == Polarity::N {
@@ -192,30 +198,20 @@ pub fn draw(cell: &Cell, terminals: &Terminals) -> Result<Drawing> {
     // CELL OUTLINE: the outermost ring, grown where a bar needs room
     let mut outline = outermost.extent;
     let bar_min = nm(BAR_MIN_UM);
+    // A bar begins at its own gate strap, past any other gate strap on its side, and clear of the straps
     let bar_start = |side: Side, net: &str| -> i32 {
-        let own = gates.iter().filter(|g| g.side == side && g.net == net).map(|g| side.edge(&g.metal2));
-        let other = gates.iter().filter(|g| g.side == side && g.net != net).map(|g| match side {
-            Side::Top => g.metal2.y1,
-            Side::Bottom => g.metal2.y0,
-        });
-        let edge = side.edge(&activ);
-        let clear = match side {
-            Side::Top => edge + Metal::M3.wide_space(),
-            Side::Bottom => edge - Metal::M3.wide_space(),
-        };
-        // A bar meets its own gate strap; it starts past any other
-        let own_start = own.map(|e| if side == Side::Top { e - route::gate_strap_height() } else { e + route::gate_strap_height() });
-        let candidates: Vec<i32> = own_start.chain(other).chain([clear]).collect();
-        match side {
-            Side::Top => *candidates.iter().max().unwrap_or(&clear),
-            Side::Bottom => *candidates.iter().min().unwrap_or(&clear),
-        }
+        let clear = side.outward(side.edge(&activ), Metal::M3.wide_space());
+        gates
+            .iter()
+            .filter(|g| g.side == side)
+            .map(|g| if g.net == net { side.inner_edge(&g.metal2) } else { side.edge(&g.metal2) })
+            .fold(clear, |a, b| side.further(a, b))
     };
     for (net, side) in &plan.buses {
-        let start = bar_start(*side, net);
+        let reach = side.outward(bar_start(*side, net), bar_min);
         match side {
-            Side::Top => outline.y1 = outline.y1.max(start + bar_min),
-            Side::Bottom => outline.y0 = outline.y0.min(start - bar_min),
+            Side::Top => outline.y1 = side.further(outline.y1, reach),
+            Side::Bottom => outline.y0 = side.further(outline.y0, reach),
         }
     }
 
@@ -264,7 +260,10 @@ pub fn draw(cell: &Cell, terminals: &Terminals) -> Result<Drawing> {
         count -= count % nets.len();
         for (i, (x0, x1)) in route::spread(a.x0, a.x1, count, bus_width).into_iter().enumerate() {
             let (net, side) = nets[i % nets.len()];
-            let own: Vec<&Strap> = straps.iter().filter(|s| s.net == *net && a.contains(&Rect::new(s.rect.x0, a.y0, s.rect.x1, a.y1))).collect();
+            let own: Vec<&Strap> = straps
+                .iter()
+                .filter(|s| s.net == *net && a.contains(&Rect::new(s.rect.x0, a.y0, s.rect.x1, a.y1)))
+                .collect();
             let far = match side {
                 Side::Top => own.iter().map(|s| s.rect.y0).min(),
                 Side::Bottom => own.iter().map(|s| s.rect.y1).max(),
@@ -324,9 +323,74 @@ pub fn draw(cell: &Cell, terminals: &Terminals) -> Result<Drawing> {
     route::check_shorts(&drawing)?;
 
     // Origin at the lower left corner of the outline
-    let all = drawing.shapes.iter().map(|s| s.rect).chain(row.iter().map(|p| p.bbox())).collect::<Vec<_>>();
-    drawing.boundary = bbox(all.iter()).context("empty cell")?.union(&outline);
+    let all = drawing.shapes.iter().map(|s| s.rect).chain(row.iter().map(|p| p.bbox()));
+    drawing.boundary = bbox(all).context("empty cell")?.union(&outline);
     let (dx, dy) = (-drawing.boundary.x0, -drawing.boundary.y0);
     drawing.translate(dx, dy);
     Ok(drawing)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::design::{Device, DeviceKind, MosNets, Ring};
+    use crate::spec::Spec;
+
+    fn cells() -> Vec<Cell> {
+        Spec::read(std::path::Path::new("specs/rect144.toml")).unwrap().design().cells
+    }
+
+    #[test]
+    fn the_pair_gates_face_the_bars_of_their_nets() {
+        let swn = &cells()[0];
+        let rings = ring_order(swn, Polarity::N).unwrap();
+        let plan = plan(swn, &rings).unwrap();
+        assert_eq!(plan.buses, vec![("RFP".to_string(), Side::Bottom), ("RFN".to_string(), Side::Top)]);
+        assert_eq!(plan.gate_sides, vec![Side::Top, Side::Bottom]);
+        assert_eq!(plan.edge_nets.iter().collect::<Vec<_>>(), ["VSS"]);
+    }
+
+    #[test]
+    fn the_high_side_switch_ties_its_well_inside_the_substrate_ring() {
+        let swp = &cells()[1];
+        let rings = ring_order(swp, Polarity::P).unwrap();
+        assert_eq!(rings, vec![(TieKind::Ntap, "VOUT".to_string()), (TieKind::Ptap, "VSS".to_string())]);
+        let plan = plan(swp, &rings).unwrap();
+        assert_eq!(plan.buses, vec![("LEG".to_string(), Side::Bottom), ("VOUT".to_string(), Side::Top)]);
+        assert!(plan.edge_nets.is_empty());
+    }
+
+    #[test]
+    fn a_third_current_net_is_refused() {
+        let mut swn = cells()[0].clone();
+        swn.devices.push(Device {
+            name: "MX".into(),
+            kind: DeviceKind::HvNmos,
+            w_um: 10.0,
+            l_um: 0.45,
+            ng: 1,
+            nets: MosNets { d: "X".into(), g: "RFP".into(), s: "VSS".into(), b: "VSS".into() },
+        });
+        swn.rings[0].encloses.push("MX".into());
+        let rings = ring_order(&swn, Polarity::N).unwrap();
+        let err = plan(&swn, &rings).err().unwrap().to_string();
+        assert!(err.contains("3 nets that need a Metal3 bar"), "{err}");
+    }
+
+    #[test]
+    fn rings_must_enclose_every_device_and_an_nwell_needs_a_substrate_ring() {
+        let mut swp = cells()[1].clone();
+        swp.rings.retain(|r| r.kind == TieKind::Ntap);
+        let err = ring_order(&swp, Polarity::P).unwrap_err().to_string();
+        assert!(err.contains("no substrate tie"), "{err}");
+
+        let mut swn = cells()[0].clone();
+        swn.rings = vec![Ring { kind: TieKind::Ptap, net: "VSS".into(), encloses: vec!["MNP".into()] }];
+        let err = ring_order(&swn, Polarity::N).unwrap_err().to_string();
+        assert!(err.contains("not every device"), "{err}");
+
+        swn.rings.clear();
+        let err = ring_order(&swn, Polarity::N).unwrap_err().to_string();
+        assert!(err.contains("no Ptap ring"), "{err}");
+    }
 }
