@@ -17,7 +17,7 @@ LENGTH = re.compile(r"^[0-9]+(\.[0-9]+)?(e-?[0-9]+)?[munp]?$")
 COUNT = re.compile(r"^[1-9][0-9]*$")
 
 
-SCALE = {"m": 1e-3, "u": 1.0, "n": 1e-3, "p": 1e-6}
+SCALE = {"m": 1e3, "u": 1.0, "n": 1e-3, "p": 1e-6}
 
 
 class JobError(Exception):
@@ -27,7 +27,7 @@ class JobError(Exception):
 def microns(value):
     """A length string such as "10u" in um (a bare number is in metres)."""
     if value[-1] in SCALE:
-        return float(value[:-1]) * (1e3 if value[-1] == "m" else SCALE[value[-1]])
+        return float(value[:-1]) * SCALE[value[-1]]
     return float(value) * 1e6
 
 
