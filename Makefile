@@ -29,7 +29,7 @@ signoff: emit
 	@grep -v -E '^\s*(#|$$)' signoff/pending
 	@last=$$(tail -n 1 $(BUILD)/signoff.out); \
 	case "$$last" in \
-	  "SIGNOFF PASS"|"SIGNOFF OPEN") echo "make test: $$last" ;; \
+	  "SIGNOFF PASS "*|"SIGNOFF OPEN "*) echo "make test: $$last" ;; \
 	  *) echo "make test: signoff ended with '$$last'"; exit 1 ;; \
 	esac
 
