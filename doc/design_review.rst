@@ -1,8 +1,8 @@
 Design review findings
 ======================
 
-The plan of powrix was reviewed before design work, and a second reading of the plan and the
-specification followed. This table keeps every serious finding with its failing case, its
+The findings below come from the design review of the plan, held before design work (*Design
+review of the plan*), and from a second reading of the plan and the specification. This table keeps every serious finding with its failing case, its
 severity, the fix (or the reason there is none) and the test or run that covers it. A finding
 whose covering part is not built yet says "open" and has its row in ``signoff/pending``.
 
