@@ -5,10 +5,11 @@ BUILD   := build
 JOBS    ?= $(shell nproc)
 POWRIX  := target/release/powrix
 SIGNOFF ?= signoff
+RINGS   := swn swp
 
 export PDK := ihp-sg13g2
 
-.PHONY: all tool emit test unit signoff clean
+.PHONY: all tool emit test unit check-rings signoff clean
 
 all: emit
 
@@ -20,6 +21,11 @@ emit: tool
 
 unit:
 	cargo test --release --locked -j $(JOBS)
+
+# Checks the GDS as emit left it, without emitting first, so that a fault's build decides what is checked
+check-rings:
+	@command -v klayout >/dev/null 2>&1 || { echo "check-rings: klayout is not on PATH; the ring check runs scripts/check_rings.py in klayout -zz" >&2; exit 1; }
+	klayout -zz -r scripts/check_rings.py -rd gds="$(RINGS:%=$(BUILD)/$(BLOCK)/%.gds)"
 
 # Only a last line SIGNOFF PASS is signed off; SIGNOFF OPEN means every miss is listed in signoff/pending.
 signoff: emit
@@ -33,7 +39,7 @@ signoff: emit
 	  *) echo "make test: signoff ended with '$$last'"; exit 1 ;; \
 	esac
 
-test: unit signoff
+test: unit emit check-rings signoff
 
 clean:
 	rm -rf $(BUILD)
