@@ -7,9 +7,15 @@ sized circuit writes the SPICE netlists, the layouts (GDS) and the abstracts (LE
 ## Use
 
 ```
-make          # builds the tool and emits the views of rect144
-make test     # unit tests, then signoff run signoff/rect144.toml
+make              # builds the tool and emits the views of rect144
+make check-rings  # the guard-ring check of the emitted swn and swp
+make test         # unit tests, emit, make check-rings, then signoff run signoff/rect144.toml
 ```
+
+`make check-rings` runs `scripts/check_rings.py` in `klayout -zz` on the GDS that `make emit` wrote.
+Every NMOS gate must lie inside a closed ptap ring and every PMOS gate inside a closed ntap ring in
+its own n-well. It prints a line for each ring and fails with "no guard ring", naming the devices
+left outside.
 
 `make test` passes when the last line of the sign-off is `SIGNOFF PASS` or `SIGNOFF OPEN`. Only
 `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every check that failed is listed in
@@ -20,7 +26,7 @@ make test     # unit tests, then signoff run signoff/rect144.toml
 | tool | for |
 |---|---|
 | Rust (cargo) | the tool itself |
-| KLayout (`klayout`) | the kit's device PCells, run as `klayout -zz` |
+| KLayout (`klayout`) | the kit's device PCells and the ring check, run as `klayout -zz` |
 | ihp-sg13g2 under `$PDK_ROOT` | models, PCells, rule decks |
 | `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, benches and faults |
 | Magic, Netgen, ngspice | called by signoff |
