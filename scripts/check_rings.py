@@ -25,7 +25,8 @@ GDS_HEADER = b"\x00\x06\x00\x02"
 #   between facing edges, and no side goes without contacts.
 # A MOS gate is GatPoly AND Activ under ThickGateOx (one that ThickGateOx covers only in part counts
 # too). It is enclosed when it lies wholly in the hole of all three loops. An NMOS needs a closed ptap
-# ring. A PMOS (its channel under pSD) needs a closed ntap ring whose NWell also holds the gate.
+# ring. A PMOS (its channel under pSD) needs a closed ntap ring whose NWell also holds the gate, and a
+# closed ptap ring around that well.
 CONTACT_GAP_UM = 1.0
 
 
@@ -208,7 +209,8 @@ def check_cell(path):
 
     missed = []
     needs = [(nmos, "ptap", "NMOS", "an NMOS needs a closed ptap ring"),
-             (pmos, "ntap", "PMOS", "a PMOS needs a closed ntap ring in its own NWell")]
+             (pmos, "ntap", "PMOS", "a PMOS needs a closed ntap ring in its own NWell"),
+             (pmos, "ptap", "PMOS", "a PMOS needs a closed ptap ring around its NWell")]
     for gates_of_kind, kind, what, need in needs:
         enclosed = pya.Region()
         for ring in rings:

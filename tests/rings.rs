@@ -355,6 +355,24 @@ fn a_pmos_without_its_ntap_ring_fails_inside_a_closed_ptap_ring() {
 }
 
 #[test]
+fn a_pmos_without_its_outer_ptap_ring_fails() {
+    let mut edit = Edit::of("swp");
+    let well = edit.boxes(layers::NWELL)[0];
+    let outside: Vec<Rect> = edit.boxes(layers::ACTIV).into_iter().filter(|r| !well.contains(r)).collect();
+    assert_eq!(outside.len(), 4);
+    for side in outside {
+        assert_eq!(edit.remove(layers::ACTIV, side), 1);
+    }
+    let swp = cell("swp");
+    let missed = format!("swp: no guard ring around {} ({} PMOS gates)", swp.devices[0].name, gate_count(&swp));
+    check(&[&edit.save()]).fails_with(&[
+        "swp: ntap ring VOUT closed",
+        &missed,
+        "a PMOS needs a closed ptap ring around its NWell",
+    ]);
+}
+
+#[test]
 fn an_ntap_ring_in_an_nwell_of_its_own_does_not_count_for_the_pmos() {
     let mut edit = Edit::of("swp");
     let well = edit.boxes(layers::NWELL)[0];
