@@ -1,3 +1,4 @@
+pub mod bench;
 pub mod design;
 pub mod kit;
 pub mod layout;

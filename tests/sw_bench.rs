@@ -1,0 +1,206 @@
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+use powrix::bench::figure;
+use powrix::spec::Spec;
+
+const ROOT: &str = env!("CARGO_MANIFEST_DIR");
+const CORNER: &str = "tt_27";
+
+fn root(path: &str) -> PathBuf {
+    Path::new(ROOT).join(path)
+}
+
+fn case(name: &str) -> PathBuf {
+    root("tests/cases/sw").join(name)
+}
+
+fn toml_file(path: &str) -> toml::Value {
+    toml::from_str(&fs::read_to_string(root(path)).unwrap()).unwrap()
+}
+
+/// Lines that set up a deck as signoff does at the corner, with the switch sizes of the spec.
+struct Setup {
+    lines: String,
+    vdd: f64,
+}
+
+fn setup() -> Setup {
+    let limits = toml_file("signoff/rect144.limits.toml");
+    let corner = limits["corner"]
+        .as_array()
+        .unwrap()
+        .iter()
+        .find(|c| c["name"].as_str() == Some(CORNER))
+        .unwrap_or_else(|| panic!("no corner {CORNER} in signoff/rect144.limits.toml"));
+    let options = toml_file("signoff/rect144.toml")["spice"]["options"]
+        .as_str()
+        .unwrap()
+        .to_string();
+    let vdd = corner["vdd"].as_float().unwrap();
+
+    let design = Spec::read(&root("specs/rect144.toml")).unwrap().design();
+    let nmos = design.cell("swn").unwrap().device("MNP").unwrap().clone();
+    let pmos = design.cell("swp").unwrap().device("MP").unwrap().clone();
+
+    let mut params = vec![format!("vdd={vdd}")];
+    for (name, value) in corner["params"].as_table().unwrap() {
+        params.push(format!("{name}={value}"));
+    }
+    params.push(format!(
+        "nmos_w={}u nmos_l={}u nmos_ng={}",
+        nmos.w_um, nmos.l_um, nmos.ng
+    ));
+    params.push(format!(
+        "pmos_w={}u pmos_l={}u pmos_ng={}",
+        pmos.w_um, pmos.l_um, pmos.ng
+    ));
+
+    let lines = format!(
+        ".lib cornerMOShv.lib mos_{}\n.option {options}\n.temp {}\n.param {}\n",
+        corner["process"].as_str().unwrap(),
+        corner["temp"],
+        params.join(" ")
+    );
+    Setup { lines, vdd }
+}
+
+/// The schematic netlists of the cells, from powrix emit into dir.
+fn emit_cells(dir: &Path) -> Vec<PathBuf> {
+    let out = Command::new(env!("CARGO_BIN_EXE_powrix"))
+        .args(["emit", "rect144", "--spice"])
+        .arg(dir)
+        .current_dir(ROOT)
+        .output()
+        .unwrap();
+    assert!(
+        out.status.success(),
+        "powrix emit: {}",
+        String::from_utf8_lossy(&out.stderr)
+    );
+    ["swn", "swp"]
+        .iter()
+        .map(|c| dir.join("rect144").join(format!("{c}.spice")))
+        .collect()
+}
+
+/// Runs a deck through ngspice in a folder of its own, with the kit's .spiceinit; returns the log.
+fn ngspice(deck: &Path, cells: &[PathBuf], setup: &Setup) -> String {
+    let pdk_root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the kit's install");
+    let dir = tempfile::tempdir().unwrap();
+    let spiceinit = Path::new(&pdk_root).join("ihp-sg13g2/libs.tech/ngspice/.spiceinit");
+    fs::copy(&spiceinit, dir.path().join(".spiceinit")).unwrap_or_else(|e| panic!("{}: {e}", spiceinit.display()));
+
+    let text = fs::read_to_string(deck).unwrap();
+    let (title, body) = text.split_once('\n').unwrap();
+    let mut run = format!("{title}\n{}", setup.lines);
+    for cell in cells {
+        run += &format!(".include {}\n", cell.display());
+    }
+    run += body;
+    fs::write(dir.path().join("run.sp"), run).unwrap();
+
+    let out = Command::new("ngspice")
+        .args(["-b", "run.sp"])
+        .current_dir(dir.path())
+        .env("PDK", "ihp-sg13g2")
+        .output()
+        .expect("ngspice must be installed");
+    let log = format!(
+        "{}{}",
+        String::from_utf8_lossy(&out.stdout),
+        String::from_utf8_lossy(&out.stderr)
+    );
+    assert!(out.status.success(), "ngspice failed on {}:\n{log}", deck.display());
+    log
+}
+
+fn bench_log(setup: &Setup) -> String {
+    let cells = tempfile::tempdir().unwrap();
+    let netlists = emit_cells(cells.path());
+    ngspice(&root("benches/sw.sp"), &netlists, setup)
+}
+
+/// A factor of 2 either way falls outside.
+fn agrees(measured: f64, estimate: f64) -> bool {
+    (0.8..=1.25).contains(&(measured / estimate))
+}
+
+// SECOND COMPUTATIONS
+
+#[test]
+fn ron_agrees_with_one_device() {
+    let setup = setup();
+    let bench = bench_log(&setup);
+    let device = ngspice(&case("device_ron.sp"), &[], &setup);
+    for (name, alone) in [("ron_n_ohm", "device_ron_n_ohm"), ("ron_p_ohm", "device_ron_p_ohm")] {
+        let measured = figure(&bench, name).unwrap();
+        let estimate = figure(&device, alone).unwrap();
+        eprintln!(
+            "{name}: bench {measured:.4}, one device {estimate:.4}, ratio {:.4}",
+            measured / estimate
+        );
+        assert!(
+            agrees(measured, estimate),
+            "{name}: bench {measured}, one device {estimate}"
+        );
+    }
+}
+
+#[test]
+fn gate_charge_agrees_with_cgate_times_vdd() {
+    let setup = setup();
+    let bench = bench_log(&setup);
+    let device = ngspice(&case("device_cgate.sp"), &[], &setup);
+
+    // mean gate capacitance over the swing, trapezoid rule on five points
+    let c: Vec<f64> = (0..5)
+        .map(|k| figure(&device, &format!("cgate_ff_{k}")).unwrap())
+        .collect();
+    let mean_ff = (c[0] / 2.0 + c[1] + c[2] + c[3] + c[4] / 2.0) / 4.0;
+    let estimate_pc = mean_ff * 1e-3 * setup.vdd;
+
+    let measured = figure(&bench, "qg_p_pc").unwrap();
+    eprintln!(
+        "qg_p_pc: bench {measured:.4}, Cgg off {:.1} fF, on {:.1} fF, mean {mean_ff:.1} fF, x vdd {estimate_pc:.4}, ratio {:.4}",
+        c[0],
+        c[4],
+        measured / estimate_pc
+    );
+    assert!(
+        agrees(measured, estimate_pc),
+        "qg_p_pc: bench {measured}, mean Cgg x vdd {estimate_pc}"
+    );
+}
+
+#[test]
+fn agreement_band_edges() {
+    assert!(agrees(0.8, 1.0) && agrees(1.25, 1.0));
+    assert!(!agrees(0.79, 1.0) && !agrees(1.26, 1.0));
+    assert!(!agrees(0.5, 1.0) && !agrees(2.0, 1.0));
+}
+
+// FIGURE LINES
+
+#[test]
+fn garbled_figure_fails() {
+    let log = fs::read_to_string(case("garbled.log")).unwrap();
+    let err = figure(&log, "ron_n_ohm").unwrap_err().to_string();
+    assert!(err.contains("1.04537O+01"), "{err}");
+    assert_eq!(figure(&log, "qg_p_pc").unwrap(), 0.48115);
+}
+
+#[test]
+fn missing_figure_fails() {
+    let log = fs::read_to_string(case("missing.log")).unwrap();
+    let err = figure(&log, "qg_p_pc").unwrap_err().to_string();
+    assert!(err.contains("no line 'qg_p_pc = number'"), "{err}");
+    assert!(figure(&log, "ron_n_ohm").is_ok());
+}
+
+#[test]
+fn repeated_figure_fails() {
+    let log = "ron_n_ohm = 10.4\nron_n_ohm = 10.5\n";
+    assert!(figure(log, "ron_n_ohm").is_err());
+}
