@@ -39,7 +39,7 @@ print ron_n_ohm ron_p_ohm
 
 * two cycles, the gate rising in the second half of each; the second is measured
 let t_stop = 2 * period
-tran 1p $&t_stop 0 5p
+tran 1p $&t_stop 0 10p
 
 * tran makes a new current plot, so the window is set again in it
 let t_rise = 1.5 * period
