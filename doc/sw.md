@@ -1,0 +1,84 @@
+# The sw bench
+
+The sw bench (`benches/sw.sp`) measures the two switch cells of rect144 on their own. It gives the
+on-resistance of one device of the cross-coupled NMOS pair (swn), the on-resistance of the
+high-side PMOS (swp) and the charge that a driver must deliver to the swp gate in each carrier
+cycle. signoff runs it on the extracted netlists of swn and swp at every corner of the CI set. The
+deck is a plain ngspice deck that instantiates the cells by name and takes `vdd` and `fc` from the
+corner.
+
+## What is measured
+
+| figure | cell | bias | measurement |
+|---|---|---|---|
+| `ron_n_ohm` | swn | RFN at vdd, RFP at 50 mV, VSS at 0 | 50 mV over the current of the RFP source, operating point |
+| `ron_p_ohm` | swp | VOUT at vdd, G at 0, LEG at vdd - 50 mV | 50 mV over the current of the LEG source, operating point |
+| `qg_p_pc` | swp | LEG and VOUT at vdd, G switched between 0 and vdd at fc | integral of the gate current over the rising half of the second cycle |
+
+In the swn case MNP conducts with VGS = vdd, and MNN is off because its gate is RFP at 50 mV, so
+the RFP current is the channel current of one device. In the swp case VGS = -vdd and the n-well
+sits at VOUT as in the block.
+
+The gate of swp is driven by a chain of four HV inverters from an ideal pulse source (20 ps edges).
+The chain stands in for the drv cell until drv exists. It runs from VOUT, as drv will run from
+VDDD strapped to VOUT. The stages are tapered by three.
+
+| stage | sg13_hv_nmos W / L | sg13_hv_pmos W / L |
+|---|---|---|
+| 1 | 0.75 / 0.45 um | 1.5 / 0.4 um |
+| 2 | 2.25 / 0.45 um | 4.5 / 0.4 um |
+| 3 | 7 / 0.45 um | 14 / 0.4 um (2 fingers) |
+| 4 | 21 / 0.45 um (3 fingers) | 42 / 0.4 um (6 fingers) |
+
+On the schematic at tt 27 degC the gate rises in 190 ps (10 to 90 %) and falls in 180 ps, 0.65 ns
+after the pulse edge. The transient runs two carrier cycles with `method=gear`, one thread and a
+maximum step of 10 ps. The first cycle starts from the operating point, where the chain is static,
+and the second cycle is measured. Halving the maximum step to 5 ps moves `qg_p_pc` by
+0.002 % (tt_27), 0.011 % (ss_85) and 0.065 % (ff_m20) on the extracted view. One run takes 2.0 to
+3.4 CPU-s of ngspice on the extracted view and 0.2 CPU-s on the schematic.
+
+## Figures at the CI corners
+
+The figures below come from `signoff sim signoff/rect144.toml sw --corner CORNER` and the same
+command with `--schematic`, at commit 69118e8.
+
+| corner | `ron_n_ohm` | `ron_p_ohm` | `qg_p_pc` extracted | `qg_p_pc` schematic |
+|---|---|---|---|---|
+| tt_27 | 10.454 | 47.965 | 0.346 | 0.482 |
+| ss_85 | 14.041 | 62.509 | 0.333 | 0.461 |
+| ff_m20 | 8.003 | 37.36 | 0.362 | 0.506 |
+
+The on-resistances of the two views agree to all printed digits, because the extraction uses the
+default "c" parasitics and adds no series resistance. The gate charge of the extracted view is 28 %
+lower than that of the schematic. Magic writes every finger with `pre_layout=0`, and the kit's PSP
+parameters then shorten the charge length of the PMOS by 0.1 um (`dlq`) and its overlap by 24 nm
+(`lov`), which removes about 100 fF of gate capacitance at VGS = -2 V. The kit expects the
+extraction to add this back as gate-to-contact capacitance, but Magic adds 20 fF on G (6.2 fF to
+LEG, 12.9 fF to VOUT, 0.9 fF to VSS). We ran the one-device gate capacitance case below by hand with
+`pre_layout=0`. Its mean over the swing (149 fF) plus Magic's 20 fF, times vdd, gives 0.338 pC
+against the 0.346 pC of the bench. The extracted gate charge is therefore likely to be low. Against a
+prediction made from pre-layout tables, the sw_qg_p row would read about 0.72.
+
+## Second computations
+
+`tests/sw_bench.rs` runs the deck standalone through ngspice on the schematic netlists from
+`powrix emit`, at tt 27 degC with the corner's parameters, the kit's `.spiceinit` and
+`.lib cornerMOShv.lib mos_tt`. It compares each figure with a separate estimate and fails outside
+0.8 to 1.25 (a factor of 2 either way falls outside).
+
+| figure | bench | second computation | estimate | ratio |
+|---|---|---|---|---|
+| `ron_n_ohm` | 10.4537 | one sg13_hv_nmos (200 / 0.45 um, 20 fingers) at VDS = 50 mV, VGS = vdd, 50 mV over the device's `ids` | 10.4537 | 1.0000 |
+| `ron_p_ohm` | 47.9649 | one sg13_hv_pmos (150 / 0.4 um, 15 fingers) at VDS = -50 mV, VGS = -vdd, 50 mV over `ids` | 47.9649 | 1.0000 |
+| `qg_p_pc` | 0.4816 | mean gate capacitance times vdd, from the imaginary gate admittance at 1 MHz of one sg13_hv_pmos at VGS = 0, -0.5, -1, -1.5 and -2 V (trapezoid rule) | 0.4702 | 1.024 |
+
+The one-device on-resistances use the same model as the bench, so their agreement checks the
+bench's wiring (the measured device, the off device, the sign and the 50 mV), not the model. The
+gate capacitance rises from 139 fF with the switch off to 296 fF with it on. The oxide capacitance
+alone (4.97 fF/um2 from the kit's 6.945 nm, times 150 um x 0.4 um) gives 298 fF, close to the
+on-state value, or 0.60 pC at 2 V. The bench figure is lower because the gate spends part of its
+swing below threshold.
+
+The tests also hold the figure parser (`powrix::bench::figure`) to a garbled value
+(`tests/cases/sw/garbled.log`), a missing line (`tests/cases/sw/missing.log`) and a repeated name,
+each of which must fail.
