@@ -5,3 +5,4 @@ pub mod layout;
 pub mod netlist;
 pub mod pending;
 pub mod spec;
+pub mod spice;
