@@ -6,3 +6,4 @@ pub mod netlist;
 pub mod pending;
 pub mod spec;
 pub mod spice;
+pub mod tables;

@@ -4,7 +4,7 @@ use std::process::ExitCode;
 use anyhow::{bail, Result};
 use clap::{Parser, Subcommand};
 
-use powrix::{kit, layout, netlist, pending, spec::Spec};
+use powrix::{kit, layout, netlist, pending, spec::Spec, tables};
 
 #[derive(Parser)]
 #[command(name = "powrix", version, about = "Sizes, draws and signs off the rect144 active rectifier")]
@@ -19,8 +19,17 @@ enum Command {
     Tables {
         #[arg(long, default_value = "ihp-sg13g2")]
         kit: String,
-        #[arg(long, value_delimiter = ',')]
+        #[arg(long, value_delimiter = ',', required = true)]
         dev: Vec<String>,
+        /// Sections of cornerMOShv.lib, by short or full name
+        #[arg(long, value_delimiter = ',', default_value = "tt,ss,ff")]
+        corners: Vec<String>,
+        /// Tables land in OUT/KIT/DEVICE.csv
+        #[arg(long, default_value = "tables")]
+        out: PathBuf,
+        /// Parallel ngspice runs (default: the number of cores)
+        #[arg(long)]
+        jobs: Option<usize>,
     },
     /// Sizes the block from its specification and the device tables
     Size {
@@ -61,7 +70,29 @@ fn not_built(key: &str) -> Result<()> {
 
 fn run(cli: Cli) -> Result<()> {
     match cli.command {
-        Command::Tables { .. } => not_built("powrix:tables"),
+        Command::Tables { kit, dev, corners, out, jobs } => {
+            let kit = kit::Kit::open(&kit)?;
+            let mut devices = Vec::new();
+            for name in &dev {
+                let device = kit::device(name)?;
+                if !devices.contains(&device) {
+                    devices.push(device);
+                }
+            }
+            let mut sections = Vec::new();
+            for name in &corners {
+                sections.push(kit::corner_section(name)?);
+            }
+            let sections: Vec<&str> = kit::MOS_CORNERS.into_iter().filter(|c| sections.contains(c)).collect();
+            let jobs = match jobs {
+                Some(count) => count,
+                None => std::thread::available_parallelism().map_or(1, |n| n.get()),
+            };
+            for path in tables::build(&kit, &devices, &sections, jobs, &out)? {
+                println!("wrote {}", path.display());
+            }
+            Ok(())
+        }
         Command::Size { .. } => not_built("powrix:size"),
         Command::Verify { .. } => not_built("powrix:verify"),
         Command::Emit { block, out, spec, spice, gds, lef } => {

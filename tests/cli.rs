@@ -26,12 +26,6 @@ fn pending_row(key: &str) -> String {
 // STEPS NOT BUILT
 
 #[test]
-fn tables_prints_its_pending_row() {
-    let stderr = fails(&mut powrix(&["tables"]));
-    assert!(stderr.contains(&pending_row("powrix:tables")), "{stderr}");
-}
-
-#[test]
 fn size_prints_its_pending_row() {
     let stderr = fails(&mut powrix(&["size", "rect144"]));
     assert!(stderr.contains(&pending_row("powrix:size")), "{stderr}");

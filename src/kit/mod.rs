@@ -16,7 +16,7 @@ pub enum KitError {
     Missing(PathBuf),
     #[error("unknown device {0}; ihp-sg13g2 devices in powrix are {1}")]
     UnknownDevice(String, String),
-    #[error("unknown corner section {0}; cornerMOShv.lib sections are {1}")]
+    #[error("unknown corner section {0}; powrix uses the cornerMOShv.lib sections {1}")]
     UnknownCorner(String, String),
 }
 
