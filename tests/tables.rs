@@ -1,0 +1,465 @@
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+use std::time::Duration;
+
+use indicatif::ProgressBar;
+use powrix::bench::figure;
+use powrix::kit::{self, DeviceFacts, Kit};
+use powrix::spice;
+use powrix::tables::{Row, Sweep, COLUMNS, W_UM};
+
+const ROOT: &str = env!("CARGO_MANIFEST_DIR");
+
+fn case(name: &str) -> PathBuf {
+    Path::new(ROOT).join("tests/cases/tables").join(name)
+}
+
+fn kit() -> Kit {
+    Kit::open("ihp-sg13g2").expect("PDK_ROOT must name the folder that holds ihp-sg13g2")
+}
+
+fn nmos() -> &'static DeviceFacts {
+    kit::device("sg13_hv_nmos").unwrap()
+}
+
+fn pmos() -> &'static DeviceFacts {
+    kit::device("sg13_hv_pmos").unwrap()
+}
+
+fn sign(device: &DeviceFacts) -> f64 {
+    if device == nmos() {
+        1.0
+    } else {
+        -1.0
+    }
+}
+
+/// The rows of one sweep at minimum L, through the same code path as the command.
+fn sweep(device: &'static DeviceFacts, corner: &'static str, vds_v: f64) -> Vec<Row> {
+    Sweep { device, corner, l_um: device.min_l_um, vds_v }.run(&kit()).unwrap()
+}
+
+fn row_at(rows: &[Row], vgs_v: f64) -> (usize, &Row) {
+    rows.iter()
+        .enumerate()
+        .find(|(_, r)| (r.vgs_v - vgs_v).abs() < 1e-9)
+        .unwrap_or_else(|| panic!("no row at VGS = {vgs_v} V"))
+}
+
+fn error(table: f64, reference: f64) -> f64 {
+    table / reference - 1.0
+}
+
+fn agrees(table: f64, reference: f64, tolerance: f64) -> bool {
+    error(table, reference).abs() <= tolerance
+}
+
+// GM/ID AGAINST THE FINITE DIFFERENCE
+
+/// gm/ID from the central difference of ID over VGS at point k, both as magnitudes.
+fn gm_id_difference(rows: &[Row], k: usize) -> f64 {
+    let (below, above) = (&rows[k - 1], &rows[k + 1]);
+    let did = above.id_per_w_a_um - below.id_per_w_a_um;
+    let dvgs = above.vgs_v.abs() - below.vgs_v.abs();
+    did / dvgs / rows[k].id_per_w_a_um
+}
+
+#[test]
+fn gm_id_agrees_with_difference_of_id() {
+    for device in [nmos(), pmos()] {
+        for corner in kit::MOS_CORNERS {
+            let rows = sweep(device, corner, 1.0);
+
+            // strong inversion at |VGS| = 2 V, moderate inversion where gm/ID is nearest 10 /V
+            let (strong, _) = row_at(&rows, sign(device) * 2.0);
+            let moderate = (1..rows.len() - 1)
+                .min_by(|&a, &b| {
+                    let da = (rows[a].gm_id_per_v - 10.0).abs();
+                    let db = (rows[b].gm_id_per_v - 10.0).abs();
+                    da.total_cmp(&db)
+                })
+                .unwrap();
+            for k in [moderate, strong] {
+                let model = rows[k].gm_id_per_v;
+                let difference = gm_id_difference(&rows, k);
+                eprintln!(
+                    "{} {corner} VGS {:.3} V: gm/ID model {model:.4} /V, difference {difference:.4} /V, error {:+.3} %",
+                    device.model,
+                    rows[k].vgs_v,
+                    100.0 * error(model, difference)
+                );
+                assert!(agrees(model, difference, 0.02), "{} {corner} at VGS {}", device.model, rows[k].vgs_v);
+            }
+        }
+    }
+}
+
+// FT AND CGG AGAINST AC RUNS
+
+/// What two AC runs of one device give at a bias point (signed voltages): the gate capacitance
+/// from the imaginary part of the gate admittance at 1 MHz, and ft from the short-circuit current
+/// gain, extrapolated from 10 MHz at -20 dB/decade and read where |h21| crosses 1.
+struct Ac {
+    cgate_f: f64,
+    ft_extrapolated_hz: f64,
+    ft_crossing_hz: f64,
+}
+
+fn ac(device: &DeviceFacts, w_um: f64, fingers: u32, vgs_v: f64, vds_v: f64) -> Ac {
+    let kit = kit();
+    let deck = format!(
+        "gate admittance and current gain of {model}\n\
+         .lib {lib} mos_tt\n\
+         .temp 27\n\
+         X1 d1 g1 0 0 {model} w={w_um}u l={l}u ng={fingers}\n\
+         vd1 d1 0 {vds_v}\n\
+         vg1 g1 0 dc {vgs_v} ac 1\n\
+         X2 d2 g2 0 0 {model} w={w_um}u l={l}u ng={fingers}\n\
+         vd2 d2 0 {vds_v}\n\
+         vb2 b2 0 {vgs_v}\n\
+         lb2 b2 g2 1e6\n\
+         ig2 0 g2 dc 0 ac 1\n\
+         .control\n\
+         set num_threads=1\n\
+         ac dec 20 1meg 1t\n\
+         let cgate = -imag(i(vg1)) / (2 * pi * frequency)\n\
+         let h21 = mag(i(vd2))\n\
+         let fh21 = h21 * frequency\n\
+         meas ac cgate_f find cgate at=1meg\n\
+         meas ac ft_extrapolated_hz find fh21 at=10meg\n\
+         meas ac ft_crossing_hz when h21=1\n\
+         .endc\n\
+         .end\n",
+        model = device.model,
+        lib = kit.corner_lib().display(),
+        l = device.min_l_um,
+    );
+    let log = spice::run(&kit, &deck, &[]).unwrap().log;
+    Ac {
+        cgate_f: figure(&log, "cgate_f").unwrap(),
+        ft_extrapolated_hz: figure(&log, "ft_extrapolated_hz").unwrap(),
+        ft_crossing_hz: figure(&log, "ft_crossing_hz").unwrap(),
+    }
+}
+
+/// The table row and the AC runs at VGS = 2 V, VDS = 1 V (PMOS negative), minimum L, tt.
+fn bias_point(device: &'static DeviceFacts) -> (Row, Ac) {
+    let s = sign(device);
+    let rows = sweep(device, "mos_tt", 1.0);
+    let (_, row) = row_at(&rows, s * 2.0);
+    (row.clone(), ac(device, W_UM, 10, s * 2.0, s * 1.0))
+}
+
+fn ft_agrees(row: &Row, ac: &Ac) -> bool {
+    agrees(row.ft_hz, ac.ft_extrapolated_hz, 0.10)
+}
+
+fn cgg_agrees(row: &Row, ac: &Ac, w_um: f64) -> bool {
+    agrees(row.cgg_per_w_f_um, ac.cgate_f / w_um, 0.05)
+}
+
+#[test]
+fn ft_and_cgg_agree_with_ac_runs() {
+    for device in [nmos(), pmos()] {
+        let (row, ac) = bias_point(device);
+        eprintln!(
+            "{}: ft table {:.4e} Hz, AC extrapolated {:.4e} Hz (error {:+.2} %), |h21| = 1 at {:.4e} Hz ({:+.2} %)",
+            device.model,
+            row.ft_hz,
+            ac.ft_extrapolated_hz,
+            100.0 * error(row.ft_hz, ac.ft_extrapolated_hz),
+            ac.ft_crossing_hz,
+            100.0 * error(row.ft_hz, ac.ft_crossing_hz)
+        );
+        eprintln!(
+            "{}: Cgg/W table {:.4e} F/um, AC {:.4e} F/um (error {:+.2} %)",
+            device.model,
+            row.cgg_per_w_f_um,
+            ac.cgate_f / W_UM,
+            100.0 * error(row.cgg_per_w_f_um, ac.cgate_f / W_UM)
+        );
+        assert!(ft_agrees(&row, &ac), "{} ft", device.model);
+        assert!(cgg_agrees(&row, &ac, W_UM), "{} Cgg/W", device.model);
+    }
+}
+
+#[test]
+fn swapped_device_fails_the_ft_check() {
+    let (nmos_row, nmos_ac) = bias_point(nmos());
+    let (pmos_row, pmos_ac) = bias_point(pmos());
+    assert!(ft_agrees(&nmos_row, &nmos_ac) && ft_agrees(&pmos_row, &pmos_ac));
+    assert!(!ft_agrees(&nmos_row, &pmos_ac), "NMOS table against the PMOS AC run");
+    assert!(!ft_agrees(&pmos_row, &nmos_ac), "PMOS table against the NMOS AC run");
+}
+
+#[test]
+fn doubled_width_fails_the_cgg_check() {
+    for device in [nmos(), pmos()] {
+        let (row, _) = bias_point(device);
+        let s = sign(device);
+        let doubled = ac(device, 2.0 * W_UM, 20, s * 2.0, s * 1.0);
+        assert!(!cgg_agrees(&row, &doubled, W_UM), "{}: W of 20 um read as 10 um", device.model);
+        assert!(cgg_agrees(&row, &doubled, 2.0 * W_UM), "{}: W of 20 um", device.model);
+    }
+}
+
+#[test]
+fn nmos_sweep_read_as_pmos_fails() {
+    let data = fs::read_to_string(case("clean.dat")).unwrap();
+    let as_nmos = Sweep { device: nmos(), corner: "mos_tt", l_um: 0.45, vds_v: 0.05 };
+    assert_eq!(as_nmos.read(&data).unwrap().len(), 133);
+    let as_pmos = Sweep { device: pmos(), corner: "mos_tt", l_um: 0.40, vds_v: 0.05 };
+    let err = as_pmos.read(&data).unwrap_err().to_string();
+    assert!(err.contains("no vector @n.x1.nsg13_hv_pmos[ids]"), "{err}");
+}
+
+#[test]
+fn agreement_edges() {
+    assert!(agrees(1.019, 1.0, 0.02) && agrees(0.981, 1.0, 0.02));
+    assert!(!agrees(1.021, 1.0, 0.02) && !agrees(0.979, 1.0, 0.02));
+    assert!(agrees(1.049, 1.0, 0.05) && !agrees(1.051, 1.0, 0.05));
+    assert!(agrees(0.901, 1.0, 0.10) && !agrees(0.899, 1.0, 0.10));
+}
+
+// DATA FILES
+
+fn read_case(name: &str) -> String {
+    let data = fs::read_to_string(case(name)).unwrap();
+    let sweep = Sweep { device: nmos(), corner: "mos_tt", l_um: 0.45, vds_v: 0.05 };
+    format!("{:#}", sweep.read(&data).unwrap_err())
+}
+
+#[test]
+fn clean_data_gives_the_rows() {
+    let data = fs::read_to_string(case("clean.dat")).unwrap();
+    let sweep = Sweep { device: nmos(), corner: "mos_tt", l_um: 0.45, vds_v: 0.05 };
+    let rows = sweep.read(&data).unwrap();
+    let (_, row) = row_at(&rows, 2.0);
+    assert_eq!(row.corner, "tt");
+    assert!((row.id_per_w_a_um - 2.239685e-5).abs() < 1e-10);
+    assert!((row.ron_w_ohm_um.unwrap() - 0.05 / 2.239685e-4 * 10.0).abs() < 0.01);
+    let slow = Sweep { vds_v: 1.0, ..sweep };
+    assert!(slow.read(&data).unwrap().iter().all(|r| r.ron_w_ohm_um.is_none()));
+}
+
+#[test]
+fn data_one_point_short_fails() {
+    let err = read_case("short.dat");
+    assert!(err.contains("132 points, expected 133"), "{err}");
+}
+
+#[test]
+fn truncated_data_fails() {
+    let err = read_case("truncated.dat");
+    assert!(err.contains("line 62: 3 fields, expected 9"), "{err}");
+}
+
+#[test]
+fn garbled_data_fails() {
+    let err = read_case("garbled.dat");
+    assert!(err.contains("line 82: cannot read '2.239685197906708O-04'"), "{err}");
+}
+
+#[test]
+fn data_without_a_vector_fails() {
+    let err = read_case("missing.dat");
+    assert!(err.contains("no vector @n.x1.nsg13_hv_nmos[vth]"), "{err}");
+}
+
+#[test]
+fn data_off_the_vgs_grid_fails() {
+    let err = read_case("offgrid.dat");
+    assert!(err.contains("point 41: the sweep reads VGS = 1.0125 V where 1 V was set"), "{err}");
+}
+
+#[test]
+fn empty_data_fails() {
+    let sweep = Sweep { device: nmos(), corner: "mos_tt", l_um: 0.45, vds_v: 0.05 };
+    assert!(sweep.read("").is_err());
+}
+
+#[test]
+fn error_line_fails() {
+    let log = fs::read_to_string(case("error.out")).unwrap();
+    let err = spice::check_log(&log).unwrap_err().to_string();
+    assert!(err.contains("Error: unknown subckt"), "{err}");
+    assert!(spice::check_log(&fs::read_to_string(case("clean.out")).unwrap()).is_ok());
+}
+
+// WORKER POOL
+
+#[test]
+fn pool_keeps_the_order_of_the_items() {
+    let items: Vec<u64> = (0..12).collect();
+    let done = spice::pool(3, &items, &ProgressBar::hidden(), |&k| {
+        std::thread::sleep(Duration::from_millis(5 * (12 - k)));
+        Ok(k * k)
+    })
+    .unwrap();
+    assert_eq!(done, items.iter().map(|k| k * k).collect::<Vec<_>>());
+}
+
+#[test]
+fn pool_returns_the_first_failure() {
+    let items: Vec<u64> = (0..40).collect();
+    let err = spice::pool(2, &items, &ProgressBar::hidden(), |&k| {
+        if k == 3 || k == 4 {
+            anyhow::bail!("item {k} failed")
+        }
+        Ok(k)
+    })
+    .unwrap_err();
+    assert_eq!(err.to_string(), "item 3 failed");
+    assert!(spice::pool(0, &items, &ProgressBar::hidden(), |&k| Ok(k)).is_err());
+}
+
+// THE COMMAND
+
+fn powrix(args: &[&str]) -> Command {
+    let mut command = Command::new(env!("CARGO_BIN_EXE_powrix"));
+    command.args(args).current_dir(ROOT);
+    command
+}
+
+/// Runs powrix tables into a fresh folder that must stay without a table; returns the error text.
+fn fails(args: &[&str], setup: impl FnOnce(&mut Command)) -> String {
+    let out = tempfile::tempdir().unwrap();
+    let mut command = powrix(&["tables", "--out", out.path().to_str().unwrap()]);
+    command.args(args);
+    setup(&mut command);
+    let result = command.output().unwrap();
+    let stderr = String::from_utf8_lossy(&result.stderr).into_owned();
+    assert!(!result.status.success(), "exited 0; stderr: {stderr}");
+    let left: Vec<_> = fs::read_dir(out.path()).unwrap().collect();
+    assert!(left.is_empty(), "{} holds {left:?}", out.path().display());
+    stderr
+}
+
+const ONE_RUN: [&str; 8] = ["--kit", "ihp-sg13g2", "--dev", "sg13_hv_nmos", "--corners", "tt", "--jobs", "1"];
+
+fn fake_ngspice(name: &str) -> impl FnOnce(&mut Command) + '_ {
+    move |command| {
+        let path = std::env::var_os("PATH").unwrap_or_default();
+        let mut dirs = vec![case("bin")];
+        dirs.extend(std::env::split_paths(&path));
+        command.env("PATH", std::env::join_paths(dirs).unwrap()).env("POWRIX_FAKE_CASE", name);
+    }
+}
+
+#[test]
+fn unknown_kit_fails() {
+    let stderr = fails(&["--kit", "nokit", "--dev", "sg13_hv_nmos"], |_| {});
+    assert!(stderr.contains("unknown kit nokit"), "{stderr}");
+}
+
+#[test]
+fn unknown_device_fails() {
+    let stderr = fails(&["--dev", "sg13_hv_nmos,sg13_hv_nmoz"], |_| {});
+    assert!(stderr.contains("unknown device sg13_hv_nmoz"), "{stderr}");
+    assert!(stderr.contains("sg13_hv_pmos"), "{stderr}");
+}
+
+#[test]
+fn unknown_corner_fails() {
+    let stderr = fails(&["--dev", "sg13_hv_nmos", "--corners", "tt,tf"], |_| {});
+    assert!(stderr.contains("unknown corner section tf"), "{stderr}");
+    assert!(stderr.contains("mos_tt, mos_ss, mos_ff"), "{stderr}");
+}
+
+#[test]
+fn missing_pdk_root_fails() {
+    let stderr = fails(&["--dev", "sg13_hv_nmos"], |c| {
+        c.env_remove("PDK_ROOT");
+    });
+    assert!(stderr.contains("PDK_ROOT is not set"), "{stderr}");
+}
+
+#[test]
+fn zero_jobs_fails() {
+    let stderr = fails(&["--dev", "sg13_hv_nmos", "--corners", "tt", "--jobs", "0"], |_| {});
+    assert!(stderr.contains("jobs must be at least 1"), "{stderr}");
+}
+
+#[test]
+fn missing_ngspice_fails() {
+    let stderr = fails(&ONE_RUN, |c| {
+        c.env("PATH", "");
+    });
+    assert!(stderr.contains("sg13_hv_nmos mos_tt L = 0.45 um VDS = 0.05 V"), "{stderr}");
+    assert!(stderr.contains("ngspice is not on PATH"), "{stderr}");
+}
+
+#[test]
+fn run_printing_an_error_fails() {
+    let stderr = fails(&ONE_RUN, fake_ngspice("error"));
+    assert!(stderr.contains("sg13_hv_nmos mos_tt L = 0.45 um VDS = 0.05 V"), "{stderr}");
+    assert!(stderr.contains("ngspice printed 'Error: unknown subckt"), "{stderr}");
+}
+
+#[test]
+fn run_without_data_fails() {
+    let stderr = fails(&ONE_RUN, fake_ngspice("silent"));
+    assert!(stderr.contains("ngspice did not write sweep.dat"), "{stderr}");
+}
+
+#[test]
+fn truncated_output_fails() {
+    let stderr = fails(&ONE_RUN, fake_ngspice("truncated"));
+    assert!(stderr.contains("sg13_hv_nmos mos_tt L = 0.45 um VDS = 0.05 V: sweep.dat"), "{stderr}");
+    assert!(stderr.contains("line 62: 3 fields, expected 9"), "{stderr}");
+}
+
+#[test]
+fn garbled_output_fails() {
+    let stderr = fails(&ONE_RUN, fake_ngspice("garbled"));
+    assert!(stderr.contains("cannot read '2.239685197906708O-04'"), "{stderr}");
+}
+
+#[test]
+fn failing_device_leaves_no_table_of_the_other() {
+    // The clean NMOS data passes for every NMOS run and fails every PMOS run
+    let args = ["--dev", "sg13_hv_nmos,sg13_hv_pmos", "--corners", "tt", "--jobs", "1"];
+    let stderr = fails(&args, fake_ngspice("clean"));
+    assert!(stderr.contains("sg13_hv_pmos mos_tt L = 0.4 um VDS = -0.05 V"), "{stderr}");
+    assert!(stderr.contains("no vector @n.x1.nsg13_hv_pmos[ids]"), "{stderr}");
+}
+
+#[test]
+fn whole_command_rebuilds_the_committed_tables() {
+    let out = tempfile::tempdir().unwrap();
+    let args = [
+        "tables",
+        "--kit",
+        "ihp-sg13g2",
+        "--dev",
+        "sg13_hv_nmos,sg13_hv_pmos",
+        "--out",
+        out.path().to_str().unwrap(),
+        "--jobs",
+        "2",
+    ];
+    let result = powrix(&args).output().unwrap();
+    assert!(result.status.success(), "{}", String::from_utf8_lossy(&result.stderr));
+
+    for device in [nmos(), pmos()] {
+        let name = format!("ihp-sg13g2/{}.csv", device.model);
+        let built = fs::read_to_string(out.path().join(&name)).unwrap();
+        let mut lines = built.lines().skip_while(|line| line.starts_with('#'));
+        assert!(built.starts_with(&format!("# {} table written by powrix", device.model)));
+        assert!(built.contains("with: powrix tables --kit ihp-sg13g2"));
+        assert_eq!(lines.next().unwrap().split(',').collect::<Vec<_>>(), COLUMNS);
+
+        // 3 corners x 4 L x 3 VDS x 133 VGS
+        let rows: Vec<Vec<&str>> = lines.map(|line| line.split(',').collect()).collect();
+        assert_eq!(rows.len(), 3 * 4 * 3 * 133, "{name}");
+        for row in &rows {
+            assert_eq!(row.len(), COLUMNS.len(), "{row:?}");
+            let low_vds = row[2].trim_start_matches('-') == "0.05";
+            assert_eq!(row[9].is_empty(), !low_vds, "{row:?}");
+        }
+
+        let committed = fs::read_to_string(Path::new(ROOT).join("tables").join(&name)).unwrap();
+        assert!(committed == built, "tables/{name} differs from a rebuild");
+    }
+}
