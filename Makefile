@@ -19,6 +19,11 @@ tool:
 emit: tool
 	$(POWRIX) emit $(BLOCK) --spice --gds --lef $(BUILD)/
 
+# signoff compares these with the committed tables/
+.PHONY: tables
+tables: tool
+	$(POWRIX) tables --kit ihp-sg13g2 --dev sg13_hv_nmos,sg13_hv_pmos --out $(BUILD)/tables --jobs $(JOBS)
+
 unit:
 	cargo test --release --locked -j $(JOBS)
 
@@ -38,6 +43,8 @@ signoff: emit
 	  "SIGNOFF PASS "*|"SIGNOFF OPEN "*) echo "make test: $$last" ;; \
 	  *) echo "make test: signoff ended with '$$last'"; exit 1 ;; \
 	esac
+
+signoff: tables
 
 test: unit emit check-rings signoff
 

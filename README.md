@@ -37,6 +37,8 @@ left outside.
 
 | path | what |
 |---|---|
+| `tables/ihp-sg13g2/<device>.csv` | committed device tables (gm/ID, ID/W, ft, Cgg/W, gds/ID, Ron*W) |
+| `build/tables/ihp-sg13g2/<device>.csv` | the same tables rebuilt by `make test`, which signoff holds equal to the committed ones |
 | `build/rect144/sized.json` | the sized circuit |
 | `build/rect144/<cell>.spice` | netlist of each cell |
 | `build/rect144/<cell>.gds`, `<cell>.lef` | layout and abstract of each cell |
@@ -49,6 +51,7 @@ switch). Everything the plan holds that is not built yet is a row of `signoff/pe
 ## Commands
 
 ```
+powrix tables --kit ihp-sg13g2 --dev sg13_hv_nmos,sg13_hv_pmos   # device tables into tables/
 powrix emit rect144 --spice --gds --lef build/   # views of every cell from specs/rect144.toml
-powrix tables | size | verify                    # not built yet; each names its row in signoff/pending
+powrix size | verify                             # not built yet; each names its row in signoff/pending
 ```
