@@ -185,7 +185,7 @@ fn agreement_band_edges() {
 
 #[test]
 fn garbled_figure_fails() {
-    let log = fs::read_to_string(case("garbled.log")).unwrap();
+    let log = fs::read_to_string(case("garbled.out")).unwrap();
     let err = figure(&log, "ron_n_ohm").unwrap_err().to_string();
     assert!(err.contains("1.04537O+01"), "{err}");
     assert_eq!(figure(&log, "qg_p_pc").unwrap(), 0.48115);
@@ -193,7 +193,7 @@ fn garbled_figure_fails() {
 
 #[test]
 fn missing_figure_fails() {
-    let log = fs::read_to_string(case("missing.log")).unwrap();
+    let log = fs::read_to_string(case("missing.out")).unwrap();
     let err = figure(&log, "qg_p_pc").unwrap_err().to_string();
     assert!(err.contains("no line 'qg_p_pc = number'"), "{err}");
     assert!(figure(&log, "ron_n_ohm").is_ok());
