@@ -9,7 +9,7 @@ RINGS   := swn swp
 
 export PDK := ihp-sg13g2
 
-.PHONY: all tool emit test unit check-rings signoff clean
+.PHONY: all tool emit test unit misses check-rings signoff clean
 
 all: emit
 
@@ -26,6 +26,14 @@ tables: tool
 
 unit:
 	cargo test --release --locked -j $(JOBS)
+
+# The cases of doc/misses.md: printed, never gating
+misses:
+	@mkdir -p $(BUILD)
+	@if cargo test --release --locked -j $(JOBS) --features misses misses:: 2>&1 | tee $(BUILD)/misses.out | grep -E '^test .* (ok|FAILED)$$'; then :; fi
+	@ran=$$(grep -c -E '^test .* (ok|FAILED)$$' $(BUILD)/misses.out || true); \
+	if [ "$$ran" -eq 0 ]; then echo "misses: no listed case ran (see $(BUILD)/misses.out)"; exit 1; fi; \
+	echo "misses: $$(grep -c ' FAILED$$' $(BUILD)/misses.out || true) of $$ran listed cases fail (doc/misses.md)"
 
 # Checks the GDS as emit left it, without emitting first, so that a fault's build decides what is checked
 check-rings:
@@ -46,7 +54,7 @@ signoff: emit
 
 signoff: tables
 
-test: unit emit check-rings signoff
+test: misses unit emit check-rings signoff
 
 clean:
 	rm -rf $(BUILD)

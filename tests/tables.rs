@@ -463,3 +463,22 @@ fn whole_command_rebuilds_the_committed_tables() {
         assert!(committed == built, "tables/{name} differs from a rebuild");
     }
 }
+
+// LISTED MISSES
+
+/// The quasi-static ft of the table against the frequency where |h21| really crosses 1. The crossing
+/// reads 15 to 19 % higher, since the drain transcapacitance adds to gm there, so this case fails its
+/// 10 % bound and is listed in doc/misses.md.
+#[cfg(feature = "misses")]
+mod misses {
+    use super::*;
+
+    #[test]
+    fn ft_within_10_percent_of_the_unity_current_gain_crossing() {
+        for device in [nmos(), pmos()] {
+            let (row, ac) = bias_point(device);
+            let e = 100.0 * error(row.ft_hz, ac.ft_crossing_hz);
+            assert!(agrees(row.ft_hz, ac.ft_crossing_hz, 0.10), "{}: ft table against |h21| = 1, {e:+.2} %", device.model);
+        }
+    }
+}
