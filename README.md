@@ -9,12 +9,13 @@ sized circuit writes the SPICE netlists, the layouts (GDS) and the abstracts (LE
 ```
 make              # builds the tool and emits the views of rect144
 make check-rings  # the guard-ring check of the emitted swn and swp
-make test         # unit tests, emit, make check-rings, then signoff run signoff/rect144.toml
+make test         # listed misses, unit tests, emit, make check-rings, then signoff run signoff/rect144.toml
+make misses       # the failing cases of doc/misses.md, printed without failing
 ```
 
 `make check-rings` runs `scripts/check_rings.py` in `klayout -zz` on the GDS that `make emit` wrote.
-Every NMOS gate must lie inside a closed ptap ring and every PMOS gate inside a closed ntap ring in
-its own n-well. It prints a line for each ring and fails with "no guard ring", naming the devices
+Every NMOS gate must lie inside a closed ptap ring, and every PMOS gate inside a closed ntap ring in
+its own n-well with a closed ptap ring around that well. It prints a line for each ring and fails with "no guard ring", naming the devices
 left outside.
 
 `make test` passes when the last line of the sign-off is `SIGNOFF PASS` or `SIGNOFF OPEN`. Only
