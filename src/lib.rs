@@ -1,4 +1,5 @@
 pub mod design;
+pub mod extract;
 pub mod kit;
 pub mod layout;
 pub mod netlist;

@@ -4,7 +4,7 @@ use std::process::ExitCode;
 use anyhow::{bail, Result};
 use clap::{Parser, Subcommand};
 
-use powrix::{kit, layout, netlist, pending, spec::Spec};
+use powrix::{extract::merge, kit, layout, netlist, pending, spec::Spec};
 
 #[derive(Parser)]
 #[command(name = "powrix", version, about = "Sizes, draws and signs off the rect144 active rectifier")]
@@ -42,6 +42,12 @@ enum Command {
         #[arg(long)]
         lef: bool,
     },
+    /// Merges the parallel fingers of each device in Magic's extracted netlist
+    Merge {
+        input: PathBuf,
+        #[arg(short, long)]
+        output: PathBuf,
+    },
     /// Runs signoff on a set of corners
     Verify {
         block: String,
@@ -64,6 +70,16 @@ fn run(cli: Cli) -> Result<()> {
         Command::Tables { .. } => not_built("powrix:tables"),
         Command::Size { .. } => not_built("powrix:size"),
         Command::Verify { .. } => not_built("powrix:verify"),
+        Command::Merge { input, output } => {
+            let summary = merge::merge_file(&input, &output)?;
+            println!(
+                "{}: {} MOS instances merged into {}",
+                output.display(),
+                summary.mos_in,
+                summary.mos_out
+            );
+            Ok(())
+        }
         Command::Emit { block, out, spec, spice, gds, lef } => {
             let spec_path = spec.unwrap_or_else(|| PathBuf::from(format!("specs/{block}.toml")));
             let spec = Spec::read(&spec_path)?;
