@@ -36,10 +36,10 @@ fn device_lines_carry_nets_and_sizes() {
     let design = rect144();
     let swn = netlist::subckt(design.cell("swn").unwrap());
     let lines: Vec<&str> = swn.lines().collect();
-    assert_eq!(lines[1], "XMNP RFP RFN VSS VSS sg13_hv_nmos w=200u l=0.45u ng=20 m=1");
-    assert_eq!(lines[2], "XMNN RFN RFP VSS VSS sg13_hv_nmos w=200u l=0.45u ng=20 m=1");
+    assert_eq!(lines[1], "XMNP RFP RFN VSS VSS sg13_hv_nmos w=200u l=0.45u ng=10 m=1");
+    assert_eq!(lines[2], "XMNN RFN RFP VSS VSS sg13_hv_nmos w=200u l=0.45u ng=10 m=1");
     let swp = netlist::subckt(design.cell("swp").unwrap());
-    assert_eq!(swp.lines().nth(1).unwrap(), "XMP LEG G VOUT VOUT sg13_hv_pmos w=150u l=0.4u ng=15 m=1");
+    assert_eq!(swp.lines().nth(1).unwrap(), "XMP LEG G VOUT VOUT sg13_hv_pmos w=150u l=0.4u ng=8 m=1");
 }
 
 #[test]
@@ -49,8 +49,8 @@ fn doubled_width_shows() {
     device.w_um *= 2.0;
     device.ng *= 2;
     let swn = netlist::subckt(&design.cells[0]);
-    assert!(swn.lines().nth(1).unwrap().contains(" w=400u l=0.45u ng=40 "), "{swn}");
-    assert!(swn.lines().nth(2).unwrap().contains(" w=200u l=0.45u ng=20 "), "{swn}");
+    assert!(swn.lines().nth(1).unwrap().contains(" w=400u l=0.45u ng=20 "), "{swn}");
+    assert!(swn.lines().nth(2).unwrap().contains(" w=200u l=0.45u ng=10 "), "{swn}");
 }
 
 #[test]

@@ -105,9 +105,10 @@ fn garbled_file_fails() {
 // FINGERS
 
 #[test]
-fn finger_count_at_10_um() {
+fn finger_count_at_20_um() {
+    // 150 um splits into 8 fingers of 18.75 um, on the 5 nm grid
     let ng = fingers(default_spec());
-    assert_eq!(ng, [("MNP".into(), 20), ("MNN".into(), 20), ("MP".into(), 15)]);
+    assert_eq!(ng, [("MNP".into(), 10), ("MNN".into(), 10), ("MP".into(), 8)]);
 }
 
 #[test]
