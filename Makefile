@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 
 export PDK := ihp-sg13g2
 
-.PHONY: all tool emit test unit signoff clean
+.PHONY: all tool emit extracted test unit signoff clean
 
 all: emit
 
@@ -18,11 +18,22 @@ tool:
 emit: tool
 	$(POWRIX) emit $(BLOCK) --spice --gds --lef $(BUILD)/
 
+# Magic's netlists of the switches, then one instance a device; signoff judges the merged ones.
+# signoff extract refuses a configuration whose own extracted netlists do not exist yet, so Magic's
+# netlists come from a copy of the configuration without them.
+extracted: emit
+	@mkdir -p $(BUILD)
+	grep -v '^extracted *=' signoff/$(BLOCK).toml > $(BUILD)/$(BLOCK).magic.toml.tmp
+	mv $(BUILD)/$(BLOCK).magic.toml.tmp $(BUILD)/$(BLOCK).magic.toml
+	$(SIGNOFF) extract $(BUILD)/$(BLOCK).magic.toml swn swp
+	$(POWRIX) merge $(BUILD)/extracted/swn.spice -o $(BUILD)/$(BLOCK)/swn.merged.spice
+	$(POWRIX) merge $(BUILD)/extracted/swp.spice -o $(BUILD)/$(BLOCK)/swp.merged.spice
+
 unit:
 	cargo test --release --locked -j $(JOBS)
 
 # Only a last line SIGNOFF PASS is signed off; SIGNOFF OPEN means every miss is listed in signoff/pending.
-signoff: emit
+signoff: extracted
 	@mkdir -p $(BUILD)
 	$(SIGNOFF) run signoff/$(BLOCK).toml 2>&1 | tee $(BUILD)/signoff.out
 	@echo "---- signoff/pending: what is not met or not built yet"

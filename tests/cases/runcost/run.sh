@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Usage: run.sh NAME TMAX_PS NSETTLE NMEAS extracted|merged [TD PW VOUT0]
+# Usage: run.sh NAME TMAX_PS NSETTLE NMEAS extracted|extracted20|merged [TD PW VOUT0]
 # One run of the stand-in steady bench in build/runcost/NAME, one ngspice thread, timed by /usr/bin/time.
 set -euo pipefail
 cd "$(dirname "$0")/../../.."
@@ -13,8 +13,9 @@ dir=build/runcost/$name
 
 case "$variant" in
   extracted) swn=$here/swn.extracted.spice; swp=$here/swp.extracted.spice ;;
+  extracted20) swn=$here/swn.extracted20.spice; swp=$here/swp.extracted20.spice ;;
   merged) swn=build/rect144/swn.merged.spice; swp=build/rect144/swp.merged.spice ;;
-  *) echo "run.sh: variant must be extracted or merged, not $variant" >&2; exit 2 ;;
+  *) echo "run.sh: variant must be extracted, extracted20 or merged, not $variant" >&2; exit 2 ;;
 esac
 for f in "$swn" "$swp" "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit"; do
   [ -f "$f" ] || { echo "run.sh: $f is missing" >&2; exit 1; }
