@@ -60,11 +60,5 @@ if [ $status -ne 0 ] || grep -qiE '^(error|.*fatal)|failed|not found|no such' ru
   grep -iE 'error|fail|not found' run.log | head >&2
   exit 1
 fi
-user=$(awk -F': ' '/User time/ {print $2}' time.txt)
-sys=$(awk -F': ' '/System time/ {print $2}' time.txt)
-points=$(awk -F'= *' '/^Transient timepoints/ {print $2}' run.log)
-rejected=$(awk -F'= *' '/^Rejected timepoints/ {print $2}' run.log)
 echo "run $name: tmax ${tmax_ps} ps, $nsettle + $nmeas cycles, $variant, td $td, pw $pw, period $period"
-echo "cpu_s = $(python3 -c "print(round($user+$sys, 2))") (user $user, sys $sys)"
-echo "timepoints = $points, rejected = ${rejected:-?}"
-grep '^RESULT' run.log | sed 's/^RESULT //'
+"$OLDPWD/$here/summary.sh" .
