@@ -34,6 +34,8 @@ make test     # unit tests, then signoff run signoff/rect144.toml
 | `build/rect144/sized.json` | the sized circuit |
 | `build/rect144/<cell>.spice` | netlist of each cell |
 | `build/rect144/<cell>.gds`, `<cell>.lef` | layout and abstract of each cell |
+| `build/extracted/<cell>.spice` | Magic's netlist of each switch cell, one instance a finger |
+| `build/rect144/<cell>.merged.spice` | the netlist that signoff judges, with the fingers of each device merged |
 | `build/signoff/rect144/report.json` | the sign-off report, with each tool's script and log |
 | `build/signoff.out` | what the last `make test` printed from signoff |
 
@@ -44,5 +46,7 @@ switch). Everything the plan holds that is not built yet is a row of `signoff/pe
 
 ```
 powrix emit rect144 --spice --gds --lef build/   # views of every cell from specs/rect144.toml
+powrix merge build/extracted/swn.spice -o build/rect144/swn.merged.spice
+                                                 # one instance a device in Magic's netlist (make extracted)
 powrix tables | size | verify                    # not built yet; each names its row in signoff/pending
 ```
