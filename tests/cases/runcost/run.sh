@@ -6,6 +6,8 @@ cd "$(dirname "$0")/../../.."
 
 name=$1 tmax_ps=$2 nsettle=$3 nmeas=$4 variant=$5
 td=${6:-3} pw=${7:-7} vout0=${8:-2.054}
+method=${METHOD:-gear}
+case "$method" in gear|trap) ;; *) echo "run.sh: METHOD must be gear or trap, not $method" >&2; exit 2 ;; esac
 : "${PDK_ROOT:?PDK_ROOT must name the folder that holds ihp-sg13g2}"
 export PDK=ihp-sg13g2
 here=tests/cases/runcost
@@ -46,7 +48,7 @@ done
 period=$(python3 -c "print(1/144e6)")
 t1=$(python3 -c "print($nsettle/144e6)")
 t2=$(python3 -c "print(($nsettle+$nmeas)/144e6)")
-sed -e "s|@TD@|$td|; s|@PW@|$pw|; s|@VOUT0@|$vout0|" \
+sed -e "s|@TD@|$td|; s|@PW@|$pw|; s|@VOUT0@|$vout0|; s|^\.options method=gear$|.options method=$method|" \
     -e "s|@TMAX@|${tmax_ps}p|g; s|@TSTOP@|$t2|; s|@TSTART@|$t1|; s|@T1@|$t1|g; s|@T2@|$t2|g" \
     -e "s|@ICHSAVE@|$save|; s|@ICH@|$sum|; s|@NMEAS@|$nmeas|" \
     -e "s|@WAVES@|${WAVES:+wrdata waves.txt v(rfp) v(rfn) v(out) v(xdut.ga) v(xdut.gb) i(vmout) ich v(xdut.q) v(xdut.xdlya.x) v(xdut.pna)}|" \
@@ -60,5 +62,5 @@ if [ $status -ne 0 ] || grep -qiE '^(error|.*fatal)|failed|not found|no such' ru
   grep -iE 'error|fail|not found' run.log | head >&2
   exit 1
 fi
-echo "run $name: tmax ${tmax_ps} ps, $nsettle + $nmeas cycles, $variant, td $td, pw $pw, period $period"
+echo "run $name: tmax ${tmax_ps} ps, $nsettle + $nmeas cycles, $variant, $method, td $td, pw $pw, period $period"
 "$OLDPWD/$here/summary.sh" .
