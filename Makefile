@@ -9,7 +9,7 @@ RINGS   := swn swp
 
 export PDK := ihp-sg13g2
 
-.PHONY: all tool emit test unit misses check-rings signoff clean
+.PHONY: all tool emit tables extracted test unit misses check-rings signoff clean
 
 all: emit
 
@@ -20,9 +20,19 @@ emit: tool
 	$(POWRIX) emit $(BLOCK) --spice --gds --lef $(BUILD)/
 
 # signoff compares these with the committed tables/
-.PHONY: tables
 tables: tool
 	$(POWRIX) tables --kit ihp-sg13g2 --dev sg13_hv_nmos,sg13_hv_pmos --out $(BUILD)/tables --jobs $(JOBS)
+
+# Magic's netlists of the switches, then one instance a device; signoff judges the merged ones.
+# signoff extract refuses a configuration whose own extracted netlists do not exist yet, so Magic's
+# netlists come from a copy of the configuration without them.
+extracted: emit
+	@mkdir -p $(BUILD)
+	grep -v '^extracted *=' signoff/$(BLOCK).toml > $(BUILD)/$(BLOCK).magic.toml.tmp
+	mv $(BUILD)/$(BLOCK).magic.toml.tmp $(BUILD)/$(BLOCK).magic.toml
+	$(SIGNOFF) extract $(BUILD)/$(BLOCK).magic.toml swn swp
+	$(POWRIX) merge $(BUILD)/extracted/swn.spice -o $(BUILD)/$(BLOCK)/swn.merged.spice
+	$(POWRIX) merge $(BUILD)/extracted/swp.spice -o $(BUILD)/$(BLOCK)/swp.merged.spice
 
 unit:
 	cargo test --release --locked -j $(JOBS)
@@ -41,7 +51,7 @@ check-rings:
 	klayout -zz -r scripts/check_rings.py -rd gds="$(RINGS:%=$(BUILD)/$(BLOCK)/%.gds)"
 
 # Only a last line SIGNOFF PASS is signed off; SIGNOFF OPEN means every miss is listed in signoff/pending.
-signoff: emit
+signoff: extracted
 	@mkdir -p $(BUILD)
 	$(SIGNOFF) run signoff/$(BLOCK).toml 2>&1 | tee $(BUILD)/signoff.out
 	@echo "---- signoff/pending: what is not met or not built yet"

@@ -1,5 +1,6 @@
 pub mod bench;
 pub mod design;
+pub mod extract;
 pub mod kit;
 pub mod layout;
 pub mod netlist;
