@@ -3,7 +3,9 @@
 The sw bench (`benches/sw.sp`) measures the two switch cells of rect144 on their own. It gives the
 on-resistance of one device of the cross-coupled NMOS pair (swn), the on-resistance of the
 high-side PMOS (swp) and the charge that a driver must deliver to the swp gate in each carrier
-cycle. signoff runs it on the extracted netlists of swn and swp at every corner of the CI set. The
+cycle. signoff runs it on the extracted netlists of swn and swp (Magic's, with the fingers of each
+device merged by `powrix merge`). Its three rows hold at tt_27 only, so `signoff run` simulates that
+corner, and the other CI corners below come from `signoff sim`. The
 deck is a plain ngspice deck that instantiates the cells by name and takes `vdd` and `fc` from the
 corner.
 
@@ -40,37 +42,38 @@ and the second cycle is measured. Halving the maximum step to 5 ps moves `qg_p_p
 ## Figures at the CI corners
 
 The figures below come from `signoff sim signoff/rect144.toml sw --corner CORNER` and the same
-command with `--schematic`, at commit 69118e8.
+command with `--schematic`, at commit a33f939 (20 um fingers, 10 in each swn device and 8 in swp).
 
 | corner | `ron_n_ohm` | `ron_p_ohm` | `qg_p_pc` extracted | `qg_p_pc` schematic |
 |---|---|---|---|---|
-| tt_27 | 10.454 | 47.965 | 0.346 | 0.482 |
-| ss_85 | 14.041 | 62.509 | 0.333 | 0.461 |
-| ff_m20 | 8.003 | 37.36 | 0.362 | 0.506 |
+| tt_27 | 10.401 | 48.458 | 0.338 | 0.481 |
+| ss_85 | 13.943 | 63.078 | 0.326 | 0.461 |
+| ff_m20 | 7.979 | 37.795 | 0.355 | 0.505 |
 
 The on-resistances of the two views agree to all printed digits, because the extraction uses the
-default "c" parasitics and adds no series resistance. The gate charge of the extracted view is 28 %
+default "c" parasitics and adds no series resistance. The gate charge of the extracted view is 30 %
 lower than that of the schematic. Magic writes every finger with `pre_layout=0`, and the kit's PSP
 parameters then shorten the charge length of the PMOS by 0.1 um (`dlq`) and its overlap by 24 nm
 (`lov`), which removes about 100 fF of gate capacitance at VGS = -2 V. The kit expects the
 extraction to add this back as gate-to-contact capacitance, but Magic adds 20 fF on G (6.2 fF to
-LEG, 12.9 fF to VOUT, 0.9 fF to VSS). We ran the one-device gate capacitance case below by hand with
-`pre_layout=0`. Its mean over the swing (149 fF) plus Magic's 20 fF, times vdd, gives 0.338 pC
+LEG, 12.9 fF to VOUT, 0.9 fF to VSS). A one-device run of the gate capacitance case below with `pre_layout=0`
+(at 10 um fingers, commit 69118e8) gives a mean over the swing (149 fF) plus Magic's 20 fF, times vdd, gives 0.338 pC
 against the 0.346 pC of the bench. The extracted gate charge is therefore likely to be low. Against a
-prediction made from pre-layout tables, the sw_qg_p row would read about 0.72.
+prediction made from pre-layout tables, the sw_qg_p row would read about 0.70, outside its band.
 
 ## Second computations
 
 `tests/sw_bench.rs` runs the deck standalone through ngspice on the schematic netlists from
 `powrix emit`, at tt 27 degC with the corner's parameters, the kit's `.spiceinit` and
 `.lib cornerMOShv.lib mos_tt`. It compares each figure with a separate estimate and fails outside
-0.8 to 1.25 (a factor of 2 either way falls outside).
+0.8 to 1.25 (a factor of 2 either way falls outside). The numbers below come from
+`cargo test --release --test sw_bench -- --nocapture` at commit a33f939.
 
 | figure | bench | second computation | estimate | ratio |
 |---|---|---|---|---|
-| `ron_n_ohm` | 10.4537 | one sg13_hv_nmos (200 / 0.45 um, 20 fingers) at VDS = 50 mV, VGS = vdd, 50 mV over the device's `ids` | 10.4537 | 1.0000 |
-| `ron_p_ohm` | 47.9649 | one sg13_hv_pmos (150 / 0.4 um, 15 fingers) at VDS = -50 mV, VGS = -vdd, 50 mV over `ids` | 47.9649 | 1.0000 |
-| `qg_p_pc` | 0.4816 | mean gate capacitance times vdd, from the imaginary gate admittance at 1 MHz of one sg13_hv_pmos at VGS = 0, -0.5, -1, -1.5 and -2 V (trapezoid rule) | 0.4702 | 1.024 |
+| `ron_n_ohm` | 10.4005 | one sg13_hv_nmos (200 / 0.45 um, 10 fingers) at VDS = 50 mV, VGS = vdd, 50 mV over the device's `ids` | 10.4005 | 1.0000 |
+| `ron_p_ohm` | 48.4585 | one sg13_hv_pmos (150 / 0.4 um, 8 fingers) at VDS = -50 mV, VGS = -vdd, 50 mV over `ids` | 48.4585 | 1.0000 |
+| `qg_p_pc` | 0.4807 | mean gate capacitance times vdd, from the imaginary gate admittance at 1 MHz of one sg13_hv_pmos at VGS = 0, -0.5, -1, -1.5 and -2 V (trapezoid rule) | 0.4695 | 1.024 |
 
 The one-device on-resistances use the same model as the bench, so their agreement checks the
 bench's wiring (the measured device, the off device, the sign and the 50 mV), not the model. The
@@ -80,5 +83,5 @@ on-state value, or 0.60 pC at 2 V. The bench figure is lower because the gate sp
 swing below threshold.
 
 The tests also hold the figure parser (`powrix::bench::figure`) to a garbled value
-(`tests/cases/sw/garbled.log`), a missing line (`tests/cases/sw/missing.log`) and a repeated name,
+(`tests/cases/sw/garbled.out`), a missing line (`tests/cases/sw/missing.out`) and a repeated name,
 each of which must fail.
