@@ -32,8 +32,11 @@ First review of the plan
      - blocks release 1
      - ``method=gear`` in every configuration (``[spice] options`` of ``signoff/rect144.toml``),
        windowed net charge, and a second measurement from the channel currents.
-     - gear is set in ``signoff/rect144.toml``. Open: the step-halving run and the channel-current
-       comparison need the steady bench.
+     - gear is set in ``signoff/rect144.toml``. The step-halving runs and the channel-current
+       comparison were made on the run-cost stand-in (``doc/runcost.md``, section "Halved time
+       step"): PCE, VCE and the pin qrev hold their bounds at 50 ps, while ripple moves by up to
+       2.4 % and the channel qrev by up to 0.38 points, and the two qrev figures differ by 1.4 to 1.8
+       points. Open on the real block: the steady bench (row ``rect144:spec:qrev``).
    * - R3
      - The rectifier may stall at the passive level (1.35 V at 2.2 V drive), where the control is
        2.4 times slower and the first pulses return more charge than they deliver.
@@ -45,7 +48,11 @@ First review of the plan
      - The CI budget did not close (139 to 160 CPU-minutes against 100).
      - blocks release 1
      - Short bench forms in CI, a ceiling of 120 PSP instances, 8 samples in CI.
-     - open: the run-cost measurement on a stand-in netlist comes with the second piece of work.
+     - The run-cost measurement on the stand-in netlist (``doc/runcost.md``): 0.86 to 1.16
+       CPU-s per instance per simulated us with gear at 50 ps. The 120-instance ceiling holds only
+       with ``powrix merge`` (111 instances against 143 and 177 unmerged). A short run takes 0.62
+       CPU-min and a full one 3.3 to 3.6 CPU-min before the controller search. The CI run itself
+       (``.ci/run``) records the rest of the budget.
    * - R5
      - Halving the NMOS switch moves PCE by about one point, so the fault may pass spec:pce.
      - costs days
@@ -88,7 +95,8 @@ its rule is written below and its row in ``signoff/pending`` names it.
        codes, and the bench controller searches each leg apart. The pins of rect144 grow to
        TD_A, TD_B, PW_A, PW_B, FON_A, FON_B, FOFF_A and FOFF_B.
      - open: the 8-sample qrev row at tt_27 (row ``rect144:spec:qrev_mc8``) with the per-leg
-       search.
+       search. Note that the two extra code DACs add about 22 instances to the 111 of the run-cost
+       stand-in, over the ceiling of 120, unless the DACs are made smaller (``doc/runcost.md``).
    * - S2
      - No bench runs the controller from the cold-start state, and reach_pct can compare a stuck
        output with itself. At ss_85 with the tt reset codes, a late turn-on reads as "early" and the
@@ -106,4 +114,6 @@ its rule is written below and its row in ``signoff/pending`` names it.
      - Rule: qrev is computed from each switch's channel current, or from the pin current less the
        measured gate and junction displacement charge, at every corner and sample and on the
        extracted view.
-     - open: the steady bench (row ``rect144:spec:qrev``).
+     - open: the steady bench (row ``rect144:spec:qrev``). The run-cost stand-in already shows the
+       effect at tt_27: 3.3 to 3.5 % at the pin against 4.7 to 5.2 % from the channel currents
+       (``doc/runcost.md``).
