@@ -28,6 +28,6 @@ plants it with `make emit` as the build and `make check-rings` as the command, w
 "no guard ring". We also ran the kit's DRC on the patched layout
 (`signoff run signoff/rect144.toml --only drc` in a patched copy, commit 93f1540). It failed on
 rule LU.b alone (N+Activ in PWell further than 20 um from a substrate tie), with two markers in
-swn at (27.42, 7.24) and (9.52, 7.24) um. So the kit's latch-up rules see a missing ring around
-this cell, but only because swn is wider than 40 um. A narrower group without its ring could pass
-them, and the ring check does not depend on that.
+swn at (27.42, 7.24) and (9.52, 7.24) um. In this cell no other substrate tie remains, so the kit's latch-up rule sees the missing
+ring too. A group with another tie within 20 um would pass LU.b without its ring, while the ring
+check still fails it.
