@@ -8,6 +8,8 @@ sized circuit writes the SPICE netlists, the layouts (GDS) and the abstracts (LE
 
 ```
 make              # builds the tool and emits the views of rect144
+make tables       # device tables into build/tables (signoff compares them with tables/)
+make extracted    # Magic's netlists of swn and swp, with the fingers of each device merged
 make check-rings  # the guard-ring check of the emitted swn and swp
 make test         # listed misses, unit tests, emit, make check-rings, then signoff run signoff/rect144.toml
 make misses       # the failing cases of doc/misses.md, printed without failing
@@ -15,8 +17,8 @@ make misses       # the failing cases of doc/misses.md, printed without failing
 
 `make check-rings` runs `scripts/check_rings.py` in `klayout -zz` on the GDS that `make emit` wrote.
 Every NMOS gate must lie inside a closed ptap ring, and every PMOS gate inside a closed ntap ring in
-its own n-well with a closed ptap ring around that well. It prints a line for each ring and fails with "no guard ring", naming the devices
-left outside.
+its own n-well with a closed ptap ring around that well. It prints a line for each ring and fails
+with "no guard ring", naming the devices left outside (doc/rings.md).
 
 `make test` passes when the last line of the sign-off is `SIGNOFF PASS` or `SIGNOFF OPEN`. Only
 `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every check that failed is listed in
@@ -50,6 +52,14 @@ left outside.
 
 The cells drawn so far are `swn` (the cross-coupled NMOS pair) and `swp` (one high-side PMOS
 switch). Everything the plan holds that is not built yet is a row of `signoff/pending`.
+
+| note | what it holds |
+|---|---|
+| doc/design_review.rst | the findings of the plan's review with the test or run that covers each |
+| doc/runcost.md | the simulation cost of the steady bench on a stand-in of the block, and the finger width |
+| doc/sw.md | the sw bench and its second computations |
+| doc/rings.md | the guard rings, their check and its fault |
+| doc/misses.md | the test cases that fail today and stay in |
 
 ## Commands
 
