@@ -37,7 +37,7 @@ into its folder, `.lib cornerMOShv.lib mos_tt` and 27 degC. The output is pre-ch
 to 2.054 V, the settled level found in a 60 + 5 cycle run, so ten settling cycles reach steady
 state (the mean output of the last five cycles of that run agreed to 0.4 mV).
 
-The codes were set by hand to TD = 3 and PW = 7. Each swp gate then goes low within about 0.05 ns
+The stand-in runs with the fixed codes TD = 3 and PW = 7, which the bench sets without a search. Each swp gate then goes low within about 0.05 ns
 of its leg rising above VOUT and rises about 0.15 ns after the leg falls below it, once a cycle.
 The output settles at 2.054 V, with PCE near 60 % and the pin-based qrev near 3.4 %. The
 stand-in need not meet the specification, but it does switch as the block will.
