@@ -10,6 +10,7 @@ rect144 stand-in, steady bench for the run-cost measurement
 * OPERATING POINT (tt_27 params)
 .param fc=144e6 vamp=2.5 rsrc=20 rload=2000
 .param tdcode=@TD@ pwcode=@PW@ vbit=2.0
+.csparam rsrc_ohm={rsrc} rload_ohm={rload} fc_hz={fc}
 
 * Floating differential source with half the series resistance in each leg
 Vsrc sp sn sin(0 {vamp} {fc})
@@ -45,7 +46,7 @@ Cfoff foff 0 5f
 
 .control
 set num_threads=1
-save v(rfp) v(rfn) v(out) v(xdut.ga) v(xdut.gb) i(vinp) i(vinn) i(vmout) i(vsa) i(vsd) v(xdut.q) v(xdut.xdlya.x) v(xdut.pna) @ICHSAVE@
+save v(sp) v(sn) v(rfp) v(rfn) v(out) v(xdut.ga) v(xdut.gb) i(vinp) i(vinn) i(vmout) i(vsa) i(vsd) v(xdut.q) v(xdut.xdlya.x) v(xdut.pna) @ICHSAVE@
 tran @TMAX@ @TSTOP@ @TSTART@ @TMAX@
 rusage all
 
@@ -72,6 +73,15 @@ meas tran ga_min min v(xdut.ga) from=@T1@ to=@T2@
 meas tran ga_max max v(xdut.ga) from=@T1@ to=@T2@
 meas tran gb_min min v(xdut.gb) from=@T1@ to=@T2@
 
+* SECOND COMPUTATIONS
+* Input power from the source side: source power less the loss in the series resistance
+let psrc = (v(sp) - v(sn))*i(vinp)
+let pseries = (i(vinp)*i(vinp) + i(vinn)*i(vinn))*rsrc_ohm/2
+meas tran psrc_avg avg psrc from=@T1@ to=@T2@
+meas tran pseries_avg avg pseries from=@T1@ to=@T2@
+* Load current and the supply currents drawn from the output node, for the charge balance
+meas tran iload_avg avg v(out) from=@T1@ to=@T2@
+
 let pce = 100*pload_avg/pin_avg
 let vce = vout_avg/vin_peak
 let ripple = 1000*(vout_max - vout_min)
@@ -97,6 +107,15 @@ echo "RESULT idrv_ua = $&idrv"
 echo "RESULT ga_min_v = $&ga_min"
 echo "RESULT ga_max_v = $&ga_max"
 echo "RESULT gb_min_v = $&gb_min"
+
+* The pins' input power against the source's, and the net pin charge per cycle against the
+* charge that the load and the supplies draw from the output node in a cycle
+let pin_balance = pin_avg/(psrc_avg - pseries_avg)
+let qnet = (qfwd - qrev)/@NMEAS@
+let qdrawn = (iload_avg/rload_ohm + ibias_avg + idrv_avg)/fc_hz
+let q_balance = qnet/qdrawn
+echo "RESULT pin_balance = $&pin_balance"
+echo "RESULT q_balance = $&q_balance"
 @WAVES@
 .endc
 .end
