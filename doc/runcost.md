@@ -115,6 +115,23 @@ The merge moves the figures less than the halved step does. At 25 ps in the full
 netlist gives PCE 0.29 % lower, the same VCE and ripple within 0.05 %, and qrev 0.03 points lower
 than Magic's 20 um netlist.
 
+## Second computations
+
+Two balances check the bench's own measurements. The input power at the pins is computed again
+from the source side, as the source's power less the loss in the two 10 Ohm resistors, and the
+ratio of the two is printed as `pin_balance`. The net charge through the VOUT pin in a cycle
+(forward less reverse) is compared with the charge that the load, VDDA and VDDD draw from the
+output node in a cycle, as `q_balance`. A factor of 2 in either power, a reverse charge counted
+with the wrong sign (7 % here) or a window that misses part of the cycle moves these ratios far
+from 1.
+
+`tests/cases/runcost/run.sh chk_s50 50 10 40 merged` at commit bfbda61 gave `pin_balance = 1`
+(to the six printed digits) and `q_balance = 1.00181`, with PCE 60.113 %, pin qrev 3.400 % and
+10.66 pC of forward charge a cycle, the same figures as run m20_s50. The load drew 1.027 mA,
+VDDA 98 uA and VDDD 355 uA. The first balance follows from the circuit's own equations, so it
+checks the formula of the pin power, not the simulator. The second one ties the two charge
+windows to the load current.
+
 ## Rate
 
 The rate is CPU seconds over the PSP instance count and the simulated time (0.347 us in the
