@@ -108,6 +108,18 @@ fn sized_json_failing_check_is_refused() {
     design.cells[0].devices[0].ng = 0;
     let dir = tempfile::tempdir().unwrap();
     let path = dir.path().join("sized.json");
-    design.write_json(&path).unwrap();
+    assert!(design.write_json(&path).is_err());
+    std::fs::write(&path, serde_json::to_string(&design).unwrap()).unwrap();
     assert!(Design::read_json(&path).is_err());
+}
+
+#[test]
+fn a_design_of_another_kit_is_refused_and_not_written() {
+    let mut design = rect144();
+    design.kit = "nokit".into();
+    assert!(design.check().unwrap_err().to_string().contains("nokit"));
+    let dir = tempfile::tempdir().unwrap();
+    let path = dir.path().join("sized.json");
+    assert!(design.write_json(&path).is_err());
+    assert!(!path.exists());
 }

@@ -144,3 +144,17 @@ fn bad_port_and_device_names_fail() {
     design.cells[0].devices[0].name = "M=1".into();
     assert!(emit_error(&design).contains("device"));
 }
+
+#[test]
+fn a_net_named_0_fails() {
+    let mut design = rect144();
+    design.cells[0].devices[0].nets.s = "0".into();
+    let text = emit_error(&design);
+    assert!(text.contains("swn") && text.contains("global ground"), "{text}");
+
+    // A name that only begins with 0 is an ordinary net
+    let mut design = rect144();
+    design.cells[0].devices[0].nets.s = "0A".into();
+    let dir = tempfile::tempdir().unwrap();
+    assert!(netlist::emit(&design, dir.path()).is_ok());
+}

@@ -147,6 +147,9 @@ impl Design {
 
     /// Structural checks: unique names, known ports, positive sizes, rings around known devices.
     pub fn check(&self) -> Result<()> {
+        if self.kit != crate::kit::KIT_NAME {
+            bail!(crate::kit::KitError::UnknownKit(self.kit.clone()));
+        }
         let mut cells = BTreeSet::new();
         for cell in &self.cells {
             if !cells.insert(cell.name.as_str()) {
@@ -179,6 +182,7 @@ impl Design {
     }
 
     pub fn write_json(&self, path: &Path) -> Result<()> {
+        self.check()?;
         let text = serde_json::to_string_pretty(self)?;
         crate::spec::write_atomic(path, text.as_bytes())
     }

@@ -23,14 +23,22 @@ pub fn check_names(cell: &Cell) -> Result<()> {
         }
         Ok(())
     };
+    // Node 0 is ngspice's global ground, so a net of that name would short to every other cell's
+    let net = |what: &str, name: &str| -> Result<()> {
+        token(what, name)?;
+        if name == "0" {
+            bail!("cell {:?}: {what} name \"0\" is the simulator's global ground", cell.name);
+        }
+        Ok(())
+    };
     token("cell", &cell.name)?;
     for p in &cell.ports {
-        token("port", &p.name)?;
+        net("port", &p.name)?;
     }
     for d in &cell.devices {
         token("device", &d.name)?;
         for n in [&d.nets.d, &d.nets.g, &d.nets.s, &d.nets.b] {
-            token("net", n)?;
+            net("net", n)?;
         }
     }
     Ok(())
