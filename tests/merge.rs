@@ -33,7 +33,7 @@ fn two_fingers_merge() {
     assert_eq!(summary, Summary { mos_in: 2, mos_out: 1 });
     assert_eq!(
         devices(&text),
-        ["X0 A G B VSS sg13_hv_nmos ad=5.3p pd=31.06u as=3.8p ps=20.76u w=20u l=0.45u pre_layout=0 ng=2"]
+        ["X0 A G B VSS sg13_hv_nmos ad=5.3p pd=31.06u as=3.8p ps=20.76u w=20u l=0.45u pre_layout=1 ng=2"]
     );
 }
 
@@ -87,7 +87,7 @@ fn magic_netlist_of_swp_becomes_one_device_with_ports_and_wiring_kept() {
     assert_eq!(subckt(&text), ".subckt swp LEG G VOUT VSS");
     assert_eq!(
         devices(&text),
-        ["X0 LEG G VOUT VOUT sg13_hv_pmos ad=30p pd=166u as=30p ps=166u w=150u l=0.4u pre_layout=0 ng=15"]
+        ["X0 LEG G VOUT VOUT sg13_hv_pmos ad=30p pd=166u as=30p ps=166u w=150u l=0.4u pre_layout=1 ng=15"]
     );
     let caps = |t: &str| t.lines().filter(|l| l.starts_with('C')).map(str::to_string).collect::<Vec<_>>();
     assert_eq!(caps(&text).len(), 6);
@@ -190,4 +190,15 @@ fn cli_fails_on_missing_input() {
     assert!(!run.status.success());
     assert!(String::from_utf8_lossy(&run.stderr).contains("no_such_file.spice"));
     assert!(!target.exists());
+}
+
+#[test]
+fn merged_devices_keep_the_models_estimate_of_the_gate_parasitics() {
+    // Magic writes pre_layout=0 on every finger; a lone finger is rewritten the same way
+    let (text, _) = merge::merge_text("X0 A G B VSS sg13_hv_nmos w=20u l=0.45u pre_layout=0\n").unwrap();
+    assert_eq!(devices(&text), ["X0 A G B VSS sg13_hv_nmos w=20u l=0.45u pre_layout=1 ng=1"]);
+    let source = std::fs::read_to_string(case("runcost/swn.extracted20.spice")).unwrap();
+    assert!(source.contains("pre_layout=0"));
+    let (text, _) = merge::merge_text(&source).unwrap();
+    assert!(!text.contains("pre_layout=0"), "{text}");
 }

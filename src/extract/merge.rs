@@ -281,6 +281,10 @@ fn merged_line(fingers: &[(Mos, usize, String)]) -> Result<String, ParseError> {
             "ad" => scaled(on_drain[0], 1e-12, "p"),
             "ps" => scaled(on_source[1], 1e-6, "u"),
             "pd" => scaled(on_drain[1], 1e-6, "u"),
+            // Magic writes pre_layout=0, with which the kit's models drop the gate-to-contact
+            // fringe and part of the overlap (about 100 fF of swp's gate) for the extractor to add.
+            // Magic adds only the wiring, so the merged device keeps the models' own estimate.
+            "pre_layout" => "1".to_string(),
             _ => v.clone(),
         };
         write!(out, " {k}={value}").unwrap();
