@@ -231,6 +231,11 @@ netlists. Note that `signoff extract` refuses a configuration whose `extracted` 
 yet, so the Makefile extracts with a copy of the configuration without those lines
 (`build/rect144.magic.toml`).
 
+Since commit 09927f7 the merged devices carry `pre_layout=1` in place of Magic's `pre_layout=0`, so
+that the kit's models keep their own estimate of the gate-to-contact fringe and overlap, which
+Magic does not extract (`doc/sw.md`). The merged runs in the tables above (m20) were made before
+that change, with `pre_layout=0`.
+
 At commit 5b2f80f, `signoff run signoff/rect144.toml --only drc,lvs,pex,lef` passed with the merged
 netlists (lvs "2 devices and 3 ports match" for swn and "1 devices and 4 ports match" for swp,
 pex 131.9 fF and 51.6 fF of wiring). To check that signoff reads them, we changed the merged swp

@@ -41,25 +41,31 @@ and the second cycle is measured. Halving the maximum step to 5 ps moves `qg_p_p
 
 ## Figures at the CI corners
 
-The figures below come from `signoff sim signoff/rect144.toml sw --corner CORNER` and the same
-command with `--schematic`, at commit a33f939 (20 um fingers, 10 in each swn device and 8 in swp).
+The figures below come from `signoff sim signoff/rect144.toml sw --corner CORNER` at commit 09927f7
+(20 um fingers, 10 in each swn device and 8 in swp), and from the same command with `--schematic`
+at commit a33f939 (the schematic is the same at both).
 
 | corner | `ron_n_ohm` | `ron_p_ohm` | `qg_p_pc` extracted | `qg_p_pc` schematic |
 |---|---|---|---|---|
-| tt_27 | 10.401 | 48.458 | 0.338 | 0.481 |
-| ss_85 | 13.943 | 63.078 | 0.326 | 0.461 |
-| ff_m20 | 7.979 | 37.795 | 0.355 | 0.505 |
+| tt_27 | 10.401 | 48.458 | 0.513 | 0.481 |
+| ss_85 | 13.943 | 63.078 | 0.493 | 0.461 |
+| ff_m20 | 7.979 | 37.795 | 0.538 | 0.505 |
 
 The on-resistances of the two views agree to all printed digits, because the extraction uses the
-default "c" parasitics and adds no series resistance. The gate charge of the extracted view is 30 %
-lower than that of the schematic. Magic writes every finger with `pre_layout=0`, and the kit's PSP
-parameters then shorten the charge length of the PMOS by 0.1 um (`dlq`) and its overlap by 24 nm
-(`lov`), which removes about 100 fF of gate capacitance at VGS = -2 V. The kit expects the
-extraction to add this back as gate-to-contact capacitance, but Magic adds 20 fF on G (6.2 fF to
-LEG, 12.9 fF to VOUT, 0.9 fF to VSS). A one-device run of the gate capacitance case below with `pre_layout=0`
-(at 10 um fingers, commit 69118e8) gives a mean over the swing (149 fF) plus Magic's 20 fF, times vdd, gives 0.338 pC
-against the 0.346 pC of the bench. The extracted gate charge is therefore likely to be low. Against a
-prediction made from pre-layout tables, the sw_qg_p row would read about 0.70, outside its band.
+default "c" parasitics and adds no series resistance. The extracted gate charge is 0.032 pC above
+the schematic's at each corner, which is Magic's 16 fF of gate wiring (4.7 fF to LEG, 11.0 fF to
+VOUT, 0.6 fF to VSS) times vdd.
+
+Magic writes every finger with `pre_layout=0`. With it, the kit's PSP parameters shorten the charge
+length of the PMOS by 0.1 um (`dlq`) and its overlap by 24 nm (`lov`), and drop the outer fringe
+(`cfrw`), which removes about 100 fF of gate capacitance at VGS = -2 V. The kit leaves these
+device-level parasitics to the extractor, but Magic adds only the wiring. At commit a33f939, with
+Magic's `pre_layout=0` kept, the extracted `qg_p_pc` read 0.338 pC at tt_27, 30 % under the
+schematic, and a one-device run with `pre_layout=0` plus Magic's wiring (at 10 um fingers, commit
+69118e8) gave 0.338 pC against the bench's 0.346 pC at that commit. `powrix merge` therefore writes
+`pre_layout=1` on the merged devices, so that the models' own estimate of these parasitics stands
+and Magic's wiring comes on top. Where the two overlap (gate poly to the source and drain Metal1),
+the extracted view counts some of the 16 fF twice, which errs on the side of more gate charge.
 
 ## Second computations
 
