@@ -115,5 +115,6 @@ its rule is written below and its row in ``signoff/pending`` names it.
        measured gate and junction displacement charge, at every corner and sample and on the
        extracted view.
      - open: the steady bench (row ``rect144:spec:qrev``). The run-cost stand-in already shows the
-       effect at tt_27: 3.3 to 3.5 % at the pin against 4.7 to 5.2 % from the channel currents
+       effect at tt_27: 3.3 to 3.5 % at the pin against 4.7 to 5.2 % from the channel currents, and
+       1.55 % against 4.54 % once the merged switches keep the models' gate parasitics
        (``doc/runcost.md``).

@@ -234,7 +234,12 @@ yet, so the Makefile extracts with a copy of the configuration without those lin
 Since commit 09927f7 the merged devices carry `pre_layout=1` in place of Magic's `pre_layout=0`, so
 that the kit's models keep their own estimate of the gate-to-contact fringe and overlap, which
 Magic does not extract (`doc/sw.md`). The merged runs in the tables above (m20) were made before
-that change, with `pre_layout=0`.
+that change, with `pre_layout=0`. The same short run at 50 ps with the merged netlists of
+commit 09927f7 (`tests/cases/runcost/run.sh m20p1_s50 50 10 40 merged`, 42.2 CPU-s, 7 559 time
+points) gave PCE 57.69 %, VCE 0.8614, ripple 40.57 mV, pin qrev 1.55 % and channel qrev 4.54 %.
+The larger gate charge costs 2.4 points of PCE, and it widens the gap between the two qrev
+figures to 3.0 points, since more gate charge reaches the VOUT pin at each turn-off (second
+review, S3).
 
 At commit 5b2f80f, `signoff run signoff/rect144.toml --only drc,lvs,pex,lef` passed with the merged
 netlists (lvs "2 devices and 3 ports match" for swn and "1 devices and 4 ports match" for swp,
