@@ -148,6 +148,44 @@ fn ron_agrees_with_one_device() {
     }
 }
 
+/// Ron*W of the committed table at tt, minimum L, |VDS| = 0.05 V and |VGS| = vdd, over the width.
+fn ron_from_table(model: &str, w_um: f64, l_um: f64, vdd: f64) -> f64 {
+    let text = fs::read_to_string(root(&format!("tables/ihp-sg13g2/{model}.csv"))).unwrap();
+    let mut lines = text.lines().filter(|l| !l.starts_with('#'));
+    let header: Vec<&str> = lines.next().unwrap().split(',').collect();
+    let col = |name: &str| header.iter().position(|h| *h == name).unwrap();
+    let rows: Vec<Vec<&str>> = lines.map(|l| l.split(',').collect()).collect();
+    let number = |row: &Vec<&str>, name: &str| -> f64 { row[col(name)].parse().unwrap() };
+    let found: Vec<&Vec<&str>> = rows
+        .iter()
+        .filter(|r| {
+            r[col("corner")] == "tt"
+                && (number(r, "l_um") - l_um).abs() < 1e-6
+                && (number(r, "vds_v").abs() - 0.05).abs() < 1e-6
+                && (number(r, "vgs_v").abs() - vdd).abs() < 1e-6
+        })
+        .collect();
+    assert_eq!(found.len(), 1, "{model}: one table row at L {l_um} um, VGS {vdd} V");
+    number(found[0], "ron_w_ohm_um") / w_um
+}
+
+#[test]
+fn ron_agrees_with_the_device_tables() {
+    // The tables hold 10 um devices of 1 um fingers, so this also spans the finger geometry
+    let setup = setup();
+    let bench = bench_log(&setup);
+    let design = Spec::read(&root("specs/rect144.toml")).unwrap().design();
+    let nmos = design.cell("swn").unwrap().device("MNP").unwrap().clone();
+    let pmos = design.cell("swp").unwrap().device("MP").unwrap().clone();
+    for (name, model, d) in [("ron_n_ohm", "sg13_hv_nmos", nmos), ("ron_p_ohm", "sg13_hv_pmos", pmos)] {
+        let measured = figure(&bench, name).unwrap();
+        let estimate = ron_from_table(model, d.w_um, d.l_um, setup.vdd);
+        eprintln!("{name}: bench {measured:.4}, table {estimate:.4}, ratio {:.4}", measured / estimate);
+        assert!(agrees(measured, estimate), "{name}: bench {measured}, table {estimate}");
+        assert!(!agrees(measured, 2.0 * estimate) && !agrees(2.0 * measured, estimate));
+    }
+}
+
 #[test]
 fn gate_charge_agrees_with_cgate_times_vdd() {
     let setup = setup();

@@ -80,9 +80,13 @@ the extracted view counts some of the 16 fF twice, which errs on the side of mor
 | `ron_n_ohm` | 10.4005 | one sg13_hv_nmos (200 / 0.45 um, 10 fingers) at VDS = 50 mV, VGS = vdd, 50 mV over the device's `ids` | 10.4005 | 1.0000 |
 | `ron_p_ohm` | 48.4585 | one sg13_hv_pmos (150 / 0.4 um, 8 fingers) at VDS = -50 mV, VGS = -vdd, 50 mV over `ids` | 48.4585 | 1.0000 |
 | `qg_p_pc` | 0.4807 | mean gate capacitance times vdd, from the imaginary gate admittance at 1 MHz of one sg13_hv_pmos at VGS = 0, -0.5, -1, -1.5 and -2 V (trapezoid rule) | 0.4695 | 1.024 |
+| `ron_n_ohm` | 10.4005 | the committed table `tables/ihp-sg13g2/sg13_hv_nmos.csv` (tt, L 0.45 um, VDS 0.05 V, VGS 2.0 V): Ron*W of 2232 Ohm um over 200 um | 11.1623 | 0.932 |
+| `ron_p_ohm` | 48.4585 | the committed table of sg13_hv_pmos (tt, L 0.4 um, VDS -0.05 V, VGS -2.0 V): Ron*W of 6542 Ohm um over 150 um | 43.6129 | 1.111 |
 
 The one-device on-resistances use the same model as the bench, so their agreement checks the
 bench's wiring (the measured device, the off device, the sign and the 50 mV), not the model. The
+tables hold 10 um devices in 1 um fingers, so the comparison with them also spans the finger
+geometry (diffusion and fringe at the finger ends); it is within 7 % (NMOS) and 11 % (PMOS). The
 gate capacitance rises from 139 fF with the switch off to 296 fF with it on. The oxide capacitance
 alone (4.97 fF/um2 from the kit's 6.945 nm, times 150 um x 0.4 um) gives 298 fF, close to the
 on-state value, or 0.60 pC at 2 V. The bench figure is lower because the gate spends part of its
