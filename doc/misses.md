@@ -5,4 +5,4 @@ outcome without failing CI. Each one is a known weakness with its reason.
 
 | case | where | what fails | why |
 |---|---|---|---|
-| ft within 10 % of the unity current-gain crossing | `tests/tables.rs`, `misses::ft_within_10_percent_of_the_unity_current_gain_crossing` | The table's ft (gm / 2 pi Cgg) lies 15.6 % (PMOS) to 18.5 % (NMOS) below the frequency where the AC short-circuit current gain crosses 1, at VGS = 2 V, VDS = 1 V, minimum L, tt. | The drain transcapacitance adds to gm at the crossing (about 11 fF at 17 GHz against about 21 fF of Cgg), so the crossing is not the quasi-static ft. The gating test compares with the current gain extrapolated from 10 MHz at -20 dB/decade, which agrees within 0.1 %. |
+| ft within 10 % of the unity current-gain crossing | `tests/tables.rs`, `misses::ft_within_10_percent_of_the_unity_current_gain_crossing` | The frequency where the AC short-circuit current gain crosses 1 reads 18.5 % (NMOS) and 15.6 % (PMOS) above the table's ft (gm / 2 pi Cgg), at VGS = 2 V, VDS = 1 V, minimum L, tt. | The drain transcapacitance adds to gm at the crossing (about 11 fF at 17 GHz against about 21 fF of Cgg), so the crossing is not the quasi-static ft. The gating test compares with the current gain extrapolated from 10 MHz at -20 dB/decade, which agrees within 0.1 %. |
