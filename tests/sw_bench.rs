@@ -3,6 +3,8 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 
 use powrix::bench::figure;
+use powrix::kit::Kit;
+use powrix::spice;
 use powrix::spec::Spec;
 
 const ROOT: &str = env!("CARGO_MANIFEST_DIR");
@@ -85,13 +87,9 @@ fn emit_cells(dir: &Path) -> Vec<PathBuf> {
         .collect()
 }
 
-/// Runs a deck through ngspice in a folder of its own, with the kit's .spiceinit; returns the log.
+/// Runs a deck with the corner's set-up and the cells' netlists through powrix's ngspice runner.
 fn ngspice(deck: &Path, cells: &[PathBuf], setup: &Setup) -> String {
-    let pdk_root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the kit's install");
-    let dir = tempfile::tempdir().unwrap();
-    let spiceinit = Path::new(&pdk_root).join("ihp-sg13g2/libs.tech/ngspice/.spiceinit");
-    fs::copy(&spiceinit, dir.path().join(".spiceinit")).unwrap_or_else(|e| panic!("{}: {e}", spiceinit.display()));
-
+    let kit = Kit::open("ihp-sg13g2").expect("PDK_ROOT must name the kit's install");
     let text = fs::read_to_string(deck).unwrap();
     let (title, body) = text.split_once('\n').unwrap();
     let mut run = format!("{title}\n{}", setup.lines);
@@ -99,21 +97,10 @@ fn ngspice(deck: &Path, cells: &[PathBuf], setup: &Setup) -> String {
         run += &format!(".include {}\n", cell.display());
     }
     run += body;
-    fs::write(dir.path().join("run.sp"), run).unwrap();
-
-    let out = Command::new("ngspice")
-        .args(["-b", "run.sp"])
-        .current_dir(dir.path())
-        .env("PDK", "ihp-sg13g2")
-        .output()
-        .expect("ngspice must be installed");
-    let log = format!(
-        "{}{}",
-        String::from_utf8_lossy(&out.stdout),
-        String::from_utf8_lossy(&out.stderr)
-    );
-    assert!(out.status.success(), "ngspice failed on {}:\n{log}", deck.display());
-    log
+    match spice::run(&kit, &run, &[]) {
+        Ok(out) => out.log,
+        Err(e) => panic!("ngspice on {}: {e:#}", deck.display()),
+    }
 }
 
 fn bench_log(setup: &Setup) -> String {
