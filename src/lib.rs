@@ -1,6 +1,7 @@
 pub mod bench;
 pub mod design;
 pub mod extract;
+pub mod files;
 pub mod kit;
 pub mod layout;
 pub mod netlist;

@@ -184,7 +184,7 @@ impl Design {
     pub fn write_json(&self, path: &Path) -> Result<()> {
         self.check()?;
         let text = serde_json::to_string_pretty(self)?;
-        crate::spec::write_atomic(path, text.as_bytes())
+        crate::files::write_atomic(path, text.as_bytes())
     }
 
     pub fn read_json(path: &Path) -> Result<Design> {

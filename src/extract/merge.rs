@@ -5,7 +5,7 @@ use std::path::Path;
 use anyhow::{bail, Context, Result};
 use thiserror::Error;
 
-use crate::spec::write_atomic;
+use crate::files::write_atomic;
 
 /// MOS subcircuits whose parallel fingers are merged; other instances pass through.
 pub const MOS_MODELS: [&str; 4] = ["sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"];

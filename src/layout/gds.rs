@@ -5,7 +5,7 @@ use anyhow::{anyhow, bail, Result};
 use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef, GdsTextElem, GdsUnits};
 
 use crate::kit::Layer;
-use crate::spec::write_atomic;
+use crate::files::write_atomic;
 
 use super::geom::{Drawing, Rect};
 

@@ -8,7 +8,7 @@ use lef21::{
 };
 
 use crate::design::{Cell, Direction};
-use crate::spec::write_atomic;
+use crate::files::write_atomic;
 
 use super::geom::{Drawing, Metal, Rect, DBU_PER_UM};
 

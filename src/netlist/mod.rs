@@ -4,7 +4,7 @@ use std::path::Path;
 use anyhow::{bail, Result};
 
 use crate::design::{Cell, Design};
-use crate::spec::write_atomic;
+use crate::files::write_atomic;
 
 /// Engineering notation of a length in um, as the kit's models take it ("200u", "0.45u").
 pub fn um(value: f64) -> String {

@@ -5,7 +5,7 @@ use anyhow::{bail, Context, Result};
 use indicatif::{ProgressBar, ProgressStyle};
 
 use crate::kit::{DeviceFacts, Kit, Polarity, KIT_NAME};
-use crate::spec::write_atomic;
+use crate::files::write_atomic;
 use crate::spice;
 
 // SWEEP GRID
