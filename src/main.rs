@@ -24,7 +24,11 @@ enum Command {
         /// Sections of cornerMOShv.lib, by short or full name
         #[arg(long, value_delimiter = ',', default_value = "tt,ss,ff")]
         corners: Vec<String>,
-        /// Tables land in OUT/KIT/DEVICE.csv
+        /// Temperatures in degC, -40 to 125, the range of the kit's models
+        #[arg(long, value_delimiter = ',', default_value = "27", allow_hyphen_values = true)]
+        temps: Vec<String>,
+        /// Tables land in OUT/KIT/DEVICE.csv at 27 degC and in OUT/KIT/temp_T/DEVICE.csv at another
+        /// temperature T, a minus written m (temp_85, temp_m20)
         #[arg(long, default_value = "tables")]
         out: PathBuf,
         /// Parallel ngspice runs (default: the number of cores)
@@ -76,7 +80,9 @@ fn not_built(key: &str) -> Result<()> {
 
 fn run(cli: Cli) -> Result<()> {
     match cli.command {
-        Command::Tables { kit, dev, corners, out, jobs } => {
+        Command::Tables { kit, dev, corners, temps, out, jobs } => {
+            // before anything else, so that a refused temperature runs no sweep
+            let temps = tables::parse_temps(&temps)?;
             let kit = kit::Kit::open(&kit)?;
             let mut devices = Vec::new();
             for name in &dev {
@@ -94,7 +100,7 @@ fn run(cli: Cli) -> Result<()> {
                 Some(count) => count,
                 None => std::thread::available_parallelism().map_or(1, |n| n.get()),
             };
-            for path in tables::build(&kit, &devices, &sections, jobs, &out)? {
+            for path in tables::build(&kit, &devices, &sections, &temps, jobs, &out)? {
                 println!("wrote {}", path.display());
             }
             Ok(())

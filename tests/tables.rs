@@ -7,7 +7,7 @@ use indicatif::ProgressBar;
 use powrix::bench::figure;
 use powrix::kit::{self, DeviceFacts, Kit};
 use powrix::spice;
-use powrix::tables::{Row, Sweep, COLUMNS, W_UM};
+use powrix::tables::{check_temp, Row, Sweep, COLUMNS, MAX_TEMP_C, MIN_TEMP_C, TEMP_C, W_UM};
 
 const ROOT: &str = env!("CARGO_MANIFEST_DIR");
 
@@ -37,7 +37,7 @@ fn sign(device: &DeviceFacts) -> f64 {
 
 /// The rows of one sweep at minimum L, through the same code path as the command.
 fn sweep(device: &'static DeviceFacts, corner: &'static str, vds_v: f64) -> Vec<Row> {
-    Sweep { device, corner, l_um: device.min_l_um, vds_v }.run(&kit()).unwrap()
+    Sweep { device, corner, temp_c: TEMP_C, l_um: device.min_l_um, vds_v }.run(&kit()).unwrap()
 }
 
 fn row_at(rows: &[Row], vgs_v: f64) -> (usize, &Row) {
@@ -207,9 +207,9 @@ fn doubled_width_fails_the_cgg_check() {
 #[test]
 fn nmos_sweep_read_as_pmos_fails() {
     let data = fs::read_to_string(case("clean.dat")).unwrap();
-    let as_nmos = Sweep { device: nmos(), corner: "mos_tt", l_um: 0.45, vds_v: 0.05 };
+    let as_nmos = Sweep { device: nmos(), corner: "mos_tt", temp_c: TEMP_C, l_um: 0.45, vds_v: 0.05 };
     assert_eq!(as_nmos.read(&data).unwrap().len(), 133);
-    let as_pmos = Sweep { device: pmos(), corner: "mos_tt", l_um: 0.40, vds_v: 0.05 };
+    let as_pmos = Sweep { device: pmos(), corner: "mos_tt", temp_c: TEMP_C, l_um: 0.40, vds_v: 0.05 };
     let err = as_pmos.read(&data).unwrap_err().to_string();
     assert!(err.contains("no vector @n.x1.nsg13_hv_pmos[ids]"), "{err}");
 }
@@ -226,14 +226,14 @@ fn agreement_edges() {
 
 fn read_case(name: &str) -> String {
     let data = fs::read_to_string(case(name)).unwrap();
-    let sweep = Sweep { device: nmos(), corner: "mos_tt", l_um: 0.45, vds_v: 0.05 };
+    let sweep = Sweep { device: nmos(), corner: "mos_tt", temp_c: TEMP_C, l_um: 0.45, vds_v: 0.05 };
     format!("{:#}", sweep.read(&data).unwrap_err())
 }
 
 #[test]
 fn clean_data_gives_the_rows() {
     let data = fs::read_to_string(case("clean.dat")).unwrap();
-    let sweep = Sweep { device: nmos(), corner: "mos_tt", l_um: 0.45, vds_v: 0.05 };
+    let sweep = Sweep { device: nmos(), corner: "mos_tt", temp_c: TEMP_C, l_um: 0.45, vds_v: 0.05 };
     let rows = sweep.read(&data).unwrap();
     let (_, row) = row_at(&rows, 2.0);
     assert_eq!(row.corner, "tt");
@@ -275,7 +275,7 @@ fn data_off_the_vgs_grid_fails() {
 
 #[test]
 fn empty_data_fails() {
-    let sweep = Sweep { device: nmos(), corner: "mos_tt", l_um: 0.45, vds_v: 0.05 };
+    let sweep = Sweep { device: nmos(), corner: "mos_tt", temp_c: TEMP_C, l_um: 0.45, vds_v: 0.05 };
     assert!(sweep.read("").is_err());
 }
 
@@ -406,7 +406,7 @@ fn run_without_data_fails() {
 #[test]
 fn truncated_output_fails() {
     let stderr = fails(&ONE_RUN, fake_ngspice("truncated"));
-    assert!(stderr.contains("sg13_hv_nmos mos_tt L = 0.45 um VDS = 0.05 V: sweep.dat"), "{stderr}");
+    assert!(stderr.contains("sg13_hv_nmos mos_tt L = 0.45 um VDS = 0.05 V, 27 degC: sweep.dat"), "{stderr}");
     assert!(stderr.contains("line 62: 3 fields, expected 9"), "{stderr}");
 }
 
@@ -448,6 +448,8 @@ fn whole_command_rebuilds_the_committed_tables() {
         let mut lines = built.lines().skip_while(|line| line.starts_with('#'));
         assert!(built.starts_with(&format!("# {} table written by powrix", device.model)));
         assert!(built.contains("with: powrix tables --kit ihp-sg13g2"));
+        assert!(!built.lines().next().unwrap().contains("--temps"), "27 degC is the default");
+        assert!(built.lines().nth(1).unwrap().contains(", 27 degC,"));
         assert_eq!(lines.next().unwrap().split(',').collect::<Vec<_>>(), COLUMNS);
 
         // 3 corners x 4 L x 3 VDS x 133 VGS
@@ -461,6 +463,136 @@ fn whole_command_rebuilds_the_committed_tables() {
 
         let committed = fs::read_to_string(Path::new(ROOT).join("tables").join(&name)).unwrap();
         assert!(committed == built, "tables/{name} differs from a rebuild");
+    }
+    assert_eq!(files_under(out.path()).len(), 2, "only the two tables at 27 degC");
+}
+
+// TEMPERATURES
+
+/// Every file under a folder, as paths relative to it, sorted.
+fn files_under(root: &Path) -> Vec<PathBuf> {
+    let mut found = Vec::new();
+    let mut dirs = vec![root.to_path_buf()];
+    while let Some(dir) = dirs.pop() {
+        for entry in fs::read_dir(&dir).unwrap() {
+            let path = entry.unwrap().path();
+            if path.is_dir() {
+                dirs.push(path);
+            } else {
+                found.push(path.strip_prefix(root).unwrap().to_path_buf());
+            }
+        }
+    }
+    found.sort();
+    found
+}
+
+/// Runs powrix tables on the fake ngspice's clean NMOS data into a fresh folder and returns it.
+fn builds(args: &[&str]) -> tempfile::TempDir {
+    let out = tempfile::tempdir().unwrap();
+    let mut command = powrix(&["tables", "--out", out.path().to_str().unwrap()]);
+    command.args(args);
+    fake_ngspice("clean")(&mut command);
+    let result = command.output().unwrap();
+    assert!(result.status.success(), "{}", String::from_utf8_lossy(&result.stderr));
+    out
+}
+
+#[test]
+fn temperature_range_edges() {
+    assert_eq!((MIN_TEMP_C, MAX_TEMP_C), (-40.0, 125.0));
+    for temp_c in [MIN_TEMP_C, MIN_TEMP_C + 0.5, MAX_TEMP_C - 0.5, MAX_TEMP_C] {
+        assert_eq!(check_temp(temp_c).unwrap(), temp_c, "{temp_c} degC");
+    }
+    for temp_c in [MIN_TEMP_C - 0.5, MAX_TEMP_C + 0.5, f64::NAN, f64::INFINITY] {
+        assert!(check_temp(temp_c).is_err(), "{temp_c} degC");
+    }
+}
+
+#[test]
+fn temperatures_outside_the_range_fail_before_any_sweep() {
+    // Without ngspice on PATH a sweep would fail on that; the refusal must come first
+    for temp in ["-40.5", "125.5", "-41", "126", "27,130"] {
+        let args = ["--dev", "sg13_hv_nmos", "--corners", "tt", "--temps", temp];
+        let stderr = fails(&args, |c| {
+            c.env("PATH", "");
+        });
+        let refused = temp.trim_start_matches("27,");
+        assert!(stderr.contains(&format!("--temps: {refused} degC is outside -40 to 125 degC")), "{stderr}");
+        assert!(!stderr.contains("ngspice"), "{stderr}");
+    }
+}
+
+#[test]
+fn garbled_or_empty_temperatures_fail() {
+    for (temp, says) in [
+        ("abc", "--temps: 'abc' is not a temperature in degC"),
+        ("85,abc", "--temps: 'abc' is not a temperature in degC"),
+        ("nan", "--temps: 'nan' is not a temperature in degC"),
+        ("", "--temps names no temperature"),
+        (",", "--temps names no temperature"),
+        ("85,,-20", "--temps holds an empty entry"),
+    ] {
+        let stderr = fails(&["--dev", "sg13_hv_nmos", "--corners", "tt", "--temps", temp], |c| {
+            c.env("PATH", "");
+        });
+        assert!(stderr.contains(says), "--temps '{temp}': {stderr}");
+    }
+}
+
+#[test]
+fn temperatures_at_the_ends_of_the_range_are_swept_into_folders_of_their_own() {
+    let out = builds(&["--dev", "sg13_hv_nmos", "--corners", "tt", "--temps", "-40,125", "--jobs", "2"]);
+    let expected = ["ihp-sg13g2/temp_125/sg13_hv_nmos.csv", "ihp-sg13g2/temp_m40/sg13_hv_nmos.csv"];
+    assert_eq!(files_under(out.path()), expected.map(PathBuf::from), "no table at 27 degC was asked for");
+    for (path, temp) in expected.iter().zip(["125", "-40"]) {
+        let text = fs::read_to_string(out.path().join(path)).unwrap();
+        let lines: Vec<&str> = text.lines().collect();
+        let command = format!("with: powrix tables --kit ihp-sg13g2 --dev sg13_hv_nmos --corners tt --temps {temp}");
+        assert!(lines[0].ends_with(&command), "{}", lines[0]);
+        assert!(lines[1].contains(&format!("sections mos_tt of cornerMOShv.lib, {temp} degC, ")), "{}", lines[1]);
+        assert_eq!(lines.iter().filter(|l| !l.starts_with('#')).count(), 1 + 4 * 3 * 133, "{path}");
+    }
+}
+
+#[test]
+fn the_command_in_each_header_rebuilds_exactly_that_table() {
+    let out = builds(&["--dev", "sg13_hv_nmos", "--corners", "ff,tt", "--temps", "-20,27,12.5", "--jobs", "3"]);
+    let tables = files_under(out.path());
+    let names: Vec<String> = tables.iter().map(|p| p.display().to_string()).collect();
+    assert_eq!(
+        names,
+        ["ihp-sg13g2/sg13_hv_nmos.csv", "ihp-sg13g2/temp_12.5/sg13_hv_nmos.csv", "ihp-sg13g2/temp_m20/sg13_hv_nmos.csv"]
+    );
+    for table in &tables {
+        let text = fs::read_to_string(out.path().join(table)).unwrap();
+        let first = text.lines().next().unwrap();
+        let (_, command) = first.split_once(" with: ").unwrap();
+        let words: Vec<&str> = command.split_whitespace().collect();
+        assert_eq!(words[..2], ["powrix", "tables"], "{first}");
+        let mut args = words[2..].to_vec();
+        args.extend(["--jobs", "1"]);
+        let again = builds(&args);
+        assert_eq!(files_under(again.path()), [table.clone()], "{command}");
+        assert!(fs::read_to_string(again.path().join(table)).unwrap() == text, "{command}");
+    }
+}
+
+#[test]
+fn deck_and_models_take_the_sweep_temperature() {
+    let kit = kit();
+    for device in [nmos(), pmos()] {
+        let at = |temp_c| Sweep { device, corner: "mos_tt", temp_c, l_um: device.min_l_um, vds_v: 1.0 };
+        assert!(at(-20.0).deck(&kit).contains("\n.temp -20\n"));
+        assert!(at(85.0).deck(&kit).contains("\n.temp 85\n"));
+
+        // |Vth| falls as the temperature rises
+        let vth: Vec<f64> = [-20.0, 27.0, 85.0]
+            .into_iter()
+            .map(|temp_c| row_at(&at(temp_c).run(&kit).unwrap(), sign(device) * 1.0).1.vth_v.abs())
+            .collect();
+        eprintln!("{}: |Vth| {:.4} V at -20 degC, {:.4} V at 27 degC, {:.4} V at 85 degC", device.model, vth[0], vth[1], vth[2]);
+        assert!(vth[0] > vth[1] + 0.01 && vth[1] > vth[2] + 0.01, "{}: {vth:?}", device.model);
     }
 }
 

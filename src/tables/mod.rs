@@ -17,7 +17,16 @@ pub const RON_VDS_V: f64 = 0.05;
 pub const LONGER_L_UM: [f64; 3] = [0.6, 1.0, 2.0];
 pub const W_UM: f64 = 10.0;
 pub const FINGERS: u32 = 10;
+/// The temperature of the committed tables and the default of --temps.
 pub const TEMP_C: f64 = 27.0;
+
+/// The temperatures, in degC and both ends included, that the kit's models are meant for. The HV MOS
+/// model files state no range (cornerMOShv.lib gives only TNOM = TEMP = 27 degC), but the kit's
+/// process specification (libs.doc/doc/SG13G2_os_process_spec.pdf, section 1.2) extracts the
+/// temperature behaviour of its parameters over -40 to 125 degC, the range that diodes.lib,
+/// cornerDIO.lib and sg13g2_hbt_mod.lib also state for their models.
+pub const MIN_TEMP_C: f64 = -40.0;
+pub const MAX_TEMP_C: f64 = 125.0;
 
 pub const COLUMNS: [&str; 11] = [
     "corner",
@@ -59,13 +68,57 @@ fn short(section: &str) -> &str {
     section.strip_prefix("mos_").unwrap_or(section)
 }
 
+// TEMPERATURES
+
+/// A temperature as it is written in a command, a header and a folder name (85, -20, 12.5; never -0).
+pub fn temp_text(temp_c: f64) -> String {
+    format!("{}", temp_c + 0.0)
+}
+
+/// Refuses a temperature outside the range of the kit's models.
+pub fn check_temp(temp_c: f64) -> Result<f64> {
+    if !(MIN_TEMP_C..=MAX_TEMP_C).contains(&temp_c) {
+        bail!(
+            "{} degC is outside {} to {} degC, the temperatures the kit's models are meant for",
+            temp_text(temp_c),
+            temp_text(MIN_TEMP_C),
+            temp_text(MAX_TEMP_C)
+        );
+    }
+    Ok(temp_c + 0.0)
+}
+
+/// The temperatures of a --temps list, each checked, in the order given and without repeats.
+pub fn parse_temps(list: &[String]) -> Result<Vec<f64>> {
+    if list.iter().all(|text| text.trim().is_empty()) {
+        bail!("--temps names no temperature");
+    }
+    let mut temps = Vec::new();
+    for text in list {
+        let text = text.trim();
+        if text.is_empty() {
+            bail!("--temps holds an empty entry");
+        }
+        let temp_c = match text.parse::<f64>() {
+            Ok(value) if value.is_finite() => value,
+            _ => bail!("--temps: '{text}' is not a temperature in degC"),
+        };
+        let temp_c = check_temp(temp_c).context("--temps")?;
+        if !temps.contains(&temp_c) {
+            temps.push(temp_c);
+        }
+    }
+    Ok(temps)
+}
+
 // ONE SWEEP
 
-/// One ngspice run: a device at one corner section, L and VDS, swept over VGS.
+/// One ngspice run: a device at one corner section, temperature, L and VDS, swept over VGS.
 #[derive(Clone, Debug)]
 pub struct Sweep {
     pub device: &'static DeviceFacts,
     pub corner: &'static str,
+    pub temp_c: f64,
     pub l_um: f64,
     /// Magnitude; the PMOS drain is driven negative
     pub vds_v: f64,
@@ -90,11 +143,12 @@ pub struct Row {
 impl Sweep {
     pub fn label(&self) -> String {
         format!(
-            "{} {} L = {} um VDS = {} V",
+            "{} {} L = {} um VDS = {} V, {} degC",
             self.device.model,
             self.corner,
             self.l_um,
-            sign(self.device) * self.vds_v
+            sign(self.device) * self.vds_v,
+            temp_text(self.temp_c)
         )
     }
 
@@ -117,7 +171,7 @@ impl Sweep {
         format!(
             "powrix tables sweep of {label}\n\
              .lib {lib} {corner}\n\
-             .temp {TEMP_C}\n\
+             .temp {temp}\n\
              X1 d g 0 0 {model} w={W_UM}u l={l}u ng={FINGERS}\n\
              vd d 0 {vds}\n\
              vg g 0 0\n\
@@ -134,6 +188,7 @@ impl Sweep {
             label = self.label(),
             lib = kit.corner_lib().display(),
             corner = self.corner,
+            temp = temp_text(self.temp_c),
             model = self.device.model,
             l = self.l_um,
             vds = s * self.vds_v,
@@ -188,14 +243,17 @@ impl Sweep {
     }
 }
 
-/// Every sweep of the devices at the corner sections, in table order.
-pub fn sweeps(devices: &[&'static DeviceFacts], corners: &[&'static str]) -> Vec<Sweep> {
+/// Every sweep of the devices at the corner sections and temperatures: one table a device and
+/// temperature, each in corner, L and VDS order.
+pub fn sweeps(devices: &[&'static DeviceFacts], corners: &[&'static str], temps: &[f64]) -> Vec<Sweep> {
     let mut all = Vec::new();
     for &device in devices {
-        for &corner in corners {
-            for l_um in lengths_um(device) {
-                for vds_v in VDS_V {
-                    all.push(Sweep { device, corner, l_um, vds_v });
+        for &temp_c in temps {
+            for &corner in corners {
+                for l_um in lengths_um(device) {
+                    for vds_v in VDS_V {
+                        all.push(Sweep { device, corner, temp_c, l_um, vds_v });
+                    }
                 }
             }
         }
@@ -224,17 +282,22 @@ impl Row {
     }
 }
 
-/// The command that writes exactly this table (output folder and jobs do not change it).
-pub fn command(device: &DeviceFacts, corners: &[&str]) -> String {
+/// The command that writes exactly this table (output folder and jobs do not change it); --temps
+/// only when the temperature is not the default.
+pub fn command(device: &DeviceFacts, corners: &[&str], temp_c: f64) -> String {
     let corners: Vec<&str> = corners.iter().map(|c| short(c)).collect();
-    format!(
+    let mut text = format!(
         "powrix tables --kit {KIT_NAME} --dev {} --corners {}",
         device.model,
         corners.join(",")
-    )
+    );
+    if temp_c != TEMP_C {
+        text += &format!(" --temps {}", temp_text(temp_c));
+    }
+    text
 }
 
-pub fn csv(device: &DeviceFacts, corners: &[&str], rows: &[Row]) -> String {
+pub fn csv(device: &DeviceFacts, corners: &[&str], temp_c: f64, rows: &[Row]) -> String {
     let sections = match corners {
         [one] => one.to_string(),
         [rest @ .., last] => format!("{} and {last}", rest.join(", ")),
@@ -246,7 +309,7 @@ pub fn csv(device: &DeviceFacts, corners: &[&str], rows: &[Row]) -> String {
     };
     let mut text = format!(
         "# {model} table written by powrix {version} with: {command}\n\
-         # Kit {KIT_NAME}, sections {sections} of cornerMOShv.lib, {TEMP_C} degC, PSP operating-point values from one ngspice dc sweep of VGS in {step} mV steps for each corner, L and VDS.\n\
+         # Kit {KIT_NAME}, sections {sections} of cornerMOShv.lib, {temp} degC, PSP operating-point values from one ngspice dc sweep of VGS in {step} mV steps for each corner, L and VDS.\n\
          # W = {W_UM} um in {FINGERS} fingers of {finger} um, source and bulk at 0 V (VSB = 0).\n\
          # Signs: vgs_v, vds_v and vth_v carry the device's own sign, {signs} for this {kind}. Every other column is a magnitude.\n\
          # Units: l_um in um, vds_v, vgs_v and vth_v in V, id_per_w_a_um in A/um, gm_id_per_v and gds_id_per_v in 1/V, ft_hz in Hz, cgg_per_w_f_um in F/um, ron_w_ohm_um in ohm um.\n\
@@ -255,7 +318,8 @@ pub fn csv(device: &DeviceFacts, corners: &[&str], rows: &[Row]) -> String {
          {columns}\n",
         model = device.model,
         version = env!("CARGO_PKG_VERSION"),
-        command = command(device, corners),
+        command = command(device, corners, temp_c),
+        temp = temp_text(temp_c),
         step = (VGS_STEP_V * 1e3).round(),
         finger = W_UM / f64::from(FINGERS),
         columns = COLUMNS.join(","),
@@ -267,20 +331,36 @@ pub fn csv(device: &DeviceFacts, corners: &[&str], rows: &[Row]) -> String {
     text
 }
 
-pub fn table_path(out: &Path, device: &DeviceFacts) -> PathBuf {
-    out.join(KIT_NAME).join(format!("{}.csv", device.model))
+/// The folder of the tables at a temperature other than 27 degC, a minus written m (temp_85, temp_m20).
+pub fn temp_folder(temp_c: f64) -> String {
+    format!("temp_{}", temp_text(temp_c).replace('-', "m"))
 }
 
-/// Runs every sweep on `jobs` workers and writes one table a device under out/ihp-sg13g2/.
-/// Nothing is written unless every sweep succeeded.
+/// out/ihp-sg13g2/DEVICE.csv at 27 degC, out/ihp-sg13g2/temp_T/DEVICE.csv at any other temperature.
+pub fn table_path(out: &Path, device: &DeviceFacts, temp_c: f64) -> PathBuf {
+    let dir = out.join(KIT_NAME);
+    let dir = if temp_c == TEMP_C { dir } else { dir.join(temp_folder(temp_c)) };
+    dir.join(format!("{}.csv", device.model))
+}
+
+/// Runs every sweep on `jobs` workers and writes one table a device and temperature under
+/// out/ihp-sg13g2/. Nothing is written unless every temperature is in the models' range and every
+/// sweep succeeded.
 pub fn build(
     kit: &Kit,
     devices: &[&'static DeviceFacts],
     corners: &[&'static str],
+    temps: &[f64],
     jobs: usize,
     out: &Path,
 ) -> Result<Vec<PathBuf>> {
-    let all = sweeps(devices, corners);
+    if temps.is_empty() {
+        bail!("no temperature to sweep at");
+    }
+    for &temp_c in temps {
+        check_temp(temp_c)?;
+    }
+    let all = sweeps(devices, corners, temps);
     let progress = ProgressBar::new(all.len() as u64)
         .with_style(ProgressStyle::with_template("sweeps {bar:40} {pos}/{len} {elapsed}")?);
     let results = spice::pool(jobs, &all, &progress, |sweep| sweep.run(kit));
@@ -289,13 +369,15 @@ pub fn build(
 
     let mut tables = Vec::new();
     for &device in devices {
-        let rows: Vec<Row> = all
-            .iter()
-            .zip(&results)
-            .filter(|(sweep, _)| sweep.device.model == device.model)
-            .flat_map(|(_, rows)| rows.iter().cloned())
-            .collect();
-        tables.push((table_path(out, device), csv(device, corners, &rows)));
+        for &temp_c in temps {
+            let rows: Vec<Row> = all
+                .iter()
+                .zip(&results)
+                .filter(|(sweep, _)| sweep.device.model == device.model && sweep.temp_c == temp_c)
+                .flat_map(|(_, rows)| rows.iter().cloned())
+                .collect();
+            tables.push((table_path(out, device, temp_c), csv(device, corners, temp_c, &rows)));
+        }
     }
     for (path, text) in &tables {
         write_atomic(path, text.as_bytes())?;
