@@ -19,9 +19,12 @@ tool:
 emit: tool
 	$(POWRIX) emit $(BLOCK) --spice --gds --lef $(BUILD)/
 
-# signoff compares these with the committed tables/
+# signoff compares the tables at 27 degC with the committed tables/; powrix size also reads ss at
+# 85 degC and ff at -20 degC, which land in $(BUILD)/tables/ihp-sg13g2/temp_85 and temp_m20
 tables: tool
 	$(POWRIX) tables --kit ihp-sg13g2 --dev sg13_hv_nmos,sg13_hv_pmos --out $(BUILD)/tables --jobs $(JOBS)
+	$(POWRIX) tables --kit ihp-sg13g2 --dev sg13_hv_nmos,sg13_hv_pmos --corners ss --temps 85 --out $(BUILD)/tables --jobs $(JOBS)
+	$(POWRIX) tables --kit ihp-sg13g2 --dev sg13_hv_nmos,sg13_hv_pmos --corners ff --temps -20 --out $(BUILD)/tables --jobs $(JOBS)
 
 # Magic's netlists of the switches, then one instance a device; signoff judges the merged ones.
 # signoff extract refuses a configuration whose own extracted netlists do not exist yet, so Magic's
