@@ -15,7 +15,7 @@ struct Cli {
 
 #[derive(Subcommand)]
 enum Command {
-    /// Device tables (gm/ID, ft, Cgg/W) from ngspice sweeps
+    /// Device tables (gm/ID, ft, Cgg/W, Cjd/W) from ngspice sweeps
     Tables {
         #[arg(long, default_value = "ihp-sg13g2")]
         kit: String,

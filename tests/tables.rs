@@ -239,6 +239,7 @@ fn clean_data_gives_the_rows() {
     assert_eq!(row.corner, "tt");
     assert!((row.id_per_w_a_um - 2.239685e-5).abs() < 1e-10);
     assert!((row.ron_w_ohm_um.unwrap() - 0.05 / 2.239685e-4 * 10.0).abs() < 0.01);
+    assert!((row.cjd_per_w_f_um - 1.864345e-15 / W_UM).abs() < 1e-22);
     let slow = Sweep { vds_v: 1.0, ..sweep };
     assert!(slow.read(&data).unwrap().iter().all(|r| r.ron_w_ohm_um.is_none()));
 }
@@ -252,7 +253,7 @@ fn data_one_point_short_fails() {
 #[test]
 fn truncated_data_fails() {
     let err = read_case("truncated.dat");
-    assert!(err.contains("line 62: 3 fields, expected 9"), "{err}");
+    assert!(err.contains("line 62: 3 fields, expected 10"), "{err}");
 }
 
 #[test]
@@ -407,7 +408,7 @@ fn run_without_data_fails() {
 fn truncated_output_fails() {
     let stderr = fails(&ONE_RUN, fake_ngspice("truncated"));
     assert!(stderr.contains("sg13_hv_nmos mos_tt L = 0.45 um VDS = 0.05 V, 27 degC: sweep.dat"), "{stderr}");
-    assert!(stderr.contains("line 62: 3 fields, expected 9"), "{stderr}");
+    assert!(stderr.contains("line 62: 3 fields, expected 10"), "{stderr}");
 }
 
 #[test]
@@ -451,6 +452,8 @@ fn whole_command_rebuilds_the_committed_tables() {
         assert!(!built.lines().next().unwrap().contains("--temps"), "27 degC is the default");
         assert!(built.lines().nth(1).unwrap().contains(", 27 degC,"));
         assert_eq!(lines.next().unwrap().split(',').collect::<Vec<_>>(), COLUMNS);
+        let column = |name: &str| COLUMNS.iter().position(|c| *c == name).unwrap();
+        assert_eq!(column("cjd_per_w_f_um"), column("cgg_per_w_f_um") + 1);
 
         // 3 corners x 4 L x 3 VDS x 133 VGS
         let rows: Vec<Vec<&str>> = lines.map(|line| line.split(',').collect()).collect();
@@ -458,7 +461,8 @@ fn whole_command_rebuilds_the_committed_tables() {
         for row in &rows {
             assert_eq!(row.len(), COLUMNS.len(), "{row:?}");
             let low_vds = row[2].trim_start_matches('-') == "0.05";
-            assert_eq!(row[9].is_empty(), !low_vds, "{row:?}");
+            assert_eq!(row[column("ron_w_ohm_um")].is_empty(), !low_vds, "{row:?}");
+            assert!(row[column("cjd_per_w_f_um")].parse::<f64>().unwrap() > 0.0, "{row:?}");
         }
 
         let committed = fs::read_to_string(Path::new(ROOT).join("tables").join(&name)).unwrap();

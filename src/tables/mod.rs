@@ -28,7 +28,7 @@ pub const TEMP_C: f64 = 27.0;
 pub const MIN_TEMP_C: f64 = -40.0;
 pub const MAX_TEMP_C: f64 = 125.0;
 
-pub const COLUMNS: [&str; 11] = [
+pub const COLUMNS: [&str; 12] = [
     "corner",
     "l_um",
     "vds_v",
@@ -38,6 +38,7 @@ pub const COLUMNS: [&str; 11] = [
     "gds_id_per_v",
     "ft_hz",
     "cgg_per_w_f_um",
+    "cjd_per_w_f_um",
     "ron_w_ohm_um",
     "vth_v",
 ];
@@ -45,7 +46,7 @@ pub const COLUMNS: [&str; 11] = [
 const DATA_FILE: &str = "sweep.dat";
 
 /// PSP operating-point values saved at every VGS, in the order of the data file.
-const QUANTITIES: [&str; 8] = ["ids", "gm", "gds", "cgg", "cgsol", "cgdol", "lp_cgbov", "vth"];
+const QUANTITIES: [&str; 9] = ["ids", "gm", "gds", "cgg", "cgsol", "cgdol", "lp_cgbov", "cjd", "vth"];
 
 /// VGS points of one sweep, both ends included.
 pub fn points() -> usize {
@@ -136,6 +137,7 @@ pub struct Row {
     pub gds_id_per_v: f64,
     pub ft_hz: f64,
     pub cgg_per_w_f_um: f64,
+    pub cjd_per_w_f_um: f64,
     pub ron_w_ohm_um: Option<f64>,
     pub vth_v: f64,
 }
@@ -200,7 +202,7 @@ impl Sweep {
     /// The rows of this sweep from its data file; fails on any value it cannot use.
     pub fn read(&self, data: &str) -> Result<Vec<Row>> {
         let columns = spice::read_wrdata(data, &self.vectors(), points())?;
-        let [scale, ids, gm, gds, cgg, cgsol, cgdol, cgbov, vth] = &columns[..] else {
+        let [scale, ids, gm, gds, cgg, cgsol, cgdol, cgbov, cjd, vth] = &columns[..] else {
             bail!("the data file holds {} columns", columns.len());
         };
         let s = sign(self.device);
@@ -219,6 +221,9 @@ impl Sweep {
             if cgate <= 0.0 {
                 bail!("the gate capacitance is {cgate} F at VGS = {vgs} V; it must be positive");
             }
+            if cjd[k] <= 0.0 {
+                bail!("cjd is {} F at VGS = {vgs} V; it must be positive", cjd[k]);
+            }
             rows.push(Row {
                 corner: short(self.corner),
                 l_um: self.l_um,
@@ -229,6 +234,7 @@ impl Sweep {
                 gds_id_per_v: gds[k] / ids[k],
                 ft_hz: gm[k] / (2.0 * PI * cgate),
                 cgg_per_w_f_um: cgate / W_UM,
+                cjd_per_w_f_um: cjd[k] / W_UM,
                 ron_w_ohm_um: (self.vds_v == RON_VDS_V).then(|| self.vds_v / ids[k] * W_UM),
                 vth_v: s * vth[k],
             });
@@ -267,7 +273,7 @@ impl Row {
     fn csv_line(&self) -> String {
         let ron = self.ron_w_ohm_um.map(|r| format!("{r:.5e}")).unwrap_or_default();
         format!(
-            "{},{:.2},{:.2},{:.3},{:.5e},{:.5e},{:.5e},{:.5e},{:.5e},{ron},{:.5}",
+            "{},{:.2},{:.2},{:.3},{:.5e},{:.5e},{:.5e},{:.5e},{:.5e},{:.5e},{ron},{:.5}",
             self.corner,
             self.l_um,
             self.vds_v,
@@ -277,6 +283,7 @@ impl Row {
             self.gds_id_per_v,
             self.ft_hz,
             self.cgg_per_w_f_um,
+            self.cjd_per_w_f_um,
             self.vth_v
         )
     }
@@ -312,8 +319,9 @@ pub fn csv(device: &DeviceFacts, corners: &[&str], temp_c: f64, rows: &[Row]) ->
          # Kit {KIT_NAME}, sections {sections} of cornerMOShv.lib, {temp} degC, PSP operating-point values from one ngspice dc sweep of VGS in {step} mV steps for each corner, L and VDS.\n\
          # W = {W_UM} um in {FINGERS} fingers of {finger} um, source and bulk at 0 V (VSB = 0).\n\
          # Signs: vgs_v, vds_v and vth_v carry the device's own sign, {signs} for this {kind}. Every other column is a magnitude.\n\
-         # Units: l_um in um, vds_v, vgs_v and vth_v in V, id_per_w_a_um in A/um, gm_id_per_v and gds_id_per_v in 1/V, ft_hz in Hz, cgg_per_w_f_um in F/um, ron_w_ohm_um in ohm um.\n\
+         # Units: l_um in um, vds_v, vgs_v and vth_v in V, id_per_w_a_um in A/um, gm_id_per_v and gds_id_per_v in 1/V, ft_hz in Hz, cgg_per_w_f_um and cjd_per_w_f_um in F/um, ron_w_ohm_um in ohm um.\n\
          # cgg_per_w_f_um is the whole gate capacitance over W. PSP's cgg holds the channel part only, so the overlaps cgsol and cgdol and the gate-bulk overlap ({FINGERS} x lp_cgbov) are added to it.\n\
+         # cjd_per_w_f_um is PSP's cjd over W: the bottom, sidewall and gate-edge junction capacitance of the drain of this {W_UM} um device in {FINGERS} fingers of {finger} um (the drain area and perimeter the kit's subcircuit gives them), at the row's VDS with VSB = 0. The gate-drain overlap cgdol is not in it.\n\
          # ft_hz is gm / (2 pi Cgg) with that whole Cgg. ron_w_ohm_um is VDS / ID x W, given at |VDS| = {RON_VDS_V} V and left empty at the other VDS.\n\
          {columns}\n",
         model = device.model,

@@ -40,7 +40,7 @@ with "no guard ring", naming the devices left outside (doc/rings.md).
 
 | path | what |
 |---|---|
-| `tables/ihp-sg13g2/<device>.csv` | committed device tables (gm/ID, ID/W, ft, Cgg/W, gds/ID, Ron*W) |
+| `tables/ihp-sg13g2/<device>.csv` | committed device tables (gm/ID, ID/W, ft, Cgg/W, Cjd/W, gds/ID, Ron*W) |
 | `build/tables/ihp-sg13g2/<device>.csv` | the same tables rebuilt by `make test`, which signoff holds equal to the committed ones |
 | `build/rect144/sized.json` | the sized circuit |
 | `build/rect144/<cell>.spice` | netlist of each cell |
