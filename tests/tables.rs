@@ -204,6 +204,90 @@ fn doubled_width_fails_the_cgg_check() {
     }
 }
 
+// CJD AGAINST AN AC RUN
+
+/// What an AC run of one device gives at a bias point (signed voltages): C_dd from the imaginary part
+/// of the drain admittance at 1 MHz, with gate, source and bulk AC-grounded, and PSP's gate-drain
+/// overlap cgdol at the same operating point.
+struct DrainAc {
+    cdd_f: f64,
+    cgdol_f: f64,
+}
+
+impl DrainAc {
+    /// C_dd less the overlap: the junction, and the channel's own drain capacitance, which at VGS = 0
+    /// (PSP's cdd, about 1e-23 F against 1.5e-15 F of cjd) leaves the junction alone.
+    fn junction_f(&self) -> f64 {
+        self.cdd_f - self.cgdol_f
+    }
+}
+
+fn drain_ac(device: &DeviceFacts, w_um: f64, fingers: u32, vgs_v: f64, vds_v: f64) -> DrainAc {
+    let kit = kit();
+    let deck = format!(
+        "drain admittance of {model}\n\
+         .lib {lib} mos_tt\n\
+         .temp 27\n\
+         X1 d g 0 0 {model} w={w_um}u l={l}u ng={fingers}\n\
+         vd d 0 dc {vds_v} ac 1\n\
+         vg g 0 {vgs_v}\n\
+         .control\n\
+         set num_threads=1\n\
+         op\n\
+         let cgdol_f = @n.x1.n{model}[cgdol]\n\
+         print cgdol_f\n\
+         ac dec 10 100k 10meg\n\
+         let cdd = -imag(i(vd)) / (2 * pi * frequency)\n\
+         meas ac cdd_f find cdd at=1meg\n\
+         .endc\n\
+         .end\n",
+        model = device.model,
+        lib = kit.corner_lib().display(),
+        l = device.min_l_um,
+    );
+    let log = spice::run(&kit, &deck, &[]).unwrap().log;
+    DrainAc { cdd_f: figure(&log, "cdd_f").unwrap(), cgdol_f: figure(&log, "cgdol_f").unwrap() }
+}
+
+/// The table row at VGS = 0, |VDS| = 1 V, minimum L, tt, and the AC run of the 10 um device there.
+fn junction_point(device: &'static DeviceFacts) -> (Row, DrainAc) {
+    let s = sign(device);
+    let rows = sweep(device, "mos_tt", 1.0);
+    let (_, row) = row_at(&rows, 0.0);
+    (row.clone(), drain_ac(device, W_UM, 10, 0.0, s * 1.0))
+}
+
+fn cjd_agrees(row: &Row, ac: &DrainAc, w_um: f64) -> bool {
+    agrees(row.cjd_per_w_f_um, ac.junction_f() / w_um, 0.10)
+}
+
+#[test]
+fn cjd_agrees_with_the_drain_admittance_of_an_ac_run() {
+    for device in [nmos(), pmos()] {
+        let (row, ac) = junction_point(device);
+        eprintln!(
+            "{}: Cjd/W table {:.5e} F/um, AC (C_dd {:.5e} F less cgdol {:.5e} F) / W {:.5e} F/um, ratio {:.5}",
+            device.model,
+            row.cjd_per_w_f_um,
+            ac.cdd_f,
+            ac.cgdol_f,
+            ac.junction_f() / W_UM,
+            row.cjd_per_w_f_um / (ac.junction_f() / W_UM)
+        );
+        assert!(cjd_agrees(&row, &ac, W_UM), "{} Cjd/W", device.model);
+    }
+}
+
+#[test]
+fn doubled_width_fails_the_cjd_check() {
+    for device in [nmos(), pmos()] {
+        let (row, _) = junction_point(device);
+        let doubled = drain_ac(device, 2.0 * W_UM, 20, 0.0, sign(device) * 1.0);
+        assert!(!cjd_agrees(&row, &doubled, W_UM), "{}: W of 20 um read as 10 um", device.model);
+        assert!(cjd_agrees(&row, &doubled, 2.0 * W_UM), "{}: W of 20 um", device.model);
+    }
+}
+
 #[test]
 fn nmos_sweep_read_as_pmos_fails() {
     let data = fs::read_to_string(case("clean.dat")).unwrap();
