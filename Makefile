@@ -9,22 +9,29 @@ RINGS   := swn swp
 
 export PDK := ihp-sg13g2
 
-.PHONY: all tool emit tables extracted test unit misses check-rings signoff clean
+.PHONY: all tool size emit tables temp-tables extracted test unit misses check-rings signoff clean
 
 all: emit
 
 tool:
 	cargo build --release --locked -j $(JOBS)
 
-emit: tool
+# sized.json, the predictions that the benches include, and every searched point
+size: temp-tables
+	$(POWRIX) size $(BLOCK) --out $(BUILD)
+
+emit: size
 	$(POWRIX) emit $(BLOCK) --spice --gds --lef $(BUILD)/
 
-# signoff compares the tables at 27 degC with the committed tables/; powrix size also reads ss at
-# 85 degC and ff at -20 degC, which land in $(BUILD)/tables/ihp-sg13g2/temp_85 and temp_m20
-tables: tool
-	$(POWRIX) tables --kit ihp-sg13g2 --dev sg13_hv_nmos,sg13_hv_pmos --out $(BUILD)/tables --jobs $(JOBS)
+# powrix size reads the committed tables at 27 degC and these, ss at 85 degC and ff at -20 degC,
+# which land in $(BUILD)/tables/ihp-sg13g2/temp_85 and temp_m20
+temp-tables: tool
 	$(POWRIX) tables --kit ihp-sg13g2 --dev sg13_hv_nmos,sg13_hv_pmos --corners ss --temps 85 --out $(BUILD)/tables --jobs $(JOBS)
 	$(POWRIX) tables --kit ihp-sg13g2 --dev sg13_hv_nmos,sg13_hv_pmos --corners ff --temps -20 --out $(BUILD)/tables --jobs $(JOBS)
+
+# signoff compares the tables at 27 degC with the committed tables/
+tables: temp-tables
+	$(POWRIX) tables --kit ihp-sg13g2 --dev sg13_hv_nmos,sg13_hv_pmos --out $(BUILD)/tables --jobs $(JOBS)
 
 # Magic's netlists of the switches, then one instance a device; signoff judges the merged ones.
 # signoff extract refuses a configuration whose own extracted netlists do not exist yet, so Magic's
@@ -37,7 +44,7 @@ extracted: emit
 	$(POWRIX) merge $(BUILD)/extracted/swn.spice -o $(BUILD)/$(BLOCK)/swn.merged.spice
 	$(POWRIX) merge $(BUILD)/extracted/swp.spice -o $(BUILD)/$(BLOCK)/swp.merged.spice
 
-unit:
+unit: temp-tables
 	cargo test --release --locked -j $(JOBS)
 
 # The cases of doc/misses.md: printed, never gating

@@ -6,6 +6,7 @@ pub mod kit;
 pub mod layout;
 pub mod netlist;
 pub mod pending;
+pub mod size;
 pub mod spec;
 pub mod spice;
 pub mod tables;

@@ -4,7 +4,8 @@ use std::process::ExitCode;
 use anyhow::{bail, Result};
 use clap::{Parser, Subcommand};
 
-use powrix::{extract::merge, kit, layout, netlist, pending, spec::Spec, tables};
+use powrix::design::Design;
+use powrix::{extract::merge, files, kit, layout, netlist, pending, size, spec::Spec, tables};
 
 #[derive(Parser)]
 #[command(name = "powrix", version, about = "Sizes, draws and signs off the rect144 active rectifier")]
@@ -38,16 +39,24 @@ enum Command {
     /// Sizes the block from its specification and the device tables
     Size {
         block: String,
+        /// Default: specs/BLOCK.toml
         #[arg(long)]
         spec: Option<PathBuf>,
+        /// Folder of the committed tables at 27 degC
+        #[arg(long, default_value = "tables")]
+        tables: PathBuf,
+        /// Folder of the tables at other temperatures (make tables)
+        #[arg(long, default_value = "build/tables")]
+        built_tables: PathBuf,
+        /// sized.json and the predictions land in OUT/BLOCK/
+        #[arg(long, default_value = "build")]
+        out: PathBuf,
     },
-    /// Writes netlists, layouts and abstracts of every cell
+    /// Writes netlists, layouts and abstracts of every cell from OUT/BLOCK/sized.json
     Emit {
         block: String,
-        /// Output folder; views land in OUT/BLOCK/
+        /// Output folder; views land in OUT/BLOCK/ beside sized.json
         out: PathBuf,
-        #[arg(long)]
-        spec: Option<PathBuf>,
         #[arg(long)]
         spice: bool,
         #[arg(long)]
@@ -105,7 +114,26 @@ fn run(cli: Cli) -> Result<()> {
             }
             Ok(())
         }
-        Command::Size { .. } => not_built("powrix:size"),
+        Command::Size { block, spec, tables, built_tables, out } => {
+            let spec_path = spec.unwrap_or_else(|| PathBuf::from(format!("specs/{block}.toml")));
+            let dir = out.join(&block);
+            for name in [size::SIZED_JSON, size::PREDICTED, size::POINTS] {
+                files::remove_stale(&dir.join(name))?;
+            }
+            let spec = Spec::read(&spec_path)?;
+            if spec.block != block {
+                bail!("{} describes block {}, not {block}", spec_path.display(), spec.block);
+            }
+            let dirs = size::TableDirs { committed: &tables, built: &built_tables };
+            let (sizing, design) = size::run(&spec, &dirs)?;
+            let params = size::report::param_file(&design)?;
+            print!("{}", size::report::text(&spec, &sizing));
+            files::write_atomic(&dir.join(size::POINTS), size::report::points_csv(&sizing).as_bytes())?;
+            files::write_atomic(&dir.join(size::PREDICTED), params.as_bytes())?;
+            design.write_json(&dir.join(size::SIZED_JSON))?;
+            println!("\nwrote {}, {} and {}", dir.join(size::SIZED_JSON).display(), dir.join(size::PREDICTED).display(), dir.join(size::POINTS).display());
+            Ok(())
+        }
         Command::Verify { .. } => not_built("powrix:verify"),
         Command::Merge { input, output } => {
             let summary = merge::merge_file(&input, &output)?;
@@ -117,17 +145,17 @@ fn run(cli: Cli) -> Result<()> {
             );
             Ok(())
         }
-        Command::Emit { block, out, spec, spice, gds, lef } => {
-            let spec_path = spec.unwrap_or_else(|| PathBuf::from(format!("specs/{block}.toml")));
-            let spec = Spec::read(&spec_path)?;
-            if spec.block != block {
-                bail!("{} describes block {}, not {block}", spec_path.display(), spec.block);
-            }
-            let kit = kit::Kit::open(&spec.kit)?;
-            let design = spec.design();
-            design.check()?;
+        Command::Emit { block, out, spice, gds, lef } => {
             let dir = out.join(&block);
-            design.write_json(&dir.join("sized.json"))?;
+            let sized = dir.join(size::SIZED_JSON);
+            if !sized.exists() {
+                bail!("{} is missing; powrix size {block} writes it", sized.display());
+            }
+            let design = Design::read_json(&sized)?;
+            if design.block != block {
+                bail!("{} holds block {}, not {block}", sized.display(), design.block);
+            }
+            let kit = kit::Kit::open(&design.kit)?;
             let all = !(spice || gds || lef);
             if spice || all {
                 netlist::emit(&design, &dir)?;

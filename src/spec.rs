@@ -1,35 +1,103 @@
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 use anyhow::{bail, Context, Result};
 use serde::Deserialize;
 
-use crate::design::{Cell, Design, Device, DeviceKind, Direction, MosNets, Port, Ring, TieKind};
 use crate::kit;
 
+/// Design choices of a block: lengths, ranges and budgets. powrix size picks the sizes.
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Spec {
     pub block: String,
     pub kit: String,
+    /// The locked limits file whose corners and operating point size works at
+    pub limits: PathBuf,
     pub switch: SwitchSpec,
+    pub drv: DrvSpec,
+    pub model: ModelSpec,
+    pub budget: Budget,
 }
 
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct SwitchSpec {
-    pub nmos_w_um: f64,
     pub nmos_l_um: f64,
-    pub pmos_w_um: f64,
     pub pmos_l_um: f64,
+    /// Widest gate finger drawn
     pub finger_w_max_um: f64,
+    /// Range of the total width of each swn device, searched in w_step_um
+    pub nmos_w_um: [f64; 2],
+    /// Range of the total width of swp
+    pub pmos_w_um: [f64; 2],
+    pub w_step_um: f64,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct DrvSpec {
+    pub nmos_l_um: f64,
+    pub pmos_l_um: f64,
+    /// PMOS width over NMOS width in every stage
+    pub pmos_per_nmos: f64,
+    /// NMOS of the first stage, which the pulse gate drives
+    pub first_nmos_w_um: f64,
+    /// Odd stage counts that size tries, each giving equal steps from the first stage to the gate
+    pub stages: Vec<u32>,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct ModelSpec {
+    /// Output decoupling on VCAP
+    pub decap_pf: f64,
+    /// Settled error of each switch edge: turn-on this much late, turn-off this much early
+    pub edge_error_ns: f64,
+    /// VCE that every CI corner must keep
+    pub vce_min: f64,
+    /// Narrower switches within this many points of the best worst-corner PCE are preferred
+    pub pce_tolerance_pts: f64,
+}
+
+/// Shares of the input power, and the control's currents, that the power path may count on.
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Budget {
+    /// Switch path and swp gate drive together, % of the input power at the worst corner
+    pub switch_and_drive_pct: f64,
+    /// Reverse charge and late or early edges, % of the input power
+    pub timing_pct: f64,
+    /// Bias, comparators and delay-line currents from VDDA
+    pub vdda_ua: f64,
+    /// Latches, pulse gates, delay lines and flags from VDDD, beside the gate drive
+    pub logic_ua: f64,
+}
+
+/// The lowest finger count at or above w / finger_w_max whose fingers lie on the kit's grid and
+/// are no narrower than min_w; None if there is none below a hundred fingers.
+pub fn fingers(w_um: f64, finger_w_max_um: f64, min_w_um: f64) -> Option<u32> {
+    let first = (w_um / finger_w_max_um - 1e-9).ceil().max(1.0) as u32;
+    (first..first + 100)
+        .take_while(|&ng| w_um / f64::from(ng) >= min_w_um - 1e-9)
+        .find(|&ng| on_grid(w_um / f64::from(ng)))
 }
 
 impl SwitchSpec {
-    /// Gate fingers of a device of total width w_um, none wider than finger_w_max_um.
-    pub fn fingers(&self, w_um: f64) -> u32 {
-        (w_um / self.finger_w_max_um - 1e-9).ceil().max(1.0) as u32
+    /// Widths of a range in steps of w_step_um, both ends included.
+    pub fn widths(&self, range: [f64; 2]) -> Vec<f64> {
+        steps(range, self.w_step_um)
     }
 }
+
+fn steps([low, high]: [f64; 2], step: f64) -> Vec<f64> {
+    let count = ((high - low) / step + 1e-9).floor() as usize;
+    (0..=count).map(|k| low + k as f64 * step).collect()
+}
+
+/// The smallest taper that the driver may use: a stage drives at least four times its own input.
+pub const TAPER_MIN: f64 = 4.0;
+/// The most stages that a driver may have.
+pub const STAGES_MAX: u32 = 9;
 
 impl Spec {
     pub fn read(path: &Path) -> Result<Spec> {
@@ -48,80 +116,95 @@ impl Spec {
             bail!(kit::KitError::UnknownKit(self.kit.clone()));
         }
         let s = &self.switch;
-        if !s.finger_w_max_um.is_finite() || s.finger_w_max_um < kit::DEVICES[0].min_w_um {
+        let nmos = kit::device("sg13_hv_nmos")?;
+        let pmos = kit::device("sg13_hv_pmos")?;
+        if !s.finger_w_max_um.is_finite() || s.finger_w_max_um < nmos.min_w_um.max(pmos.min_w_um) {
             bail!("finger_w_max_um = {} um is below the minimum device width", s.finger_w_max_um);
         }
-        for (model, w, l) in [("sg13_hv_nmos", s.nmos_w_um, s.nmos_l_um), ("sg13_hv_pmos", s.pmos_w_um, s.pmos_l_um)] {
-            let facts = kit::device(model)?;
-            if !l.is_finite() || l < facts.min_l_um - 1e-9 {
-                bail!("{model}: l = {l} um is below the kit's minimum of {} um", facts.min_l_um);
+        positive("switch.w_step_um", s.w_step_um)?;
+        if !on_grid(s.w_step_um) {
+            bail!("switch.w_step_um = {} um is off the kit's {} um grid", s.w_step_um, kit::rules::GRID_UM);
+        }
+        for (what, facts, l, range) in [
+            ("switch.nmos", nmos, s.nmos_l_um, s.nmos_w_um),
+            ("switch.pmos", pmos, s.pmos_l_um, s.pmos_w_um),
+        ] {
+            length(what, facts, l)?;
+            let [low, high] = range;
+            if !(low.is_finite() && high.is_finite()) || low > high {
+                bail!("{what}_w_um = [{low}, {high}] is not a range from low to high");
             }
-            if !w.is_finite() || w < facts.min_w_um - 1e-9 {
-                bail!("{model}: w = {w} um is below the kit's minimum of {} um", facts.min_w_um);
+            if low < facts.min_w_um - 1e-9 {
+                bail!("{}: {what}_w_um starts at {low} um, below the kit's minimum of {} um", facts.model, facts.min_w_um);
             }
+            if !on_grid(low) {
+                bail!("{what}_w_um starts at {low} um, off the kit's {} um grid", kit::rules::GRID_UM);
+            }
+        }
 
-            // The PCell draws broken devices off the grid, so L and each finger must sit on it
-            let finger = w / f64::from(s.fingers(w));
-            for (what, value) in [("l", l), ("finger width", finger)] {
-                if !on_grid(value) {
-                    bail!("{model}: {what} = {value} um is off the kit's {} um grid", kit::rules::GRID_UM);
-                }
+        let d = &self.drv;
+        length("drv.nmos", nmos, d.nmos_l_um)?;
+        length("drv.pmos", pmos, d.pmos_l_um)?;
+        positive("drv.pmos_per_nmos", d.pmos_per_nmos)?;
+        if !d.first_nmos_w_um.is_finite() || d.first_nmos_w_um < nmos.min_w_um - 1e-9 {
+            bail!("drv.first_nmos_w_um = {} um is below the kit's minimum of {} um", d.first_nmos_w_um, nmos.min_w_um);
+        }
+        if d.first_nmos_w_um * d.pmos_per_nmos < pmos.min_w_um - 1e-9 {
+            bail!("drv: a first stage of {} um NMOS gives a PMOS below the kit's minimum of {} um", d.first_nmos_w_um, pmos.min_w_um);
+        }
+        if d.stages.is_empty() {
+            bail!("drv.stages names no stage count");
+        }
+        for &n in &d.stages {
+            if n % 2 == 0 || n > STAGES_MAX {
+                bail!("drv.stages holds {n}; the driver must invert, so each count must be odd and at most {STAGES_MAX}");
             }
+        }
 
-            // Splitting just above finger_w_max_um can leave fingers narrower than the device minimum
-            let ng = s.fingers(w);
-            if w / f64::from(ng) < facts.min_w_um - 1e-9 {
-                bail!(
-                    "{model}: w = {w} um in {ng} fingers of at most {} um gives fingers below the kit's minimum of {} um",
-                    s.finger_w_max_um,
-                    facts.min_w_um
-                );
+        let m = &self.model;
+        positive("model.decap_pf", m.decap_pf)?;
+        if !(m.edge_error_ns.is_finite() && m.edge_error_ns >= 0.0) {
+            bail!("model.edge_error_ns = {} must be zero or more", m.edge_error_ns);
+        }
+        if !(m.vce_min > 0.0 && m.vce_min < 1.0) {
+            bail!("model.vce_min = {} must lie between 0 and 1", m.vce_min);
+        }
+        if !(m.pce_tolerance_pts.is_finite() && m.pce_tolerance_pts >= 0.0) {
+            bail!("model.pce_tolerance_pts = {} must be zero or more", m.pce_tolerance_pts);
+        }
+
+        let b = &self.budget;
+        for (what, value) in [
+            ("budget.switch_and_drive_pct", b.switch_and_drive_pct),
+            ("budget.timing_pct", b.timing_pct),
+            ("budget.vdda_ua", b.vdda_ua),
+            ("budget.logic_ua", b.logic_ua),
+        ] {
+            if !(value.is_finite() && value >= 0.0) {
+                bail!("{what} = {value} must be zero or more");
             }
         }
         Ok(())
     }
+}
 
-    /// The sized circuit of the cells drawn so far.
-    pub fn design(&self) -> Design {
-        let s = &self.switch;
-        let port = |name: &str, direction| Port { name: name.into(), direction };
-        let mos = |name: &str, kind, w_um, l_um, [d, g, src, b]: [&str; 4]| Device {
-            name: name.into(),
-            kind,
-            w_um,
-            l_um,
-            ng: s.fingers(w_um),
-            nets: MosNets { d: d.into(), g: g.into(), s: src.into(), b: b.into() },
-        };
-
-        let swn = Cell {
-            name: "swn".into(),
-            ports: vec![port("RFP", Direction::Inout), port("RFN", Direction::Inout), port("VSS", Direction::Inout)],
-            devices: vec![
-                mos("MNP", DeviceKind::HvNmos, s.nmos_w_um, s.nmos_l_um, ["RFP", "RFN", "VSS", "VSS"]),
-                mos("MNN", DeviceKind::HvNmos, s.nmos_w_um, s.nmos_l_um, ["RFN", "RFP", "VSS", "VSS"]),
-            ],
-            rings: vec![Ring { kind: TieKind::Ptap, net: "VSS".into(), encloses: vec!["MNP".into(), "MNN".into()] }],
-        };
-
-        // The n-well is tied to VOUT, so the leg's drain-to-well diode is the cold-start path
-        let swp = Cell {
-            name: "swp".into(),
-            ports: vec![
-                port("LEG", Direction::Inout),
-                port("G", Direction::Input),
-                port("VOUT", Direction::Output),
-                port("VSS", Direction::Inout),
-            ],
-            devices: vec![mos("MP", DeviceKind::HvPmos, s.pmos_w_um, s.pmos_l_um, ["LEG", "G", "VOUT", "VOUT"])],
-            rings: vec![
-                Ring { kind: TieKind::Ntap, net: "VOUT".into(), encloses: vec!["MP".into()] },
-                Ring { kind: TieKind::Ptap, net: "VSS".into(), encloses: vec!["MP".into()] },
-            ],
-        };
-
-        Design { block: self.block.clone(), kit: self.kit.clone(), cells: vec![swn, swp] }
+fn positive(what: &str, value: f64) -> Result<()> {
+    if !(value.is_finite() && value > 0.0) {
+        bail!("{what} = {value} must be above zero");
     }
+    Ok(())
+}
+
+/// A channel length at or above the kit's minimum and on its grid.
+fn length(what: &str, facts: &kit::DeviceFacts, l_um: f64) -> Result<()> {
+    if !l_um.is_finite() || l_um < facts.min_l_um - 1e-9 {
+        bail!("{}: {what}_l_um = {l_um} um is below the kit's minimum of {} um", facts.model, facts.min_l_um);
+    }
+    // The PCell draws broken devices off the grid
+    if !on_grid(l_um) {
+        bail!("{}: {what}_l_um = {l_um} um is off the kit's {} um grid", facts.model, kit::rules::GRID_UM);
+    }
+    Ok(())
 }
 
 /// True when a length in um is a whole number of grid steps.

@@ -26,12 +26,6 @@ fn pending_row(key: &str) -> String {
 // STEPS NOT BUILT
 
 #[test]
-fn size_prints_its_pending_row() {
-    let stderr = fails(&mut powrix(&["size", "rect144"]));
-    assert!(stderr.contains(&pending_row("powrix:size")), "{stderr}");
-}
-
-#[test]
 fn verify_prints_its_pending_row() {
     let stderr = fails(&mut powrix(&["verify", "rect144"]));
     assert!(stderr.contains(&pending_row("powrix:verify")), "{stderr}");
@@ -39,45 +33,55 @@ fn verify_prints_its_pending_row() {
 
 // EMIT
 
+/// A folder with sized.json of rect144 as powrix size writes it, for the emit tests.
+fn sized() -> tempfile::TempDir {
+    let out = tempfile::tempdir().unwrap();
+    let status = powrix(&["size", "rect144", "--out", out.path().to_str().unwrap()]).output().unwrap();
+    assert!(status.status.success(), "{}", String::from_utf8_lossy(&status.stderr));
+    out
+}
+
 #[test]
-fn emit_of_unknown_block_names_the_spec_file() {
+fn emit_without_sized_json_names_it_and_the_step_that_writes_it() {
     let out = tempfile::tempdir().unwrap();
     let stderr = fails(&mut powrix(&["emit", "nosuch", out.path().to_str().unwrap()]));
-    assert!(stderr.contains("specs/nosuch.toml"), "{stderr}");
+    assert!(stderr.contains("nosuch/sized.json is missing") && stderr.contains("powrix size nosuch"), "{stderr}");
     assert!(!out.path().join("nosuch").exists());
 }
 
 #[test]
-fn emit_of_wrong_kit_names_the_kit() {
-    let out = tempfile::tempdir().unwrap();
-    let args = ["emit", "rect144", out.path().to_str().unwrap(), "--spice", "--spec", "tests/cases/spec/nokit.toml"];
-    let stderr = fails(&mut powrix(&args));
+fn emit_of_a_design_of_another_kit_names_the_kit() {
+    let out = sized();
+    let path = out.path().join("rect144/sized.json");
+    let text = std::fs::read_to_string(&path).unwrap().replace("\"kit\": \"ihp-sg13g2\"", "\"kit\": \"nokit\"");
+    std::fs::write(&path, text).unwrap();
+    let stderr = fails(&mut powrix(&["emit", "rect144", out.path().to_str().unwrap(), "--spice"]));
     assert!(stderr.contains("unknown kit nokit"), "{stderr}");
-    assert!(!out.path().join("rect144").exists());
+    assert!(!out.path().join("rect144/swn.spice").exists());
 }
 
 #[test]
-fn emit_of_spec_for_another_block_fails() {
-    let out = tempfile::tempdir().unwrap();
-    let args = ["emit", "swn", out.path().to_str().unwrap(), "--spice", "--spec", "specs/rect144.toml"];
-    let stderr = fails(&mut powrix(&args));
+fn emit_of_sized_json_for_another_block_fails() {
+    let out = sized();
+    std::fs::rename(out.path().join("rect144"), out.path().join("swn")).unwrap();
+    let stderr = fails(&mut powrix(&["emit", "swn", out.path().to_str().unwrap(), "--spice"]));
     assert!(stderr.contains("rect144") && stderr.contains("swn"), "{stderr}");
 }
 
 #[test]
 fn emit_without_pdk_root_fails() {
-    let out = tempfile::tempdir().unwrap();
+    let out = sized();
     let args = ["emit", "rect144", out.path().to_str().unwrap(), "--spice"];
     let stderr = fails(powrix(&args).env_remove("PDK_ROOT"));
     assert!(stderr.contains("PDK_ROOT"), "{stderr}");
     let stderr = fails(powrix(&args).env("PDK_ROOT", ""));
     assert!(stderr.contains("PDK_ROOT"), "{stderr}");
-    assert!(!out.path().join("rect144").exists());
+    assert!(!out.path().join("rect144/swn.spice").exists());
 }
 
 #[test]
 fn emit_with_pdk_root_lacking_the_kit_names_the_path() {
-    let out = tempfile::tempdir().unwrap();
+    let out = sized();
     let empty = tempfile::tempdir().unwrap();
     let args = ["emit", "rect144", out.path().to_str().unwrap(), "--spice"];
     let stderr = fails(powrix(&args).env("PDK_ROOT", empty.path()));
@@ -85,9 +89,9 @@ fn emit_with_pdk_root_lacking_the_kit_names_the_path() {
 }
 
 #[test]
-fn emit_spice_writes_sized_json_and_netlists() {
+fn emit_spice_writes_every_cell_beside_sized_json() {
     assert!(std::env::var_os("PDK_ROOT").is_some(), "PDK_ROOT must name the folder that holds ihp-sg13g2");
-    let out = tempfile::tempdir().unwrap();
+    let out = sized();
     let status = powrix(&["emit", "rect144", out.path().to_str().unwrap(), "--spice"]).status().unwrap();
     assert!(status.success());
     let mut files: Vec<String> = std::fs::read_dir(out.path().join("rect144"))
@@ -95,5 +99,5 @@ fn emit_spice_writes_sized_json_and_netlists() {
         .map(|e| e.unwrap().file_name().into_string().unwrap())
         .collect();
     files.sort();
-    assert_eq!(files, ["sized.json", "swn.spice", "swp.spice"]);
+    assert_eq!(files, ["drv.spice", "predicted.spice", "size_points.csv", "sized.json", "swn.spice", "swp.spice"]);
 }

@@ -1,11 +1,8 @@
 use std::path::PathBuf;
 
 use powrix::design::Design;
-use powrix::spec::Spec;
 
-fn rect144() -> Design {
-    Spec::read(&PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("specs/rect144.toml")).unwrap().design()
-}
+mod common;
 
 fn case(name: &str) -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/cases/design").join(name)
@@ -19,33 +16,33 @@ fn check_error(design: &Design) -> String {
 
 #[test]
 fn rect144_passes() {
-    rect144().check().unwrap();
+    common::rect144().check().unwrap();
 }
 
 #[test]
 fn duplicate_cell_fails() {
-    let mut design = rect144();
+    let mut design = common::rect144();
     design.cells.push(design.cells[0].clone());
     assert!(check_error(&design).contains("cell swn is defined twice"));
 }
 
 #[test]
 fn duplicate_device_fails() {
-    let mut design = rect144();
+    let mut design = common::rect144();
     design.cells[0].devices[1].name = "MNP".into();
     assert!(check_error(&design).contains("device MNP of cell swn is defined twice"));
 }
 
 #[test]
 fn duplicate_port_fails() {
-    let mut design = rect144();
+    let mut design = common::rect144();
     design.cells[1].ports[1].name = "LEG".into();
     assert!(check_error(&design).contains("port LEG of cell swp is listed twice"));
 }
 
 #[test]
 fn ring_around_unknown_device_fails() {
-    let mut design = rect144();
+    let mut design = common::rect144();
     design.cells[1].rings[1].encloses.push("MQ".into());
     let text = check_error(&design);
     assert!(text.contains("swp") && text.contains("unknown device MQ"), "{text}");
@@ -54,7 +51,7 @@ fn ring_around_unknown_device_fails() {
 #[test]
 fn zero_sizes_fail() {
     for size in 0..3 {
-        let mut design = rect144();
+        let mut design = common::rect144();
         let device = &mut design.cells[0].devices[0];
         match size {
             0 => device.w_um = 0.0,
@@ -67,7 +64,7 @@ fn zero_sizes_fail() {
 
 #[test]
 fn unknown_cell_names_the_cells() {
-    let text = format!("{:#}", rect144().cell("cmp").unwrap_err());
+    let text = format!("{:#}", common::rect144().cell("cmp").unwrap_err());
     assert!(text.contains("cmp") && text.contains("swn, swp"), "{text}");
 }
 
@@ -75,7 +72,7 @@ fn unknown_cell_names_the_cells() {
 
 #[test]
 fn sized_json_round_trip() {
-    let mut design = rect144();
+    let mut design = common::rect144();
     design.cells[0].devices[0].w_um = 200.0 / 3.0;
     design.cells[1].devices[0].l_um = 0.1 + 0.3;
     let dir = tempfile::tempdir().unwrap();
@@ -104,7 +101,7 @@ fn missing_sized_json_fails() {
 
 #[test]
 fn sized_json_failing_check_is_refused() {
-    let mut design = rect144();
+    let mut design = common::rect144();
     design.cells[0].devices[0].ng = 0;
     let dir = tempfile::tempdir().unwrap();
     let path = dir.path().join("sized.json");
@@ -115,7 +112,7 @@ fn sized_json_failing_check_is_refused() {
 
 #[test]
 fn a_design_of_another_kit_is_refused_and_not_written() {
-    let mut design = rect144();
+    let mut design = common::rect144();
     design.kit = "nokit".into();
     assert!(design.check().unwrap_err().to_string().contains("nokit"));
     let dir = tempfile::tempdir().unwrap();

@@ -5,19 +5,29 @@ use std::sync::OnceLock;
 use gds21::{GdsElement, GdsLibrary};
 use lef21::{LefGeometry, LefLibrary, LefShape};
 
-use powrix::design::Design;
+use powrix::design::{Cell, Design};
 use powrix::kit::{layers, Kit, Layer};
 use powrix::layout::geom::{Drawing, Metal, Rect};
 use powrix::layout::pcell::{Job, JobDevice, Klayout, Terminals};
 use powrix::layout::{self, switch};
-use powrix::spec::Spec;
+
+mod common;
 
 fn kit() -> Kit {
     Kit::open("ihp-sg13g2").expect("the layout tests need PDK_ROOT with ihp-sg13g2")
 }
 
-fn design() -> Design {
-    Spec::read(Path::new("specs/rect144.toml")).unwrap().design()
+/// The cells that the generator draws; drv has a netlist only.
+fn drawn(design: &Design) -> Vec<Cell> {
+    design.cells.iter().filter(|c| c.drawn).cloned().collect()
+}
+
+#[test]
+fn the_switches_are_drawn_and_the_driver_is_not() {
+    let names: Vec<String> = drawn(&common::rect144()).into_iter().map(|c| c.name).collect();
+    assert_eq!(names, ["swn", "swp"]);
+    let (dir, _) = emitted();
+    assert!(!dir.path().join("drv.gds").exists() && !dir.path().join("drv.lef").exists());
 }
 
 /// One emit of every cell for the tests that read its views.
@@ -25,11 +35,11 @@ fn emitted() -> &'static (tempfile::TempDir, Vec<Drawing>) {
     static EMITTED: OnceLock<(tempfile::TempDir, Vec<Drawing>)> = OnceLock::new();
     EMITTED.get_or_init(|| {
         let dir = tempfile::tempdir().unwrap();
-        let design = design();
+        let design = common::rect144();
         layout::emit(&design, &kit(), dir.path(), true, true).unwrap();
         let text = std::fs::read_to_string(dir.path().join(layout::PCELL_JSON)).unwrap();
         let terminals: Terminals = serde_json::from_str(&text).unwrap();
-        let drawings = design.cells.iter().map(|c| switch::draw(c, &terminals).unwrap()).collect();
+        let drawings = drawn(&design).iter().map(|c| switch::draw(c, &terminals).unwrap()).collect();
         (dir, drawings)
     })
 }
@@ -58,7 +68,7 @@ fn inside(r: &Rect, at: (i32, i32)) -> bool {
 #[test]
 fn gds_holds_devices_layers_and_a_label_on_metal_for_every_port() {
     let (dir, _) = emitted();
-    for cell in &design().cells {
+    for cell in drawn(&common::rect144()) {
         let lib = GdsLibrary::load(dir.path().join(format!("{}.gds", cell.name))).unwrap();
         let names: Vec<&str> = lib.structs.iter().map(|s| s.name.as_str()).collect();
         assert!(names.contains(&cell.name.as_str()), "{names:?}");
@@ -128,7 +138,7 @@ fn lef_rects(geometries: &[LefGeometry]) -> Vec<Rect> {
 #[test]
 fn lef_pins_lie_on_their_own_nets_metal_and_the_size_is_the_cells() {
     let (dir, drawings) = emitted();
-    for (cell, drawing) in design().cells.iter().zip(drawings) {
+    for (cell, drawing) in drawn(&common::rect144()).into_iter().zip(drawings) {
         let lib = LefLibrary::open(dir.path().join(format!("{}.lef", cell.name))).unwrap();
         let mac = &lib.macros[0];
         assert_eq!(mac.name, cell.name);
@@ -266,7 +276,7 @@ fn emit_without_klayout_writes_no_view() {
     let gds = dir.path().join("swn.gds");
     std::fs::write(&gds, b"stale").unwrap();
     // Only the layout step runs here, with PATH emptied for this process's child lookup
-    let err = layout::emit_with(&design(), &kit(), dir.path(), true, true, Some(std::ffi::OsStr::new(""))).unwrap_err();
+    let err = layout::emit_with(&common::rect144(), &kit(), dir.path(), true, true, Some(std::ffi::OsStr::new(""))).unwrap_err();
     assert!(format!("{err:#}").contains("klayout is not on PATH"), "{err:#}");
     assert!(!gds.exists());
 }

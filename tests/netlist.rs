@@ -1,13 +1,10 @@
 use std::collections::BTreeSet;
-use std::path::{Path, PathBuf};
+use std::path::Path;
 
 use powrix::design::Design;
 use powrix::netlist::{self, um};
-use powrix::spec::Spec;
 
-fn rect144() -> Design {
-    Spec::read(&PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("specs/rect144.toml")).unwrap().design()
-}
+mod common;
 
 fn files_in(dir: &Path) -> BTreeSet<String> {
     std::fs::read_dir(dir).unwrap().map(|e| e.unwrap().file_name().into_string().unwrap()).collect()
@@ -24,7 +21,7 @@ fn emit_error(design: &Design) -> String {
 
 #[test]
 fn ports_in_cell_order() {
-    let design = rect144();
+    let design = common::rect144();
     let swp = netlist::subckt(design.cell("swp").unwrap());
     assert_eq!(swp.lines().next().unwrap(), ".subckt swp LEG G VOUT VSS");
     let swn = netlist::subckt(design.cell("swn").unwrap());
@@ -33,7 +30,7 @@ fn ports_in_cell_order() {
 
 #[test]
 fn device_lines_carry_nets_and_sizes() {
-    let design = rect144();
+    let design = common::rect144();
     let swn = netlist::subckt(design.cell("swn").unwrap());
     let lines: Vec<&str> = swn.lines().collect();
     assert_eq!(lines[1], "XMNP RFP RFN VSS VSS sg13_hv_nmos w=200u l=0.45u ng=10 m=1");
@@ -44,7 +41,7 @@ fn device_lines_carry_nets_and_sizes() {
 
 #[test]
 fn doubled_width_shows() {
-    let mut design = rect144();
+    let mut design = common::rect144();
     let device = &mut design.cells[0].devices[0];
     device.w_um *= 2.0;
     device.ng *= 2;
@@ -55,7 +52,7 @@ fn doubled_width_shows() {
 
 #[test]
 fn one_subcircuit_per_cell_file() {
-    let design = rect144();
+    let design = common::rect144();
     for cell in &design.cells {
         let text = netlist::cell_file(&design, cell);
         assert!(text.starts_with('*'), "title line missing: {text}");
@@ -84,7 +81,7 @@ fn um_has_no_float_noise() {
 
 #[test]
 fn emit_writes_one_file_per_cell() {
-    let design = rect144();
+    let design = common::rect144();
     let dir = tempfile::tempdir().unwrap();
     netlist::emit(&design, dir.path()).unwrap();
     let expected: BTreeSet<String> = design.cells.iter().map(|c| format!("{}.spice", c.name)).collect();
@@ -97,7 +94,7 @@ fn emit_writes_one_file_per_cell() {
 
 #[test]
 fn failed_rename_leaves_no_temporary_file() {
-    let design = rect144();
+    let design = common::rect144();
     let dir = tempfile::tempdir().unwrap();
 
     // A folder under the final name of the second cell makes its rename fail
@@ -112,7 +109,7 @@ fn failed_rename_leaves_no_temporary_file() {
 
 #[test]
 fn net_with_whitespace_fails() {
-    let mut design = rect144();
+    let mut design = common::rect144();
     design.cells[1].devices[0].nets.g = "G 1".into();
     let text = emit_error(&design);
     assert!(text.contains("swp") && text.contains("\"G 1\""), "{text}");
@@ -120,7 +117,7 @@ fn net_with_whitespace_fails() {
 
 #[test]
 fn empty_net_fails() {
-    let mut design = rect144();
+    let mut design = common::rect144();
     design.cells[0].devices[1].nets.b = String::new();
     let text = emit_error(&design);
     assert!(text.contains("swn") && text.contains("empty net"), "{text}");
@@ -128,7 +125,7 @@ fn empty_net_fails() {
 
 #[test]
 fn bad_cell_names_fail() {
-    let mut design = rect144();
+    let mut design = common::rect144();
     design.cells[1].name = "sw p".into();
     assert!(emit_error(&design).contains("\"sw p\""));
     design.cells[1].name = String::new();
@@ -137,23 +134,23 @@ fn bad_cell_names_fail() {
 
 #[test]
 fn bad_port_and_device_names_fail() {
-    let mut design = rect144();
+    let mut design = common::rect144();
     design.cells[0].ports[0].name = "RF\tP".into();
     assert!(emit_error(&design).contains("port"));
-    let mut design = rect144();
+    let mut design = common::rect144();
     design.cells[0].devices[0].name = "M=1".into();
     assert!(emit_error(&design).contains("device"));
 }
 
 #[test]
 fn a_net_named_0_fails() {
-    let mut design = rect144();
+    let mut design = common::rect144();
     design.cells[0].devices[0].nets.s = "0".into();
     let text = emit_error(&design);
     assert!(text.contains("swn") && text.contains("global ground"), "{text}");
 
     // A name that only begins with 0 is an ordinary net
-    let mut design = rect144();
+    let mut design = common::rect144();
     design.cells[0].devices[0].nets.s = "0A".into();
     let dir = tempfile::tempdir().unwrap();
     assert!(netlist::emit(&design, dir.path()).is_ok());

@@ -7,19 +7,16 @@ use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct};
 use powrix::design::{Cell, Design};
 use powrix::kit::{layers, Kit, Layer};
 use powrix::layout::{self, geom::Rect};
-use powrix::spec::Spec;
+
+mod common;
 
 const SCRIPT: &str = concat!(env!("CARGO_MANIFEST_DIR"), "/scripts/check_rings.py");
 /// The script's largest space between ring contacts, in nm
 const CONTACT_GAP: i32 = 1000;
 const GRID: i32 = 5;
 
-fn design() -> Design {
-    Spec::read(Path::new("specs/rect144.toml")).unwrap().design()
-}
-
 fn cell(name: &str) -> Cell {
-    design().cells.into_iter().find(|c| c.name == name).unwrap()
+    common::rect144().cells.into_iter().find(|c| c.name == name).unwrap()
 }
 
 /// One emit of every cell into BUILD/rect144, as make leaves it.
@@ -29,7 +26,7 @@ fn build() -> &'static Path {
         .get_or_init(|| {
             let dir = tempfile::tempdir().unwrap();
             let kit = Kit::open("ihp-sg13g2").expect("the ring tests need PDK_ROOT with ihp-sg13g2");
-            layout::emit(&design(), &kit, &dir.path().join("rect144"), true, false).unwrap();
+            layout::emit(&common::rect144(), &kit, &dir.path().join("rect144"), true, false).unwrap();
             dir
         })
         .path()

@@ -1,6 +1,6 @@
 use std::path::PathBuf;
 
-use powrix::spec::Spec;
+use powrix::spec::{self, Spec};
 
 fn case(name: &str) -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/cases/spec").join(name)
@@ -18,12 +18,6 @@ fn refused(name: &str) -> String {
     }
 }
 
-fn fingers(path: PathBuf) -> Vec<(String, u32)> {
-    let spec = Spec::read(&path).unwrap();
-    let design = spec.design();
-    design.cells.iter().flat_map(|c| c.devices.iter().map(|d| (d.name.clone(), d.ng))).collect()
-}
-
 // LIMITS
 
 #[test]
@@ -31,6 +25,7 @@ fn default_spec_reads() {
     let spec = Spec::read(&default_spec()).unwrap();
     assert_eq!(spec.block, "rect144");
     assert_eq!(spec.kit, "ihp-sg13g2");
+    assert_eq!(spec.switch.widths(spec.switch.nmos_w_um).len(), 21);
 }
 
 #[test]
@@ -44,10 +39,12 @@ fn l_just_below_minimum_fails() {
     assert!(text.contains("sg13_hv_nmos") && text.contains("0.449") && text.contains("0.45"), "{text}");
     let text = refused("pmos_l_below.toml");
     assert!(text.contains("sg13_hv_pmos") && text.contains("0.399") && text.contains("0.4"), "{text}");
+    let text = refused("drv_pmos_l_below.toml");
+    assert!(text.contains("drv.pmos_l_um") && text.contains("0.399"), "{text}");
 }
 
 #[test]
-fn w_just_below_minimum_fails() {
+fn w_range_starting_just_below_minimum_fails() {
     let text = refused("nmos_w_below.toml");
     assert!(text.contains("sg13_hv_nmos") && text.contains("0.299"), "{text}");
     let text = refused("pmos_w_below.toml");
@@ -55,17 +52,57 @@ fn w_just_below_minimum_fails() {
 }
 
 #[test]
-fn zero_negative_and_nan_sizes_fail() {
+fn zero_negative_nan_and_reversed_ranges_fail() {
     for name in ["nmos_w_zero.toml", "pmos_w_negative.toml", "nmos_l_negative.toml", "nmos_w_nan.toml", "finger_max_zero.toml"] {
         refused(name);
     }
+    let text = refused("nmos_w_reversed.toml");
+    assert!(text.contains("[400, 200]") && text.contains("low to high"), "{text}");
 }
 
 #[test]
-fn finger_narrower_than_minimum_w_fails() {
-    // 0.5 um at 0.4 um fingers needs two fingers of 0.25 um
-    let text = refused("finger_below_min_w.toml");
-    assert!(text.contains("sg13_hv_nmos"), "{text}");
+fn widths_and_steps_off_the_grid_fail() {
+    let text = refused("nmos_w_off_grid.toml");
+    assert!(text.contains("200.002") && text.contains("grid"), "{text}");
+    let text = refused("w_step_off_grid.toml");
+    assert!(text.contains("10.002") && text.contains("grid"), "{text}");
+    let text = refused("w_step_zero.toml");
+    assert!(text.contains("w_step_um"), "{text}");
+    let text = refused("nmos_l_off_grid.toml");
+    assert!(text.contains("0.452") && text.contains("grid"), "{text}");
+}
+
+#[test]
+fn driver_first_stage_below_the_kit_fails() {
+    let text = refused("first_stage_below.toml");
+    assert!(text.contains("first_nmos_w_um") && text.contains("0.299"), "{text}");
+    // 0.3 um of NMOS at 0.99 gives a PMOS of 0.297 um
+    let text = refused("first_stage_pmos_below.toml");
+    assert!(text.contains("PMOS below"), "{text}");
+}
+
+#[test]
+fn driver_stage_counts_must_be_odd_and_few() {
+    let text = refused("stages_even.toml");
+    assert!(text.contains("holds 2") && text.contains("odd"), "{text}");
+    let text = refused("stages_eleven.toml");
+    assert!(text.contains("holds 11"), "{text}");
+    let text = refused("stages_none.toml");
+    assert!(text.contains("no stage count"), "{text}");
+}
+
+#[test]
+fn model_and_budget_values_out_of_range_fail() {
+    for (name, key) in [
+        ("vce_min_one.toml", "vce_min"),
+        ("edge_error_negative.toml", "edge_error_ns"),
+        ("decap_zero.toml", "decap_pf"),
+        ("vdda_negative.toml", "vdda_ua"),
+        ("tolerance_negative.toml", "pce_tolerance_pts"),
+    ] {
+        let text = refused(name);
+        assert!(text.contains(key), "{name}: {text}");
+    }
 }
 
 // FORMAT
@@ -105,43 +142,30 @@ fn garbled_file_fails() {
 // FINGERS
 
 #[test]
-fn finger_count_at_20_um() {
-    // 150 um splits into 8 fingers of 18.75 um, on the 5 nm grid
-    let ng = fingers(default_spec());
-    assert_eq!(ng, [("MNP".into(), 10), ("MNN".into(), 10), ("MP".into(), 8)]);
+fn finger_counts_stay_on_the_grid() {
+    // 150 um at 20 um splits into 8 fingers of 18.75 um; 210 um needs 12 of 17.5 um, as 11 are off the grid
+    assert_eq!(spec::fingers(150.0, 20.0, 0.3), Some(8));
+    assert_eq!(spec::fingers(210.0, 20.0, 0.3), Some(12));
+    assert_eq!(spec::fingers(200.0, 20.0, 0.3), Some(10));
 }
 
 #[test]
-fn finger_count_just_above_10_um_is_exact() {
-    let ng = fingers(case("finger_max_10001.toml"));
-    assert_eq!(ng, [("MNP".into(), 20), ("MNN".into(), 20), ("MP".into(), 15)]);
+fn finger_count_just_either_side_of_the_limit() {
+    assert_eq!(spec::fingers(200.0, 10.001, 0.3), Some(20));
+    // 200 um in fingers of at most 9.999 um needs 21, off the grid, so 25 of 8 um
+    assert_eq!(spec::fingers(200.0, 9.999, 0.3), Some(25));
 }
 
 #[test]
-fn finger_count_just_below_10_um_adds_one() {
-    // 190 um and 150 um split into 20 and 16 fingers that stay on the 5 nm grid
-    let ng = fingers(case("finger_max_9999.toml"));
-    assert_eq!(ng, [("MNP".into(), 20), ("MNN".into(), 20), ("MP".into(), 16)]);
+fn no_finger_count_below_the_minimum_width() {
+    // 0.5 um in fingers of at most 0.4 um would need fingers of 0.25 um
+    assert_eq!(spec::fingers(0.5, 0.4, 0.3), None);
 }
 
 #[test]
-fn fingers_off_the_grid_fail() {
-    // 200 um in 21 fingers is 9.5238 um a finger
-    let text = refused("finger_off_grid.toml");
-    assert!(text.contains("finger width") && text.contains("grid"), "{text}");
-}
-
-#[test]
-fn length_off_the_grid_fails() {
-    let text = refused("nmos_l_off_grid.toml");
-    assert!(text.contains("l = 0.452") && text.contains("grid"), "{text}");
-}
-
-#[test]
-fn design_keeps_the_total_width() {
-    let design = Spec::read(&case("finger_max_9999.toml")).unwrap().design();
-    let swn = design.cell("swn").unwrap();
-    let mnp = swn.device("MNP").unwrap();
-    assert_eq!(mnp.w_um, 190.0);
-    assert!(mnp.finger_w_um() <= 9.999);
+fn range_steps_include_both_ends() {
+    let spec = Spec::read(&default_spec()).unwrap();
+    let widths = spec.switch.widths([100.0, 130.0]);
+    assert_eq!(widths, [100.0, 110.0, 120.0, 130.0]);
+    assert_eq!(spec.switch.widths([100.0, 100.0]), [100.0]);
 }

@@ -1,11 +1,12 @@
 use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::Command;
+use std::sync::OnceLock;
 
 use powrix::bench::figure;
+use powrix::design::Design;
 use powrix::kit::Kit;
 use powrix::spice;
-use powrix::spec::Spec;
 
 const ROOT: &str = env!("CARGO_MANIFEST_DIR");
 const CORNER: &str = "tt_27";
@@ -42,7 +43,7 @@ fn setup() -> Setup {
         .to_string();
     let vdd = corner["vdd"].as_float().unwrap();
 
-    let design = Spec::read(&root("specs/rect144.toml")).unwrap().design();
+    let design = sized();
     let nmos = design.cell("swn").unwrap().device("MNP").unwrap().clone();
     let pmos = design.cell("swp").unwrap().device("MP").unwrap().clone();
 
@@ -68,22 +69,37 @@ fn setup() -> Setup {
     Setup { lines, vdd }
 }
 
-/// The schematic netlists of the cells, from powrix emit into dir.
-fn emit_cells(dir: &Path) -> Vec<PathBuf> {
+fn powrix(args: &[&str], dir: &Path) {
     let out = Command::new(env!("CARGO_BIN_EXE_powrix"))
-        .args(["emit", "rect144", "--spice"])
+        .args(args)
         .arg(dir)
         .current_dir(ROOT)
         .output()
         .unwrap();
-    assert!(
-        out.status.success(),
-        "powrix emit: {}",
-        String::from_utf8_lossy(&out.stderr)
-    );
-    ["swn", "swp"]
+    assert!(out.status.success(), "powrix {args:?}: {}", String::from_utf8_lossy(&out.stderr));
+}
+
+/// One run of powrix size and emit into a folder of the test's own, kept for all the tests.
+fn sized_dir() -> &'static Path {
+    static DIR: OnceLock<tempfile::TempDir> = OnceLock::new();
+    DIR.get_or_init(|| {
+        let dir = tempfile::tempdir().unwrap();
+        powrix(&["size", "rect144", "--out"], dir.path());
+        powrix(&["emit", "rect144", "--spice"], dir.path());
+        dir
+    })
+    .path()
+}
+
+fn sized() -> Design {
+    Design::read_json(&sized_dir().join("rect144/sized.json")).unwrap()
+}
+
+/// The schematic netlists of the cells and the predictions, as powrix emit and size wrote them.
+fn emitted() -> Vec<PathBuf> {
+    ["swn.spice", "swp.spice", "drv.spice", "predicted.spice"]
         .iter()
-        .map(|c| dir.join("rect144").join(format!("{c}.spice")))
+        .map(|name| sized_dir().join("rect144").join(name))
         .collect()
 }
 
@@ -104,9 +120,7 @@ fn ngspice(deck: &Path, cells: &[PathBuf], setup: &Setup) -> String {
 }
 
 fn bench_log(setup: &Setup) -> String {
-    let cells = tempfile::tempdir().unwrap();
-    let netlists = emit_cells(cells.path());
-    ngspice(&root("benches/sw.sp"), &netlists, setup)
+    ngspice(&root("benches/sw.sp"), &emitted(), setup)
 }
 
 /// A factor of 2 either way falls outside.
@@ -161,7 +175,7 @@ fn ron_agrees_with_the_device_tables() {
     // The tables hold 10 um devices of 1 um fingers, so this also spans the finger geometry
     let setup = setup();
     let bench = bench_log(&setup);
-    let design = Spec::read(&root("specs/rect144.toml")).unwrap().design();
+    let design = sized();
     let nmos = design.cell("swn").unwrap().device("MNP").unwrap().clone();
     let pmos = design.cell("swp").unwrap().device("MP").unwrap().clone();
     for (name, model, d) in [("ron_n_ohm", "sg13_hv_nmos", nmos), ("ron_p_ohm", "sg13_hv_pmos", pmos)] {
@@ -228,4 +242,21 @@ fn missing_figure_fails() {
 fn repeated_figure_fails() {
     let log = "ron_n_ohm = 10.4\nron_n_ohm = 10.5\n";
     assert!(figure(log, "ron_n_ohm").is_err());
+}
+
+// RATIOS TO THE PREDICTIONS
+
+#[test]
+fn ratios_are_measured_over_the_predictions_of_sized_json() {
+    let setup = setup();
+    let bench = bench_log(&setup);
+    let design = sized();
+    let tt = design.predictions.iter().find(|p| p.corner == CORNER).unwrap();
+    for (name, predicted) in [("ron_n", tt.ron_n_ohm), ("ron_p", tt.ron_p_ohm), ("qg_p", tt.qg_p_pc)] {
+        let unit = if name == "qg_p" { "pc" } else { "ohm" };
+        let measured = figure(&bench, &format!("{name}_{unit}")).unwrap();
+        let ratio = figure(&bench, &format!("{name}_ratio")).unwrap();
+        eprintln!("{name}: measured {measured:.4}, predicted {predicted:.4}, ratio {ratio:.4}");
+        assert!((ratio * predicted / measured - 1.0).abs() < 1e-4, "{name}: ratio {ratio} is not {measured} over {predicted}");
+    }
 }

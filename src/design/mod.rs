@@ -100,6 +100,8 @@ pub struct Cell {
     pub ports: Vec<Port>,
     pub devices: Vec<Device>,
     pub rings: Vec<Ring>,
+    /// Drawn by the layout generator; a cell that is not has a netlist only
+    pub drawn: bool,
 }
 
 impl Cell {
@@ -126,12 +128,40 @@ impl Cell {
     }
 }
 
-/// The sized circuit: every cell of a block, as written to sized.json.
+// PREDICTIONS
+
+/// What powrix size predicts at one corner. The sw bench's figures are at its own bias: the
+/// on-resistances at |VGS| = vdd and |VDS| = 50 mV, the gate charge over a swing of vdd.
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Prediction {
+    pub corner: String,
+    pub mos: i32,
+    pub vout_v: f64,
+    pub pce_pct: f64,
+    pub vce: f64,
+    pub ripple_mv: f64,
+    /// The VDDA current the power path was sized with (an input until the control is sized)
+    pub ibias_ua: f64,
+    pub qrev_pct: f64,
+    /// Both drivers' current from VOUT
+    pub idrv_ua: f64,
+    /// Both swp, swn and the off path, as a share of the input power
+    pub switch_path_pct: f64,
+    pub ron_n_ohm: f64,
+    pub ron_p_ohm: f64,
+    pub qg_p_pc: f64,
+}
+
+/// The sized circuit: every cell of a block, as written to sized.json, with the predictions that
+/// powrix size made for it.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
 pub struct Design {
     pub block: String,
     pub kit: String,
     pub cells: Vec<Cell>,
+    pub predictions: Vec<Prediction>,
 }
 
 impl Design {

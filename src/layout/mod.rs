@@ -19,7 +19,7 @@ pub mod switch;
 pub const PCELL_GDS: &str = "pcells.gds";
 pub const PCELL_JSON: &str = "pcells.json";
 
-/// Writes DIR/<cell>.gds and DIR/<cell>.lef for every cell.
+/// Writes DIR/<cell>.gds and DIR/<cell>.lef for every cell that the generator draws.
 pub fn emit(design: &Design, kit: &Kit, dir: &Path, gds: bool, lef: bool) -> Result<()> {
     emit_with(design, kit, dir, gds, lef, std::env::var_os("PATH").as_deref())
 }
@@ -33,6 +33,7 @@ pub fn emit_with(
     lef: bool,
     search_path: Option<&OsStr>,
 ) -> Result<()> {
+    let drawn: Vec<_> = design.cells.iter().filter(|c| c.drawn).collect();
     let mut outputs = Vec::new();
     for cell in &design.cells {
         if gds {
@@ -43,7 +44,7 @@ pub fn emit_with(
         }
     }
     for path in &outputs {
-        pcell::remove_stale(path)?;
+        crate::files::remove_stale(path)?;
     }
 
     let job = pcell::job(design)?;
@@ -51,7 +52,7 @@ pub fn emit_with(
     let terminals = klayout.run(&job, &dir.join(PCELL_GDS), &dir.join(PCELL_JSON))?;
     let devices = gds::read(&dir.join(PCELL_GDS))?;
 
-    for cell in &design.cells {
+    for cell in drawn {
         let drawing = switch::draw(cell, &terminals).with_context(|| format!("drawing cell {}", cell.name))?;
         if gds {
             gds::write(&gds::library(&drawing, &devices)?, &dir.join(format!("{}.gds", cell.name)))?;

@@ -57,7 +57,7 @@ impl JobDevice {
 /// One job for every device of every cell.
 pub fn job(design: &Design) -> Result<Job> {
     let mut devices = Vec::new();
-    for cell in &design.cells {
+    for cell in design.cells.iter().filter(|c| c.drawn) {
         for device in &cell.devices {
             devices.push(JobDevice::of(&cell.name, device)?);
         }
@@ -195,7 +195,7 @@ impl Klayout {
     /// Both are written under temporary names and renamed once the run and its output are good.
     pub fn run(&self, job: &Job, gds: &Path, json: &Path) -> Result<Terminals> {
         for path in [gds, json] {
-            remove_stale(path)?;
+            crate::files::remove_stale(path)?;
         }
         let dir = gds.parent().filter(|p| !p.as_os_str().is_empty()).unwrap_or(Path::new("."));
         std::fs::create_dir_all(dir).with_context(|| format!("creating {}", dir.display()))?;
@@ -237,14 +237,5 @@ impl Klayout {
         std::fs::rename(&tmp_json, json).with_context(|| format!("writing {}", json.display()))?;
         std::fs::rename(&tmp_gds, gds).with_context(|| format!("writing {}", gds.display()))?;
         Ok(terminals)
-    }
-}
-
-/// Removes an output of an earlier run, so a failed run leaves nothing under the final name.
-pub fn remove_stale(path: &Path) -> Result<()> {
-    match std::fs::remove_file(path) {
-        Ok(()) => Ok(()),
-        Err(e) if e.kind() == std::io::ErrorKind::NotFound => Ok(()),
-        Err(e) => Err(e).with_context(|| format!("removing {}", path.display())),
     }
 }

@@ -334,10 +334,13 @@ pub fn draw(cell: &Cell, terminals: &Terminals) -> Result<Drawing> {
 mod tests {
     use super::*;
     use crate::design::{Device, DeviceKind, MosNets, Ring};
+    use crate::size::{self, Sizes};
     use crate::spec::Spec;
 
     fn cells() -> Vec<Cell> {
-        Spec::read(std::path::Path::new("specs/rect144.toml")).unwrap().design().cells
+        let spec = Spec::read(std::path::Path::new("specs/rect144.toml")).unwrap();
+        let sizes = Sizes { nmos_w_um: 200.0, pmos_w_um: 150.0, stages: 3 };
+        size::fixed(&spec, &sizes, std::path::Path::new("tables")).unwrap().cells
     }
 
     #[test]

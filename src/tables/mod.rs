@@ -8,6 +8,8 @@ use crate::kit::{DeviceFacts, Kit, Polarity, KIT_NAME};
 use crate::files::write_atomic;
 use crate::spice;
 
+pub mod lookup;
+
 // SWEEP GRID
 
 pub const VGS_STEP_V: f64 = 0.025;

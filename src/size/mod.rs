@@ -1,0 +1,498 @@
+use std::path::Path;
+
+use anyhow::{bail, Context, Result};
+use serde::Deserialize;
+
+use crate::design::{Cell, Design, Device, DeviceKind, Direction, MosNets, Port, Prediction, Ring, TieKind};
+use crate::kit::{self, KIT_NAME};
+use crate::spec::{self, Spec};
+use crate::tables::lookup::{table_path, Table};
+
+pub mod drive;
+pub mod rect;
+pub mod report;
+pub mod switch;
+
+use drive::{Chain, DriveDevices};
+use rect::{Edges, Path as PowerPath, Settled};
+use switch::Mos;
+
+
+/// Files that size writes in OUT/BLOCK/.
+pub const SIZED_JSON: &str = "sized.json";
+pub const PREDICTED: &str = "predicted.spice";
+pub const POINTS: &str = "size_points.csv";
+
+/// Reads the corners and tables that the spec names, sizes, and returns the sized circuit.
+pub fn run(spec: &Spec, dirs: &TableDirs) -> Result<(Sizing, Design)> {
+    let corners = read_corners(&spec.limits)?;
+    let tables = corners.iter().map(|c| read_tables(dirs, c)).collect::<Result<Vec<_>>>()?;
+    let sizing = size(spec, &corners, &tables)?;
+    let devices = corners
+        .iter()
+        .zip(&tables)
+        .map(|(corner, t)| CornerDevices::new(spec, corner, t))
+        .collect::<Result<Vec<_>>>()?;
+    let predictions = report::predictions(spec, &sizing, &devices)?;
+    let design = design(spec, &sizing.sizes, &sizing.chain, predictions)?;
+    Ok((sizing, design))
+}
+
+/// The circuit at given sizes, without predictions, its driver designed from the committed
+/// tables at the typical corner of the spec's limits file. Benches and tests that need other sizes
+/// than size's choice start here.
+pub fn fixed(spec: &Spec, sizes: &Sizes, committed: &Path) -> Result<Design> {
+    let corners = read_corners(&spec.limits)?;
+    let typical = corners.iter().find(|c| c.process == "tt").context("the limits file has no tt corner, where the driver is designed")?;
+    let tables = read_tables(&TableDirs { committed, built: committed }, typical)?;
+    let devices = CornerDevices::new(spec, typical, &tables)?;
+    let chain = design_chain(spec, typical, &devices, sizes.pmos_w_um, sizes.stages)?;
+    design(spec, sizes, &chain, Vec::new())
+}
+
+// CORNERS
+
+/// A corner of the locked limits file with its operating point.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Corner {
+    pub name: String,
+    /// tt, ss or ff
+    pub process: String,
+    pub temp_c: f64,
+    pub vdd_v: f64,
+    pub fc_hz: f64,
+    pub vamp_v: f64,
+    pub rsrc_ohm: f64,
+    pub rload_ohm: f64,
+    pub mos: i32,
+}
+
+#[derive(Deserialize)]
+struct LimitsFile {
+    #[serde(default)]
+    corner: Vec<LimitsCorner>,
+}
+
+#[derive(Deserialize)]
+struct LimitsCorner {
+    name: String,
+    process: String,
+    vdd: f64,
+    temp: f64,
+    params: toml::Table,
+}
+
+/// The corners of a limits file, each with the operating point that size needs.
+pub fn read_corners(path: &Path) -> Result<Vec<Corner>> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+    let file: LimitsFile = toml::from_str(&text).with_context(|| format!("in {}", path.display()))?;
+    if file.corner.is_empty() {
+        bail!("{} holds no corner", path.display());
+    }
+    let mut corners = Vec::new();
+    for c in file.corner {
+        let param = |name: &str| -> Result<f64> {
+            match c.params.get(name) {
+                Some(toml::Value::Float(v)) => Ok(*v),
+                Some(toml::Value::Integer(v)) => Ok(*v as f64),
+                Some(other) => bail!("corner {}: parameter {name} = {other} is not a number", c.name),
+                None => bail!("corner {}: no parameter {name} in {}", c.name, path.display()),
+            }
+        };
+        let corner = Corner {
+            process: kit::corner_section(&c.process)?.trim_start_matches("mos_").to_string(),
+            temp_c: c.temp,
+            vdd_v: c.vdd,
+            fc_hz: param("fc")?,
+            vamp_v: param("vamp")?,
+            rsrc_ohm: param("rsrc")?,
+            rload_ohm: param("rload")?,
+            mos: param("mos")? as i32,
+            name: c.name,
+        };
+        for (what, value) in [
+            ("vdd", corner.vdd_v),
+            ("fc", corner.fc_hz),
+            ("vamp", corner.vamp_v),
+            ("rsrc", corner.rsrc_ohm),
+            ("rload", corner.rload_ohm),
+        ] {
+            if !(value.is_finite() && value > 0.0) {
+                bail!("corner {}: {what} = {value} must be above zero", corner.name);
+            }
+        }
+        corners.push(corner);
+    }
+    Ok(corners)
+}
+
+// TABLES
+
+/// The NMOS and PMOS tables of one corner's process and temperature.
+pub struct CornerTables {
+    pub nmos: Table,
+    pub pmos: Table,
+}
+
+/// The devices of the power path at one corner, read from its tables once.
+pub struct CornerDevices {
+    pub switch_n: Mos,
+    pub switch_p: Mos,
+    pub drive: DriveDevices,
+}
+
+impl CornerDevices {
+    pub fn new(spec: &Spec, corner: &Corner, tables: &CornerTables) -> Result<CornerDevices> {
+        let at = |table: &Table, l_um: f64| Mos::new(table, &corner.process, l_um).with_context(|| format!("corner {}", corner.name));
+        Ok(CornerDevices {
+            switch_n: at(&tables.nmos, spec.switch.nmos_l_um)?,
+            switch_p: at(&tables.pmos, spec.switch.pmos_l_um)?,
+            drive: DriveDevices { nmos: at(&tables.nmos, spec.drv.nmos_l_um)?, pmos: at(&tables.pmos, spec.drv.pmos_l_um)? },
+        })
+    }
+}
+
+/// Where size looks for the tables: the committed 27 degC ones and the built ones at other
+/// temperatures.
+pub struct TableDirs<'a> {
+    pub committed: &'a Path,
+    pub built: &'a Path,
+}
+
+pub fn read_tables(dirs: &TableDirs, corner: &Corner) -> Result<CornerTables> {
+    let read = |model: &str| -> Result<Table> {
+        let device = kit::device(model)?;
+        let path = table_path(dirs.committed, dirs.built, device, corner.temp_c);
+        Table::read(&path, device, corner.temp_c).with_context(|| format!("corner {}", corner.name))
+    };
+    Ok(CornerTables { nmos: read("sg13_hv_nmos")?, pmos: read("sg13_hv_pmos")? })
+}
+
+// SIZES AND THE MODEL AT ONE CORNER
+
+/// The sizes that size chooses.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Sizes {
+    /// Each of the two swn devices
+    pub nmos_w_um: f64,
+    pub pmos_w_um: f64,
+    /// Stages of the driver chain
+    pub stages: u32,
+}
+
+/// Everything the model gives at one corner for one set of sizes.
+#[derive(Clone, Debug)]
+pub struct Evaluation {
+    pub corner: String,
+    pub settled: Settled,
+    pub gate_fall_s: f64,
+    pub gate_rise_s: f64,
+    pub ron_n_ohm: f64,
+    pub ron_p_ohm: f64,
+}
+
+/// The model at one corner. The chain is the one designed at the typical corner for these sizes.
+pub fn evaluate(spec: &Spec, corner: &Corner, devices: &CornerDevices, sizes: &Sizes, chain: &Chain, edges: Edges) -> Result<Evaluation> {
+    let ron_n = |vgs: f64| devices.switch_n.ron_ohm(sizes.nmos_w_um, vgs.clamp(0.0, 3.3));
+    let ron_p = |vgs: f64| devices.switch_p.ron_ohm(sizes.pmos_w_um, vgs.clamp(0.0, 3.3));
+    let drive_charge = |v: f64| -> Result<rect::DriveCharge> {
+        let gate = devices.switch_p.gate_charge(sizes.pmos_w_um, v)?;
+        devices.drive.charge(chain, gate, v)
+    };
+
+    let gate_edges = |v: f64| -> Result<(f64, f64)> {
+        let gate = devices.switch_p.gate_charge(sizes.pmos_w_um, v)?;
+        devices.drive.gate_edges(chain, gate, v)
+    };
+    let path = PowerPath {
+        fc_hz: corner.fc_hz,
+        vamp_v: corner.vamp_v,
+        rsrc_ohm: corner.rsrc_ohm,
+        rload_ohm: corner.rload_ohm,
+        decap_f: spec.model.decap_pf * 1e-12,
+        control_a: (spec.budget.vdda_ua + spec.budget.logic_ua) * 1e-6,
+        edges,
+        off_drop_v: rect::off_drop_v(corner.temp_c),
+        ron_n: &ron_n,
+        ron_p: &ron_p,
+        drive_charge: &drive_charge,
+        gate_edges: &gate_edges,
+    };
+    let settled = path.settle().with_context(|| format!("corner {}", corner.name))?;
+    Ok(Evaluation {
+        corner: corner.name.clone(),
+        ron_n_ohm: ron_n(settled.vout_v)?,
+        ron_p_ohm: ron_p(settled.vout_v)?,
+        gate_fall_s: settled.gate_fall_s,
+        gate_rise_s: settled.gate_rise_s,
+        settled,
+    })
+}
+
+/// The driver chain of a swp width, designed at the typical corner's vdd.
+pub fn design_chain(spec: &Spec, typical: &Corner, devices: &CornerDevices, pmos_w_um: f64, stages: u32) -> Result<Chain> {
+    let v = typical.vdd_v;
+    let c_load = devices.switch_p.gate_charge(pmos_w_um, v)? / v;
+    let c_inv = (devices.drive.nmos.gate_charge(1.0, v)? + devices.drive.pmos.gate_charge(spec.drv.pmos_per_nmos, v)?) / v;
+    Ok(drive::chain(&spec.drv, stages, c_load, c_inv))
+}
+
+// CHOICE
+
+/// One point of the search with its figures at each corner and at the worst one.
+#[derive(Clone, Debug)]
+pub struct Candidate {
+    pub sizes: Sizes,
+    pub pce_pct: Vec<f64>,
+    pub vce: Vec<f64>,
+    pub worst_pce_pct: f64,
+    pub worst_vce: f64,
+}
+
+impl Candidate {
+    pub fn new(sizes: Sizes, pce_pct: Vec<f64>, vce: Vec<f64>) -> Candidate {
+        let worst_pce_pct = pce_pct.iter().copied().fold(f64::INFINITY, f64::min);
+        let worst_vce = vce.iter().copied().fold(f64::INFINITY, f64::min);
+        Candidate { sizes, pce_pct, vce, worst_pce_pct, worst_vce }
+    }
+}
+
+/// The index of the chosen candidate: among those that keep VCE at vce_min, the narrowest (swn
+/// and swp widths together, then fewer driver stages) whose worst PCE lies within tolerance of the best.
+/// None when no candidate keeps VCE.
+pub fn pick(candidates: &[Candidate], vce_min: f64, tolerance_pts: f64) -> Option<usize> {
+    let feasible: Vec<usize> = (0..candidates.len()).filter(|&k| candidates[k].worst_vce >= vce_min).collect();
+    let best = feasible.iter().map(|&k| candidates[k].worst_pce_pct).fold(f64::NEG_INFINITY, f64::max);
+    feasible
+        .into_iter()
+        .filter(|&k| candidates[k].worst_pce_pct >= best - tolerance_pts)
+        .min_by(|&a, &b| {
+            let (x, y) = (&candidates[a], &candidates[b]);
+            let width = |c: &Candidate| 2.0 * c.sizes.nmos_w_um + 2.0 * c.sizes.pmos_w_um;
+            width(x)
+                .total_cmp(&width(y))
+                .then(x.sizes.stages.cmp(&y.sizes.stages))
+                .then(y.worst_pce_pct.total_cmp(&x.worst_pce_pct))
+        })
+}
+
+/// Names of the ranges whose end the best candidate sits at, with the end, so that a designer
+/// sees where PCE still rises.
+pub fn range_ends(spec: &Spec, best: &Sizes) -> Vec<String> {
+    let mut notes = Vec::new();
+    for (name, value, [low, high]) in [
+        ("switch.nmos_w_um", best.nmos_w_um, spec.switch.nmos_w_um),
+        ("switch.pmos_w_um", best.pmos_w_um, spec.switch.pmos_w_um),
+    ] {
+        if low == high {
+            continue;
+        }
+        if (value - low).abs() < 1e-9 {
+            notes.push(format!("the best worst-corner PCE lies at the lower end of {name} ({low})"));
+        } else if (value - high).abs() < 1e-6 * high.max(1.0) || value > high {
+            notes.push(format!("the best worst-corner PCE lies at the upper end of {name} ({high})"));
+        }
+    }
+    notes
+}
+
+/// The result of size: the chosen sizes with the model's figures at each corner.
+pub struct Sizing {
+    pub corners: Vec<Corner>,
+    pub sizes: Sizes,
+    pub chain: Chain,
+    pub evaluations: Vec<Evaluation>,
+    /// The same sizes with ideal edges, which gives the timing loss
+    pub ideal: Vec<Evaluation>,
+    /// The same sizes with each swn device at half width
+    pub halved_nmos: Vec<Evaluation>,
+    /// Reverse charge against a late turn-off (the turn-on as settled), at each corner: (late by in ns, qrev %)
+    pub late_off: Vec<Vec<(f64, f64)>>,
+    pub best: Candidate,
+    pub notes: Vec<String>,
+    /// Every point searched, in the order of the search
+    pub candidates: Vec<Candidate>,
+}
+
+/// Searches the ranges of the spec at every corner and returns the choice.
+pub fn size(spec: &Spec, corners: &[Corner], tables: &[CornerTables]) -> Result<Sizing> {
+    let devices = corners
+        .iter()
+        .zip(tables)
+        .map(|(corner, t)| CornerDevices::new(spec, corner, t))
+        .collect::<Result<Vec<_>>>()?;
+    let typical = corners
+        .iter()
+        .position(|c| c.process == "tt")
+        .context("the limits file has no tt corner, where the driver is designed")?;
+    let edges = Edges::settled(spec.model.edge_error_ns * 1e-9);
+
+    // Every point of the grid whose driver keeps the taper, searched on all cores
+    let mut grid = Vec::new();
+    for &nmos_w_um in &spec.switch.widths(spec.switch.nmos_w_um) {
+        for &pmos_w_um in &spec.switch.widths(spec.switch.pmos_w_um) {
+            for &stages in &spec.drv.stages {
+                let chain = design_chain(spec, &corners[typical], &devices[typical], pmos_w_um, stages)?;
+                if chain.taper >= spec::TAPER_MIN {
+                    grid.push((Sizes { nmos_w_um, pmos_w_um, stages }, chain));
+                }
+            }
+        }
+    }
+    if grid.is_empty() {
+        bail!("no swp width in the range gives a driver of the listed stage counts with a taper of {} or more", spec::TAPER_MIN);
+    }
+    let jobs = std::thread::available_parallelism().map_or(1, |n| n.get()).min(grid.len());
+    let chunk = grid.len().div_ceil(jobs);
+    let results: Vec<Result<Vec<Candidate>>> = std::thread::scope(|scope| {
+        let handles: Vec<_> = grid
+            .chunks(chunk)
+            .map(|part| {
+                let devices = &devices;
+                scope.spawn(move || {
+                    part.iter()
+                        .map(|(sizes, chain)| {
+                            let mut pce = Vec::new();
+                            let mut vce = Vec::new();
+                            for (corner, d) in corners.iter().zip(devices) {
+                                let e = evaluate(spec, corner, d, sizes, chain, edges)?;
+                                pce.push(e.settled.pce_pct);
+                                vce.push(e.settled.vce);
+                            }
+                            Ok(Candidate::new(*sizes, pce, vce))
+                        })
+                        .collect()
+                })
+            })
+            .collect();
+        handles.into_iter().map(|h| h.join().expect("a search thread panicked")).collect()
+    });
+    let mut candidates = Vec::new();
+    for part in results {
+        candidates.extend(part?);
+    }
+
+    let Some(chosen) = pick(&candidates, spec.model.vce_min, spec.model.pce_tolerance_pts) else {
+        let best = candidates.iter().max_by(|a, b| a.worst_vce.total_cmp(&b.worst_vce)).context("no size was searched")?;
+        bail!(
+            "no size in the ranges keeps VCE at {} or more at every corner; the best is {:.4} at swn {} um, swp {} um, {} driver stages",
+            spec.model.vce_min,
+            best.worst_vce,
+            best.sizes.nmos_w_um,
+            best.sizes.pmos_w_um,
+            best.sizes.stages
+        );
+    };
+    let best = pick(&candidates, spec.model.vce_min, 0.0).map(|k| candidates[k].clone()).expect("a feasible point exists");
+    let sizes = candidates[chosen].sizes;
+    let chain = design_chain(spec, &corners[typical], &devices[typical], sizes.pmos_w_um, sizes.stages)?;
+    let halved = Sizes { nmos_w_um: sizes.nmos_w_um / 2.0, ..sizes };
+
+    let mut evaluations = Vec::new();
+    let mut ideal = Vec::new();
+    let mut halved_nmos = Vec::new();
+    let mut late_off = Vec::new();
+    for (corner, t) in corners.iter().zip(&devices) {
+        evaluations.push(evaluate(spec, corner, t, &sizes, &chain, edges)?);
+        ideal.push(evaluate(spec, corner, t, &sizes, &chain, Edges::settled(0.0))?);
+        halved_nmos.push(evaluate(spec, corner, t, &halved, &chain, edges)?);
+        let mut points = Vec::new();
+        for late_ns in [0.04, 0.08, 0.16] {
+            let late = Edges { off_late_s: late_ns * 1e-9, ..edges };
+            points.push((late_ns, evaluate(spec, corner, t, &sizes, &chain, late)?.settled.qrev_pct));
+        }
+        late_off.push(points);
+    }
+    Ok(Sizing {
+        corners: corners.to_vec(),
+        sizes,
+        chain,
+        evaluations,
+        ideal,
+        halved_nmos,
+        late_off,
+        notes: range_ends(spec, &best.sizes),
+        best,
+        candidates,
+    })
+}
+
+// THE SIZED CIRCUIT
+
+/// swn, swp and drv at the chosen sizes.
+pub fn design(spec: &Spec, sizes: &Sizes, chain: &Chain, predictions: Vec<Prediction>) -> Result<Design> {
+    let s = &spec.switch;
+    let port = |name: &str, direction| Port { name: name.into(), direction };
+    let mos = |name: &str, kind: DeviceKind, w_um: f64, l_um: f64, [d, g, src, b]: [&str; 4]| -> Result<Device> {
+        let facts = kit::device(kind.model())?;
+        let ng = spec::fingers(w_um, s.finger_w_max_um, facts.min_w_um)
+            .with_context(|| format!("{name}: {w_um} um splits into no fingers on the kit's grid"))?;
+        Ok(Device {
+            name: name.into(),
+            kind,
+            w_um,
+            l_um,
+            ng,
+            nets: MosNets { d: d.into(), g: g.into(), s: src.into(), b: b.into() },
+        })
+    };
+
+    let swn = Cell {
+        name: "swn".into(),
+        ports: vec![port("RFP", Direction::Inout), port("RFN", Direction::Inout), port("VSS", Direction::Inout)],
+        devices: vec![
+            mos("MNP", DeviceKind::HvNmos, sizes.nmos_w_um, s.nmos_l_um, ["RFP", "RFN", "VSS", "VSS"])?,
+            mos("MNN", DeviceKind::HvNmos, sizes.nmos_w_um, s.nmos_l_um, ["RFN", "RFP", "VSS", "VSS"])?,
+        ],
+        rings: vec![Ring { kind: TieKind::Ptap, net: "VSS".into(), encloses: vec!["MNP".into(), "MNN".into()] }],
+        drawn: true,
+    };
+
+    // The n-well is tied to VOUT, so the leg's drain-to-well diode is the cold-start path
+    let swp = Cell {
+        name: "swp".into(),
+        ports: vec![
+            port("LEG", Direction::Inout),
+            port("G", Direction::Input),
+            port("VOUT", Direction::Output),
+            port("VSS", Direction::Inout),
+        ],
+        devices: vec![mos("MP", DeviceKind::HvPmos, sizes.pmos_w_um, s.pmos_l_um, ["LEG", "G", "VOUT", "VOUT"])?],
+        rings: vec![
+            Ring { kind: TieKind::Ntap, net: "VOUT".into(), encloses: vec!["MP".into()] },
+            Ring { kind: TieKind::Ptap, net: "VSS".into(), encloses: vec!["MP".into()] },
+        ],
+        drawn: true,
+    };
+
+    let count = chain.stages.len();
+    let mut devices = Vec::new();
+    for (k, stage) in chain.stages.iter().enumerate() {
+        let input = if k == 0 { "IN".to_string() } else { format!("N{k}") };
+        let output = if k + 1 == count { "G".to_string() } else { format!("N{}", k + 1) };
+        let n = k + 1;
+        devices.push(mos(&format!("MN{n}"), DeviceKind::HvNmos, stage.nmos_w_um, spec.drv.nmos_l_um, [&output, &input, "VSS", "VSS"])?);
+        devices.push(mos(&format!("MP{n}"), DeviceKind::HvPmos, stage.pmos_w_um, spec.drv.pmos_l_um, [&output, &input, "VDDD", "VDDD"])?);
+    }
+    let drv = Cell {
+        name: "drv".into(),
+        ports: vec![
+            port("IN", Direction::Input),
+            port("G", Direction::Output),
+            port("VDDD", Direction::Inout),
+            port("VSS", Direction::Inout),
+        ],
+        devices,
+        rings: Vec::new(),
+        drawn: false,
+    };
+
+    let design = Design {
+        block: spec.block.clone(),
+        kit: KIT_NAME.into(),
+        cells: vec![swn, swp, drv],
+        predictions,
+    };
+    design.check()?;
+    Ok(design)
+}

@@ -1,0 +1,218 @@
+use std::fmt::Write;
+
+use anyhow::{bail, Result};
+
+use super::{CornerDevices, Evaluation, Sizing};
+use crate::design::{Design, Prediction};
+use crate::spec::Spec;
+
+/// The predictions of each corner, at the block's operating point and at the sw bench's bias.
+pub fn predictions(spec: &Spec, sizing: &Sizing, devices: &[CornerDevices]) -> Result<Vec<Prediction>> {
+    let mut out = Vec::new();
+    for ((corner, e), d) in sizing.corners.iter().zip(&sizing.evaluations).zip(devices) {
+        let s = &e.settled;
+        out.push(Prediction {
+            corner: corner.name.clone(),
+            mos: corner.mos,
+            vout_v: s.vout_v,
+            pce_pct: s.pce_pct,
+            vce: s.vce,
+            ripple_mv: 1e3 * s.ripple_v,
+            ibias_ua: spec.budget.vdda_ua,
+            qrev_pct: s.qrev_pct,
+            idrv_ua: 1e6 * s.i_drive_a,
+            switch_path_pct: s.switch_path_pct(),
+            ron_n_ohm: d.switch_n.ron_ohm(sizing.sizes.nmos_w_um, corner.vdd_v)?,
+            ron_p_ohm: d.switch_p.ron_ohm(sizing.sizes.pmos_w_um, corner.vdd_v)?,
+            qg_p_pc: 1e12 * d.switch_p.gate_charge(sizing.sizes.pmos_w_um, corner.vdd_v)?,
+        });
+    }
+    Ok(out)
+}
+
+/// The .param file that the benches include: each prediction chosen by the corner's mos.
+pub fn param_file(design: &Design) -> Result<String> {
+    let p = &design.predictions;
+    let by_mos = |mos: i32| -> Result<&Prediction> {
+        let found: Vec<&Prediction> = p.iter().filter(|x| x.mos == mos).collect();
+        match found[..] {
+            [one] => Ok(one),
+            [] => bail!("no corner with mos = {mos} was sized, so the benches could not pick a prediction there"),
+            _ => bail!("{} corners have mos = {mos}, so a bench could not tell their predictions apart", found.len()),
+        }
+    };
+    let (ss, tt, ff) = (by_mos(-1)?, by_mos(0)?, by_mos(1)?);
+    let mut text = format!(
+        "* Predictions of powrix size for {}, written with sized.json. The corner's mos picks them:\n\
+         * -1 gives {}, 0 gives {}, +1 gives {}.\n",
+        design.block, ss.corner, tt.corner, ff.corner
+    );
+    let figures: [(&str, fn(&Prediction) -> f64); 11] = [
+        ("ron_n_ohm", |x| x.ron_n_ohm),
+        ("ron_p_ohm", |x| x.ron_p_ohm),
+        ("qg_p_pc", |x| x.qg_p_pc),
+        ("vout_v", |x| x.vout_v),
+        ("pce_pct", |x| x.pce_pct),
+        ("vce", |x| x.vce),
+        ("ripple_mv", |x| x.ripple_mv),
+        ("ibias_ua", |x| x.ibias_ua),
+        ("qrev_pct", |x| x.qrev_pct),
+        ("idrv_ua", |x| x.idrv_ua),
+        ("switch_path_pct", |x| x.switch_path_pct),
+    ];
+    for (name, f) in figures {
+        writeln!(text, ".param pred_{name} = {{mos < 0 ? {:.6} : (mos > 0 ? {:.6} : {:.6})}}", f(ss), f(ff), f(tt)).unwrap();
+    }
+    Ok(text)
+}
+
+/// Every searched point, one line each, with PCE and VCE at each corner.
+pub fn points_csv(sizing: &Sizing) -> String {
+    let mut text = String::from("nmos_w_um,pmos_w_um,stages");
+    for c in &sizing.corners {
+        write!(text, ",pce_pct_{0},vce_{0}", c.name).unwrap();
+    }
+    text.push_str(",worst_pce_pct,worst_vce\n");
+    for c in &sizing.candidates {
+        write!(text, "{},{},{}", c.sizes.nmos_w_um, c.sizes.pmos_w_um, c.sizes.stages).unwrap();
+        for (p, v) in c.pce_pct.iter().zip(&c.vce) {
+            write!(text, ",{p:.3},{v:.5}").unwrap();
+        }
+        writeln!(text, ",{:.3},{:.5}", c.worst_pce_pct, c.worst_vce).unwrap();
+    }
+    text
+}
+
+fn row(text: &mut String, label: &str, values: impl IntoIterator<Item = String>, after: &str) {
+    write!(text, "{label:<34}").unwrap();
+    for v in values {
+        write!(text, "{v:>9}").unwrap();
+    }
+    if !after.is_empty() {
+        write!(text, "   {after}").unwrap();
+    }
+    text.push('\n');
+}
+
+fn worst_index(values: &[f64]) -> usize {
+    (0..values.len()).min_by(|&a, &b| values[a].total_cmp(&values[b])).unwrap_or(0)
+}
+
+/// What size prints: the choice, the figures at each corner and where the input power goes.
+pub fn text(spec: &Spec, sizing: &Sizing) -> String {
+    let mut t = String::new();
+    let s = &sizing.sizes;
+    let names: Vec<String> = sizing.corners.iter().map(|c| c.name.clone()).collect();
+    let evals = &sizing.evaluations;
+    let stages: Vec<String> = sizing.chain.stages.iter().map(|x| format!("{}/{}", x.nmos_w_um, x.pmos_w_um)).collect();
+
+    writeln!(t, "powrix size {}: {} points searched at {}", spec.block, sizing.candidates.len(), names.join(", ")).unwrap();
+    writeln!(
+        t,
+        "chosen: swn 2 x {} um, swp {} um, drv in {} stages of taper {:.2} (NMOS/PMOS um: {})",
+        s.nmos_w_um,
+        s.pmos_w_um,
+        stages.len(),
+        sizing.chain.taper,
+        stages.join(", ")
+    )
+    .unwrap();
+    let b = &sizing.best;
+    writeln!(
+        t,
+        "best worst-corner PCE {:.2} % at swn {} um, swp {} um, {} stages; the chosen point is the narrowest within {} points of it",
+        b.worst_pce_pct, b.sizes.nmos_w_um, b.sizes.pmos_w_um, b.sizes.stages, spec.model.pce_tolerance_pts
+    )
+    .unwrap();
+    for note in &sizing.notes {
+        writeln!(t, "note: {note}").unwrap();
+    }
+    t.push('\n');
+
+    let fig = |f: &dyn Fn(&Evaluation) -> f64, digits: usize| -> Vec<String> {
+        evals.iter().map(|e| format!("{:.*}", digits, f(e))).collect()
+    };
+    let pce: Vec<f64> = evals.iter().map(|e| e.settled.pce_pct).collect();
+    let vce: Vec<f64> = evals.iter().map(|e| e.settled.vce).collect();
+    let wp = worst_index(&pce);
+    let wv = worst_index(&vce);
+    row(&mut t, "corner", names.clone(), "");
+    row(&mut t, "VOUT V", fig(&|e| e.settled.vout_v, 3), "");
+    row(&mut t, "PCE %", fig(&|e| e.settled.pce_pct, 2), &format!("row >= 60; worst {} with {:+.2} points", names[wp], pce[wp] - 60.0));
+    row(
+        &mut t,
+        "VCE",
+        fig(&|e| e.settled.vce, 4),
+        &format!("row >= 0.85, size keeps {}; worst {} with {:+.4}", spec.model.vce_min, names[wv], vce[wv] - 0.85),
+    );
+    row(&mut t, "ripple mV", fig(&|e| 1e3 * e.settled.ripple_v, 1), "row <= 100");
+    row(
+        &mut t,
+        "ibias uA (input)",
+        evals.iter().map(|_| format!("{:.1}", spec.budget.vdda_ua)),
+        "row <= 100; the budget's VDDA, an input until the control is sized",
+    );
+    row(&mut t, "qrev % (edges as settled)", fig(&|e| e.settled.qrev_pct, 2), "row <= 5");
+    row(&mut t, "drive current uA (both drv)", fig(&|e| 1e6 * e.settled.i_drive_a, 1), "");
+    row(&mut t, "swp gate fall / rise ps", fig(&|e| 1e12 * e.gate_fall_s, 0), "");
+    row(&mut t, "", fig(&|e| 1e12 * e.gate_rise_s, 0), "");
+    row(&mut t, "Ron swn / swp Ohm at VOUT", fig(&|e| e.ron_n_ohm, 2), "");
+    row(&mut t, "", fig(&|e| e.ron_p_ohm, 2), "");
+    t.push('\n');
+
+    row(&mut t, "share of the input power, %", names.clone(), "budget at the worst corner");
+    let share = |f: &dyn Fn(&super::Settled) -> f64| -> Vec<String> {
+        evals.iter().map(|e| format!("{:.2}", e.settled.share_pct(f(&e.settled)))).collect()
+    };
+    row(&mut t, "load (PCE)", share(&|x| x.p_load_w), "");
+    row(&mut t, "swp channels", share(&|x| x.p_swp_w), "");
+    row(&mut t, "swn", share(&|x| x.p_swn_w), "");
+    row(&mut t, "off path (drain-to-well)", share(&|x| x.p_off_path_w), "");
+    row(&mut t, "swp gates", share(&|x| x.p_gate_w), "");
+    row(&mut t, "drv chains", share(&|x| x.p_chain_w), "");
+    let path: Vec<f64> = evals.iter().map(|e| e.settled.switch_path_pct() + e.settled.share_pct(e.settled.p_gate_w + e.settled.p_chain_w)).collect();
+    let wpath = (0..path.len()).max_by(|&a, &b| path[a].total_cmp(&path[b])).unwrap_or(0);
+    row(
+        &mut t,
+        "switch path and gate drive",
+        path.iter().map(|x| format!("{x:.2}")),
+        &format!("{} ({} {:.2})", spec.budget.switch_and_drive_pct, names[wpath], path[wpath]),
+    );
+    let vdda = spec.budget.vdda_ua * 1e-6;
+    let logic = spec.budget.logic_ua * 1e-6;
+    row(
+        &mut t,
+        "VDDA (input)",
+        evals.iter().map(|e| format!("{:.2}", e.settled.share_pct(vdda * e.settled.vout_v))),
+        &format!("{} uA", spec.budget.vdda_ua),
+    );
+    row(
+        &mut t,
+        "logic (input)",
+        evals.iter().map(|e| format!("{:.2}", e.settled.share_pct(logic * e.settled.vout_v))),
+        &format!("{} uA", spec.budget.logic_ua),
+    );
+    let timing: Vec<f64> = evals.iter().zip(&sizing.ideal).map(|(e, i)| i.settled.pce_pct - e.settled.pce_pct).collect();
+    row(
+        &mut t,
+        "timing (PCE points lost to edges)",
+        timing.iter().map(|x| format!("{x:.2}")),
+        &format!("{} (edges {} ns off the crossings)", spec.budget.timing_pct, spec.model.edge_error_ns),
+    );
+    t.push('\n');
+
+    writeln!(t, "swn halved to 2 x {} um (fault halve_nmos_switch):", s.nmos_w_um / 2.0).unwrap();
+    row(&mut t, "PCE % / change in points", sizing.halved_nmos.iter().map(|e| format!("{:.2}", e.settled.pce_pct)), "");
+    row(&mut t, "", sizing.halved_nmos.iter().zip(evals).map(|(h, e)| format!("{:+.2}", h.settled.pce_pct - e.settled.pce_pct)), "");
+    row(&mut t, "VCE / change", sizing.halved_nmos.iter().map(|e| format!("{:.4}", e.settled.vce)), "");
+    row(&mut t, "", sizing.halved_nmos.iter().zip(evals).map(|(h, e)| format!("{:+.4}", h.settled.vce - e.settled.vce)), "");
+    t.push('\n');
+
+    writeln!(t, "qrev % with the turn-off late by (the turn-on as settled):").unwrap();
+    if let Some(first) = sizing.late_off.first() {
+        for (k, (late_ns, _)) in first.iter().enumerate() {
+            row(&mut t, &format!("{late_ns} ns"), sizing.late_off.iter().map(|c| format!("{:.2}", c[k].1)), "");
+        }
+    }
+    t
+}
