@@ -118,3 +118,59 @@ its rule is written below and its row in ``signoff/pending`` names it.
        effect at tt_27: 3.3 to 3.5 % at the pin against 4.7 to 5.2 % from the channel currents, and
        1.55 % against 4.54 % once the merged switches keep the models' gate parasitics
        (``doc/runcost.md``).
+
+Review of the revised plan
+--------------------------
+
+The plan was revised after the first three pieces (per-leg timing, qrev from the channel currents,
+the power budget, the schematic of the whole block before the remaining layouts) and read again
+by one reviewer with short ngspice decks of the power path (*Design review of the plan*, "Review
+of the revised plan"). Its four findings follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - V1
+     - A width chosen from the loss balance alone fails VCE at ss_85. With ideal gate drive, two
+       swp of 100 um give VCE 0.836 while the switch-path and drive loss is flat from 77 to 120 um,
+       and no width met the earlier targets of 12 % for the switch path and 7 % for the drive.
+     - blocks release 1
+     - ``powrix size`` keeps VCE at ``model.vce_min`` = 0.87 at every CI corner and picks the best
+       worst-corner PCE under that bound; the budget is switch path and drive 32 %, VDDA 40 uA,
+       logic 30 uA and timing 2 %.
+     - The bound is in ``size::pick`` with its tests in ``tests/size.rs`` (a point below the bound is
+       never picked, in either order; ranges that cannot keep it fail). The stand-in run with the
+       sized swn, swp and drv at ss_85, tt_27 and ff_m20 is the second simulation (``doc/size.md``,
+       "Stand-in comparison"). Open on the real block: the steady bench (row ``rect144:spec:vce``).
+   * - V2
+     - The CI budget did not close at the upper measured rate, and the channel qrev of the stand-in
+       moved by up to 0.38 points when the step was halved, against a two-sided rule of 0.2 points.
+     - costs days
+     - The budget takes 1.16 CPU-s per instance-us and 30 measured cycles in CI; the step rule for
+       qrev is one-sided, with one 25 ps run where qrev lies within 0.4 points of its limit.
+     - open: the steady bench and the CPU time of the signoff run in CI (row ``rect144:spec:qrev``).
+   * - V3
+     - A starved comparator tail may leave qrev alone, because the per-leg search absorbs the
+       comparator's delay until TD runs out of range; past that the turn-on is late, which costs VCE
+       and PCE, and a comparator that stops firing leaves qrev as a ratio of two leakages.
+     - costs days
+     - size predicts the starved case, a second fault entry goes on the row that moves, and qrev
+       fails when the forward channel charge per cycle is under half of the load's charge.
+     - open: the comparator and its fault (row ``powrix:fault:starve_comparator_tail``). ``powrix
+       size`` already prints qrev against a late turn-off at each corner, which the prediction of
+       the starved case will use.
+   * - V4
+     - A spec fault whose copy is built with ``make emit`` keeps the clean merged netlist, so
+       signoff simulates the clean switches.
+     - costs days
+     - A spec fault's build remakes the extraction and the merge once the cell is drawn, and a test
+       shows that the patched netlist differs in the patched device.
+     - open: the spec faults (rows ``powrix:fault:halve_nmos_switch`` and
+       ``powrix:fault:halve_nmos_switch_vce``). ``powrix size`` prints the predicted effect of
+       halving swn at each corner.

@@ -7,7 +7,8 @@ sized circuit writes the SPICE netlists, the layouts (GDS) and the abstracts (LE
 ## Use
 
 ```
-make              # builds the tool and emits the views of rect144
+make              # builds the tool, sizes rect144 and emits its views
+make size         # powrix size rect144: sized.json and the predictions, from the tables
 make tables       # device tables into build/tables (signoff compares them with tables/)
 make extracted    # Magic's netlists of swn and swp, with the fingers of each device merged
 make check-rings  # the guard-ring check of the emitted swn and swp
@@ -40,9 +41,12 @@ with "no guard ring", naming the devices left outside (doc/rings.md).
 
 | path | what |
 |---|---|
+| `build/tables/ihp-sg13g2/temp_85/`, `temp_m20/` | tables of ss at 85 degC and ff at -20 degC, which `powrix size` reads beside the committed ones (not committed) |
 | `tables/ihp-sg13g2/<device>.csv` | committed device tables (gm/ID, ID/W, ft, Cgg/W, Cjd/W, gds/ID, Ron*W) |
 | `build/tables/ihp-sg13g2/<device>.csv` | the same tables rebuilt by `make test`, which signoff holds equal to the committed ones |
-| `build/rect144/sized.json` | the sized circuit |
+| `build/rect144/sized.json` | the sized circuit and the predictions of `powrix size` at each CI corner |
+| `build/rect144/predicted.spice` | the predictions as `.param` lines, which every bench includes (`[spice] include`) |
+| `build/rect144/size_points.csv` | PCE and VCE at each corner for every point that `powrix size` searched |
 | `build/rect144/<cell>.spice` | netlist of each cell |
 | `build/rect144/<cell>.gds`, `<cell>.lef` | layout and abstract of each cell |
 | `build/extracted/<cell>.spice` | Magic's netlist of each switch cell, one instance a finger |
@@ -51,11 +55,14 @@ with "no guard ring", naming the devices left outside (doc/rings.md).
 | `build/signoff.out` | what the last `make test` printed from signoff |
 
 The cells drawn so far are `swn` (the cross-coupled NMOS pair) and `swp` (one high-side PMOS
-switch). Everything the plan holds that is not built yet is a row of `signoff/pending`.
+switch). `drv` (the tapered chain that drives one swp gate) is emitted as a netlist and has no
+layout yet, so signoff holds its schematic. Everything the plan holds that is not built yet is a
+row of `signoff/pending`.
 
 | note | what it holds |
 |---|---|
 | doc/design_review.rst | the findings of the plan's review with the test or run that covers each |
+| doc/size.md | the model of `powrix size`, its choice of swn, swp and drv, and its comparison with the stand-in |
 | doc/runcost.md | the simulation cost of the steady bench on a stand-in of the block, and the finger width |
 | doc/sw.md | the sw bench and its second computations |
 | doc/rings.md | the guard rings, their check and its fault |
@@ -65,8 +72,11 @@ switch). Everything the plan holds that is not built yet is a row of `signoff/pe
 
 ```
 powrix tables --kit ihp-sg13g2 --dev sg13_hv_nmos,sg13_hv_pmos   # device tables into tables/
-powrix emit rect144 --spice --gds --lef build/   # views of every cell from specs/rect144.toml
-powrix size | verify                             # not built yet; each names its row in signoff/pending
+powrix tables --dev sg13_hv_pmos --corners ss --temps 85 --out build/tables
+                                                 # the same at another temperature, into temp_85/
+powrix size rect144 --spec specs/rect144.toml    # swn, swp and drv from the tables at the CI corners
+powrix emit rect144 --spice --gds --lef build/   # views of every cell from build/rect144/sized.json
+powrix verify                                    # not built yet; it names its row in signoff/pending
 powrix merge build/extracted/swn.spice -o build/rect144/swn.merged.spice
                                                  # one instance a device in Magic's netlist (make extracted)
 ```
