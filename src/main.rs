@@ -28,8 +28,13 @@ enum Command {
         /// Temperatures in degC, -40 to 125, the range of the kit's models
         #[arg(long, value_delimiter = ',', default_value = "27", allow_hyphen_values = true)]
         temps: Vec<String>,
+        /// Width of each of the 10 fingers of the swept device, in um, on the kit's 5 nm grid and at
+        /// least 0.3 um
+        #[arg(long, default_value = "1", allow_hyphen_values = true)]
+        finger_um: String,
         /// Tables land in OUT/KIT/DEVICE.csv at 27 degC and in OUT/KIT/temp_T/DEVICE.csv at another
-        /// temperature T, a minus written m (temp_85, temp_m20)
+        /// temperature T, a minus written m (temp_85, temp_m20). Tables in fingers of F um other than
+        /// 1 um land in a folder finger_F inside that one (finger_20, temp_85/finger_20)
         #[arg(long, default_value = "tables")]
         out: PathBuf,
         /// Parallel ngspice runs (default: the number of cores)
@@ -89,9 +94,10 @@ fn not_built(key: &str) -> Result<()> {
 
 fn run(cli: Cli) -> Result<()> {
     match cli.command {
-        Command::Tables { kit, dev, corners, temps, out, jobs } => {
-            // before anything else, so that a refused temperature runs no sweep
+        Command::Tables { kit, dev, corners, temps, finger_um, out, jobs } => {
+            // before anything else, so that a refused temperature or width runs no sweep
             let temps = tables::parse_temps(&temps)?;
+            let finger_um = tables::parse_finger(&finger_um)?;
             let kit = kit::Kit::open(&kit)?;
             let mut devices = Vec::new();
             for name in &dev {
@@ -109,7 +115,7 @@ fn run(cli: Cli) -> Result<()> {
                 Some(count) => count,
                 None => std::thread::available_parallelism().map_or(1, |n| n.get()),
             };
-            for path in tables::build(&kit, &devices, &sections, &temps, jobs, &out)? {
+            for path in tables::build(&kit, &devices, &sections, &temps, finger_um, jobs, &out)? {
                 println!("wrote {}", path.display());
             }
             Ok(())

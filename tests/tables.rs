@@ -7,7 +7,7 @@ use indicatif::ProgressBar;
 use powrix::bench::figure;
 use powrix::kit::{self, DeviceFacts, Kit};
 use powrix::spice;
-use powrix::tables::{check_temp, Row, Sweep, COLUMNS, MAX_TEMP_C, MIN_TEMP_C, TEMP_C, W_UM};
+use powrix::tables::{check_temp, Row, Sweep, COLUMNS, FINGER_UM, MAX_TEMP_C, MIN_TEMP_C, TEMP_C, W_UM};
 
 const ROOT: &str = env!("CARGO_MANIFEST_DIR");
 
@@ -37,7 +37,7 @@ fn sign(device: &DeviceFacts) -> f64 {
 
 /// The rows of one sweep at minimum L, through the same code path as the command.
 fn sweep(device: &'static DeviceFacts, corner: &'static str, vds_v: f64) -> Vec<Row> {
-    Sweep { device, corner, temp_c: TEMP_C, l_um: device.min_l_um, vds_v }.run(&kit()).unwrap()
+    Sweep { device, corner, temp_c: TEMP_C, l_um: device.min_l_um, vds_v, finger_um: FINGER_UM }.run(&kit()).unwrap()
 }
 
 fn row_at(rows: &[Row], vgs_v: f64) -> (usize, &Row) {
@@ -291,9 +291,9 @@ fn doubled_width_fails_the_cjd_check() {
 #[test]
 fn nmos_sweep_read_as_pmos_fails() {
     let data = fs::read_to_string(case("clean.dat")).unwrap();
-    let as_nmos = Sweep { device: nmos(), corner: "mos_tt", temp_c: TEMP_C, l_um: 0.45, vds_v: 0.05 };
+    let as_nmos = Sweep { device: nmos(), corner: "mos_tt", temp_c: TEMP_C, l_um: 0.45, vds_v: 0.05, finger_um: FINGER_UM };
     assert_eq!(as_nmos.read(&data).unwrap().len(), 133);
-    let as_pmos = Sweep { device: pmos(), corner: "mos_tt", temp_c: TEMP_C, l_um: 0.40, vds_v: 0.05 };
+    let as_pmos = Sweep { device: pmos(), corner: "mos_tt", temp_c: TEMP_C, l_um: 0.40, vds_v: 0.05, finger_um: FINGER_UM };
     let err = as_pmos.read(&data).unwrap_err().to_string();
     assert!(err.contains("no vector @n.x1.nsg13_hv_pmos[ids]"), "{err}");
 }
@@ -310,14 +310,14 @@ fn agreement_edges() {
 
 fn read_case(name: &str) -> String {
     let data = fs::read_to_string(case(name)).unwrap();
-    let sweep = Sweep { device: nmos(), corner: "mos_tt", temp_c: TEMP_C, l_um: 0.45, vds_v: 0.05 };
+    let sweep = Sweep { device: nmos(), corner: "mos_tt", temp_c: TEMP_C, l_um: 0.45, vds_v: 0.05, finger_um: FINGER_UM };
     format!("{:#}", sweep.read(&data).unwrap_err())
 }
 
 #[test]
 fn clean_data_gives_the_rows() {
     let data = fs::read_to_string(case("clean.dat")).unwrap();
-    let sweep = Sweep { device: nmos(), corner: "mos_tt", temp_c: TEMP_C, l_um: 0.45, vds_v: 0.05 };
+    let sweep = Sweep { device: nmos(), corner: "mos_tt", temp_c: TEMP_C, l_um: 0.45, vds_v: 0.05, finger_um: FINGER_UM };
     let rows = sweep.read(&data).unwrap();
     let (_, row) = row_at(&rows, 2.0);
     assert_eq!(row.corner, "tt");
@@ -360,7 +360,7 @@ fn data_off_the_vgs_grid_fails() {
 
 #[test]
 fn empty_data_fails() {
-    let sweep = Sweep { device: nmos(), corner: "mos_tt", temp_c: TEMP_C, l_um: 0.45, vds_v: 0.05 };
+    let sweep = Sweep { device: nmos(), corner: "mos_tt", temp_c: TEMP_C, l_um: 0.45, vds_v: 0.05, finger_um: FINGER_UM };
     assert!(sweep.read("").is_err());
 }
 
@@ -670,7 +670,7 @@ fn the_command_in_each_header_rebuilds_exactly_that_table() {
 fn deck_and_models_take_the_sweep_temperature() {
     let kit = kit();
     for device in [nmos(), pmos()] {
-        let at = |temp_c| Sweep { device, corner: "mos_tt", temp_c, l_um: device.min_l_um, vds_v: 1.0 };
+        let at = |temp_c| Sweep { device, corner: "mos_tt", temp_c, l_um: device.min_l_um, vds_v: 1.0, finger_um: FINGER_UM };
         assert!(at(-20.0).deck(&kit).contains("\n.temp -20\n"));
         assert!(at(85.0).deck(&kit).contains("\n.temp 85\n"));
 

@@ -50,7 +50,7 @@ pub struct Table {
 /// others in `built`, each where `powrix tables` writes it.
 pub fn table_path(committed: &Path, built: &Path, device: &DeviceFacts, temp_c: f64) -> PathBuf {
     let out = if temp_c == super::TEMP_C { committed } else { built };
-    super::table_path(out, device, temp_c)
+    super::table_path(out, device, temp_c, super::FINGER_UM)
 }
 
 impl Table {

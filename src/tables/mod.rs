@@ -4,8 +4,9 @@ use std::path::{Path, PathBuf};
 use anyhow::{bail, Context, Result};
 use indicatif::{ProgressBar, ProgressStyle};
 
-use crate::kit::{DeviceFacts, Kit, Polarity, KIT_NAME};
+use crate::kit::{self, DeviceFacts, Kit, Polarity, KIT_NAME};
 use crate::files::write_atomic;
+use crate::spec::on_grid;
 use crate::spice;
 
 pub mod lookup;
@@ -17,8 +18,14 @@ pub const VGS_MAX_V: f64 = 3.3;
 pub const VDS_V: [f64; 3] = [0.05, 1.0, 2.0];
 pub const RON_VDS_V: f64 = 0.05;
 pub const LONGER_L_UM: [f64; 3] = [0.6, 1.0, 2.0];
-pub const W_UM: f64 = 10.0;
 pub const FINGERS: u32 = 10;
+/// The finger width of the committed tables and the default of --finger-um.
+pub const FINGER_UM: f64 = 1.0;
+/// W of the swept device in fingers of FINGER_UM.
+pub const W_UM: f64 = FINGERS as f64 * FINGER_UM;
+/// The widths over which cornerMOShv.lib states that its HV models are valid, um. Wider fingers
+/// are swept all the same, because the switches are drawn in them; their tables say so.
+pub const MODEL_W_UM: [f64; 2] = [0.3, 10.0];
 /// The temperature of the committed tables and the default of --temps.
 pub const TEMP_C: f64 = 27.0;
 
@@ -73,7 +80,8 @@ fn short(section: &str) -> &str {
 
 // TEMPERATURES
 
-/// A temperature as it is written in a command, a header and a folder name (85, -20, 12.5; never -0).
+/// A temperature or a finger width as it is written in a command, a header and a folder name (85,
+/// -20, 12.5; never -0).
 pub fn temp_text(temp_c: f64) -> String {
     format!("{}", temp_c + 0.0)
 }
@@ -114,6 +122,49 @@ pub fn parse_temps(list: &[String]) -> Result<Vec<f64>> {
     Ok(temps)
 }
 
+// FINGER WIDTHS
+
+/// The narrowest finger that every device of the kit may have, um.
+pub fn min_finger_um() -> f64 {
+    kit::DEVICES.iter().map(|d| d.min_w_um).fold(0.0, f64::max)
+}
+
+/// Refuses a finger width below the devices' minimum W or off the kit's grid; returns it in whole
+/// nanometres.
+pub fn check_finger(finger_um: f64) -> Result<f64> {
+    if !finger_um.is_finite() {
+        bail!("{finger_um} um is not a finger width");
+    }
+    let models: Vec<&str> = kit::DEVICES.iter().map(|d| d.model).collect();
+    if finger_um < min_finger_um() - 1e-9 {
+        bail!(
+            "{} um is below {} um, the narrowest finger that {} may have",
+            temp_text(finger_um),
+            temp_text(min_finger_um()),
+            models.join(" and ")
+        );
+    }
+    if !on_grid(finger_um) {
+        bail!("{} um is off the kit's {} um grid", temp_text(finger_um), kit::rules::GRID_UM);
+    }
+    Ok((finger_um * 1e3).round() / 1e3)
+}
+
+/// The finger width of --finger-um, checked.
+pub fn parse_finger(text: &str) -> Result<f64> {
+    let text = text.trim();
+    let finger_um = match text.parse::<f64>() {
+        Ok(value) if value.is_finite() => value,
+        _ => bail!("--finger-um: '{text}' is not a finger width in um"),
+    };
+    check_finger(finger_um).context("--finger-um")
+}
+
+/// W of the swept device in fingers of finger_um, from whole nanometres so that it prints plainly.
+pub fn w_um(finger_um: f64) -> f64 {
+    (finger_um * 1e3).round() * f64::from(FINGERS) / 1e3
+}
+
 // ONE SWEEP
 
 /// One ngspice run: a device at one corner section, temperature, L and VDS, swept over VGS.
@@ -125,6 +176,8 @@ pub struct Sweep {
     pub l_um: f64,
     /// Magnitude; the PMOS drain is driven negative
     pub vds_v: f64,
+    /// The device is FINGERS fingers of this width
+    pub finger_um: f64,
 }
 
 /// One VGS point of a table, voltages with the device's sign, everything else a magnitude.
@@ -146,14 +199,22 @@ pub struct Row {
 
 impl Sweep {
     pub fn label(&self) -> String {
-        format!(
+        let mut label = format!(
             "{} {} L = {} um VDS = {} V, {} degC",
             self.device.model,
             self.corner,
             self.l_um,
             sign(self.device) * self.vds_v,
             temp_text(self.temp_c)
-        )
+        );
+        if self.finger_um != FINGER_UM {
+            label += &format!(", {FINGERS} fingers of {} um", temp_text(self.finger_um));
+        }
+        label
+    }
+
+    pub fn w_um(&self) -> f64 {
+        w_um(self.finger_um)
     }
 
     /// The ngspice vectors that the data file holds, after its scale.
@@ -176,7 +237,7 @@ impl Sweep {
             "powrix tables sweep of {label}\n\
              .lib {lib} {corner}\n\
              .temp {temp}\n\
-             X1 d g 0 0 {model} w={W_UM}u l={l}u ng={FINGERS}\n\
+             X1 d g 0 0 {model} w={w}u l={l}u ng={FINGERS}\n\
              vd d 0 {vds}\n\
              vg g 0 0\n\
              .control\n\
@@ -194,6 +255,7 @@ impl Sweep {
             corner = self.corner,
             temp = temp_text(self.temp_c),
             model = self.device.model,
+            w = self.w_um(),
             l = self.l_um,
             vds = s * self.vds_v,
             end = s * VGS_MAX_V,
@@ -208,6 +270,7 @@ impl Sweep {
             bail!("the data file holds {} columns", columns.len());
         };
         let s = sign(self.device);
+        let w = self.w_um();
         let mut rows = Vec::with_capacity(points());
         for k in 0..points() {
             let vgs = self.vgs(k);
@@ -218,7 +281,7 @@ impl Sweep {
                 bail!("ids is {} A at VGS = {vgs} V; it must be positive", ids[k]);
             }
 
-            // PSP's cgg is the channel part only
+            // PSP's cgg is the channel part only, and lp_cgbov is the overlap of one finger
             let cgate = cgg[k] + cgsol[k] + cgdol[k] + f64::from(FINGERS) * cgbov[k];
             if cgate <= 0.0 {
                 bail!("the gate capacitance is {cgate} F at VGS = {vgs} V; it must be positive");
@@ -231,13 +294,13 @@ impl Sweep {
                 l_um: self.l_um,
                 vds_v: s * self.vds_v,
                 vgs_v: vgs,
-                id_per_w_a_um: ids[k] / W_UM,
+                id_per_w_a_um: ids[k] / w,
                 gm_id_per_v: gm[k] / ids[k],
                 gds_id_per_v: gds[k] / ids[k],
                 ft_hz: gm[k] / (2.0 * PI * cgate),
-                cgg_per_w_f_um: cgate / W_UM,
-                cjd_per_w_f_um: cjd[k] / W_UM,
-                ron_w_ohm_um: (self.vds_v == RON_VDS_V).then(|| self.vds_v / ids[k] * W_UM),
+                cgg_per_w_f_um: cgate / w,
+                cjd_per_w_f_um: cjd[k] / w,
+                ron_w_ohm_um: (self.vds_v == RON_VDS_V).then(|| self.vds_v / ids[k] * w),
                 vth_v: s * vth[k],
             });
         }
@@ -251,16 +314,21 @@ impl Sweep {
     }
 }
 
-/// Every sweep of the devices at the corner sections and temperatures: one table a device and
-/// temperature, each in corner, L and VDS order.
-pub fn sweeps(devices: &[&'static DeviceFacts], corners: &[&'static str], temps: &[f64]) -> Vec<Sweep> {
+/// Every sweep of the devices at the corner sections and temperatures, in fingers of one width:
+/// one table a device and temperature, each in corner, L and VDS order.
+pub fn sweeps(
+    devices: &[&'static DeviceFacts],
+    corners: &[&'static str],
+    temps: &[f64],
+    finger_um: f64,
+) -> Vec<Sweep> {
     let mut all = Vec::new();
     for &device in devices {
         for &temp_c in temps {
             for &corner in corners {
                 for l_um in lengths_um(device) {
                     for vds_v in VDS_V {
-                        all.push(Sweep { device, corner, temp_c, l_um, vds_v });
+                        all.push(Sweep { device, corner, temp_c, l_um, vds_v, finger_um });
                     }
                 }
             }
@@ -292,8 +360,8 @@ impl Row {
 }
 
 /// The command that writes exactly this table (output folder and jobs do not change it); --temps
-/// only when the temperature is not the default.
-pub fn command(device: &DeviceFacts, corners: &[&str], temp_c: f64) -> String {
+/// and --finger-um only when they are not the default.
+pub fn command(device: &DeviceFacts, corners: &[&str], temp_c: f64, finger_um: f64) -> String {
     let corners: Vec<&str> = corners.iter().map(|c| short(c)).collect();
     let mut text = format!(
         "powrix tables --kit {KIT_NAME} --dev {} --corners {}",
@@ -303,10 +371,13 @@ pub fn command(device: &DeviceFacts, corners: &[&str], temp_c: f64) -> String {
     if temp_c != TEMP_C {
         text += &format!(" --temps {}", temp_text(temp_c));
     }
+    if finger_um != FINGER_UM {
+        text += &format!(" --finger-um {}", temp_text(finger_um));
+    }
     text
 }
 
-pub fn csv(device: &DeviceFacts, corners: &[&str], temp_c: f64, rows: &[Row]) -> String {
+pub fn csv(device: &DeviceFacts, corners: &[&str], temp_c: f64, finger_um: f64, rows: &[Row]) -> String {
     let sections = match corners {
         [one] => one.to_string(),
         [rest @ .., last] => format!("{} and {last}", rest.join(", ")),
@@ -316,22 +387,32 @@ pub fn csv(device: &DeviceFacts, corners: &[&str], temp_c: f64, rows: &[Row]) ->
         Polarity::N => ("NMOS", "positive"),
         Polarity::P => ("PMOS", "negative"),
     };
+    let finger = temp_text(finger_um);
+    let w = w_um(finger_um);
     let mut text = format!(
         "# {model} table written by powrix {version} with: {command}\n\
          # Kit {KIT_NAME}, sections {sections} of cornerMOShv.lib, {temp} degC, PSP operating-point values from one ngspice dc sweep of VGS in {step} mV steps for each corner, L and VDS.\n\
-         # W = {W_UM} um in {FINGERS} fingers of {finger} um, source and bulk at 0 V (VSB = 0).\n\
-         # Signs: vgs_v, vds_v and vth_v carry the device's own sign, {signs} for this {kind}. Every other column is a magnitude.\n\
-         # Units: l_um in um, vds_v, vgs_v and vth_v in V, id_per_w_a_um in A/um, gm_id_per_v and gds_id_per_v in 1/V, ft_hz in Hz, cgg_per_w_f_um and cjd_per_w_f_um in F/um, ron_w_ohm_um in ohm um.\n\
-         # cgg_per_w_f_um is the whole gate capacitance over W. PSP's cgg holds the channel part only, so the overlaps cgsol and cgdol and the gate-bulk overlap ({FINGERS} x lp_cgbov) are added to it.\n\
-         # cjd_per_w_f_um is PSP's cjd over W: the bottom, sidewall and gate-edge junction capacitance of the drain of this {W_UM} um device in {FINGERS} fingers of {finger} um (the drain area and perimeter the kit's subcircuit gives them), at the row's VDS with VSB = 0. The gate-drain overlap cgdol is not in it.\n\
-         # ft_hz is gm / (2 pi Cgg) with that whole Cgg. ron_w_ohm_um is VDS / ID x W, given at |VDS| = {RON_VDS_V} V and left empty at the other VDS.\n\
-         {columns}\n",
+         # W = {w} um in {FINGERS} fingers of {finger} um, source and bulk at 0 V (VSB = 0).\n",
         model = device.model,
         version = env!("CARGO_PKG_VERSION"),
-        command = command(device, corners, temp_c),
+        command = command(device, corners, temp_c, finger_um),
         temp = temp_text(temp_c),
         step = (VGS_STEP_V * 1e3).round(),
-        finger = W_UM / f64::from(FINGERS),
+    );
+    if finger_um > MODEL_W_UM[1] + 1e-9 {
+        text += &format!(
+            "# Note that fingers of {finger} um lie outside W = {} to {} um, the range over which cornerMOShv.lib states that its models are valid.\n",
+            temp_text(MODEL_W_UM[0]),
+            temp_text(MODEL_W_UM[1])
+        );
+    }
+    text += &format!(
+        "# Signs: vgs_v, vds_v and vth_v carry the device's own sign, {signs} for this {kind}. Every other column is a magnitude.\n\
+         # Units: l_um in um, vds_v, vgs_v and vth_v in V, id_per_w_a_um in A/um, gm_id_per_v and gds_id_per_v in 1/V, ft_hz in Hz, cgg_per_w_f_um and cjd_per_w_f_um in F/um, ron_w_ohm_um in ohm um.\n\
+         # cgg_per_w_f_um is the whole gate capacitance over W. PSP's cgg holds the channel part only, so the overlaps cgsol and cgdol and the gate-bulk overlap ({FINGERS} x lp_cgbov) are added to it.\n\
+         # cjd_per_w_f_um is PSP's cjd over W: the bottom, sidewall and gate-edge junction capacitance of the drain of this {w} um device in {FINGERS} fingers of {finger} um (the drain area and perimeter the kit's subcircuit gives them), at the row's VDS with VSB = 0. The gate-drain overlap cgdol is not in it.\n\
+         # ft_hz is gm / (2 pi Cgg) with that whole Cgg. ron_w_ohm_um is VDS / ID x W, given at |VDS| = {RON_VDS_V} V and left empty at the other VDS.\n\
+         {columns}\n",
         columns = COLUMNS.join(","),
     );
     for row in rows {
@@ -346,21 +427,33 @@ pub fn temp_folder(temp_c: f64) -> String {
     format!("temp_{}", temp_text(temp_c).replace('-', "m"))
 }
 
-/// out/ihp-sg13g2/DEVICE.csv at 27 degC, out/ihp-sg13g2/temp_T/DEVICE.csv at any other temperature.
-pub fn table_path(out: &Path, device: &DeviceFacts, temp_c: f64) -> PathBuf {
-    let dir = out.join(KIT_NAME);
-    let dir = if temp_c == TEMP_C { dir } else { dir.join(temp_folder(temp_c)) };
+/// The folder of the tables in fingers other than 1 um wide (finger_20, finger_2.5).
+pub fn finger_folder(finger_um: f64) -> String {
+    format!("finger_{}", temp_text(finger_um))
+}
+
+/// out/ihp-sg13g2/DEVICE.csv at 27 degC, out/ihp-sg13g2/temp_T/DEVICE.csv at any other temperature;
+/// in fingers other than 1 um wide, a folder finger_F inside that one holds the table.
+pub fn table_path(out: &Path, device: &DeviceFacts, temp_c: f64, finger_um: f64) -> PathBuf {
+    let mut dir = out.join(KIT_NAME);
+    if temp_c != TEMP_C {
+        dir = dir.join(temp_folder(temp_c));
+    }
+    if finger_um != FINGER_UM {
+        dir = dir.join(finger_folder(finger_um));
+    }
     dir.join(format!("{}.csv", device.model))
 }
 
 /// Runs every sweep on `jobs` workers and writes one table a device and temperature under
-/// out/ihp-sg13g2/. Nothing is written unless every temperature is in the models' range and every
-/// sweep succeeded.
+/// out/ihp-sg13g2/. Nothing is written unless every temperature is in the models' range, the finger
+/// width passes check_finger and every sweep succeeded.
 pub fn build(
     kit: &Kit,
     devices: &[&'static DeviceFacts],
     corners: &[&'static str],
     temps: &[f64],
+    finger_um: f64,
     jobs: usize,
     out: &Path,
 ) -> Result<Vec<PathBuf>> {
@@ -370,7 +463,8 @@ pub fn build(
     for &temp_c in temps {
         check_temp(temp_c)?;
     }
-    let all = sweeps(devices, corners, temps);
+    let finger_um = check_finger(finger_um)?;
+    let all = sweeps(devices, corners, temps, finger_um);
     let progress = ProgressBar::new(all.len() as u64)
         .with_style(ProgressStyle::with_template("sweeps {bar:40} {pos}/{len} {elapsed}")?);
     let results = spice::pool(jobs, &all, &progress, |sweep| sweep.run(kit));
@@ -386,7 +480,8 @@ pub fn build(
                 .filter(|(sweep, _)| sweep.device.model == device.model && sweep.temp_c == temp_c)
                 .flat_map(|(_, rows)| rows.iter().cloned())
                 .collect();
-            tables.push((table_path(out, device, temp_c), csv(device, corners, temp_c, &rows)));
+            let path = table_path(out, device, temp_c, finger_um);
+            tables.push((path, csv(device, corners, temp_c, finger_um, &rows)));
         }
     }
     for (path, text) in &tables {
