@@ -7,7 +7,10 @@ use indicatif::ProgressBar;
 use powrix::bench::figure;
 use powrix::kit::{self, DeviceFacts, Kit};
 use powrix::spice;
-use powrix::tables::{check_temp, Row, Sweep, COLUMNS, FINGER_UM, MAX_TEMP_C, MIN_TEMP_C, TEMP_C, W_UM};
+use powrix::tables::{
+    self, check_finger, check_temp, lookup, min_finger_um, table_path, Row, Sweep, COLUMNS, FINGER_UM,
+    MAX_TEMP_C, MIN_TEMP_C, MODEL_W_UM, TEMP_C, W_UM,
+};
 
 const ROOT: &str = env!("CARGO_MANIFEST_DIR");
 
@@ -288,6 +291,9 @@ fn doubled_width_fails_the_cjd_check() {
     }
 }
 
+/// The finger width of the switches (switch.finger_w_max_um of specs/rect144.toml).
+const SWITCH_FINGER_UM: f64 = 20.0;
+
 #[test]
 fn nmos_sweep_read_as_pmos_fails() {
     let data = fs::read_to_string(case("clean.dat")).unwrap();
@@ -326,6 +332,26 @@ fn clean_data_gives_the_rows() {
     assert!((row.cjd_per_w_f_um - 1.864345e-15 / W_UM).abs() < 1e-22);
     let slow = Sweep { vds_v: 1.0, ..sweep };
     assert!(slow.read(&data).unwrap().iter().all(|r| r.ron_w_ohm_um.is_none()));
+}
+
+#[test]
+fn clean_data_in_wider_fingers_gives_every_per_width_column_over_the_wider_w() {
+    let data = fs::read_to_string(case("clean.dat")).unwrap();
+    let narrow = Sweep { device: nmos(), corner: "mos_tt", temp_c: TEMP_C, l_um: 0.45, vds_v: 0.05, finger_um: FINGER_UM };
+    let wide = Sweep { finger_um: SWITCH_FINGER_UM, ..narrow.clone() };
+    assert_eq!((narrow.w_um(), wide.w_um()), (10.0, 200.0));
+    assert!(wide.deck(&kit()).contains(" w=200u l=0.45u ng=10\n"));
+    let per_w = |a: f64, b: f64| (a / b - 20.0).abs() < 1e-9;
+    let wide_rows = wide.read(&data).unwrap();
+    for (n, w) in narrow.read(&data).unwrap().iter().zip(&wide_rows) {
+        assert!(per_w(n.id_per_w_a_um, w.id_per_w_a_um), "{n:?}");
+        assert!(per_w(n.cgg_per_w_f_um, w.cgg_per_w_f_um), "{n:?}");
+        assert!(per_w(n.cjd_per_w_f_um, w.cjd_per_w_f_um), "{n:?}");
+        assert!(per_w(w.ron_w_ohm_um.unwrap(), n.ron_w_ohm_um.unwrap()), "{n:?}");
+        assert_eq!((n.gm_id_per_v, n.gds_id_per_v, n.ft_hz, n.vth_v), (w.gm_id_per_v, w.gds_id_per_v, w.ft_hz, w.vth_v));
+    }
+    let (_, row) = row_at(&wide_rows, 2.0);
+    assert!((row.id_per_w_a_um - 2.239685e-4 / 200.0).abs() < 1e-12);
 }
 
 #[test]
@@ -534,6 +560,9 @@ fn whole_command_rebuilds_the_committed_tables() {
         assert!(built.starts_with(&format!("# {} table written by powrix", device.model)));
         assert!(built.contains("with: powrix tables --kit ihp-sg13g2"));
         assert!(!built.lines().next().unwrap().contains("--temps"), "27 degC is the default");
+        assert!(!built.lines().next().unwrap().contains("--finger-um"), "1 um is the default");
+        assert!(built.lines().nth(2).unwrap().starts_with("# W = 10 um in 10 fingers of 1 um,"));
+        assert!(!built.contains("# Note that fingers"), "1 um fingers lie inside the models' range");
         assert!(built.lines().nth(1).unwrap().contains(", 27 degC,"));
         assert_eq!(lines.next().unwrap().split(',').collect::<Vec<_>>(), COLUMNS);
         let column = |name: &str| COLUMNS.iter().position(|c| *c == name).unwrap();
@@ -643,15 +672,12 @@ fn temperatures_at_the_ends_of_the_range_are_swept_into_folders_of_their_own() {
     }
 }
 
-#[test]
-fn the_command_in_each_header_rebuilds_exactly_that_table() {
-    let out = builds(&["--dev", "sg13_hv_nmos", "--corners", "ff,tt", "--temps", "-20,27,12.5", "--jobs", "3"]);
+/// Builds the tables of a command, checks their paths, and rebuilds each from its header's command.
+fn each_header_rebuilds_its_table(args: &[&str], expected: &[&str]) {
+    let out = builds(args);
     let tables = files_under(out.path());
     let names: Vec<String> = tables.iter().map(|p| p.display().to_string()).collect();
-    assert_eq!(
-        names,
-        ["ihp-sg13g2/sg13_hv_nmos.csv", "ihp-sg13g2/temp_12.5/sg13_hv_nmos.csv", "ihp-sg13g2/temp_m20/sg13_hv_nmos.csv"]
-    );
+    assert_eq!(names, expected);
     for table in &tables {
         let text = fs::read_to_string(out.path().join(table)).unwrap();
         let first = text.lines().next().unwrap();
@@ -664,6 +690,22 @@ fn the_command_in_each_header_rebuilds_exactly_that_table() {
         assert_eq!(files_under(again.path()), [table.clone()], "{command}");
         assert!(fs::read_to_string(again.path().join(table)).unwrap() == text, "{command}");
     }
+}
+
+#[test]
+fn the_command_in_each_header_rebuilds_exactly_that_table() {
+    each_header_rebuilds_its_table(
+        &["--dev", "sg13_hv_nmos", "--corners", "ff,tt", "--temps", "-20,27,12.5", "--jobs", "3"],
+        &["ihp-sg13g2/sg13_hv_nmos.csv", "ihp-sg13g2/temp_12.5/sg13_hv_nmos.csv", "ihp-sg13g2/temp_m20/sg13_hv_nmos.csv"],
+    );
+}
+
+#[test]
+fn the_command_in_each_header_rebuilds_exactly_that_table_in_other_fingers() {
+    each_header_rebuilds_its_table(
+        &["--dev", "sg13_hv_nmos", "--corners", "tt", "--temps", "-20,27", "--finger-um", "2.5", "--jobs", "2"],
+        &["ihp-sg13g2/finger_2.5/sg13_hv_nmos.csv", "ihp-sg13g2/temp_m20/finger_2.5/sg13_hv_nmos.csv"],
+    );
 }
 
 #[test]
@@ -682,6 +724,159 @@ fn deck_and_models_take_the_sweep_temperature() {
         eprintln!("{}: |Vth| {:.4} V at -20 degC, {:.4} V at 27 degC, {:.4} V at 85 degC", device.model, vth[0], vth[1], vth[2]);
         assert!(vth[0] > vth[1] + 0.01 && vth[1] > vth[2] + 0.01, "{}: {vth:?}", device.model);
     }
+}
+
+// FINGER WIDTHS
+
+#[test]
+fn the_least_finger_is_the_greater_minimum_width_in_either_order() {
+    let narrow = DeviceFacts { min_w_um: 0.30, ..*nmos() };
+    let wide = DeviceFacts { min_w_um: 0.35, ..*pmos() };
+    assert_eq!(min_finger_um(&[narrow, wide]), 0.35);
+    assert_eq!(min_finger_um(&[wide, narrow]), 0.35);
+    assert_eq!(min_finger_um(&kit::DEVICES), 0.3);
+}
+
+#[test]
+fn finger_width_edges() {
+    for finger_um in [0.3, 0.305, 1.0, 10.0, 10.005, 18.75, 20.0] {
+        assert_eq!(check_finger(finger_um).unwrap(), finger_um, "{finger_um} um");
+    }
+    for (finger_um, says) in [
+        (0.295, "0.295 um is below 0.3 um, the narrowest finger that sg13_hv_nmos and sg13_hv_pmos may have"),
+        (0.2999, "0.2999 um is below 0.3 um"),
+        (0.0, "0 um is below 0.3 um"),
+        (-1.0, "-1 um is below 0.3 um"),
+        (0.3025, "0.3025 um is off the kit's 0.005 um grid"),
+        (20.001, "20.001 um is off the kit's 0.005 um grid"),
+        (f64::NAN, "NaN um is not a finger width"),
+        (f64::INFINITY, "inf um is not a finger width"),
+    ] {
+        let err = check_finger(finger_um).unwrap_err().to_string();
+        assert!(err.contains(says), "{finger_um} um: {err}");
+    }
+}
+
+#[test]
+fn finger_widths_below_the_minimum_fail_before_any_sweep() {
+    // Without ngspice on PATH a sweep would fail on that; the refusal must come first
+    for finger in ["0.295", "0.29", "0", "-0.3", "-1"] {
+        let args = ["--dev", "sg13_hv_nmos", "--corners", "tt", "--finger-um", finger];
+        let stderr = fails(&args, |c| {
+            c.env("PATH", "");
+        });
+        assert!(stderr.contains(&format!("--finger-um: {finger} um is below 0.3 um")), "{stderr}");
+        assert!(!stderr.contains("ngspice"), "{stderr}");
+    }
+}
+
+#[test]
+fn finger_widths_off_the_grid_fail_before_any_sweep() {
+    for finger in ["0.3025", "2.502", "20.001", "1.0001"] {
+        let args = ["--dev", "sg13_hv_nmos", "--corners", "tt", "--finger-um", finger];
+        let stderr = fails(&args, |c| {
+            c.env("PATH", "");
+        });
+        assert!(stderr.contains(&format!("--finger-um: {finger} um is off the kit's 0.005 um grid")), "{stderr}");
+        assert!(!stderr.contains("ngspice"), "{stderr}");
+    }
+}
+
+#[test]
+fn garbled_finger_widths_fail() {
+    for (finger, says) in [
+        ("abc", "'abc'"),
+        ("20um", "'20um'"),
+        ("2,5", "'2,5'"),
+        ("nan", "'nan'"),
+        ("inf", "'inf'"),
+        ("1e400", "'1e400'"),
+        ("", "''"),
+    ] {
+        let stderr = fails(&["--dev", "sg13_hv_nmos", "--corners", "tt", "--finger-um", finger], |c| {
+            c.env("PATH", "");
+        });
+        assert!(stderr.contains(&format!("--finger-um: {says} is not a finger width in um")), "--finger-um '{finger}': {stderr}");
+    }
+}
+
+#[test]
+fn the_narrowest_finger_is_swept_into_a_folder_of_its_own() {
+    let out = builds(&["--dev", "sg13_hv_nmos", "--corners", "tt", "--temps", "85,27", "--finger-um", "0.3", "--jobs", "2"]);
+    let expected = ["ihp-sg13g2/finger_0.3/sg13_hv_nmos.csv", "ihp-sg13g2/temp_85/finger_0.3/sg13_hv_nmos.csv"];
+    assert_eq!(files_under(out.path()), expected.map(PathBuf::from), "no table in 1 um fingers was asked for");
+    for (path, temps) in expected.iter().zip(["", " --temps 85"]) {
+        let text = fs::read_to_string(out.path().join(path)).unwrap();
+        let lines: Vec<&str> = text.lines().collect();
+        let command = format!("with: powrix tables --kit ihp-sg13g2 --dev sg13_hv_nmos --corners tt{temps} --finger-um 0.3");
+        assert!(lines[0].ends_with(&command), "{}", lines[0]);
+        assert!(lines[2].starts_with("# W = 3 um in 10 fingers of 0.3 um,"), "{}", lines[2]);
+        assert!(!text.contains("# Note that fingers"), "{path}");
+        assert_eq!(lines.iter().filter(|l| !l.starts_with('#')).count(), 1 + 4 * 3 * 133, "{path}");
+    }
+}
+
+#[test]
+fn a_finger_of_1_um_written_otherwise_lands_with_the_default_tables() {
+    let default = builds(&["--dev", "sg13_hv_nmos", "--corners", "tt", "--jobs", "2"]);
+    let table = PathBuf::from("ihp-sg13g2/sg13_hv_nmos.csv");
+    let text = fs::read_to_string(default.path().join(&table)).unwrap();
+    for finger in ["1", "1.000", "0.001e3"] {
+        let out = builds(&["--dev", "sg13_hv_nmos", "--corners", "tt", "--finger-um", finger, "--jobs", "2"]);
+        assert_eq!(files_under(out.path()), [table.clone()], "--finger-um {finger}");
+        assert!(fs::read_to_string(out.path().join(&table)).unwrap() == text, "--finger-um {finger}");
+    }
+}
+
+#[test]
+fn table_paths_nest_the_finger_folder_in_the_temperature_folder() {
+    let out = Path::new("out");
+    for (temp_c, finger_um, path) in [
+        (TEMP_C, FINGER_UM, "out/ihp-sg13g2/sg13_hv_nmos.csv"),
+        (TEMP_C, 20.0, "out/ihp-sg13g2/finger_20/sg13_hv_nmos.csv"),
+        (85.0, FINGER_UM, "out/ihp-sg13g2/temp_85/sg13_hv_nmos.csv"),
+        (85.0, 20.0, "out/ihp-sg13g2/temp_85/finger_20/sg13_hv_nmos.csv"),
+        (-20.0, 2.5, "out/ihp-sg13g2/temp_m20/finger_2.5/sg13_hv_nmos.csv"),
+    ] {
+        assert_eq!(table_path(out, nmos(), temp_c, finger_um), PathBuf::from(path));
+    }
+    let (committed, built) = (Path::new("tables"), Path::new("build/tables"));
+    assert_eq!(lookup::table_path(committed, built, pmos(), TEMP_C), PathBuf::from("tables/ihp-sg13g2/sg13_hv_pmos.csv"));
+    assert_eq!(
+        lookup::table_path(committed, built, pmos(), -20.0),
+        PathBuf::from("build/tables/ihp-sg13g2/temp_m20/sg13_hv_pmos.csv")
+    );
+}
+
+#[test]
+fn the_header_notes_fingers_wider_than_the_models_range() {
+    let note = |finger_um| {
+        let text = tables::csv(nmos(), &["mos_tt"], TEMP_C, finger_um, &[]);
+        text.lines().find(|l| l.starts_with("# Note that fingers")).map(str::to_string)
+    };
+    assert_eq!(MODEL_W_UM, [0.3, 10.0]);
+    for finger_um in [0.3, 1.0, 10.0] {
+        assert_eq!(note(finger_um), None, "{finger_um} um");
+    }
+    for finger_um in [10.005, 20.0] {
+        assert!(note(finger_um).is_some(), "{finger_um} um");
+    }
+    assert_eq!(
+        note(20.0).unwrap(),
+        "# Note that fingers of 20 um lie outside W = 0.3 to 10 um, the range over which cornerMOShv.lib states that its models are valid."
+    );
+    let text = tables::csv(pmos(), &["mos_tt", "mos_ss"], 85.0, 10.005, &[]);
+    assert!(text.lines().next().unwrap().ends_with("--corners tt,ss --temps 85 --finger-um 10.005"), "{text}");
+    assert!(text.contains("\n# W = 100.05 um in 10 fingers of 10.005 um, "), "{text}");
+    assert!(text.contains("the drain of this 100.05 um device in 10 fingers of 10.005 um "), "{text}");
+    assert!(text.contains("the gate-bulk overlap (10 x lp_cgbov)"), "{text}");
+}
+
+#[test]
+fn the_models_range_is_the_one_the_kit_states() {
+    let lib = fs::read_to_string(kit().corner_lib()).unwrap();
+    let stated: Vec<&str> = lib.lines().filter(|l| l.contains("W = (")).map(str::trim).collect();
+    assert_eq!(stated, ["*                                       W = (0.30 - 10)um"], "MODEL_W_UM must follow the kit");
 }
 
 // LISTED MISSES

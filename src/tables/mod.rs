@@ -124,9 +124,9 @@ pub fn parse_temps(list: &[String]) -> Result<Vec<f64>> {
 
 // FINGER WIDTHS
 
-/// The narrowest finger that every device of the kit may have, um.
-pub fn min_finger_um() -> f64 {
-    kit::DEVICES.iter().map(|d| d.min_w_um).fold(0.0, f64::max)
+/// The narrowest finger that every one of the devices may have, um.
+pub fn min_finger_um(devices: &[DeviceFacts]) -> f64 {
+    devices.iter().map(|d| d.min_w_um).fold(0.0, f64::max)
 }
 
 /// Refuses a finger width below the devices' minimum W or off the kit's grid; returns it in whole
@@ -135,12 +135,13 @@ pub fn check_finger(finger_um: f64) -> Result<f64> {
     if !finger_um.is_finite() {
         bail!("{finger_um} um is not a finger width");
     }
-    let models: Vec<&str> = kit::DEVICES.iter().map(|d| d.model).collect();
-    if finger_um < min_finger_um() - 1e-9 {
+    let min_um = min_finger_um(&kit::DEVICES);
+    if finger_um < min_um - 1e-9 {
+        let models: Vec<&str> = kit::DEVICES.iter().map(|d| d.model).collect();
         bail!(
             "{} um is below {} um, the narrowest finger that {} may have",
             temp_text(finger_um),
-            temp_text(min_finger_um()),
+            temp_text(min_um),
             models.join(" and ")
         );
     }
