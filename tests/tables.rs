@@ -8,8 +8,8 @@ use powrix::bench::figure;
 use powrix::kit::{self, DeviceFacts, Kit};
 use powrix::spice;
 use powrix::tables::{
-    self, check_finger, check_temp, lookup, min_finger_um, table_path, Row, Sweep, COLUMNS, FINGER_UM,
-    MAX_TEMP_C, MIN_TEMP_C, MODEL_W_UM, TEMP_C, W_UM,
+    self, check_finger, check_temp, lookup, min_finger_um, table_path, Row, Sweep, COLUMNS, FINGERS, FINGER_UM,
+    MAX_TEMP_C, MIN_TEMP_C, MODEL_W_UM, RON_VDS_V, TEMP_C, W_UM,
 };
 
 const ROOT: &str = env!("CARGO_MANIFEST_DIR");
@@ -291,8 +291,83 @@ fn doubled_width_fails_the_cjd_check() {
     }
 }
 
+// RON*W OF A WIDE FINGER AGAINST AN OPERATING POINT
+
 /// The finger width of the switches (switch.finger_w_max_um of specs/rect144.toml).
 const SWITCH_FINGER_UM: f64 = 20.0;
+
+/// Ron*W from an ngspice operating point of one device at a bias (signed voltages): VDS over the
+/// current that the drain source carries, times W.
+fn ron_w_operating_point(device: &DeviceFacts, w_um: f64, fingers: u32, vgs_v: f64, vds_v: f64) -> f64 {
+    let kit = kit();
+    let deck = format!(
+        "on-resistance of {model}\n\
+         .lib {lib} mos_tt\n\
+         .temp 27\n\
+         X1 d g 0 0 {model} w={w_um}u l={l}u ng={fingers}\n\
+         vd d 0 {vds_v}\n\
+         vg g 0 {vgs_v}\n\
+         .control\n\
+         set num_threads=1\n\
+         op\n\
+         let ron_w_ohm_um = abs(v(d) / i(vd)) * {w_um}\n\
+         print ron_w_ohm_um\n\
+         .endc\n\
+         .end\n",
+        model = device.model,
+        lib = kit.corner_lib().display(),
+        l = device.min_l_um,
+    );
+    let log = spice::run(&kit, &deck, &[]).unwrap().log;
+    figure(&log, "ron_w_ohm_um").unwrap()
+}
+
+/// The table's Ron*W at |VGS| = 2 V, |VDS| = 50 mV, minimum L, tt, in fingers of finger_um.
+fn ron_w_table(device: &'static DeviceFacts, finger_um: f64) -> f64 {
+    let sweep = Sweep { device, corner: "mos_tt", temp_c: TEMP_C, l_um: device.min_l_um, vds_v: RON_VDS_V, finger_um };
+    let rows = sweep.run(&kit()).unwrap();
+    row_at(&rows, sign(device) * 2.0).1.ron_w_ohm_um.unwrap()
+}
+
+/// Ron*W of the 200 um switch device in fingers of 20 um at the bias of ron_w_table.
+fn ron_w_switch(device: &DeviceFacts) -> f64 {
+    let s = sign(device);
+    ron_w_operating_point(device, f64::from(FINGERS) * SWITCH_FINGER_UM, FINGERS, s * 2.0, s * RON_VDS_V)
+}
+
+fn ron_agrees(table: f64, reference: f64) -> bool {
+    agrees(table, reference, 0.01)
+}
+
+#[test]
+fn ron_w_of_a_wide_finger_agrees_with_an_operating_point() {
+    for device in [nmos(), pmos()] {
+        let table = ron_w_table(device, SWITCH_FINGER_UM);
+        let reference = ron_w_switch(device);
+        eprintln!(
+            "{}: Ron*W table in 20 um fingers {table:.2} ohm um, operating point of 200 um in 10 fingers {reference:.2} ohm um, error {:+.3} %",
+            device.model,
+            100.0 * error(table, reference)
+        );
+        assert!(ron_agrees(table, reference), "{} Ron*W in 20 um fingers", device.model);
+    }
+}
+
+#[test]
+fn table_in_1_um_fingers_fails_the_wide_finger_ron_check() {
+    for device in [nmos(), pmos()] {
+        let narrow = ron_w_table(device, FINGER_UM);
+        let reference = ron_w_switch(device);
+        let e = error(narrow, reference);
+        eprintln!(
+            "{}: Ron*W table in 1 um fingers {narrow:.2} ohm um against 20 um fingers {reference:.2} ohm um, {:+.2} %",
+            device.model,
+            100.0 * e
+        );
+        assert!(!ron_agrees(narrow, reference), "{}: 1 um fingers read as 20 um", device.model);
+        assert!(e.abs() > 0.05, "{}: 1 um and 20 um fingers differ by {:+.2} % only", device.model, 100.0 * e);
+    }
+}
 
 #[test]
 fn nmos_sweep_read_as_pmos_fails() {
@@ -310,6 +385,8 @@ fn agreement_edges() {
     assert!(!agrees(1.021, 1.0, 0.02) && !agrees(0.979, 1.0, 0.02));
     assert!(agrees(1.049, 1.0, 0.05) && !agrees(1.051, 1.0, 0.05));
     assert!(agrees(0.901, 1.0, 0.10) && !agrees(0.899, 1.0, 0.10));
+    assert!(ron_agrees(1.0099, 1.0) && ron_agrees(0.9901, 1.0));
+    assert!(!ron_agrees(1.0101, 1.0) && !ron_agrees(0.9899, 1.0));
 }
 
 // DATA FILES
