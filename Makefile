@@ -9,7 +9,7 @@ RINGS   := swn swp
 
 export PDK := ihp-sg13g2
 
-.PHONY: all tool size emit tables temp-tables extracted test unit misses check-rings signoff clean
+.PHONY: all tool size emit tables size-tables extracted test unit misses check-rings signoff clean
 
 all: emit
 
@@ -17,20 +17,25 @@ tool:
 	cargo build --release --locked -j $(JOBS)
 
 # sized.json, the predictions that the benches include, and every searched point
-size: temp-tables
+size: size-tables
 	$(POWRIX) size $(BLOCK) --out $(BUILD)
 
 emit: size
 	$(POWRIX) emit $(BLOCK) --spice --gds --lef $(BUILD)/
 
-# powrix size reads the committed tables at 27 degC and these, ss at 85 degC and ff at -20 degC,
-# which land in $(BUILD)/tables/ihp-sg13g2/temp_85 and temp_m20
-temp-tables: tool
+# The tables that powrix size reads beside the committed ones: ss at 85 degC and ff at -20 degC in
+# 1 um fingers (temp_85, temp_m20), and tt at 27 degC, ss at 85 degC and ff at -20 degC in the
+# switches' 20 um fingers (finger_20, temp_85/finger_20, temp_m20/finger_20), all under
+# $(BUILD)/tables/ihp-sg13g2
+size-tables: tool
 	$(POWRIX) tables --kit ihp-sg13g2 --dev sg13_hv_nmos,sg13_hv_pmos --corners ss --temps 85 --out $(BUILD)/tables --jobs $(JOBS)
 	$(POWRIX) tables --kit ihp-sg13g2 --dev sg13_hv_nmos,sg13_hv_pmos --corners ff --temps -20 --out $(BUILD)/tables --jobs $(JOBS)
+	$(POWRIX) tables --kit ihp-sg13g2 --dev sg13_hv_nmos,sg13_hv_pmos --corners tt --finger-um 20 --out $(BUILD)/tables --jobs $(JOBS)
+	$(POWRIX) tables --kit ihp-sg13g2 --dev sg13_hv_nmos,sg13_hv_pmos --corners ss --temps 85 --finger-um 20 --out $(BUILD)/tables --jobs $(JOBS)
+	$(POWRIX) tables --kit ihp-sg13g2 --dev sg13_hv_nmos,sg13_hv_pmos --corners ff --temps -20 --finger-um 20 --out $(BUILD)/tables --jobs $(JOBS)
 
 # signoff compares the tables at 27 degC with the committed tables/
-tables: temp-tables
+tables: size-tables
 	$(POWRIX) tables --kit ihp-sg13g2 --dev sg13_hv_nmos,sg13_hv_pmos --out $(BUILD)/tables --jobs $(JOBS)
 
 # Magic's netlists of the switches, then one instance a device; signoff judges the merged ones.
@@ -44,7 +49,7 @@ extracted: emit
 	$(POWRIX) merge $(BUILD)/extracted/swn.spice -o $(BUILD)/$(BLOCK)/swn.merged.spice
 	$(POWRIX) merge $(BUILD)/extracted/swp.spice -o $(BUILD)/$(BLOCK)/swp.merged.spice
 
-unit: temp-tables
+unit: size-tables
 	cargo test --release --locked -j $(JOBS)
 
 # The cases of doc/misses.md: printed, never gating

@@ -295,7 +295,7 @@ fn a_garbled_table_fails_and_writes_nothing() {
         fs::create_dir_all(&to).unwrap();
         for model in ["sg13_hv_nmos", "sg13_hv_pmos"] {
             let from = root(&format!("build/tables/ihp-sg13g2/{folder}/{model}.csv"));
-            let text = fs::read_to_string(&from).unwrap_or_else(|_| panic!("{} is missing; make temp-tables builds it", from.display()));
+            let text = fs::read_to_string(&from).unwrap_or_else(|_| panic!("{} is missing; make size-tables builds it", from.display()));
             fs::write(to.join(format!("{model}.csv")), text.replacen(",2.00,", ",2.0x,", 1)).unwrap();
         }
     }

@@ -10,6 +10,7 @@ sized circuit writes the SPICE netlists, the layouts (GDS) and the abstracts (LE
 make              # builds the tool, sizes rect144 and emits its views
 make size         # powrix size rect144: sized.json and the predictions, from the tables
 make tables       # device tables into build/tables (signoff compares them with tables/)
+make size-tables  # the tables that powrix size reads beside the committed ones, into build/tables
 make extracted    # Magic's netlists of swn and swp, with the fingers of each device merged
 make check-rings  # the guard-ring check of the emitted swn and swp
 make test         # listed misses, unit tests, emit, make check-rings, then signoff run signoff/rect144.toml
@@ -42,6 +43,7 @@ with "no guard ring", naming the devices left outside (doc/rings.md).
 | path | what |
 |---|---|
 | `build/tables/ihp-sg13g2/temp_85/`, `temp_m20/` | tables of ss at 85 degC and ff at -20 degC, which `powrix size` reads beside the committed ones (not committed) |
+| `build/tables/ihp-sg13g2/finger_20/`, `temp_85/finger_20/`, `temp_m20/finger_20/` | tables of tt at 27 degC, ss at 85 degC and ff at -20 degC in the switches' 20 um fingers (`make size-tables`, not committed) |
 | `tables/ihp-sg13g2/<device>.csv` | committed device tables (gm/ID, ID/W, ft, Cgg/W, Cjd/W, gds/ID, Ron*W) |
 | `build/tables/ihp-sg13g2/<device>.csv` | the same tables rebuilt by `make test`, which signoff holds equal to the committed ones |
 | `build/rect144/sized.json` | the sized circuit and the predictions of `powrix size` at each CI corner |
@@ -74,6 +76,8 @@ row of `signoff/pending`.
 powrix tables --kit ihp-sg13g2 --dev sg13_hv_nmos,sg13_hv_pmos   # device tables into tables/
 powrix tables --dev sg13_hv_pmos --corners ss --temps 85 --out build/tables
                                                  # the same at another temperature, into temp_85/
+powrix tables --dev sg13_hv_pmos --corners tt --finger-um 20 --out build/tables
+                                                 # in 10 fingers of 20 um, into finger_20/
 powrix size rect144 --spec specs/rect144.toml    # swn, swp and drv from the tables at the CI corners
 powrix emit rect144 --spice --gds --lef build/   # views of every cell from build/rect144/sized.json
 powrix verify                                    # not built yet; it names its row in signoff/pending
