@@ -8,8 +8,8 @@ fn signoff_pending() -> PathBuf {
 
 #[test]
 fn present_row_is_returned_whole() {
-    let row = pending::row(&signoff_pending(), "powrix:size").unwrap();
-    assert!(row.starts_with("powrix:size "), "{row}");
+    let row = pending::row(&signoff_pending(), "powrix:verify").unwrap();
+    assert!(row.starts_with("powrix:verify "), "{row}");
     assert!(row.contains("not built yet"), "{row}");
 }
 

@@ -4,7 +4,7 @@ use std::sync::{Condvar, Mutex, OnceLock};
 
 use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct};
 
-use powrix::design::{Cell, Design};
+use powrix::design::Cell;
 use powrix::kit::{layers, Kit, Layer};
 use powrix::layout::{self, geom::Rect};
 

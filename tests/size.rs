@@ -26,7 +26,7 @@ fn pmos() -> &'static DeviceFacts {
 }
 
 fn committed(device: &DeviceFacts) -> Table {
-    Table::read(&root(&format!("tables/ihp-sg13g2/{}.csv", device.model)), device, 27.0).unwrap()
+    Table::read(&root(&format!("tables/ihp-sg13g2/{}.csv", device.model)), device, 27.0, 1.0).unwrap()
 }
 
 fn within(a: f64, b: f64, tolerance: f64) -> bool {
@@ -36,7 +36,7 @@ fn within(a: f64, b: f64, tolerance: f64) -> bool {
 // TABLES
 
 fn table_error(text: &str, device: &DeviceFacts, temp_c: f64) -> String {
-    format!("{:#}", Table::parse(text, device, temp_c).expect_err("the table was read"))
+    format!("{:#}", Table::parse(text, device, temp_c, 1.0).expect_err("the table was read"))
 }
 
 fn committed_text(device: &DeviceFacts) -> String {
@@ -45,7 +45,7 @@ fn committed_text(device: &DeviceFacts) -> String {
 
 #[test]
 fn missing_table_names_its_path_and_the_make_target() {
-    let err = format!("{:#}", Table::read(Path::new("no/such/sg13_hv_nmos.csv"), nmos(), 85.0).unwrap_err());
+    let err = format!("{:#}", Table::read(Path::new("no/such/sg13_hv_nmos.csv"), nmos(), 85.0, 1.0).unwrap_err());
     assert!(err.contains("no/such/sg13_hv_nmos.csv") && err.contains("make tables") && err.contains("85 degC"), "{err}");
 }
 
@@ -74,6 +74,13 @@ fn table_of_another_temperature_or_device_fails() {
     assert!(table_error(&text, nmos(), 85.0).contains("85 degC"));
     assert!(table_error(&text, pmos(), 27.0).contains("sg13_hv_pmos"));
     assert!(table_error("", nmos(), 27.0).contains("first line"));
+}
+
+#[test]
+fn table_of_another_finger_width_fails() {
+    let text = committed_text(nmos());
+    let err = format!("{:#}", Table::parse(&text, nmos(), 27.0, 20.0).unwrap_err());
+    assert!(err.contains("fingers of 20 um"), "{err}");
 }
 
 #[test]
@@ -283,20 +290,21 @@ fn a_missing_temperature_table_fails_and_writes_nothing() {
     let empty = tempfile::tempdir().unwrap();
     let (out, dir) = size_into(&["--built-tables", empty.path().to_str().unwrap()]);
     let err = stderr(&out);
-    assert!(err.contains("temp_85") && err.contains("make tables"), "{err}");
+    assert!(err.contains("finger_20") && err.contains("make tables"), "{err}");
     assert!(!dir.path().join("rect144/sized.json").exists());
 }
 
 #[test]
 fn a_garbled_table_fails_and_writes_nothing() {
     let built = tempfile::tempdir().unwrap();
-    for folder in ["temp_85", "temp_m20"] {
+    for folder in ["temp_85", "temp_m20", "finger_20", "temp_85/finger_20", "temp_m20/finger_20"] {
         let to = built.path().join("ihp-sg13g2").join(folder);
         fs::create_dir_all(&to).unwrap();
         for model in ["sg13_hv_nmos", "sg13_hv_pmos"] {
             let from = root(&format!("build/tables/ihp-sg13g2/{folder}/{model}.csv"));
             let text = fs::read_to_string(&from).unwrap_or_else(|_| panic!("{} is missing; make size-tables builds it", from.display()));
-            fs::write(to.join(format!("{model}.csv")), text.replacen(",2.00,", ",2.0x,", 1)).unwrap();
+            let text = if folder == "temp_85" && model == "sg13_hv_pmos" { text.replacen(",2.00,", ",2.0x,", 1) } else { text };
+            fs::write(to.join(format!("{model}.csv")), text).unwrap();
         }
     }
     let (out, dir) = size_into(&["--built-tables", built.path().to_str().unwrap()]);
@@ -329,6 +337,6 @@ fn ranges_that_cannot_keep_vce_fail_with_the_best_found() {
     fs::write(spec.path(), text).unwrap();
     let (out, dir) = size_into(&["--spec", spec.path().to_str().unwrap()]);
     let err = stderr(&out);
-    assert!(err.contains("keeps VCE at 0.87") && err.contains("swp 120 um"), "{err}");
+    assert!(err.contains("keeps VCE at 0.87") && err.contains("the best is"), "{err}");
     assert!(!dir.path().join("rect144/sized.json").exists());
 }

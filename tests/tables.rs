@@ -918,10 +918,14 @@ fn table_paths_nest_the_finger_folder_in_the_temperature_folder() {
         assert_eq!(table_path(out, nmos(), temp_c, finger_um), PathBuf::from(path));
     }
     let (committed, built) = (Path::new("tables"), Path::new("build/tables"));
-    assert_eq!(lookup::table_path(committed, built, pmos(), TEMP_C), PathBuf::from("tables/ihp-sg13g2/sg13_hv_pmos.csv"));
+    assert_eq!(lookup::table_path(committed, built, pmos(), TEMP_C, FINGER_UM), PathBuf::from("tables/ihp-sg13g2/sg13_hv_pmos.csv"));
     assert_eq!(
-        lookup::table_path(committed, built, pmos(), -20.0),
+        lookup::table_path(committed, built, pmos(), -20.0, FINGER_UM),
         PathBuf::from("build/tables/ihp-sg13g2/temp_m20/sg13_hv_pmos.csv")
+    );
+    assert_eq!(
+        lookup::table_path(committed, built, pmos(), TEMP_C, 20.0),
+        PathBuf::from("build/tables/ihp-sg13g2/finger_20/sg13_hv_pmos.csv")
     );
 }
 

@@ -340,7 +340,8 @@ mod tests {
     fn cells() -> Vec<Cell> {
         let spec = Spec::read(std::path::Path::new("specs/rect144.toml")).unwrap();
         let sizes = Sizes { nmos_w_um: 200.0, pmos_w_um: 150.0, stages: 3 };
-        size::fixed(&spec, &sizes, std::path::Path::new("tables")).unwrap().cells
+        let dirs = size::TableDirs { committed: std::path::Path::new("tables"), built: std::path::Path::new("build/tables") };
+        size::fixed(&spec, &sizes, &dirs).unwrap().cells
     }
 
     #[test]

@@ -7,6 +7,7 @@ use crate::design::{Cell, Design, Device, DeviceKind, Direction, MosNets, Port, 
 use crate::kit::{self, KIT_NAME};
 use crate::spec::{self, Spec};
 use crate::tables::lookup::{table_path, Table};
+use crate::tables::FINGER_UM;
 
 pub mod drive;
 pub mod rect;
@@ -26,7 +27,7 @@ pub const POINTS: &str = "size_points.csv";
 /// Reads the corners and tables that the spec names, sizes, and returns the sized circuit.
 pub fn run(spec: &Spec, dirs: &TableDirs) -> Result<(Sizing, Design)> {
     let corners = read_corners(&spec.limits)?;
-    let tables = corners.iter().map(|c| read_tables(dirs, c)).collect::<Result<Vec<_>>>()?;
+    let tables = corners.iter().map(|c| read_tables(spec, dirs, c)).collect::<Result<Vec<_>>>()?;
     let sizing = size(spec, &corners, &tables)?;
     let devices = corners
         .iter()
@@ -38,13 +39,13 @@ pub fn run(spec: &Spec, dirs: &TableDirs) -> Result<(Sizing, Design)> {
     Ok((sizing, design))
 }
 
-/// The circuit at given sizes, without predictions, its driver designed from the committed
-/// tables at the typical corner of the spec's limits file. Benches and tests that need other sizes
-/// than size's choice start here.
-pub fn fixed(spec: &Spec, sizes: &Sizes, committed: &Path) -> Result<Design> {
+/// The circuit at given sizes, without predictions, its driver designed from the tables of the
+/// typical corner of the spec's limits file. Benches and tests that need other sizes than size's
+/// choice start here.
+pub fn fixed(spec: &Spec, sizes: &Sizes, dirs: &TableDirs) -> Result<Design> {
     let corners = read_corners(&spec.limits)?;
     let typical = corners.iter().find(|c| c.process == "tt").context("the limits file has no tt corner, where the driver is designed")?;
-    let tables = read_tables(&TableDirs { committed, built: committed }, typical)?;
+    let tables = read_tables(spec, dirs, typical)?;
     let devices = CornerDevices::new(spec, typical, &tables)?;
     let chain = design_chain(spec, typical, &devices, sizes.pmos_w_um, sizes.stages)?;
     design(spec, sizes, &chain, Vec::new())
@@ -128,10 +129,13 @@ pub fn read_corners(path: &Path) -> Result<Vec<Corner>> {
 
 // TABLES
 
-/// The NMOS and PMOS tables of one corner's process and temperature.
+/// The NMOS and PMOS tables of one corner's process and temperature: in 1 um fingers for the
+/// driver, and in the switches' own finger width for swn and swp.
 pub struct CornerTables {
     pub nmos: Table,
     pub pmos: Table,
+    pub switch_nmos: Table,
+    pub switch_pmos: Table,
 }
 
 /// The devices of the power path at one corner, read from its tables once.
@@ -145,8 +149,8 @@ impl CornerDevices {
     pub fn new(spec: &Spec, corner: &Corner, tables: &CornerTables) -> Result<CornerDevices> {
         let at = |table: &Table, l_um: f64| Mos::new(table, &corner.process, l_um).with_context(|| format!("corner {}", corner.name));
         Ok(CornerDevices {
-            switch_n: at(&tables.nmos, spec.switch.nmos_l_um)?,
-            switch_p: at(&tables.pmos, spec.switch.pmos_l_um)?,
+            switch_n: at(&tables.switch_nmos, spec.switch.nmos_l_um)?,
+            switch_p: at(&tables.switch_pmos, spec.switch.pmos_l_um)?,
             drive: DriveDevices { nmos: at(&tables.nmos, spec.drv.nmos_l_um)?, pmos: at(&tables.pmos, spec.drv.pmos_l_um)? },
         })
     }
@@ -159,13 +163,21 @@ pub struct TableDirs<'a> {
     pub built: &'a Path,
 }
 
-pub fn read_tables(dirs: &TableDirs, corner: &Corner) -> Result<CornerTables> {
-    let read = |model: &str| -> Result<Table> {
+/// The tables of a corner; the switch tables at the spec's widest finger, which is what the
+/// switches are drawn with.
+pub fn read_tables(spec: &Spec, dirs: &TableDirs, corner: &Corner) -> Result<CornerTables> {
+    let read = |model: &str, finger_um: f64| -> Result<Table> {
         let device = kit::device(model)?;
-        let path = table_path(dirs.committed, dirs.built, device, corner.temp_c);
-        Table::read(&path, device, corner.temp_c).with_context(|| format!("corner {}", corner.name))
+        let path = table_path(dirs.committed, dirs.built, device, corner.temp_c, finger_um);
+        Table::read(&path, device, corner.temp_c, finger_um).with_context(|| format!("corner {}", corner.name))
     };
-    Ok(CornerTables { nmos: read("sg13_hv_nmos")?, pmos: read("sg13_hv_pmos")? })
+    let finger = spec.switch.finger_w_max_um;
+    Ok(CornerTables {
+        nmos: read("sg13_hv_nmos", FINGER_UM)?,
+        pmos: read("sg13_hv_pmos", FINGER_UM)?,
+        switch_nmos: read("sg13_hv_nmos", finger)?,
+        switch_pmos: read("sg13_hv_pmos", finger)?,
+    })
 }
 
 // SIZES AND THE MODEL AT ONE CORNER

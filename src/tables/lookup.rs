@@ -46,31 +46,32 @@ pub struct Table {
     lines: Vec<Line>,
 }
 
-/// Where the table of a device at a temperature lies: the 27 degC tables in `committed`, the
-/// others in `built`, each where `powrix tables` writes it.
-pub fn table_path(committed: &Path, built: &Path, device: &DeviceFacts, temp_c: f64) -> PathBuf {
-    let out = if temp_c == super::TEMP_C { committed } else { built };
-    super::table_path(out, device, temp_c, super::FINGER_UM)
+/// Where the table of a device at a temperature and finger width lies: the committed tables
+/// (27 degC, 1 um fingers) in `committed`, the others in `built`, each where `powrix tables`
+/// writes it.
+pub fn table_path(committed: &Path, built: &Path, device: &DeviceFacts, temp_c: f64, finger_um: f64) -> PathBuf {
+    let out = if temp_c == super::TEMP_C && finger_um == super::FINGER_UM { committed } else { built };
+    super::table_path(out, device, temp_c, finger_um)
 }
 
 impl Table {
     /// Reads a table and fails on any line it cannot use. The header must name the device and
     /// the temperature, so that a table is never taken for another.
-    pub fn read(path: &Path, device: &DeviceFacts, temp_c: f64) -> Result<Table> {
+    pub fn read(path: &Path, device: &DeviceFacts, temp_c: f64, finger_um: f64) -> Result<Table> {
         let text = std::fs::read_to_string(path).with_context(|| {
             format!(
-                "no table of {} at {temp_c} degC: reading {} (make tables builds the tables at other temperatures)",
+                "no table of {} at {temp_c} degC in {finger_um} um fingers: reading {} (make tables builds the tables at other temperatures and fingers)",
                 device.model,
                 path.display()
             )
         })?;
-        Table::parse(&text, device, temp_c).with_context(|| format!("in {}", path.display())).map(|mut t| {
+        Table::parse(&text, device, temp_c, finger_um).with_context(|| format!("in {}", path.display())).map(|mut t| {
             t.path = path.to_path_buf();
             t
         })
     }
 
-    pub fn parse(text: &str, device: &DeviceFacts, temp_c: f64) -> Result<Table> {
+    pub fn parse(text: &str, device: &DeviceFacts, temp_c: f64, finger_um: f64) -> Result<Table> {
         let comments: Vec<&str> = text.lines().take_while(|l| l.starts_with('#')).collect();
         match comments.first() {
             Some(first) if first.starts_with(&format!("# {} table", device.model)) => {}
@@ -79,6 +80,10 @@ impl Table {
         let degrees = format!(" {} degC", super::temp_text(temp_c));
         if !comments.iter().any(|l| l.contains(&degrees)) {
             bail!("the header does not give{degrees}");
+        }
+        let fingers = format!(" fingers of {} um,", super::temp_text(finger_um));
+        if !comments.iter().any(|l| l.starts_with("# W = ") && l.contains(&fingers)) {
+            bail!("the header does not give{fingers}");
         }
 
         let mut rest = text.lines().enumerate().skip(comments.len());
