@@ -51,8 +51,10 @@ pub struct DrvSpec {
 pub struct ModelSpec {
     /// Output decoupling on VCAP
     pub decap_pf: f64,
-    /// Settled error of each switch edge: turn-on this much late, turn-off this much early
-    pub edge_error_ns: f64,
+    /// Where the search settles each swp gate edge against the leg's crossing of VOUT, positive
+    /// when the edge comes after the crossing
+    pub turn_on_late_ns: f64,
+    pub turn_off_late_ns: f64,
     /// VCE that every CI corner must keep
     pub vce_min: f64,
     /// Narrower switches within this many points of the best worst-corner PCE are preferred
@@ -96,6 +98,8 @@ fn steps([low, high]: [f64; 2], step: f64) -> Vec<f64> {
 
 /// The smallest taper that the driver may use: a stage drives at least four times its own input.
 pub const TAPER_MIN: f64 = 4.0;
+/// The farthest a modelled edge may lie from its crossing, a seventh of the carrier period.
+pub const EDGE_LATE_MAX_NS: f64 = 1.0;
 /// The most stages that a driver may have.
 pub const STAGES_MAX: u32 = 9;
 
@@ -163,8 +167,10 @@ impl Spec {
 
         let m = &self.model;
         positive("model.decap_pf", m.decap_pf)?;
-        if !(m.edge_error_ns.is_finite() && m.edge_error_ns >= 0.0) {
-            bail!("model.edge_error_ns = {} must be zero or more", m.edge_error_ns);
+        for (what, value) in [("model.turn_on_late_ns", m.turn_on_late_ns), ("model.turn_off_late_ns", m.turn_off_late_ns)] {
+            if !(value.is_finite() && value.abs() <= EDGE_LATE_MAX_NS) {
+                bail!("{what} = {value} must lie within {EDGE_LATE_MAX_NS} ns of the crossing");
+            }
         }
         if !(m.vce_min > 0.0 && m.vce_min < 1.0) {
             bail!("model.vce_min = {} must lie between 0 and 1", m.vce_min);

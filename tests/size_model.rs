@@ -36,7 +36,7 @@ fn ideal<'a>(ron_n: &'a dyn Fn(f64) -> Result<f64>, ron_p: &'a dyn Fn(f64) -> Re
         rload_ohm: 2000.0,
         decap_f: DECAP,
         control_a: 0.0,
-        edges: Edges::settled(0.0),
+        edges: Edges::IDEAL,
         off_drop_v: 100.0,
         ron_n,
         ron_p,

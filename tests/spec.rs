@@ -95,7 +95,7 @@ fn driver_stage_counts_must_be_odd_and_few() {
 fn model_and_budget_values_out_of_range_fail() {
     for (name, key) in [
         ("vce_min_one.toml", "vce_min"),
-        ("edge_error_negative.toml", "edge_error_ns"),
+        ("turn_on_late_past.toml", "turn_on_late_ns"),
         ("decap_zero.toml", "decap_pf"),
         ("vdda_negative.toml", "vdda_ua"),
         ("tolerance_negative.toml", "pce_tolerance_pts"),

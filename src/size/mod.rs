@@ -337,7 +337,7 @@ pub fn size(spec: &Spec, corners: &[Corner], tables: &[CornerTables]) -> Result<
         .iter()
         .position(|c| c.process == "tt")
         .context("the limits file has no tt corner, where the driver is designed")?;
-    let edges = Edges::settled(spec.model.edge_error_ns * 1e-9);
+    let edges = Edges { on_late_s: spec.model.turn_on_late_ns * 1e-9, off_late_s: spec.model.turn_off_late_ns * 1e-9 };
 
     // Every point of the grid whose driver keeps the taper, searched on all cores
     let mut grid = Vec::new();
@@ -406,7 +406,7 @@ pub fn size(spec: &Spec, corners: &[Corner], tables: &[CornerTables]) -> Result<
     let mut late_off = Vec::new();
     for (corner, t) in corners.iter().zip(&devices) {
         evaluations.push(evaluate(spec, corner, t, &sizes, &chain, edges)?);
-        ideal.push(evaluate(spec, corner, t, &sizes, &chain, Edges::settled(0.0))?);
+        ideal.push(evaluate(spec, corner, t, &sizes, &chain, Edges::IDEAL)?);
         halved_nmos.push(evaluate(spec, corner, t, &halved, &chain, edges)?);
         let mut points = Vec::new();
         for late_ns in [0.04, 0.08, 0.16] {

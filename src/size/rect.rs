@@ -43,10 +43,8 @@ pub struct Edges {
 }
 
 impl Edges {
-    /// The search's settled point: the turn-on late and the turn-off early by the same error.
-    pub fn settled(error_s: f64) -> Edges {
-        Edges { on_late_s: error_s, off_late_s: -error_s }
-    }
+    /// Both edges on the crossings.
+    pub const IDEAL: Edges = Edges { on_late_s: 0.0, off_late_s: 0.0 };
 }
 
 /// Charge drawn from VDDD by one leg's driver in one cycle.

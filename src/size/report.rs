@@ -197,7 +197,7 @@ pub fn text(spec: &Spec, sizing: &Sizing) -> String {
         &mut t,
         "timing (PCE points lost to edges)",
         timing.iter().map(|x| format!("{x:.2}")),
-        &format!("{} (edges {} ns off the crossings)", spec.budget.timing_pct, spec.model.edge_error_ns),
+        &format!("{} (turn-on {:+} ns, turn-off {:+} ns from the crossings)", spec.budget.timing_pct, spec.model.turn_on_late_ns, spec.model.turn_off_late_ns),
     );
     t.push('\n');
 

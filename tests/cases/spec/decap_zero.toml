@@ -19,7 +19,8 @@ stages = [1, 3, 5]
 
 [model]
 decap_pf = 0.0
-edge_error_ns = 0.04
+turn_on_late_ns = 0.04
+turn_off_late_ns = -0.04
 vce_min = 0.87
 pce_tolerance_pts = 0.1
 
