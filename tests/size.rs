@@ -340,3 +340,55 @@ fn ranges_that_cannot_keep_vce_fail_with_the_best_found() {
     assert!(err.contains("keeps VCE at 0.87") && err.contains("the best is"), "{err}");
     assert!(!dir.path().join("rect144/sized.json").exists());
 }
+
+// DRIVE CHARGE AGAINST A RUN OF THE CHAIN
+
+/// Charge that one drv draws from its supply in one cycle while it turns a swp on and off, from
+/// ngspice at tt and 27 degC with a 150 ps input edge, and the model's charge at the same supply.
+fn drive_charge_run(v: f64) -> (f64, f64) {
+    let sizes = Sizes { nmos_w_um: 380.0, pmos_w_um: 190.0, stages: 3 };
+    let design = common::design_at(&sizes);
+    let mut deck = String::from("drive charge of one drv into one swp\n.lib cornerMOShv.lib mos_tt\n.temp 27\n");
+    for cell in ["drv", "swp"] {
+        deck += &powrix::netlist::subckt(design.cell(cell).unwrap());
+    }
+    deck += &format!(
+        "xq vout g vout 0 swp\nvout vout 0 {v}\nvd vddd vout 0\nxd in g vddd 0 drv\n\
+         vin in 0 pulse(0 {v} 1.39n 150p 150p 2.43n 6.944n)\n\
+         .control\nset num_threads=1\ntran 1p 13.888n 0 5p\nlet q = integ(i(vd))\n\
+         meas tran q1 find q at=6.944n\nmeas tran q2 find q at=13.888n\nlet qc_pc = (q1 - q2) * 1e12\nprint qc_pc\n.endc\n.end\n"
+    );
+    let kit = powrix::kit::Kit::open("ihp-sg13g2").expect("PDK_ROOT must name the kit's install");
+    let log = powrix::spice::run(&kit, &deck, &[]).unwrap().log;
+    let measured = powrix::bench::figure(&log, "qc_pc").unwrap() * 1e-12;
+
+    let spec = spec();
+    let dirs = size::TableDirs { committed: &root("tables"), built: &root("build/tables") };
+    let corners = size::read_corners(&root(spec.limits.to_str().unwrap())).unwrap();
+    let typical = corners.iter().find(|c| c.name == "tt_27").unwrap();
+    let devices = size::CornerDevices::new(&spec, typical, &size::read_tables(&spec, &dirs, typical).unwrap()).unwrap();
+    let chain = size::design_chain(&spec, typical, &devices, sizes.pmos_w_um, sizes.stages).unwrap();
+    let gate = devices.switch_p.gate_charge(sizes.pmos_w_um, v).unwrap();
+    let model = devices.drive.charge(&chain, gate, v).unwrap().total();
+    eprintln!("drive charge at {v} V: run {:.4} pC, model {:.4} pC, ratio {:.3}", measured * 1e12, model * 1e12, measured / model);
+    (measured, model)
+}
+
+#[test]
+fn drive_charge_within_a_third_of_a_run_of_the_chain() {
+    let (measured, model) = drive_charge_run(2.1);
+    assert!((0.75..=4.0 / 3.0).contains(&(measured / model)), "run {measured}, model {model}");
+}
+
+/// The model leaves out the chain's crowbar current and the Miller charge of its gate-drain
+/// overlaps, so it reads the drive charge low; listed in doc/misses.md.
+#[cfg(feature = "misses")]
+mod misses {
+    use super::*;
+
+    #[test]
+    fn drive_charge_within_5_percent_of_a_run_of_the_chain() {
+        let (measured, model) = drive_charge_run(2.1);
+        assert!(within(measured, model, 0.05), "run {measured}, model {model}");
+    }
+}
