@@ -1,0 +1,303 @@
+#!/usr/bin/env python3
+import contextlib
+import io
+import os
+import subprocess
+import sys
+import tempfile
+import textwrap
+import unittest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+
+import edges  # noqa: E402
+import search  # noqa: E402
+import summary  # noqa: E402
+
+PERIOD = 1e-9
+STEP = PERIOD / 1000
+
+
+def waves(cycles=3, start=0.0, stop=None, glitch=False, low=0.0, gate_early=False):
+    """Leg A above VOUT from 0.2 T to 0.5 T of each cycle, its gate ramping down and up in 0.05 T."""
+    stop = cycles * PERIOD if stop is None else stop
+    out = 2.0
+    fall = (0.15 if gate_early else 0.25) * PERIOD
+    rise = 0.55 * PERIOD
+    ramp = 0.05 * PERIOD
+    rows = []
+    n = 0
+    while True:
+        t = start + n * STEP
+        if t > stop + 1e-18:
+            break
+        phase = (t % PERIOD) / PERIOD
+        leg = out + (0.3 - abs(phase - 0.35) * 2)  # above VOUT between 0.2 and 0.5
+        x = t % PERIOD
+        if x < fall:
+            gate = out
+        elif x < fall + ramp:
+            gate = out - (out - low) * (x - fall) / ramp
+        elif x < rise:
+            gate = low
+        elif x < rise + ramp:
+            gate = low + (out - low) * (x - rise) / ramp
+        else:
+            gate = out
+        if glitch and 0.8 * PERIOD <= x < 0.82 * PERIOD:
+            gate = 0.5
+        rows.append((t, leg, out, gate))
+        n += 1
+    return rows
+
+
+def write(rows, header="time v(rfp) v(out) v(xdut.ga)"):
+    handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
+    handle.write(header + "\n")
+    for row in rows:
+        handle.write(" ".join(f"{v:.12e}" for v in row) + "\n")
+    handle.close()
+    return handle.name
+
+
+def edge_figures(rows, cycles=3):
+    path = write(rows)
+    try:
+        return edges.edge_times(*edges.read_waves(path), 0.0, PERIOD, cycles)
+    finally:
+        os.unlink(path)
+
+
+class EdgeTimes(unittest.TestCase):
+    def test_ramps_give_their_times(self):
+        found = edge_figures(waves())
+        self.assertAlmostEqual(found["gfall"], 0.04 * PERIOD, delta=1e-15)
+        self.assertAlmostEqual(found["grise"], 0.04 * PERIOD, delta=1e-15)
+        self.assertAlmostEqual(found["ton_err"], 0.075 * PERIOD, delta=1e-15)
+        self.assertAlmostEqual(found["toff_err"], 0.075 * PERIOD, delta=1e-15)
+
+    def test_gate_before_the_crossing_is_negative(self):
+        found = edge_figures(waves(gate_early=True))
+        self.assertAlmostEqual(found["ton_err"], -0.025 * PERIOD, delta=1e-15)
+
+    def test_window_start_at_the_slack_passes_and_just_past_it_fails(self):
+        edge_figures(waves(start=PERIOD / 50))
+        with self.assertRaisesRegex(edges.EdgeError, "not the 3 measured cycles"):
+            edge_figures(waves(start=PERIOD / 50 + 2 * STEP))
+
+    def test_window_end_short_of_the_slack_fails(self):
+        with self.assertRaisesRegex(edges.EdgeError, "not the 3 measured cycles"):
+            edge_figures(waves(stop=3 * PERIOD - PERIOD / 50 - 2 * STEP))
+
+    def test_a_second_gate_fall_in_a_cycle_fails(self):
+        with self.assertRaisesRegex(edges.EdgeError, "cycle 0: gate A falls 2"):
+            edge_figures(waves(glitch=True))
+
+    def test_a_gate_that_stops_short_of_10_percent_fails(self):
+        edge_figures(waves(low=0.19))
+        with self.assertRaisesRegex(edges.EdgeError, "10 % and 90 %"):
+            edge_figures(waves(low=0.21))
+
+    def test_a_leg_that_stays_below_vout_fails(self):
+        rows = [(t, out - 0.5, out, g) for t, _, out, g in waves()]
+        with self.assertRaisesRegex(edges.EdgeError, "does not cross VOUT"):
+            edge_figures(rows)
+
+    def test_garbled_missing_and_misnamed_waves_fail(self):
+        rows = waves(cycles=1)
+        path = write(rows)
+        with open(path, "a") as handle:
+            handle.write("1e-9 2.0 nope 2.0\n")
+        with self.assertRaisesRegex(edges.EdgeError, "not four numbers"):
+            edges.read_waves(path)
+        os.unlink(path)
+        with self.assertRaisesRegex(edges.EdgeError, "No such file"):
+            edges.read_waves(path)
+        path = write(rows, header="time v(rfn) v(out) v(xdut.ga)")
+        with self.assertRaisesRegex(edges.EdgeError, "expected the columns"):
+            edges.read_waves(path)
+        os.unlink(path)
+
+    def test_nan_and_time_going_back_fail(self):
+        rows = waves(cycles=1)
+        rows[10] = (rows[10][0], float("nan"), 2.0, 2.0)
+        path = write(rows)
+        with self.assertRaisesRegex(edges.EdgeError, ":12: not four numbers"):
+            edges.read_waves(path)
+        os.unlink(path)
+        rows = waves(cycles=1)
+        rows[10], rows[11] = rows[11], rows[10]
+        path = write(rows)
+        with self.assertRaisesRegex(edges.EdgeError, "time goes back"):
+            edges.read_waves(path)
+        os.unlink(path)
+
+    def test_command_line_errors(self):
+        script = os.path.join(HERE, "edges.py")
+        bad = subprocess.run([sys.executable, script, "w.txt", "0", "-1e-9", "3"], capture_output=True)
+        self.assertEqual(bad.returncode, 2)
+        missing = subprocess.run([sys.executable, script, "/nonexistent/w.txt", "0", "1e-9", "3"], capture_output=True)
+        self.assertEqual(missing.returncode, 1)
+
+
+def result_lines(**change):
+    values = {name: "1.5" for name in summary.FIGURES}
+    values.update(change)
+    return [f"RESULT {name} = {value}" for name, value in values.items() if value is not None]
+
+
+class Summary(unittest.TestCase):
+    def test_every_figure_passes(self):
+        self.assertEqual(summary.figures(["noise"] + result_lines())["pce_pct"], 1.5)
+
+    def test_missing_figure_fails(self):
+        with self.assertRaisesRegex(summary.SummaryError, "missing: toff_err_ps"):
+            summary.figures(result_lines(toff_err_ps=None))
+
+    def test_figure_not_a_number_fails(self):
+        for text in ("nan", "inf", "", "-", "1.2.3"):
+            with self.assertRaises(summary.SummaryError, msg=text):
+                summary.figures(result_lines(vce=text))
+
+    def test_repeated_unknown_and_garbled_lines_fail(self):
+        with self.assertRaisesRegex(summary.SummaryError, "given twice"):
+            summary.figures(result_lines() + ["RESULT vce = 0.8"])
+        with self.assertRaisesRegex(summary.SummaryError, "not a figure"):
+            summary.figures(result_lines() + ["RESULT vce_extra = 0.8"])
+        with self.assertRaisesRegex(summary.SummaryError, "unparsed"):
+            summary.figures(result_lines() + ["RESULT pce_pct 5"])
+
+    def test_timing_without_user_time_fails(self):
+        time_lines = ["\tSystem time (seconds): 0.20"]
+        log_lines = ["Accepted timepoints = 10", "Rejected timepoints = 1"]
+        with self.assertRaisesRegex(summary.SummaryError, "user time"):
+            summary.cost(time_lines, log_lines)
+        self.assertEqual(summary.cost(time_lines + ["\tUser time (seconds): 1.5"], log_lines)["user"], 1.5)
+
+
+def row(td=0, pw=0, pce=60.0, vce=0.85, qrev=3.0, status="ok"):
+    return {"td": td, "pw": pw, "pce_pct": pce, "vce": vce, "qrev_pct": qrev, "status": status}
+
+
+class Pick(unittest.TestCase):
+    def test_qrev_at_the_limit_passes_and_just_past_it_fails(self):
+        self.assertEqual(search.pick([row(td=1, pce=60, qrev=5.0)])["td"], 1)
+        self.assertIsNone(search.pick([row(td=1, pce=60, qrev=5.0001)]))
+
+    def test_higher_pce_wins_in_both_orders(self):
+        a, b = row(td=1, pce=61.0, vce=0.80), row(td=2, pce=60.0, vce=0.90)
+        self.assertEqual(search.pick([a, b])["td"], 1)
+        self.assertEqual(search.pick([b, a])["td"], 1)
+
+    def test_higher_vce_wins_a_pce_tie_in_both_orders(self):
+        a, b = row(td=1, pce=60.05, vce=0.86), row(td=2, pce=60.0, vce=0.87)
+        self.assertEqual(search.pick([a, b])["td"], 2)
+        self.assertEqual(search.pick([b, a])["td"], 2)
+
+    def test_pce_just_past_the_tie_band_wins_over_vce(self):
+        a, b = row(td=1, pce=60.1001, vce=0.86), row(td=2, pce=60.0, vce=0.87)
+        self.assertEqual(search.pick([a, b])["td"], 1)
+        self.assertEqual(search.pick([b, a])["td"], 1)
+
+    def test_drifting_and_failed_rows_are_not_picked(self):
+        rows = [row(td=1, pce=70, status="drift"), row(td=2, pce=70, status="failed"), row(td=3, pce=50)]
+        self.assertEqual(search.pick(rows)["td"], 3)
+
+    def test_least_qrev_in_both_orders_and_settled_first(self):
+        a, b = row(td=1, qrev=7.0), row(td=2, qrev=6.0)
+        self.assertEqual(search.least_qrev([a, b])["td"], 2)
+        self.assertEqual(search.least_qrev([b, a])["td"], 2)
+        self.assertEqual(search.least_qrev([row(td=3, qrev=1.0, status="drift"), a])["td"], 1)
+
+    def test_drift_limit(self):
+        self.assertTrue(search.settled({"drift_mv": 1.0}))
+        self.assertTrue(search.settled({"drift_mv": -1.0}))
+        self.assertFalse(search.settled({"drift_mv": 1.0001}))
+        self.assertFalse(search.settled({"drift_mv": -1.0001}))
+
+    def test_fine_grid_stays_in_the_codes_and_skips_tried_pairs(self):
+        self.assertEqual(sorted(search.fine_grid((0, 15), 2, {(0, 15)})), [(0, 13), (2, 13), (2, 15)])
+        self.assertEqual(len(search.fine_grid((7, 7), 1, {(7, 7), (8, 8)})), 7)
+
+    def test_summary_with_a_missing_or_garbled_figure_fails(self):
+        good = "run x: header\ncpu_s = 1\n" + "\n".join(f"{n} = 1" for n in summary.FIGURES)
+        self.assertEqual(search.parse_summary(good)["vce"], 1.0)
+        with self.assertRaisesRegex(ValueError, "missing vce"):
+            search.parse_summary(good.replace("\nvce = 1", ""))
+        with self.assertRaises(ValueError):
+            search.parse_summary(good.replace("vce = 1", "vce = x"))
+        with self.assertRaisesRegex(ValueError, "unparsed"):
+            search.parse_summary(good + "\nsomething else")
+
+
+FAKE_RUNNER = textwrap.dedent("""\
+    #!/usr/bin/env python3
+    import sys
+    sys.path.insert(0, {here!r})
+    from summary import FIGURES
+    name, corner, netdir, td, pw, nsettle, nmeas, tmax, vout0 = sys.argv[1:]
+    td, pw = int(td), int(pw)
+    if (td, pw) == (1, 4):
+        print("run.sh: ngspice failed", file=sys.stderr)
+        sys.exit(1)
+    values = dict.fromkeys(FIGURES, 1.0)
+    values.update(pce_pct=60 - 0.5 * (td - 7) ** 2 - 0.5 * (pw - 9) ** 2, vce=0.8 + 0.001 * pw,
+                  qrev_pct=3 + abs(td - 7), vout_end_v=2.0 + 0.01 * int(name[-1]),
+                  drift_mv=3.0 if (td, pw) == (8, 9) and name.endswith("_1") or (td, pw) == (12, 14) else 0.2)
+    print("run " + name + ": fake")
+    print("cpu_s = 1")
+    for key, value in values.items():
+        print(key + " = " + str(value))
+""")
+
+
+class SearchFlow(unittest.TestCase):
+    def test_stages_reruns_and_choice(self):
+        with tempfile.TemporaryDirectory() as folder:
+            runner = os.path.join(folder, "run.sh")
+            with open(runner, "w") as handle:
+                handle.write(FAKE_RUNNER.format(here=HERE))
+            os.chmod(runner, 0o755)
+            flow = search.Search("fake", "tt_27", folder, 2.1, 10, 30, "50", runner)
+            with contextlib.redirect_stdout(io.StringIO()):
+                chosen = flow.run()
+        self.assertEqual((chosen["td"], chosen["pw"]), (7, 9))
+        failed = [r for r in flow.rows if r["status"] == "failed"]
+        self.assertEqual([(r["td"], r["pw"]) for r in failed], [(1, 4)])
+        rerun = [r for r in flow.rows if (r["td"], r["pw"]) == (8, 9)]
+        self.assertEqual([(r["attempt"], r["status"], r["nsettle"]) for r in rerun], [(1, "drift", 10), (2, "ok", 20)])
+        self.assertAlmostEqual(rerun[1]["vout0_v"], 2.01)
+        always = [r for r in flow.rows if (r["td"], r["pw"]) == (12, 14)]
+        self.assertEqual([(r["status"], r["nsettle"]) for r in always], [("drift", 10), ("drift", 20), ("drift", 40)])
+        # 15 coarse pairs, three reruns and the 8 pairs around (8, 9)
+        self.assertEqual(len(flow.rows), 26)
+
+
+class RunnerArguments(unittest.TestCase):
+    def runner(self, *args):
+        return subprocess.run([os.path.join(HERE, "run.sh"), *args], capture_output=True, text=True)
+
+    def test_unknown_corner_and_codes_out_of_range_are_refused(self):
+        self.assertEqual(self.runner("t", "tt_85", ".", "3", "7", "10", "30", "50", "2.0").returncode, 2)
+        self.assertEqual(self.runner("t", "tt_27", ".", "16", "7", "10", "30", "50", "2.0").returncode, 2)
+        self.assertEqual(self.runner("t", "tt_27", ".", "3", "-1", "10", "30", "50", "2.0").returncode, 2)
+        self.assertEqual(self.runner("t", "tt_27", ".", "3", "7", "10", "1", "50", "2.0").returncode, 2)
+        self.assertEqual(self.runner("t", "tt_27", ".").returncode, 2)
+
+    def test_missing_or_foreign_drv_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            for cell in ("swn", "swp"):
+                open(os.path.join(folder, f"{cell}.spice"), "w").close()
+            done = self.runner("t", "tt_27", folder, "3", "7", "10", "30", "50", "2.0")
+            self.assertEqual(done.returncode, 1)
+            self.assertIn("drv.spice is missing", done.stderr)
+            with open(os.path.join(folder, "drv.spice"), "w") as handle:
+                handle.write(".subckt drv pulsen G clkon clkoff VDDD VSS\n.ends drv\n")
+            done = self.runner("t", "tt_27", folder, "3", "7", "10", "30", "50", "2.0")
+            self.assertEqual(done.returncode, 1)
+            self.assertIn("no .subckt drv IN G VDDD VSS", done.stderr)
+
+
+if __name__ == "__main__":
+    unittest.main()
