@@ -10,7 +10,8 @@ class EdgeError(Exception):
 def read_waves(path):
     """Columns time, v(rfp), v(out), v(xdut.ga) as written by wrdata."""
     try:
-        lines = open(path).read().splitlines()
+        with open(path) as handle:
+            lines = handle.read().splitlines()
     except OSError as error:
         raise EdgeError(f"{path}: {error.strerror}")
     if not lines:

@@ -73,10 +73,8 @@ fi
 cd "$dir"
 status=0
 /usr/bin/time -v -o time.txt ngspice -b steady.sp > run.log 2>&1 || status=$?
-# At ss and ff the operating point needs source stepping after gmin stepping fails; if that fails too, ngspice says so
-if [ $status -ne 0 ] || grep -viE '^warning: (dynamic|true) gmin stepping failed$' run.log | grep -qiE '^(error|.*fatal)|failed|not found|no such'; then
+if [ $status -ne 0 ] || ! python3 "$OLDPWD/$here/summary.py" --log run.log; then
   echo "run.sh: ngspice failed in $dir (exit $status)" >&2
-  grep -iE 'error|fail|not found' run.log | head >&2
   exit 1
 fi
 python3 "$OLDPWD/$here/edges.py" waves.txt "$t1" "$period" "$nmeas" > edges.txt

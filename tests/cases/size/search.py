@@ -14,11 +14,12 @@ ROOT = os.path.normpath(os.path.join(HERE, "..", "..", ".."))
 QREV_MAX_PCT = 5.0
 DRIFT_MAX_MV = 1.0
 PCE_TIE_POINTS = 0.1  # PCE values this close count as equal, and then VCE decides
-# The turn-on delay moves by up to 0.26 ns a TD code at low codes, so the coarse TD codes are
-# closer there. The fine grid is the 3 x 3 around the best coarse pair.
-COARSE_TD = [1, 3, 5, 8, 12]
+# The turn-on delay moves by 0.15 to 0.35 ns a TD code at low codes, so the coarse TD codes are
+# closer there. The best PW depends on TD, and the best pair of a coarse row can lie next to the
+# second-best coarse pair, so the fine grid is the 3 x 3 around each of the two best.
+COARSE_TD = [1, 3, 5, 7, 10]
 COARSE_PW = [4, 9, 14]
-FINE_STEP = 1
+FINE_CENTRES = 2
 MAX_JOBS = 3
 MAX_RERUNS = 2
 
@@ -46,9 +47,22 @@ def least_qrev(rows):
     return None
 
 
-def fine_grid(centre, step, tried):
+def centres(rows, count):
+    """The best rows of distinct pairs in the order of pick, then by least qrev."""
+    chosen = []
+    left = list(rows)
+    while len(chosen) < count:
+        best = pick(left) or least_qrev(left)
+        if best is None:
+            break
+        chosen.append(best)
+        left = [r for r in left if (r["td"], r["pw"]) != (best["td"], best["pw"])]
+    return chosen
+
+
+def fine_grid(centre, tried):
     td, pw = centre
-    codes = [(td + i * step, pw + j * step) for i in (-1, 0, 1) for j in (-1, 0, 1)]
+    codes = [(td + i, pw + j) for i in (-1, 0, 1) for j in (-1, 0, 1)]
     return [(a, b) for a, b in codes if 0 <= a <= 15 and 0 <= b <= 15 and (a, b) not in tried]
 
 
@@ -107,18 +121,21 @@ class Search:
             rows.append(self.run_once(td, pw, rows[-1]["vout_end_v"], nsettle, attempt))
         return rows
 
-    def stage(self, pairs, vout0):
+    def stage(self, jobs):
+        """Runs each (pair, vout0) of jobs, MAX_JOBS at a time."""
         with ThreadPoolExecutor(max_workers=MAX_JOBS) as pool:
-            for rows in pool.map(lambda p: self.run_pair(p, vout0), pairs):
+            for rows in pool.map(lambda job: self.run_pair(*job), jobs):
                 self.rows.extend(rows)
 
     def run(self):
-        self.stage([(td, pw) for td in COARSE_TD for pw in COARSE_PW], self.vout0)
-        best = pick(self.rows) or least_qrev(self.rows)
-        if best is None:
-            return None
+        self.stage([((td, pw), self.vout0) for td in COARSE_TD for pw in COARSE_PW])
         tried = {(r["td"], r["pw"]) for r in self.rows}
-        self.stage(fine_grid((best["td"], best["pw"]), FINE_STEP, tried), best["vout_end_v"])
+        jobs = []
+        for centre in centres(self.rows, FINE_CENTRES):
+            for pair in fine_grid((centre["td"], centre["pw"]), tried):
+                jobs.append((pair, centre["vout_end_v"]))
+                tried.add(pair)
+        self.stage(jobs)
         return pick(self.rows)
 
 

@@ -14,8 +14,31 @@ FIGURES = [
 RESULT = re.compile(r"^RESULT (\w+) = (\S*)\s*$")
 
 
+LOG_ERROR = re.compile(r"^(error|.*fatal)|failed|not found|no such", re.IGNORECASE)
+GMIN_FAILED = re.compile(r"^warning: (dynamic|true) gmin stepping failed$", re.IGNORECASE)
+SOURCE_FAILED = re.compile(r"^warning: source stepping failed$", re.IGNORECASE)
+TRANSIENT_OP_DONE = "Note: Transient op finished successfully"
+
+
 class SummaryError(Exception):
     pass
+
+
+def log_errors(lines):
+    """The lines of an ngspice log that report a failure.
+
+    When gmin stepping fails, ngspice goes on to source stepping and then to a transient
+    operating point, so those warnings are failures only if no later step succeeded.
+    """
+    lines = [line.strip() for line in lines]
+    rescued = TRANSIENT_OP_DONE in lines
+    errors = []
+    for line in lines:
+        if GMIN_FAILED.match(line) or (rescued and SOURCE_FAILED.match(line)):
+            continue
+        if LOG_ERROR.search(line):
+            errors.append(line)
+    return errors
 
 
 def number(text):
@@ -72,17 +95,30 @@ def cost(time_lines, log_lines):
 
 
 def main(argv):
+    if len(argv) == 3 and argv[1] == "--log":
+        try:
+            with open(argv[2]) as handle:
+                errors = log_errors(handle.read().splitlines())
+        except OSError as error:
+            errors = [f"{argv[2]}: {error.strerror}"]
+        for line in errors[:10]:
+            print(f"summary.py: {line}", file=sys.stderr)
+        return 1 if errors else 0
     if len(argv) != 2:
-        print("usage: summary.py RUNDIR", file=sys.stderr)
+        print("usage: summary.py RUNDIR | summary.py --log RUNLOG", file=sys.stderr)
         return 2
     folder = argv[1]
     try:
         texts = {}
         for name in ("time.txt", "run.log", "edges.txt"):
             try:
-                texts[name] = open(f"{folder}/{name}").read().splitlines()
+                with open(f"{folder}/{name}") as handle:
+                    texts[name] = handle.read().splitlines()
             except OSError as error:
                 raise SummaryError(f"{folder}/{name}: {error.strerror}")
+        errors = log_errors(texts["run.log"])
+        if errors:
+            raise SummaryError(f"run.log reports {errors[0]!r}")
         spent = cost(texts["time.txt"], texts["run.log"])
         values = figures(texts["run.log"] + texts["edges.txt"])
     except SummaryError as error:

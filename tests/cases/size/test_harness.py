@@ -168,6 +168,23 @@ class Summary(unittest.TestCase):
         with self.assertRaisesRegex(summary.SummaryError, "unparsed"):
             summary.figures(result_lines() + ["RESULT pce_pct 5"])
 
+    def test_log_failures(self):
+        gmin = ["Warning: Dynamic gmin stepping failed", "Warning: True gmin stepping failed"]
+        self.assertEqual(summary.log_errors(gmin + ["Note: Source stepping completed"]), [])
+        source = gmin + ["Warning: source stepping failed"]
+        self.assertEqual(summary.log_errors(source + ["Note: Transient op finished successfully"]), [])
+        self.assertEqual(summary.log_errors(source), ["Warning: source stepping failed"])
+        self.assertEqual(summary.log_errors(["Error: no such vector ga"]), ["Error: no such vector ga"])
+        self.assertEqual(len(summary.log_errors(["meas pin_avg failed!", "ERROR: fatal error in ngspice"])), 2)
+
+    def test_log_option_of_the_command(self):
+        script = os.path.join(HERE, "summary.py")
+        with tempfile.NamedTemporaryFile("w", suffix=".log") as log:
+            log.write("Warning: True gmin stepping failed\nWarning: source stepping failed\n")
+            log.flush()
+            self.assertEqual(subprocess.run([sys.executable, script, "--log", log.name], capture_output=True).returncode, 1)
+        self.assertEqual(subprocess.run([sys.executable, script, "--log", "/nonexistent.log"], capture_output=True).returncode, 1)
+
     def test_timing_without_user_time_fails(self):
         time_lines = ["\tSystem time (seconds): 0.20"]
         log_lines = ["Accepted timepoints = 10", "Rejected timepoints = 1"]
@@ -217,8 +234,15 @@ class Pick(unittest.TestCase):
         self.assertFalse(search.settled({"drift_mv": -1.0001}))
 
     def test_fine_grid_stays_in_the_codes_and_skips_tried_pairs(self):
-        self.assertEqual(sorted(search.fine_grid((0, 15), 2, {(0, 15)})), [(0, 13), (2, 13), (2, 15)])
-        self.assertEqual(len(search.fine_grid((7, 7), 1, {(7, 7), (8, 8)})), 7)
+        self.assertEqual(sorted(search.fine_grid((0, 15), {(0, 15)})), [(0, 14), (1, 14), (1, 15)])
+        self.assertEqual(len(search.fine_grid((7, 7), {(7, 7), (8, 8)})), 7)
+
+    def test_centres_are_distinct_pairs_in_the_order_of_pick_then_least_qrev(self):
+        rows = [row(td=1, pce=60), row(td=1, pce=59, status="drift"), row(td=2, pce=59.5),
+                row(td=3, pce=62, qrev=6.0), row(td=4, pce=50, qrev=5.5)]
+        self.assertEqual([r["td"] for r in search.centres(rows, 3)], [1, 2, 4])
+        self.assertEqual([r["td"] for r in search.centres(list(reversed(rows)), 3)], [1, 2, 4])
+        self.assertEqual(search.centres([], 2), [])
 
     def test_summary_with_a_missing_or_garbled_figure_fails(self):
         good = "run x: header\ncpu_s = 1\n" + "\n".join(f"{n} = 1" for n in summary.FIGURES)
@@ -242,9 +266,9 @@ FAKE_RUNNER = textwrap.dedent("""\
         print("run.sh: ngspice failed", file=sys.stderr)
         sys.exit(1)
     values = dict.fromkeys(FIGURES, 1.0)
-    values.update(pce_pct=60 - 0.5 * (td - 7) ** 2 - 0.5 * (pw - 9) ** 2, vce=0.8 + 0.001 * pw,
-                  qrev_pct=3 + abs(td - 7), vout_end_v=2.0 + 0.01 * int(name[-1]),
-                  drift_mv=3.0 if (td, pw) == (8, 9) and name.endswith("_1") or (td, pw) == (12, 14) else 0.2)
+    values.update(pce_pct=60 - 0.5 * (td - 6) ** 2 - 0.5 * (pw - 10) ** 2, vce=0.8 + 0.001 * pw + 0.0001 * td,
+                  qrev_pct=3 + abs(td - 6), vout_end_v=2.0 + 0.01 * int(name[-1]),
+                  drift_mv=3.0 if (td, pw) == (7, 9) and name.endswith("_1") or (td, pw) == (10, 14) else 0.2)
     print("run " + name + ": fake")
     print("cpu_s = 1")
     for key, value in values.items():
@@ -262,16 +286,18 @@ class SearchFlow(unittest.TestCase):
             flow = search.Search("fake", "tt_27", folder, 2.1, 10, 30, "50", runner)
             with contextlib.redirect_stdout(io.StringIO()):
                 chosen = flow.run()
-        self.assertEqual((chosen["td"], chosen["pw"]), (7, 9))
+        self.assertEqual((chosen["td"], chosen["pw"]), (6, 10))
         failed = [r for r in flow.rows if r["status"] == "failed"]
         self.assertEqual([(r["td"], r["pw"]) for r in failed], [(1, 4)])
-        rerun = [r for r in flow.rows if (r["td"], r["pw"]) == (8, 9)]
+        rerun = [r for r in flow.rows if (r["td"], r["pw"]) == (7, 9)]
         self.assertEqual([(r["attempt"], r["status"], r["nsettle"]) for r in rerun], [(1, "drift", 10), (2, "ok", 20)])
         self.assertAlmostEqual(rerun[1]["vout0_v"], 2.01)
-        always = [r for r in flow.rows if (r["td"], r["pw"]) == (12, 14)]
+        always = [r for r in flow.rows if (r["td"], r["pw"]) == (10, 14)]
         self.assertEqual([(r["status"], r["nsettle"]) for r in always], [("drift", 10), ("drift", 20), ("drift", 40)])
-        # 15 coarse pairs, three reruns and the 8 pairs around (8, 9)
-        self.assertEqual(len(flow.rows), 26)
+        # 15 coarse pairs and three reruns, then 8 pairs around (7, 9) and 5 more around (5, 9)
+        self.assertEqual(len(flow.rows), 31)
+        around = {(r["td"], r["pw"]) for r in flow.rows[18:]}
+        self.assertEqual(around, {(a, b) for a in range(4, 9) for b in (8, 9, 10)} - {(5, 9), (7, 9)})
 
 
 class RunnerArguments(unittest.TestCase):
