@@ -2,6 +2,7 @@
 # Usage: run.sh NAME CORNER NETDIR TD PW NSETTLE NMEAS TMAX_PS VOUT0
 # One run of the stand-in with NETDIR's swn, swp and drv in build/size-standin/NAME, one ngspice thread.
 set -euo pipefail
+caller=$PWD
 cd "$(dirname "$0")/../../.."
 
 if [ $# -ne 9 ]; then
@@ -9,6 +10,7 @@ if [ $# -ne 9 ]; then
   exit 2
 fi
 name=$1 corner=$2 netdir=$3 td=$4 pw=$5 nsettle=$6 nmeas=$7 tmax_ps=$8 vout0=$9
+[[ $netdir = /* ]] || netdir=$caller/$netdir
 : "${PDK_ROOT:?PDK_ROOT must name the folder that holds ihp-sg13g2}"
 export PDK=ihp-sg13g2
 here=tests/cases/size
