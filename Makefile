@@ -51,6 +51,7 @@ extracted: emit
 
 unit: size-tables
 	cargo test --release --locked -j $(JOBS)
+	python3 tests/cases/size/test_harness.py
 
 # The cases of doc/misses.md: printed, never gating
 misses:

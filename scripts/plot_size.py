@@ -54,6 +54,7 @@ def main():
     y_vce = scale(vce_lo, vce_hi, HEIGHT - BOTTOM, TOP)
 
     svg = [f'<svg xmlns="http://www.w3.org/2000/svg" width="{WIDTH}" height="{HEIGHT}" font-family="sans-serif" font-size="12">']
+    svg.append(f"<!-- Written by scripts/plot_size.py {' '.join(sys.argv[1:])} -->")
     svg.append(f'<rect x="{LEFT}" y="{TOP}" width="{WIDTH - LEFT - RIGHT}" height="{HEIGHT - TOP - BOTTOM}" fill="none" stroke="black"/>')
 
     # AXES

@@ -11,6 +11,7 @@ import unittest
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 
+import compare  # noqa: E402
 import edges  # noqa: E402
 import search  # noqa: E402
 import summary  # noqa: E402
@@ -323,6 +324,52 @@ class RunnerArguments(unittest.TestCase):
             done = self.runner("t", "tt_27", folder, "3", "7", "10", "30", "50", "2.0")
             self.assertEqual(done.returncode, 1)
             self.assertIn("no .subckt drv IN G VDDD VSS", done.stderr)
+
+
+class Compare(unittest.TestCase):
+    ROW = {"td": "4", "pw": "8", "status": "ok", "ibias_ua": "105.2", "ilogic_ua": "60.0", "ton_err_ps": "35", "toff_err_ps": "-100"}
+
+    def search_csv(self, rows):
+        handle = tempfile.NamedTemporaryFile("w", suffix=".csv", delete=False)
+        keys = list(rows[0].keys())
+        handle.write(",".join(keys) + "\n")
+        for row in rows:
+            handle.write(",".join(row[k] for k in keys) + "\n")
+        handle.close()
+        self.addCleanup(os.unlink, handle.name)
+        return handle.name
+
+    def exits(self, call):
+        with contextlib.redirect_stderr(io.StringIO()), self.assertRaises(SystemExit) as caught:
+            call()
+        return str(caught.exception.code)
+
+    def test_the_settled_run_at_the_codes_is_taken(self):
+        drifting = dict(self.ROW, status="drift", ibias_ua="1")
+        path = self.search_csv([drifting, self.ROW])
+        self.assertEqual(compare.measured_run(path, 4, 8)["ibias_ua"], "105.2")
+        self.assertIn("no settled run at TD 4, PW 9", self.exits(lambda: compare.measured_run(path, 4, 9)))
+        self.assertIn("no settled run", self.exits(lambda: compare.measured_run(self.search_csv([drifting]), 4, 8)))
+
+    def test_missing_and_garbled_inputs_fail(self):
+        self.assertIn("cannot read", self.exits(lambda: compare.measured_run("/no/such/search.csv", 4, 8)))
+        self.assertIn("no number for ibias_ua", self.exits(lambda: compare.number(dict(self.ROW, ibias_ua="1O5"), "ibias_ua")))
+        self.assertIn("no number for vce", self.exits(lambda: compare.number(self.ROW, "vce")))
+        self.assertIn("nan", self.exits(lambda: compare.number(dict(self.ROW, ibias_ua="nan"), "ibias_ua")))
+
+    def test_the_spec_takes_the_runs_currents_and_edges(self):
+        text = compare.spec_for(self.ROW, "tt_27", {"nmos_w_um": 380.0, "pmos_w_um": 190.0, "stages": 3})
+        for line in ["nmos_w_um = [380.0, 380.0]", "pmos_w_um = [190.0, 190.0]", "stages = [3]", "vdda_ua = 105.200",
+                     "logic_ua = 60.000", "turn_on_late_ns = 0.0350", "turn_off_late_ns = -0.1000"]:
+            self.assertIn(line, text)
+
+    def test_a_ratio_just_past_a_third_either_way_is_flagged(self):
+        self.assertNotIn("off by", compare.ratio_row("x", 0.76, 1.0))
+        self.assertIn("off by", compare.ratio_row("x", 0.74, 1.0))
+        self.assertNotIn("off by", compare.ratio_row("x", 1.33, 1.0))
+        self.assertIn("off by", compare.ratio_row("x", 1.34, 1.0))
+        # measured over predicted, not the other way round
+        self.assertIn("| 2 | 1 | 2.000 |", compare.ratio_row("x", 2.0, 1.0))
 
 
 if __name__ == "__main__":
