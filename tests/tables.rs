@@ -835,26 +835,16 @@ fn finger_width_edges() {
 }
 
 #[test]
-fn finger_widths_below_the_minimum_fail_before_any_sweep() {
+fn finger_widths_below_the_minimum_or_off_the_grid_fail_before_any_sweep() {
     // Without ngspice on PATH a sweep would fail on that; the refusal must come first
-    for finger in ["0.295", "0.29", "0", "-0.3", "-1"] {
+    let below = ["0.295", "0.29", "0", "-0.3", "-1"].map(|f| (f, format!("--finger-um: {f} um is below 0.3 um")));
+    let off_grid = ["0.3025", "2.502", "20.001", "1.0001"].map(|f| (f, format!("--finger-um: {f} um is off the kit's 0.005 um grid")));
+    for (finger, says) in below.iter().chain(&off_grid) {
         let args = ["--dev", "sg13_hv_nmos", "--corners", "tt", "--finger-um", finger];
         let stderr = fails(&args, |c| {
             c.env("PATH", "");
         });
-        assert!(stderr.contains(&format!("--finger-um: {finger} um is below 0.3 um")), "{stderr}");
-        assert!(!stderr.contains("ngspice"), "{stderr}");
-    }
-}
-
-#[test]
-fn finger_widths_off_the_grid_fail_before_any_sweep() {
-    for finger in ["0.3025", "2.502", "20.001", "1.0001"] {
-        let args = ["--dev", "sg13_hv_nmos", "--corners", "tt", "--finger-um", finger];
-        let stderr = fails(&args, |c| {
-            c.env("PATH", "");
-        });
-        assert!(stderr.contains(&format!("--finger-um: {finger} um is off the kit's 0.005 um grid")), "{stderr}");
+        assert!(stderr.contains(says.as_str()), "{stderr}");
         assert!(!stderr.contains("ngspice"), "{stderr}");
     }
 }

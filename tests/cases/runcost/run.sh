@@ -30,20 +30,9 @@ cp "$here/standin.spice" "$dir/"
 cp "$swn" "$dir/swn.spice"
 cp "$swp" "$dir/swp.spice"
 
-# CHANNEL CURRENT FROM LEG TO VOUT, summed over the swp instances of both legs
-# PSP gives ids as a magnitude, so each leg's sum takes the sign of v(leg) - v(vout)
-save="" sum=""
-for leg in a b; do
-  node=$([ $leg = a ] && echo rfp || echo rfn)
-  legsum=""
-  while read -r inst _; do
-    vec="@n.xdut.xswp$leg.${inst,,}.nsg13_hv_pmos[ids]"
-    save+=" $vec"
-    legsum+="${legsum:+ + }$vec"
-  done < <(grep -E '^[Xx]' "$dir/swp.spice")
-  [ -n "$legsum" ] || { echo "run.sh: no device in $swp" >&2; exit 1; }
-  sum+="${sum:+ + }(2*(v($node) gt v(out)) - 1)*($legsum)"
-done
+# CHANNEL CURRENT FROM LEG TO VOUT
+. "$here/channel.sh"
+channel_current "$dir/swp.spice" || exit 1
 
 period=$(python3 -c "print(1/144e6)")
 t1=$(python3 -c "print($nsettle/144e6)")

@@ -43,20 +43,9 @@ cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$dir/"
 cp "$here/standin.spice" "$dir/"
 cp "$netdir/swn.spice" "$netdir/swp.spice" "$netdir/drv.spice" "$dir/"
 
-# CHANNEL CURRENT FROM LEG TO VOUT, summed over the swp instances of both legs
-# PSP gives ids as a magnitude, so each leg's sum takes the sign of v(leg) - v(vout)
-save="" sum=""
-for leg in a b; do
-  node=$([ $leg = a ] && echo rfp || echo rfn)
-  legsum=""
-  while read -r inst _; do
-    vec="@n.xdut.xswp$leg.${inst,,}.nsg13_hv_pmos[ids]"
-    save+=" $vec"
-    legsum+="${legsum:+ + }$vec"
-  done < <(grep -E '^[Xx]' "$dir/swp.spice")
-  [ -n "$legsum" ] || { echo "run.sh: no device in $netdir/swp.spice" >&2; exit 1; }
-  sum+="${sum:+ + }(2*(v($node) gt v(out)) - 1)*($legsum)"
-done
+# CHANNEL CURRENT FROM LEG TO VOUT
+. "tests/cases/runcost/channel.sh"
+channel_current "$dir/swp.spice" || exit 1
 
 # WINDOWS in whole cycles; the drift compares the first and last halves of the measured cycles
 read -r period t1 t2 th1 th2 < <(python3 -c "
