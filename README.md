@@ -34,7 +34,8 @@ with "no guard ring", naming the devices left outside (doc/rings.md).
 | KLayout (`klayout`) | the kit's device PCells and the ring check, run as `klayout -zz` |
 | ihp-sg13g2 under `$PDK_ROOT` | models, PCells, rule decks |
 | `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, benches and faults |
-| Magic, Netgen, ngspice | called by signoff |
+| Magic, Netgen, ngspice | called by signoff; ngspice also by `powrix tables` |
+| Python 3 | the tests of the stand-in scripts in `tests/cases/size/` and the plot of `doc/size.md` |
 
 `.ci/run` is the CI script. It checks these tools and calls `make test`.
 
