@@ -54,9 +54,9 @@ unit: size-tables
 	python3 tests/cases/size/test_harness.py
 
 # The cases of doc/misses.md: printed, never gating
-misses:
+misses: size-tables
 	@mkdir -p $(BUILD)
-	@if cargo test --release --locked -j $(JOBS) --features misses misses:: 2>&1 | tee $(BUILD)/misses.out | grep -E '^test .* (ok|FAILED)$$'; then :; fi
+	@if cargo test --release --locked -j $(JOBS) --no-fail-fast --features misses misses:: 2>&1 | tee $(BUILD)/misses.out | grep -E '^test .* (ok|FAILED)$$'; then :; fi
 	@ran=$$(grep -c -E '^test .* (ok|FAILED)$$' $(BUILD)/misses.out || true); \
 	if [ "$$ran" -eq 0 ]; then echo "misses: no listed case ran (see $(BUILD)/misses.out)"; exit 1; fi; \
 	echo "misses: $$(grep -c ' FAILED$$' $(BUILD)/misses.out || true) of $$ran listed cases fail (doc/misses.md)"
