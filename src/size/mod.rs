@@ -27,13 +27,11 @@ pub const POINTS: &str = "size_points.csv";
 /// Reads the corners and tables that the spec names, sizes, and returns the sized circuit.
 pub fn run(spec: &Spec, dirs: &TableDirs) -> Result<(Sizing, Design)> {
     let corners = read_corners(&spec.limits)?;
-    let tables = corners.iter().map(|c| read_tables(spec, dirs, c)).collect::<Result<Vec<_>>>()?;
-    let sizing = size(spec, &corners, &tables)?;
     let devices = corners
         .iter()
-        .zip(&tables)
-        .map(|(corner, t)| CornerDevices::new(spec, corner, t))
+        .map(|c| CornerDevices::new(spec, c, &read_tables(spec, dirs, c)?))
         .collect::<Result<Vec<_>>>()?;
+    let sizing = size(spec, &corners, &devices)?;
     let predictions = report::predictions(spec, &sizing, &devices)?;
     let design = design(spec, &sizing.sizes, &sizing.chain, predictions)?;
     Ok((sizing, design))
@@ -301,7 +299,7 @@ pub fn range_ends(spec: &Spec, best: &Sizes) -> Vec<String> {
         }
         if (value - low).abs() < 1e-9 {
             notes.push(format!("the best worst-corner PCE lies at the lower end of {name} ({low})"));
-        } else if (value - high).abs() < 1e-6 * high.max(1.0) || value > high {
+        } else if (value - high).abs() < 1e-9 {
             notes.push(format!("the best worst-corner PCE lies at the upper end of {name} ({high})"));
         }
     }
@@ -327,28 +325,27 @@ pub struct Sizing {
 }
 
 /// Searches the ranges of the spec at every corner and returns the choice.
-pub fn size(spec: &Spec, corners: &[Corner], tables: &[CornerTables]) -> Result<Sizing> {
-    let devices = corners
-        .iter()
-        .zip(tables)
-        .map(|(corner, t)| CornerDevices::new(spec, corner, t))
-        .collect::<Result<Vec<_>>>()?;
+pub fn size(spec: &Spec, corners: &[Corner], devices: &[CornerDevices]) -> Result<Sizing> {
     let typical = corners
         .iter()
         .position(|c| c.process == "tt")
         .context("the limits file has no tt corner, where the driver is designed")?;
     let edges = Edges { on_late_s: spec.model.turn_on_late_ns * 1e-9, off_late_s: spec.model.turn_off_late_ns * 1e-9 };
 
-    // Every point of the grid whose driver keeps the taper, searched on all cores
+    // The drivers that keep the taper, then every swn width with each, searched on all cores
+    let mut chains = Vec::new();
+    for &pmos_w_um in &spec.switch.widths(spec.switch.pmos_w_um) {
+        for &stages in &spec.drv.stages {
+            let chain = design_chain(spec, &corners[typical], &devices[typical], pmos_w_um, stages)?;
+            if chain.taper >= spec::TAPER_MIN {
+                chains.push((pmos_w_um, stages, chain));
+            }
+        }
+    }
     let mut grid = Vec::new();
     for &nmos_w_um in &spec.switch.widths(spec.switch.nmos_w_um) {
-        for &pmos_w_um in &spec.switch.widths(spec.switch.pmos_w_um) {
-            for &stages in &spec.drv.stages {
-                let chain = design_chain(spec, &corners[typical], &devices[typical], pmos_w_um, stages)?;
-                if chain.taper >= spec::TAPER_MIN {
-                    grid.push((Sizes { nmos_w_um, pmos_w_um, stages }, chain));
-                }
-            }
+        for (pmos_w_um, stages, chain) in &chains {
+            grid.push((Sizes { nmos_w_um, pmos_w_um: *pmos_w_um, stages: *stages }, chain));
         }
     }
     if grid.is_empty() {
@@ -360,7 +357,6 @@ pub fn size(spec: &Spec, corners: &[Corner], tables: &[CornerTables]) -> Result<
         let handles: Vec<_> = grid
             .chunks(chunk)
             .map(|part| {
-                let devices = &devices;
                 scope.spawn(move || {
                     part.iter()
                         .map(|(sizes, chain)| {
@@ -397,14 +393,14 @@ pub fn size(spec: &Spec, corners: &[Corner], tables: &[CornerTables]) -> Result<
     };
     let best = pick(&candidates, spec.model.vce_min, 0.0).map(|k| candidates[k].clone()).expect("a feasible point exists");
     let sizes = candidates[chosen].sizes;
-    let chain = design_chain(spec, &corners[typical], &devices[typical], sizes.pmos_w_um, sizes.stages)?;
+    let chain = grid[chosen].1.clone();
     let halved = Sizes { nmos_w_um: sizes.nmos_w_um / 2.0, ..sizes };
 
     let mut evaluations = Vec::new();
     let mut ideal = Vec::new();
     let mut halved_nmos = Vec::new();
     let mut late_off = Vec::new();
-    for (corner, t) in corners.iter().zip(&devices) {
+    for (corner, t) in corners.iter().zip(devices) {
         evaluations.push(evaluate(spec, corner, t, &sizes, &chain, edges)?);
         ideal.push(evaluate(spec, corner, t, &sizes, &chain, Edges::IDEAL)?);
         halved_nmos.push(evaluate(spec, corner, t, &halved, &chain, edges)?);
