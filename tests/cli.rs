@@ -1,5 +1,6 @@
 use std::path::Path;
 use std::process::{Command, Output};
+use std::sync::OnceLock;
 
 use powrix::pending;
 
@@ -33,12 +34,22 @@ fn verify_prints_its_pending_row() {
 
 // EMIT
 
-/// A folder with sized.json of rect144 as powrix size writes it, for the emit tests.
+/// A folder of its own for each emit test, holding what one run of powrix size wrote.
 fn sized() -> tempfile::TempDir {
-    let out = tempfile::tempdir().unwrap();
-    let status = powrix(&["size", "rect144", "--out", out.path().to_str().unwrap()]).output().unwrap();
-    assert!(status.status.success(), "{}", String::from_utf8_lossy(&status.stderr));
-    out
+    static RUN: OnceLock<tempfile::TempDir> = OnceLock::new();
+    let run = RUN.get_or_init(|| {
+        let out = tempfile::tempdir().unwrap();
+        let status = powrix(&["size", "rect144", "--out", out.path().to_str().unwrap()]).output().unwrap();
+        assert!(status.status.success(), "{}", String::from_utf8_lossy(&status.stderr));
+        out
+    });
+    let copy = tempfile::tempdir().unwrap();
+    std::fs::create_dir(copy.path().join("rect144")).unwrap();
+    for entry in std::fs::read_dir(run.path().join("rect144")).unwrap() {
+        let entry = entry.unwrap();
+        std::fs::copy(entry.path(), copy.path().join("rect144").join(entry.file_name())).unwrap();
+    }
+    copy
 }
 
 #[test]
