@@ -2,7 +2,10 @@ use std::path::Path;
 use std::process::{Command, Output};
 use std::sync::OnceLock;
 
+use powrix::design::Design;
 use powrix::pending;
+
+mod common;
 
 const ROOT: &str = env!("CARGO_MANIFEST_DIR");
 
@@ -111,4 +114,32 @@ fn emit_spice_writes_every_cell_beside_sized_json() {
         .collect();
     files.sort();
     assert_eq!(files, ["drv.spice", "predicted.spice", "size_points.csv", "sized.json", "swn.spice", "swp.spice"]);
+}
+
+#[test]
+fn emit_passes_undrawn_cells_of_every_kind_through_to_their_netlists() {
+    let out = sized();
+    let path = out.path().join("rect144/sized.json");
+    let mut design = Design::read_json(&path).unwrap();
+    common::add_undrawn_cells(&mut design);
+    design.write_json(&path).unwrap();
+
+    let output = powrix(&["emit", "rect144", out.path().to_str().unwrap(), "--spice", "--gds", "--lef"]).output().unwrap();
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let dir = out.path().join("rect144");
+    for cell in ["swn", "swp"] {
+        for view in ["spice", "gds", "lef"] {
+            assert!(dir.join(format!("{cell}.{view}")).is_file(), "{cell}.{view} missing");
+        }
+    }
+    for cell in ["drv", "bias", "decap", "top"] {
+        assert!(dir.join(format!("{cell}.spice")).is_file(), "{cell}.spice missing");
+        assert!(!dir.join(format!("{cell}.gds")).exists() && !dir.join(format!("{cell}.lef")).exists(), "{cell} drawn");
+    }
+    let bias = std::fs::read_to_string(dir.join("bias.spice")).unwrap();
+    assert!(bias.contains("\nXR1 VDD NB VSS rppd w=0.5u l=36u b=2 m=1\n"), "{bias}");
+    let decap = std::fs::read_to_string(dir.join("decap.spice")).unwrap();
+    assert!(decap.contains("\nXC2 PLUS MINUS cap_cmim w=20u l=20u m=1\n"), "{decap}");
+    let top = std::fs::read_to_string(dir.join("top.spice")).unwrap();
+    assert!(top.contains("\nXswn RFP RFN VSS swn\n"), "{top}");
 }

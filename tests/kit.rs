@@ -98,21 +98,33 @@ fn corner_sections_exist_in_the_corner_lib() {
     }
 }
 
+/// The techParams value of a rule; the kit spells some names in another case there (MIM.a as Mim_a).
+fn param<'a>(params: &'a serde_json::Map<String, serde_json::Value>, rule: &str) -> &'a serde_json::Value {
+    let key = rule.replace('.', "_");
+    params
+        .get(&key)
+        .or_else(|| params.iter().find(|(k, _)| k.eq_ignore_ascii_case(&key)).map(|(_, v)| v))
+        .unwrap_or_else(|| panic!("{rule} ({key}) not in techParams"))
+}
+
 #[test]
 fn rules_equal_the_kit_tech_params() {
     let params = tech_params(&kit_from_env());
     for rule in rules::ALL {
-        let key = rule.name.replace('.', "_");
-        let value = params.get(&key).unwrap_or_else(|| panic!("{} ({key}) not in techParams", rule.name));
+        let value = param(&params, rule.name);
         assert!((um_of(value) - rule.um).abs() < 1e-9, "{}: powrix {} um, kit {value}", rule.name, rule.um);
+    }
+    for rule in rules::AREAS {
+        let value = param(&params, rule.name);
+        assert!((um_of(value) - rule.um2).abs() < 1e-9, "{}: powrix {} um2, kit {value}", rule.name, rule.um2);
     }
 }
 
 #[test]
 fn rule_names_are_unique() {
     let mut seen = std::collections::BTreeSet::new();
-    for rule in rules::ALL {
-        assert!(seen.insert(rule.name), "{} listed twice", rule.name);
+    for name in rules::ALL.iter().map(|r| r.name).chain(rules::AREAS.iter().map(|r| r.name)) {
+        assert!(seen.insert(name), "{name} listed twice");
     }
 }
 

@@ -280,3 +280,43 @@ fn emit_without_klayout_writes_no_view() {
     assert!(format!("{err:#}").contains("klayout is not on PATH"), "{err:#}");
     assert!(!gds.exists());
 }
+
+// CELLS THE GENERATOR DOES NOT DRAW
+
+#[test]
+fn a_drawn_cell_holding_other_elements_is_named() {
+    let mut cell = common::empty_cell("bias", &["VDD", "VSS"]);
+    cell.drawn = true;
+    layout::check_drawable(&cell).unwrap();
+
+    cell.resistors.push(common::resistor("R1", ["VDD", "VSS", "VSS"]));
+    let text = layout::check_drawable(&cell).unwrap_err().to_string();
+    assert!(text.contains("cell bias is marked drawn but holds 1 resistor;"), "{text}");
+
+    cell.capacitors = vec![common::capacitor("C1", 20.0, 20.0), common::capacitor("C2", 20.0, 20.0)];
+    cell.instances.push(common::instance("I1", "swn", &["VDD", "VSS", "VSS"]));
+    let text = layout::check_drawable(&cell).unwrap_err().to_string();
+    assert!(text.contains("holds 1 resistor, 2 capacitors and 1 instance;"), "{text}");
+
+    cell.resistors.clear();
+    cell.instances.clear();
+    let text = layout::check_drawable(&cell).unwrap_err().to_string();
+    assert!(text.contains("holds 2 capacitors;") && text.contains("MOS devices and rings only"), "{text}");
+}
+
+#[test]
+fn emit_refuses_a_drawn_cell_with_a_resistor_before_running_klayout() {
+    let mut design = common::rect144();
+    common::add_undrawn_cells(&mut design);
+    design.cells[0].resistors.push(common::resistor("R1", ["RFP", "RFN", "VSS"]));
+    let dir = tempfile::tempdir().unwrap();
+    let gds = dir.path().join("swp.gds");
+    std::fs::write(&gds, b"stale").unwrap();
+
+    // With no KLayout on the search path, any other order of steps would fail on that instead
+    let err = layout::emit_with(&design, &kit(), dir.path(), true, true, Some(std::ffi::OsStr::new(""))).unwrap_err();
+    let text = format!("{err:#}");
+    assert!(text.contains("cell swn is marked drawn but holds 1 resistor"), "{text}");
+    assert!(!gds.exists());
+    assert!(!dir.path().join(layout::PCELL_GDS).exists());
+}

@@ -64,6 +64,51 @@ fn one_subcircuit_per_cell_file() {
     }
 }
 
+#[test]
+fn resistor_capacitor_and_instance_lines() {
+    let mut design = common::two_level();
+    design.cells[1].capacitors.push(common::capacitor("C1", 20.0, 20.0));
+    let leg = netlist::subckt(&design.cells[0]);
+    let lines: Vec<&str> = leg.lines().collect();
+    assert_eq!(lines[0], ".subckt leg A B VSS");
+    assert_eq!(lines[4], "XR1 A B VSS rppd w=0.5u l=36u b=2 m=1");
+    assert_eq!(lines[5], ".ends leg");
+
+    let top = netlist::subckt(&design.cells[1]);
+    let lines: Vec<&str> = top.lines().collect();
+    assert_eq!(lines[0], ".subckt top A B C VSS");
+    assert_eq!(lines[1], "XM4 C A VSS VSS sg13_hv_nmos w=10u l=0.45u ng=2 m=1");
+    assert_eq!(lines[2], "XC1 PLUS MINUS cap_cmim w=20u l=20u m=1");
+    assert_eq!(lines[3], "XI1 A B VSS leg");
+    assert_eq!(lines[4], "XI2 B C VSS leg");
+    assert_eq!(lines[5], ".ends top");
+}
+
+#[test]
+fn unequal_sizes_land_in_their_own_fields() {
+    let mut design = common::two_level();
+    let resistor = &mut design.cells[0].resistors[0];
+    (resistor.w_um, resistor.l_um, resistor.bends) = (0.44999999, 12.0 / 3.0 * 2.5, 0);
+    design.cells[0].capacitors.push(common::capacitor("C1", 1.14, 75.0));
+    design.cells[0].capacitors.push(common::capacitor("C2", 75.0, 1.14));
+    let leg = netlist::subckt(&design.cells[0]);
+    assert!(leg.contains("\nXR1 A B VSS rppd w=0.45u l=10u b=0 m=1\n"), "{leg}");
+    assert!(leg.contains("\nXC1 PLUS MINUS cap_cmim w=1.14u l=75u m=1\nXC2 PLUS MINUS cap_cmim w=75u l=1.14u m=1\n"), "{leg}");
+}
+
+#[test]
+fn cell_files_of_every_kind_count_their_lines() {
+    let mut design = common::rect144();
+    common::add_undrawn_cells(&mut design);
+    for cell in &design.cells {
+        let text = netlist::cell_file(&design, cell);
+        let elements = cell.devices.len() + cell.resistors.len() + cell.capacitors.len() + cell.instances.len();
+        assert_eq!(text.lines().filter(|l| l.starts_with('X')).count(), elements, "{text}");
+    }
+    let top = netlist::cell_file(&design, design.cell("top").unwrap());
+    assert!(top.contains("\nXswn RFP RFN VSS swn\nXbias VOUT NB VSS bias\nXdecap VOUT VSS decap\n"), "{top}");
+}
+
 // NUMBERS
 
 #[test]
@@ -154,4 +199,48 @@ fn a_net_named_0_fails() {
     design.cells[0].devices[0].nets.s = "0A".into();
     let dir = tempfile::tempdir().unwrap();
     assert!(netlist::emit(&design, dir.path()).is_ok());
+}
+
+#[test]
+fn bad_resistor_capacitor_and_instance_names_fail() {
+    let mut design = common::two_level();
+    design.cells[0].resistors[0].name = "R(1)".into();
+    let text = emit_error(&design);
+    assert!(text.contains("leg") && text.contains("resistor name \"R(1)\""), "{text}");
+
+    let mut design = common::two_level();
+    design.cells[1].capacitors.push(common::capacitor("C 1", 20.0, 20.0));
+    let text = emit_error(&design);
+    assert!(text.contains("top") && text.contains("capacitor name \"C 1\""), "{text}");
+
+    let mut design = common::two_level();
+    design.cells[1].instances[0].name = String::new();
+    assert!(emit_error(&design).contains("empty instance name"));
+
+    let mut design = common::two_level();
+    design.cells[1].instances[0].cell = "le;g".into();
+    assert!(emit_error(&design).contains("instantiated cell name \"le;g\""));
+}
+
+#[test]
+fn bad_nets_of_resistors_capacitors_and_instances_fail() {
+    let mut design = common::two_level();
+    design.cells[0].resistors[0].nets.bulk = "0".into();
+    let text = emit_error(&design);
+    assert!(text.contains("leg") && text.contains("global ground"), "{text}");
+
+    let mut design = common::two_level();
+    let mut capacitor = common::capacitor("C1", 20.0, 20.0);
+    capacitor.nets.minus = "V SS".into();
+    design.cells[1].capacitors.push(capacitor);
+    assert!(emit_error(&design).contains("\"V SS\""));
+
+    let mut design = common::two_level();
+    design.cells[1].instances[1].nets[2] = String::new();
+    let text = emit_error(&design);
+    assert!(text.contains("top") && text.contains("empty net"), "{text}");
+
+    let mut design = common::two_level();
+    design.cells[1].instances[1].nets[0] = "0".into();
+    assert!(emit_error(&design).contains("global ground"));
 }

@@ -1,4 +1,4 @@
-use std::collections::BTreeSet;
+use std::collections::{BTreeMap, BTreeSet};
 use std::path::Path;
 
 use anyhow::{bail, Context, Result};
@@ -58,6 +58,63 @@ impl Device {
     }
 }
 
+// RESISTORS AND CAPACITORS
+
+/// Terminal nets of a resistor.
+#[derive(Clone, Debug, PartialEq, Eq, Serialize, Deserialize)]
+pub struct ResistorNets {
+    pub plus: String,
+    pub minus: String,
+    pub bulk: String,
+}
+
+/// A poly resistor of the kit (rppd).
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Resistor {
+    pub name: String,
+    pub w_um: f64,
+    pub l_um: f64,
+    pub bends: u32,
+    pub nets: ResistorNets,
+}
+
+impl Resistor {
+    /// Subcircuit name in the kit's SPICE library.
+    pub const MODEL: &'static str = "rppd";
+}
+
+/// Terminal nets of a capacitor.
+#[derive(Clone, Debug, PartialEq, Eq, Serialize, Deserialize)]
+pub struct CapacitorNets {
+    pub plus: String,
+    pub minus: String,
+}
+
+/// One MIM capacitor of the kit (cap_cmim).
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Capacitor {
+    pub name: String,
+    pub w_um: f64,
+    pub l_um: f64,
+    pub nets: CapacitorNets,
+}
+
+impl Capacitor {
+    /// Subcircuit name in the kit's SPICE library.
+    pub const MODEL: &'static str = "cap_cmim";
+}
+
+// INSTANCES
+
+/// A cell of the design placed inside another.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Instance {
+    pub name: String,
+    pub cell: String,
+    /// One net for each port of the named cell, in the order of its ports
+    pub nets: Vec<String>,
+}
+
 // RINGS
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Serialize, Deserialize)]
@@ -99,6 +156,12 @@ pub struct Cell {
     pub name: String,
     pub ports: Vec<Port>,
     pub devices: Vec<Device>,
+    #[serde(default)]
+    pub resistors: Vec<Resistor>,
+    #[serde(default)]
+    pub capacitors: Vec<Capacitor>,
+    #[serde(default)]
+    pub instances: Vec<Instance>,
     pub rings: Vec<Ring>,
     /// Drawn by the layout generator; a cell that is not has a netlist only
     pub drawn: bool,
@@ -113,7 +176,7 @@ impl Cell {
         self.devices.iter().find(|d| d.name == name)
     }
 
-    /// Every net named by a device, a ring or a port.
+    /// Every net named by a port, a device, a resistor, a capacitor, an instance or a ring.
     pub fn nets(&self) -> BTreeSet<&str> {
         let mut nets: BTreeSet<&str> = self.ports.iter().map(|p| p.name.as_str()).collect();
         for d in &self.devices {
@@ -121,10 +184,27 @@ impl Cell {
                 nets.insert(n.as_str());
             }
         }
+        for r in &self.resistors {
+            for n in [&r.nets.plus, &r.nets.minus, &r.nets.bulk] {
+                nets.insert(n.as_str());
+            }
+        }
+        for c in &self.capacitors {
+            nets.insert(c.nets.plus.as_str());
+            nets.insert(c.nets.minus.as_str());
+        }
+        for i in &self.instances {
+            nets.extend(i.nets.iter().map(String::as_str));
+        }
         for r in &self.rings {
             nets.insert(r.net.as_str());
         }
         nets
+    }
+
+    /// Whether the cell holds only MOS devices and rings, the elements the layout generator draws.
+    pub fn mos_only(&self) -> bool {
+        self.resistors.is_empty() && self.capacitors.is_empty() && self.instances.is_empty()
     }
 }
 
@@ -166,8 +246,12 @@ pub struct Design {
 
 impl Design {
     pub fn cell(&self, name: &str) -> Result<&Cell> {
-        match self.cells.iter().find(|c| c.name == name) {
-            Some(c) => Ok(c),
+        Ok(&self.cells[self.index(name)?])
+    }
+
+    fn index(&self, name: &str) -> Result<usize> {
+        match self.cells.iter().position(|c| c.name == name) {
+            Some(index) => Ok(index),
             None => {
                 let known: Vec<&str> = self.cells.iter().map(|c| c.name.as_str()).collect();
                 bail!("unknown cell {name} in {}; cells are {}", self.block, known.join(", "))
@@ -175,23 +259,85 @@ impl Design {
         }
     }
 
-    /// Structural checks: unique names, known ports, positive sizes, rings around known devices.
+    /// Index of the cell that INSTANCE of the cell at INDEX names, which must be defined before it.
+    fn instantiated(&self, index: usize, instance: &Instance) -> Result<usize> {
+        let parent = &self.cells[index].name;
+        if let Some(found) = self.cells[..index].iter().position(|c| c.name == instance.cell) {
+            return Ok(found);
+        }
+        if instance.cell == *parent {
+            bail!("instance {} of cell {parent} names its own cell", instance.name);
+        }
+        if self.cells[index..].iter().any(|c| c.name == instance.cell) {
+            bail!(
+                "instance {} of cell {parent} names cell {}, which is defined after {parent}; a cell must be \
+                 defined before the cells that hold it",
+                instance.name,
+                instance.cell
+            );
+        }
+        let known: Vec<&str> = self.cells.iter().map(|c| c.name.as_str()).collect();
+        bail!(
+            "instance {} of cell {parent} names unknown cell {}; cells are {}",
+            instance.name,
+            instance.cell,
+            known.join(", ")
+        )
+    }
+
+    /// Structural checks: unique names, known ports, positive sizes, MIM units within the kit's
+    /// rules, instances of cells defined before them with a net for every port, rings around known
+    /// devices.
     pub fn check(&self) -> Result<()> {
         if self.kit != crate::kit::KIT_NAME {
             bail!(crate::kit::KitError::UnknownKit(self.kit.clone()));
         }
         let mut cells = BTreeSet::new();
-        for cell in &self.cells {
+        for (index, cell) in self.cells.iter().enumerate() {
             if !cells.insert(cell.name.as_str()) {
                 bail!("cell {} is defined twice", cell.name);
             }
-            let mut names = BTreeSet::new();
-            for d in &cell.devices {
-                if !names.insert(d.name.as_str()) {
-                    bail!("device {} of cell {} is defined twice", d.name, cell.name);
+
+            // Every element becomes an X line, and ngspice folds case, so MNP and mnp would clash
+            let mut names: BTreeMap<String, &str> = BTreeMap::new();
+            let elements = (cell.devices.iter().map(|d| ("device", &d.name)))
+                .chain(cell.resistors.iter().map(|r| ("resistor", &r.name)))
+                .chain(cell.capacitors.iter().map(|c| ("capacitor", &c.name)))
+                .chain(cell.instances.iter().map(|i| ("instance", &i.name)));
+            for (kind, name) in elements {
+                if let Some(first) = names.insert(name.to_ascii_lowercase(), kind) {
+                    if first == kind {
+                        bail!("{kind} {name} of cell {} is defined twice", cell.name);
+                    }
+                    bail!("{kind} {name} of cell {} has the name of a {first} of the cell", cell.name);
                 }
+            }
+
+            for d in &cell.devices {
                 if !(d.w_um > 0.0 && d.l_um > 0.0 && d.ng > 0) {
                     bail!("device {} of cell {} has w={} l={} ng={}", d.name, cell.name, d.w_um, d.l_um, d.ng);
+                }
+            }
+            for r in &cell.resistors {
+                if !(r.w_um > 0.0 && r.l_um > 0.0) {
+                    bail!("resistor {} of cell {} has w={} l={}", r.name, cell.name, r.w_um, r.l_um);
+                }
+            }
+            for c in &cell.capacitors {
+                check_mim(c).with_context(|| format!("capacitor {} of cell {}", c.name, cell.name))?;
+            }
+            for i in &cell.instances {
+                let target = &self.cells[self.instantiated(index, i)?];
+                if i.nets.len() != target.ports.len() {
+                    bail!(
+                        "instance {} of cell {} has {} nets for the {} ports of cell {} ({})",
+                        i.name,
+                        cell.name,
+                        i.nets.len(),
+                        target.ports.len(),
+                        target.name,
+                        target.port_names().join(" ")
+                    );
                 }
             }
             for r in &cell.rings {
@@ -211,6 +357,23 @@ impl Design {
         Ok(())
     }
 
+    /// PSP MOS instances that a simulation of CELL creates, through its instances: one for each
+    /// MOS device whatever its fingers, none for a resistor or capacitor.
+    pub fn psp_count(&self, cell: &str) -> Result<usize> {
+        let target = self.index(cell)?;
+
+        // Cells in order, so every instance finds the count of its cell already made
+        let mut counts: Vec<usize> = Vec::with_capacity(target + 1);
+        for (index, c) in self.cells[..=target].iter().enumerate() {
+            let mut count = c.devices.len();
+            for i in &c.instances {
+                count += counts[self.instantiated(index, i)?];
+            }
+            counts.push(count);
+        }
+        Ok(counts[target])
+    }
+
     pub fn write_json(&self, path: &Path) -> Result<()> {
         self.check()?;
         let text = serde_json::to_string_pretty(self)?;
@@ -223,4 +386,27 @@ impl Design {
         design.check()?;
         Ok(design)
     }
+}
+
+/// Fails on a MIM unit narrower than MIM.a or with an area outside MIM.f and MIM.g.
+fn check_mim(c: &Capacitor) -> Result<()> {
+    use crate::kit::rules::{MIM_A, MIM_F, MIM_G};
+
+    // A hair of slack, so that a size written as a sum of grid steps is not refused for rounding
+    const SLACK: f64 = 1e-9;
+    if !(c.w_um > 0.0 && c.l_um > 0.0) {
+        bail!("w={} l={} are not positive", c.w_um, c.l_um);
+    }
+    let narrow = c.w_um.min(c.l_um);
+    if narrow < MIM_A.um - SLACK {
+        bail!("w={} l={}: {} um is below {} ({}, {} um)", c.w_um, c.l_um, narrow, MIM_A.name, MIM_A.what, MIM_A.um);
+    }
+    let area = c.w_um * c.l_um;
+    if area < MIM_F.um2 - SLACK {
+        bail!("w={} l={}: {area} um2 is below {} ({}, {} um2)", c.w_um, c.l_um, MIM_F.name, MIM_F.what, MIM_F.um2);
+    }
+    if area > MIM_G.um2 + SLACK {
+        bail!("w={} l={}: {area} um2 is above {} ({}, {} um2)", c.w_um, c.l_um, MIM_G.name, MIM_G.what, MIM_G.um2);
+    }
+    Ok(())
 }

@@ -71,6 +71,9 @@ pub const VN_B: Rule = rule("Vn.b", 0.22, "Via(n) space");
 pub const VN_B1: Rule = rule("Vn.b1", 0.29, "Via(n) space in an array of more than 3 x 3");
 pub const VN_C1: Rule = rule("Vn.c1", 0.05, "Metal(n) end cap enclosure of Via(n)");
 
+// MIM
+pub const MIM_A: Rule = rule("MIM.a", 1.14, "MIM width");
+
 // LATCH-UP
 pub const LU_A: Rule = rule("LU.a", 20.0, "P+Activ in NWell to an NWell tie, at most");
 pub const LU_B: Rule = rule("LU.b", 20.0, "N+Activ in PWell to a substrate tie, at most");
@@ -80,5 +83,19 @@ pub const ALL: &[Rule] = &[
     ACT_A, ACT_B, GAT_A3, GAT_A4, GAT_B, GAT_B1, GAT_C, GAT_D, TGO_A, TGO_B, TGO_C, TGO_E, TGO_F, NW_A, NW_C1, NW_D1,
     NW_E, NW_F, NW_F1, PSD_A, PSD_C, PSD_C1, PSD_D, PSD_D1, PSD_I1, PSD_J1, CNT_A, CNT_B, CNT_B1, CNT_C, CNT_D, CNT_E,
     CNT_F, M1_A, M1_B, M1_C1, M1_E, M1_F, MN_A, MN_B, MN_C1, MN_E, MN_F, V1_A, V1_B, V1_B1, V1_C1, VN_A, VN_B,
-    VN_B1, VN_C1, LU_A, LU_B,
+    VN_B1, VN_C1, MIM_A, LU_A, LU_B,
 ];
+
+/// A layout rule on an area, named as in the kit's layout rules.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct AreaRule {
+    pub name: &'static str,
+    pub um2: f64,
+    pub what: &'static str,
+}
+
+pub const MIM_F: AreaRule = AreaRule { name: "MIM.f", um2: 1.3, what: "MIM area of one device, at least" };
+pub const MIM_G: AreaRule = AreaRule { name: "MIM.g", um2: 5625.0, what: "MIM area of one device, at most" };
+
+/// Every area rule above, for the same comparison with the kit.
+pub const AREAS: &[AreaRule] = &[MIM_F, MIM_G];

@@ -1,9 +1,9 @@
 use std::ffi::OsStr;
 use std::path::Path;
 
-use anyhow::{Context, Result};
+use anyhow::{bail, Context, Result};
 
-use crate::design::Design;
+use crate::design::{Cell, Design};
 use crate::kit::Kit;
 
 pub mod gds;
@@ -18,6 +18,26 @@ pub mod switch;
 /// The device cells and their terminal shapes, kept beside the views.
 pub const PCELL_GDS: &str = "pcells.gds";
 pub const PCELL_JSON: &str = "pcells.json";
+
+/// Fails on a cell that holds a resistor, a capacitor or an instance, which the generator does
+/// not draw.
+pub fn check_drawable(cell: &Cell) -> Result<()> {
+    if cell.mos_only() {
+        return Ok(());
+    }
+    let counts = [(cell.resistors.len(), "resistor"), (cell.capacitors.len(), "capacitor"), (cell.instances.len(), "instance")];
+    let mut held = Vec::new();
+    for (count, kind) in counts {
+        match count {
+            0 => {}
+            1 => held.push(format!("1 {kind}")),
+            _ => held.push(format!("{count} {kind}s")),
+        }
+    }
+    let last = held.pop().unwrap();
+    let list = if held.is_empty() { last } else { format!("{} and {last}", held.join(", ")) };
+    bail!("cell {} is marked drawn but holds {list}; the layout generator draws MOS devices and rings only", cell.name)
+}
 
 /// Writes DIR/<cell>.gds and DIR/<cell>.lef for every cell that the generator draws.
 pub fn emit(design: &Design, kit: &Kit, dir: &Path, gds: bool, lef: bool) -> Result<()> {
@@ -45,6 +65,9 @@ pub fn emit_with(
     }
     for path in &outputs {
         crate::files::remove_stale(path)?;
+    }
+    for cell in &drawn {
+        check_drawable(cell)?;
     }
 
     let job = pcell::job(design)?;

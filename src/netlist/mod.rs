@@ -3,7 +3,7 @@ use std::path::Path;
 
 use anyhow::{bail, Result};
 
-use crate::design::{Cell, Design};
+use crate::design::{Capacitor, Cell, Design, Resistor};
 use crate::files::write_atomic;
 
 /// Engineering notation of a length in um, as the kit's models take it ("200u", "0.45u").
@@ -41,10 +41,30 @@ pub fn check_names(cell: &Cell) -> Result<()> {
             net("net", n)?;
         }
     }
+    for r in &cell.resistors {
+        token("resistor", &r.name)?;
+        for n in [&r.nets.plus, &r.nets.minus, &r.nets.bulk] {
+            net("net", n)?;
+        }
+    }
+    for c in &cell.capacitors {
+        token("capacitor", &c.name)?;
+        for n in [&c.nets.plus, &c.nets.minus] {
+            net("net", n)?;
+        }
+    }
+    for i in &cell.instances {
+        token("instance", &i.name)?;
+        token("instantiated cell", &i.cell)?;
+        for n in &i.nets {
+            net("net", n)?;
+        }
+    }
     Ok(())
 }
 
-/// One subcircuit: ports in the cell's order, one kit device line per device.
+/// One subcircuit: ports in the cell's order, then a line for each MOS device, resistor,
+/// capacitor and instance, in that order.
 pub fn subckt(cell: &Cell) -> String {
     let mut out = String::new();
     writeln!(out, ".subckt {} {}", cell.name, cell.port_names().join(" ")).unwrap();
@@ -64,6 +84,30 @@ pub fn subckt(cell: &Cell) -> String {
             d.ng
         )
         .unwrap();
+    }
+    for r in &cell.resistors {
+        let n = &r.nets;
+        writeln!(
+            out,
+            "X{} {} {} {} {} w={} l={} b={} m=1",
+            r.name,
+            n.plus,
+            n.minus,
+            n.bulk,
+            Resistor::MODEL,
+            um(r.w_um),
+            um(r.l_um),
+            r.bends
+        )
+        .unwrap();
+    }
+    for c in &cell.capacitors {
+        let n = &c.nets;
+        writeln!(out, "X{} {} {} {} w={} l={} m=1", c.name, n.plus, n.minus, Capacitor::MODEL, um(c.w_um), um(c.l_um)).unwrap();
+    }
+    for i in &cell.instances {
+        let nodes: Vec<&str> = i.nets.iter().chain([&i.cell]).map(String::as_str).collect();
+        writeln!(out, "X{} {}", i.name, nodes.join(" ")).unwrap();
     }
     writeln!(out, ".ends {}", cell.name).unwrap();
     out

@@ -452,6 +452,9 @@ pub fn design(spec: &Spec, sizes: &Sizes, chain: &Chain, predictions: Vec<Predic
             mos("MNP", DeviceKind::HvNmos, sizes.nmos_w_um, s.nmos_l_um, ["RFP", "RFN", "VSS", "VSS"])?,
             mos("MNN", DeviceKind::HvNmos, sizes.nmos_w_um, s.nmos_l_um, ["RFN", "RFP", "VSS", "VSS"])?,
         ],
+        resistors: Vec::new(),
+        capacitors: Vec::new(),
+        instances: Vec::new(),
         rings: vec![Ring { kind: TieKind::Ptap, net: "VSS".into(), encloses: vec!["MNP".into(), "MNN".into()] }],
         drawn: true,
     };
@@ -466,6 +469,9 @@ pub fn design(spec: &Spec, sizes: &Sizes, chain: &Chain, predictions: Vec<Predic
             port("VSS", Direction::Inout),
         ],
         devices: vec![mos("MP", DeviceKind::HvPmos, sizes.pmos_w_um, s.pmos_l_um, ["LEG", "G", "VOUT", "VOUT"])?],
+        resistors: Vec::new(),
+        capacitors: Vec::new(),
+        instances: Vec::new(),
         rings: vec![
             Ring { kind: TieKind::Ntap, net: "VOUT".into(), encloses: vec!["MP".into()] },
             Ring { kind: TieKind::Ptap, net: "VSS".into(), encloses: vec!["MP".into()] },
@@ -491,6 +497,9 @@ pub fn design(spec: &Spec, sizes: &Sizes, chain: &Chain, predictions: Vec<Predic
             port("VSS", Direction::Inout),
         ],
         devices,
+        resistors: Vec::new(),
+        capacitors: Vec::new(),
+        instances: Vec::new(),
         rings: Vec::new(),
         drawn: false,
     };
