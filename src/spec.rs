@@ -17,6 +17,9 @@ pub struct Spec {
     pub drv: DrvSpec,
     pub model: ModelSpec,
     pub budget: Budget,
+    pub bias: BiasSpec,
+    pub cmp: CmpSpec,
+    pub dly: DlySpec,
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -61,6 +64,76 @@ pub struct ModelSpec {
     pub pce_tolerance_pts: f64,
 }
 
+/// The self-biased reference: an NMOS pair of width ratio `ratio` with an rppd in the wide
+/// device's source, over a 1:1 PMOS mirror. One unit is the current of the NMOS of nmos_w_um by
+/// nmos_l_um, or of the PMOS of pmos_w_um by pmos_l_um, on the bias lines.
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct BiasSpec {
+    pub nmos_w_um: f64,
+    pub nmos_l_um: f64,
+    pub pmos_w_um: f64,
+    pub pmos_l_um: f64,
+    pub ratio: f64,
+    pub rppd_w_um: f64,
+    /// size picks the rppd length in this range, in rppd_step_um, for unit_ua at the typical corner
+    pub rppd_l_um: [f64; 2],
+    pub rppd_step_um: f64,
+    pub unit_ua: f64,
+}
+
+/// The common-gate comparator: a reference PMOS (diode) and a signal PMOS `ratio` times wider
+/// with its source on the leg, each over an NMOS sink on the bias line, and an output inverter.
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct CmpSpec {
+    pub pair_l_um: f64,
+    /// Finger of the pair and of its dummies, so that the pair can be drawn in common centroid
+    pub finger_w_um: f64,
+    pub reference_fingers: u32,
+    pub ratio: u32,
+    /// Sink of the reference branch, in bias units
+    pub reference_units: f64,
+    /// Sinks of the signal branch that size tries, in bias units; it takes the least that meets the delay
+    pub signal_units: Vec<f64>,
+    /// Side of the cap_cmim that holds the common gate to VDDA
+    pub gate_cap_um: f64,
+    /// Overdrive above the trip point at which the delay is held and predicted
+    pub overdrive_mv: f64,
+    /// The comparator must decide within this share of its leg's conduction less the drv's turn-off edge
+    pub window_share: f64,
+    pub inverter_nmos_w_um: f64,
+    pub inverter_pmos_w_um: f64,
+}
+
+/// One leg's delay lines: a t_d line starved on both edges and a t_pw line starved on its rising
+/// edge, each with a binary array of PMOS capacitors switched by the code bits, and the half
+/// latch and the pulse gate.
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct DlySpec {
+    pub bits: u32,
+    /// Starving currents in bias units: the t_d rise and fall and the t_pw rise
+    pub td_units: f64,
+    pub td_fall_units: f64,
+    pub pw_units: f64,
+    pub td_cap_w_um: f64,
+    pub td_cap_l_um: f64,
+    pub pw_cap_w_um: f64,
+    pub pw_cap_l_um: f64,
+    /// size picks the always-on capacitor of each line in this range, in fixed_step_um
+    pub td_fixed_w_um: [f64; 2],
+    pub pw_fixed_w_um: [f64; 2],
+    pub fixed_step_um: f64,
+    /// Latch, pulse gate and the inverter after the t_d line: NMOS and PMOS widths
+    pub latch_w_um: [f64; 2],
+    pub gate_w_um: [f64; 2],
+    pub inverter_w_um: [f64; 2],
+    pub step_max_ns: f64,
+    /// Codes that the settled code of every corner keeps from each end of the range
+    pub spare_codes: u32,
+}
+
 /// Shares of the input power, and the control's currents, that the power path may count on.
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -91,7 +164,7 @@ impl SwitchSpec {
     }
 }
 
-fn steps([low, high]: [f64; 2], step: f64) -> Vec<f64> {
+pub fn steps([low, high]: [f64; 2], step: f64) -> Vec<f64> {
     let count = ((high - low) / step + 1e-9).floor() as usize;
     (0..=count).map(|k| low + k as f64 * step).collect()
 }
@@ -179,6 +252,66 @@ impl Spec {
             bail!("model.pce_tolerance_pts = {} must be zero or more", m.pce_tolerance_pts);
         }
 
+        let b = &self.bias;
+        for (what, facts, w, l) in [("bias.nmos", nmos, b.nmos_w_um, b.nmos_l_um), ("bias.pmos", pmos, b.pmos_w_um, b.pmos_l_um)] {
+            length(what, facts, l)?;
+            width(what, facts, w)?;
+        }
+        if !(b.ratio.is_finite() && b.ratio > 1.0) {
+            bail!("bias.ratio = {} must be above 1", b.ratio);
+        }
+        if !(b.rppd_w_um.is_finite() && b.rppd_w_um >= kit::rppd::MIN_W_UM - 1e-9 && on_grid(b.rppd_w_um)) {
+            bail!("bias.rppd_w_um = {} um must be on the grid and at least the kit's {} um", b.rppd_w_um, kit::rppd::MIN_W_UM);
+        }
+        range("bias.rppd_l_um", b.rppd_l_um)?;
+        positive("bias.rppd_step_um", b.rppd_step_um)?;
+        positive("bias.unit_ua", b.unit_ua)?;
+
+        let c = &self.cmp;
+        length("cmp.pair", pmos, c.pair_l_um)?;
+        width("cmp.finger", pmos, c.finger_w_um)?;
+        width("cmp.inverter_nmos", nmos, c.inverter_nmos_w_um)?;
+        width("cmp.inverter_pmos", pmos, c.inverter_pmos_w_um)?;
+        if c.reference_fingers == 0 || c.ratio == 0 {
+            bail!("cmp.reference_fingers and cmp.ratio must be 1 or more");
+        }
+        positive("cmp.reference_units", c.reference_units)?;
+        if c.signal_units.is_empty() || c.signal_units.iter().any(|u| !(u.is_finite() && *u > 0.0)) {
+            bail!("cmp.signal_units must list sinks above zero");
+        }
+        positive("cmp.gate_cap_um", c.gate_cap_um)?;
+        positive("cmp.overdrive_mv", c.overdrive_mv)?;
+        if !(c.window_share > 0.0 && c.window_share <= 1.0) {
+            bail!("cmp.window_share = {} must lie above 0 and at most 1", c.window_share);
+        }
+
+        let d = &self.dly;
+        if !(1..=8).contains(&d.bits) {
+            bail!("dly.bits = {} must lie from 1 to 8", d.bits);
+        }
+        for (what, value) in [("dly.td_units", d.td_units), ("dly.td_fall_units", d.td_fall_units), ("dly.pw_units", d.pw_units)] {
+            positive(what, value)?;
+        }
+        width("dly.td_cap", pmos, d.td_cap_w_um)?;
+        width("dly.pw_cap", pmos, d.pw_cap_w_um)?;
+        length("dly.td_cap", pmos, d.td_cap_l_um)?;
+        length("dly.pw_cap", pmos, d.pw_cap_l_um)?;
+        for (what, r) in [("dly.td_fixed_w_um", d.td_fixed_w_um), ("dly.pw_fixed_w_um", d.pw_fixed_w_um)] {
+            range(what, r)?;
+            if r[0] < 0.0 {
+                bail!("{what} starts below zero");
+            }
+        }
+        positive("dly.fixed_step_um", d.fixed_step_um)?;
+        for (what, [n, p]) in [("dly.latch_w_um", d.latch_w_um), ("dly.gate_w_um", d.gate_w_um), ("dly.inverter_w_um", d.inverter_w_um)] {
+            width(what, nmos, n)?;
+            width(what, pmos, p)?;
+        }
+        positive("dly.step_max_ns", d.step_max_ns)?;
+        if 2 * d.spare_codes + 1 > (1 << d.bits) {
+            bail!("dly.spare_codes = {} leaves no code of {} bits", d.spare_codes, d.bits);
+        }
+
         let b = &self.budget;
         for (what, value) in [
             ("budget.switch_and_drive_pct", b.switch_and_drive_pct),
@@ -197,6 +330,24 @@ impl Spec {
 fn positive(what: &str, value: f64) -> Result<()> {
     if !(value.is_finite() && value > 0.0) {
         bail!("{what} = {value} must be above zero");
+    }
+    Ok(())
+}
+
+/// A device width at or above the kit's minimum and on its grid.
+fn width(what: &str, facts: &kit::DeviceFacts, w_um: f64) -> Result<()> {
+    if !w_um.is_finite() || w_um < facts.min_w_um - 1e-9 {
+        bail!("{}: {what} width {w_um} um is below the kit's minimum of {} um", facts.model, facts.min_w_um);
+    }
+    if !on_grid(w_um) {
+        bail!("{}: {what} width {w_um} um is off the kit's {} um grid", facts.model, kit::rules::GRID_UM);
+    }
+    Ok(())
+}
+
+fn range(what: &str, [low, high]: [f64; 2]) -> Result<()> {
+    if !(low.is_finite() && high.is_finite() && low <= high) {
+        bail!("{what} = [{low}, {high}] is not a range from low to high");
     }
     Ok(())
 }

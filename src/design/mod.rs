@@ -231,6 +231,30 @@ pub struct Prediction {
     pub ron_n_ohm: f64,
     pub ron_p_ohm: f64,
     pub qg_p_pc: f64,
+    /// The control's figures, once it is sized
+    #[serde(default)]
+    pub control: Option<ControlPrediction>,
+}
+
+/// What powrix size predicts of the control at one corner. The codes are where the search will
+/// settle in the block, at VOUT; the bench figures are at the corner's vdd, with the codes given.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct ControlPrediction {
+    pub td_code: u32,
+    pub pw_code: u32,
+    /// The comparator's overdrive above its trip point and its delay there (cmp bench)
+    pub cmp_od_mv: f64,
+    pub cmp_delay_ps: f64,
+    pub cmp_trip_mv: f64,
+    /// t_d and t_pw at the settled codes (dly bench)
+    pub td_ps: f64,
+    pub tp_ps: f64,
+    /// The bias cell's current from VDDA (bias bench)
+    pub bias_ua: f64,
+    /// In the block: VDDA and the control's VDDD beside the gate drive
+    pub vdda_ua: f64,
+    pub vddd_ua: f64,
 }
 
 /// The sized circuit: every cell of a block, as written to sized.json, with the predictions that

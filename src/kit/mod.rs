@@ -91,6 +91,63 @@ pub const MOS_CORNERS: [&str; 3] = ["mos_tt", "mos_ss", "mos_ff"];
 
 pub const KIT_NAME: &str = "ihp-sg13g2";
 
+/// Threshold shift of sg13_hv_nmos per volt of source above bulk, between 0 and 0.3 V: 0.285,
+/// 0.305 and 0.27 at tt 27, ss 85 and ff -20 degC in an ngspice operating point of a 2 um by 2 um
+/// device (tests/cases/control/body_effect.sp). The tables hold VSB = 0 only.
+pub const NMOS_HV_BODY_SLOPE: f64 = 0.28;
+
+/// A PMOS capacitor whose source and drain sit at 0 V below a gate at 0.1 to 0.9 V, its well at
+/// 2 V, holds 0.78 of the tables' cgg at VGS = 0 (0.77 against 0.96 fF/um at L = 0.4 um and 1.03
+/// against 1.35 fF/um at L = 0.6 um, tt 27 degC, ngspice AC at 1 MHz,
+/// tests/cases/control/pmos_cap.sp): its surface is depleted, not at flat band.
+pub const PMOS_CAP_OFF_SHARE: f64 = 0.78;
+
+/// Drain capacitance of a one-finger sg13_hv_pmos of L = 2 um in saturation, junction and gate
+/// overlap together: 0.52 fF per um of width (ngspice AC at 1 MHz, tt 27 degC, drain at 1.6 V,
+/// gate at 1 V, source and well at 2 V, tests/cases/control/starve_drain.sp). The tables' cjd is
+/// that of a drain shared by two fingers and holds no overlap.
+pub const PMOS_HV_STARVE_DRAIN_F_PER_UM: f64 = 0.52e-15;
+
+/// cap_cmim per um2 of its area: two 20 um by 20 um units gave 1.21 pF in an ngspice AC run
+/// at 1 MHz, tt 27 degC.
+pub const CMIM_F_PER_UM2: f64 = 1.51e-15;
+
+/// The same for a one-finger sg13_hv_nmos of L = 2 um in saturation: 0.71 fF per um (drain at
+/// 0.5 V, gate at 0.875 V, tests/cases/control/sink_drain.sp).
+pub const NMOS_HV_SINK_DRAIN_F_PER_UM: f64 = 0.71e-15;
+
+// RESISTOR
+
+/// The rppd poly resistor: sheet resistance of each section of cornerRES.lib (rsh_rppd), and the
+/// temperature coefficients and width bias of its r3_cmc model in resistors_mod.lib.
+pub mod rppd {
+    use super::KitError;
+
+    pub const MODEL: &str = "rppd";
+    pub const TC1_PER_K: f64 = 170e-6;
+    pub const TC2_PER_K2: f64 = 0.4e-6;
+    /// weff = w + 0.006 um
+    pub const W_BIAS_UM: f64 = 0.006;
+    pub const MIN_W_UM: f64 = 0.5;
+    const SHEET_OHM: [(&str, f64); 3] = [("typ", 260.0), ("bcs", 234.0), ("wcs", 286.0)];
+
+    /// Sheet resistance of a cornerRES.lib section, named typ, bcs or wcs (res_ may lead).
+    pub fn sheet_ohm(section: &str) -> Result<f64, KitError> {
+        let name = section.strip_prefix("res_").unwrap_or(section);
+        SHEET_OHM.iter().find(|(s, _)| *s == name).map(|(_, r)| *r).ok_or_else(|| {
+            let known: Vec<&str> = SHEET_OHM.iter().map(|(s, _)| *s).collect();
+            KitError::UnknownCorner(format!("res_{name}"), known.iter().map(|s| format!("res_{s}")).collect::<Vec<_>>().join(", "))
+        })
+    }
+
+    /// Body resistance of a straight rppd of w by l at a temperature, the heads left out.
+    pub fn ohm(section: &str, w_um: f64, l_um: f64, temp_c: f64) -> Result<f64, KitError> {
+        let dt = temp_c - 27.0;
+        Ok(sheet_ohm(section)? * l_um / (w_um + W_BIAS_UM) * (1.0 + TC1_PER_K * dt + TC2_PER_K2 * dt * dt))
+    }
+}
+
+
 /// The kit as found under $PDK_ROOT.
 #[derive(Clone, Debug)]
 pub struct Kit {

@@ -9,6 +9,8 @@ use crate::spec::{self, Spec};
 use crate::tables::lookup::{table_path, Table};
 use crate::tables::FINGER_UM;
 
+pub mod cells;
+pub mod control;
 pub mod drive;
 pub mod rect;
 pub mod report;
@@ -24,17 +26,52 @@ pub const SIZED_JSON: &str = "sized.json";
 pub const PREDICTED: &str = "predicted.spice";
 pub const POINTS: &str = "size_points.csv";
 
-/// Reads the corners and tables that the spec names, sizes, and returns the sized circuit.
+/// Reads the corners and tables that the spec names, sizes, and returns the sized circuit. The
+/// power path is sized first with the budget's control currents; the control is then sized at its
+/// operating points, and the power path again with the control's own currents. The control keeps
+/// its choice at the second operating points, where the predictions are made.
 pub fn run(spec: &Spec, dirs: &TableDirs) -> Result<(Sizing, Design)> {
     let corners = read_corners(&spec.limits)?;
-    let devices = corners
-        .iter()
-        .map(|c| CornerDevices::new(spec, c, &read_tables(spec, dirs, c)?))
-        .collect::<Result<Vec<_>>>()?;
-    let sizing = size(spec, &corners, &devices)?;
+    let tables = corners.iter().map(|c| read_tables(spec, dirs, c)).collect::<Result<Vec<_>>>()?;
+    let devices = corners.iter().zip(&tables).map(|(c, t)| CornerDevices::new(spec, c, t)).collect::<Result<Vec<_>>>()?;
+    let control_devices = corners.iter().zip(&tables).map(|(c, t)| control::ControlDevices::new(spec, c, t)).collect::<Result<Vec<_>>>()?;
+
+    let first = size(spec, &corners, &devices, &budget_control(spec, &corners))?;
+    let chosen = control::size(spec, &control_inputs(&corners, &devices, &control_devices, &first)?, &first.chain)?;
+    let currents: Vec<f64> = chosen.corners.iter().map(|e| e.vdda_a + e.vddd_a).collect();
+    let mut sizing = size(spec, &corners, &devices, &currents)?;
+    let inputs = control_inputs(&corners, &devices, &control_devices, &sizing)?;
+    let corners_now = inputs.iter().map(|x| control::evaluate(spec, x, &sizing.chain, &chosen.choice)).collect::<Result<Vec<_>>>()?;
+    let bench = control::bench_figures(spec, &inputs, &chosen.choice, &corners_now)?;
+    sizing.control = Some(control::ControlSizing { choice: chosen.choice, corners: corners_now, bench });
+
     let predictions = report::predictions(spec, &sizing, &devices)?;
-    let design = design(spec, &sizing.sizes, &sizing.chain, predictions)?;
+    let design = design(spec, &sizing.sizes, &sizing.chain, sizing.control.as_ref().map(|c| &c.choice), predictions)?;
     Ok((sizing, design))
+}
+
+/// What the control sees of a sized power path at each corner.
+fn control_inputs<'a>(
+    corners: &'a [Corner],
+    devices: &'a [CornerDevices],
+    control_devices: &'a [control::ControlDevices],
+    sizing: &Sizing,
+) -> Result<Vec<control::ControlInputs<'a>>> {
+    let mut out = Vec::new();
+    for (((corner, d), cd), e) in corners.iter().zip(devices).zip(control_devices).zip(&sizing.evaluations) {
+        let v = e.settled.vout_v;
+        out.push(control::ControlInputs {
+            corner,
+            devices: cd,
+            drive: &d.drive,
+            power: control::PowerPoint {
+                vout_v: v,
+                swp_gate_c_f: d.switch_p.gate_charge(sizing.sizes.pmos_w_um, v)? / v,
+                gate_rise_s: e.gate_rise_s,
+            },
+        });
+    }
+    Ok(out)
 }
 
 /// The circuit at given sizes, without predictions, its driver designed from the tables of the
@@ -46,7 +83,7 @@ pub fn fixed(spec: &Spec, sizes: &Sizes, dirs: &TableDirs) -> Result<Design> {
     let tables = read_tables(spec, dirs, typical)?;
     let devices = CornerDevices::new(spec, typical, &tables)?;
     let chain = design_chain(spec, typical, &devices, sizes.pmos_w_um, sizes.stages)?;
-    design(spec, sizes, &chain, Vec::new())
+    design(spec, sizes, &chain, None, Vec::new())
 }
 
 // CORNERS
@@ -64,6 +101,9 @@ pub struct Corner {
     pub rsrc_ohm: f64,
     pub rload_ohm: f64,
     pub mos: i32,
+    /// Sections of cornerRES.lib and cornerCAP.lib: typ, wcs or bcs
+    pub res: String,
+    pub cap: String,
 }
 
 #[derive(Deserialize)]
@@ -78,6 +118,8 @@ struct LimitsCorner {
     process: String,
     vdd: f64,
     temp: f64,
+    res: Option<String>,
+    cap: Option<String>,
     params: toml::Table,
 }
 
@@ -107,8 +149,14 @@ pub fn read_corners(path: &Path) -> Result<Vec<Corner>> {
             rsrc_ohm: param("rsrc")?,
             rload_ohm: param("rload")?,
             mos: param("mos")? as i32,
+            res: c.res.clone().unwrap_or_else(|| "typ".into()),
+            cap: c.cap.clone().unwrap_or_else(|| "typ".into()),
             name: c.name,
         };
+        kit::rppd::sheet_ohm(&corner.res).with_context(|| format!("corner {}", corner.name))?;
+        if !["typ", "wcs", "bcs"].contains(&corner.cap.as_str()) {
+            bail!("corner {}: cap = {:?} names no section of cornerCAP.lib (typ, wcs, bcs)", corner.name, corner.cap);
+        }
         for (what, value) in [
             ("vdd", corner.vdd_v),
             ("fc", corner.fc_hz),
@@ -202,7 +250,7 @@ pub struct Evaluation {
 }
 
 /// The model at one corner. The chain is the one designed at the typical corner for these sizes.
-pub fn evaluate(spec: &Spec, corner: &Corner, devices: &CornerDevices, sizes: &Sizes, chain: &Chain, edges: Edges) -> Result<Evaluation> {
+pub fn evaluate(spec: &Spec, corner: &Corner, devices: &CornerDevices, sizes: &Sizes, chain: &Chain, edges: Edges, control_a: f64) -> Result<Evaluation> {
     let ron_n = |vgs: f64| devices.switch_n.ron_ohm(sizes.nmos_w_um, vgs.clamp(0.0, 3.3));
     let ron_p = |vgs: f64| devices.switch_p.ron_ohm(sizes.pmos_w_um, vgs.clamp(0.0, 3.3));
     let drive_charge = |v: f64| -> Result<rect::DriveCharge> {
@@ -220,7 +268,7 @@ pub fn evaluate(spec: &Spec, corner: &Corner, devices: &CornerDevices, sizes: &S
         rsrc_ohm: corner.rsrc_ohm,
         rload_ohm: corner.rload_ohm,
         decap_f: spec.model.decap_pf * 1e-12,
-        control_a: (spec.budget.vdda_ua + spec.budget.logic_ua) * 1e-6,
+        control_a,
         edges,
         off_drop_v: rect::off_drop_v(corner.temp_c),
         ron_n: &ron_n,
@@ -322,10 +370,22 @@ pub struct Sizing {
     pub notes: Vec<String>,
     /// Every point searched, in the order of the search
     pub candidates: Vec<Candidate>,
+    /// The control, sized at these operating points
+    pub control: Option<control::ControlSizing>,
 }
 
 /// Searches the ranges of the spec at every corner and returns the choice.
-pub fn size(spec: &Spec, corners: &[Corner], devices: &[CornerDevices]) -> Result<Sizing> {
+/// The control's current from VOUT that the budget allows, at every corner.
+pub fn budget_control(spec: &Spec, corners: &[Corner]) -> Vec<f64> {
+    corners.iter().map(|_| (spec.budget.vdda_ua + spec.budget.logic_ua) * 1e-6).collect()
+}
+
+/// Searches the ranges of the spec at every corner, with the control drawing control_a from
+/// VOUT at each, and returns the choice.
+pub fn size(spec: &Spec, corners: &[Corner], devices: &[CornerDevices], control_a: &[f64]) -> Result<Sizing> {
+    if control_a.len() != corners.len() {
+        bail!("{} control currents for {} corners", control_a.len(), corners.len());
+    }
     let typical = corners
         .iter()
         .position(|c| c.process == "tt")
@@ -362,8 +422,8 @@ pub fn size(spec: &Spec, corners: &[Corner], devices: &[CornerDevices]) -> Resul
                         .map(|(sizes, chain)| {
                             let mut pce = Vec::new();
                             let mut vce = Vec::new();
-                            for (corner, d) in corners.iter().zip(devices) {
-                                let e = evaluate(spec, corner, d, sizes, chain, edges)?;
+                            for ((corner, d), &control) in corners.iter().zip(devices).zip(control_a) {
+                                let e = evaluate(spec, corner, d, sizes, chain, edges, control)?;
                                 pce.push(e.settled.pce_pct);
                                 vce.push(e.settled.vce);
                             }
@@ -400,14 +460,14 @@ pub fn size(spec: &Spec, corners: &[Corner], devices: &[CornerDevices]) -> Resul
     let mut ideal = Vec::new();
     let mut halved_nmos = Vec::new();
     let mut late_off = Vec::new();
-    for (corner, t) in corners.iter().zip(devices) {
-        evaluations.push(evaluate(spec, corner, t, &sizes, &chain, edges)?);
-        ideal.push(evaluate(spec, corner, t, &sizes, &chain, Edges::IDEAL)?);
-        halved_nmos.push(evaluate(spec, corner, t, &halved, &chain, edges)?);
+    for ((corner, t), &control) in corners.iter().zip(devices).zip(control_a) {
+        evaluations.push(evaluate(spec, corner, t, &sizes, &chain, edges, control)?);
+        ideal.push(evaluate(spec, corner, t, &sizes, &chain, Edges::IDEAL, control)?);
+        halved_nmos.push(evaluate(spec, corner, t, &halved, &chain, edges, control)?);
         let mut points = Vec::new();
         for late_ns in [0.04, 0.08, 0.16] {
             let late = Edges { off_late_s: late_ns * 1e-9, ..edges };
-            points.push((late_ns, evaluate(spec, corner, t, &sizes, &chain, late)?.settled.qrev_pct));
+            points.push((late_ns, evaluate(spec, corner, t, &sizes, &chain, late, control)?.settled.qrev_pct));
         }
         late_off.push(points);
     }
@@ -422,13 +482,14 @@ pub fn size(spec: &Spec, corners: &[Corner], devices: &[CornerDevices]) -> Resul
         notes: range_ends(spec, &best.sizes),
         best,
         candidates,
+        control: None,
     })
 }
 
 // THE SIZED CIRCUIT
 
-/// swn, swp and drv at the chosen sizes.
-pub fn design(spec: &Spec, sizes: &Sizes, chain: &Chain, predictions: Vec<Prediction>) -> Result<Design> {
+/// swn, swp and drv at the chosen sizes, and the control's cells when it was sized.
+pub fn design(spec: &Spec, sizes: &Sizes, chain: &Chain, control: Option<&control::ControlChoice>, predictions: Vec<Prediction>) -> Result<Design> {
     let s = &spec.switch;
     let port = |name: &str, direction| Port { name: name.into(), direction };
     let mos = |name: &str, kind: DeviceKind, w_um: f64, l_um: f64, [d, g, src, b]: [&str; 4]| -> Result<Device> {
@@ -504,10 +565,14 @@ pub fn design(spec: &Spec, sizes: &Sizes, chain: &Chain, predictions: Vec<Predic
         drawn: false,
     };
 
+    let mut cells = vec![swn, swp, drv];
+    if let Some(choice) = control {
+        cells.extend(cells::control_cells(spec, choice)?);
+    }
     let design = Design {
         block: spec.block.clone(),
         kit: KIT_NAME.into(),
-        cells: vec![swn, swp, drv],
+        cells,
         predictions,
     };
     design.check()?;

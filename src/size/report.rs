@@ -1,16 +1,35 @@
 use std::fmt::Write;
 
-use anyhow::{bail, Result};
+use anyhow::{bail, Context, Result};
 
 use super::{CornerDevices, Evaluation, Sizing};
-use crate::design::{Design, Prediction};
+use crate::design::{ControlPrediction, Design, Prediction};
 use crate::spec::Spec;
 
 /// The predictions of each corner, at the block's operating point and at the sw bench's bias.
 pub fn predictions(spec: &Spec, sizing: &Sizing, devices: &[CornerDevices]) -> Result<Vec<Prediction>> {
     let mut out = Vec::new();
-    for ((corner, e), d) in sizing.corners.iter().zip(&sizing.evaluations).zip(devices) {
+    for (k, ((corner, e), d)) in sizing.corners.iter().zip(&sizing.evaluations).zip(devices).enumerate() {
         let s = &e.settled;
+        let control = match &sizing.control {
+            Some(c) => {
+                let (loop_, bench) = (&c.corners[k], &c.bench[k]);
+                Some(ControlPrediction {
+                    td_code: loop_.td_settled(),
+                    pw_code: loop_.pw_settled(),
+                    cmp_od_mv: spec.cmp.overdrive_mv,
+                    cmp_delay_ps: 1e12 * bench.cmp_delay_s,
+                    cmp_trip_mv: 1e3 * bench.cmp_trip_v,
+                    td_ps: 1e12 * bench.td_s,
+                    tp_ps: 1e12 * bench.tp_s,
+                    bias_ua: 1e6 * bench.bias_vdda_a,
+                    vdda_ua: 1e6 * loop_.vdda_a,
+                    vddd_ua: 1e6 * loop_.vddd_a,
+                })
+            }
+            None => None,
+        };
+        let ibias_ua = control.as_ref().map_or(spec.budget.vdda_ua, |c| c.vdda_ua);
         out.push(Prediction {
             corner: corner.name.clone(),
             mos: corner.mos,
@@ -18,13 +37,14 @@ pub fn predictions(spec: &Spec, sizing: &Sizing, devices: &[CornerDevices]) -> R
             pce_pct: s.pce_pct,
             vce: s.vce,
             ripple_mv: 1e3 * s.ripple_v,
-            ibias_ua: spec.budget.vdda_ua,
+            ibias_ua,
             qrev_pct: s.qrev_pct,
             idrv_ua: 1e6 * s.i_drive_a,
             switch_path_pct: s.switch_path_pct(),
             ron_n_ohm: d.switch_n.ron_ohm(sizing.sizes.nmos_w_um, corner.vdd_v)?,
             ron_p_ohm: d.switch_p.ron_ohm(sizing.sizes.pmos_w_um, corner.vdd_v)?,
             qg_p_pc: 1e12 * d.switch_p.gate_charge(sizing.sizes.pmos_w_um, corner.vdd_v)?,
+            control,
         });
     }
     Ok(out)
@@ -62,6 +82,25 @@ pub fn param_file(design: &Design) -> Result<String> {
     ];
     for (name, f) in figures {
         writeln!(text, ".param pred_{name} = {{mos < 0 ? {:.6} : (mos > 0 ? {:.6} : {:.6})}}", f(ss), f(ff), f(tt)).unwrap();
+    }
+
+    let control = |x: &Prediction| -> Result<ControlPrediction> {
+        x.control.clone().with_context(|| format!("corner {} has no prediction of the control; powrix size sizes it", x.corner))
+    };
+    let (ss, tt, ff) = (control(ss)?, control(tt)?, control(ff)?);
+    let figures: [(&str, fn(&ControlPrediction) -> f64); 9] = [
+        ("td_code", |x| f64::from(x.td_code)),
+        ("pw_code", |x| f64::from(x.pw_code)),
+        ("cmp_od_mv", |x| x.cmp_od_mv),
+        ("cmp_delay_ps", |x| x.cmp_delay_ps),
+        ("cmp_trip_mv", |x| x.cmp_trip_mv),
+        ("td_ps", |x| x.td_ps),
+        ("tp_ps", |x| x.tp_ps),
+        ("bias_ua", |x| x.bias_ua),
+        ("vddd_ua", |x| x.vddd_ua),
+    ];
+    for (name, f) in figures {
+        writeln!(text, ".param pred_{name} = {{mos < 0 ? {:.6} : (mos > 0 ? {:.6} : {:.6})}}", f(&ss), f(&ff), f(&tt)).unwrap();
     }
     Ok(text)
 }
@@ -146,12 +185,12 @@ pub fn text(spec: &Spec, sizing: &Sizing) -> String {
         &format!("row >= 0.85, size keeps {}; worst {} with {:+.4}", spec.model.vce_min, names[wv], vce[wv] - 0.85),
     );
     row(&mut t, "ripple mV", fig(&|e| 1e3 * e.settled.ripple_v, 1), "row <= 100");
-    row(
-        &mut t,
-        "ibias uA (input)",
-        evals.iter().map(|_| format!("{:.1}", spec.budget.vdda_ua)),
-        "row <= 100; the budget's VDDA, an input until the control is sized",
-    );
+    let (vdda, logic): (Vec<f64>, Vec<f64>) = match &sizing.control {
+        Some(c) => c.corners.iter().map(|x| (x.vdda_a, x.vddd_a)).unzip(),
+        None => evals.iter().map(|_| (spec.budget.vdda_ua * 1e-6, spec.budget.logic_ua * 1e-6)).unzip(),
+    };
+    let source = if sizing.control.is_some() { "the control's, as sized below" } else { "the budget's, as the control is not sized" };
+    row(&mut t, "ibias uA", vdda.iter().map(|x| format!("{:.1}", 1e6 * x)), &format!("row <= 100; {source}"));
     row(&mut t, "qrev % (edges as settled)", fig(&|e| e.settled.qrev_pct, 2), "row <= 5");
     row(&mut t, "drive current uA (both drv)", fig(&|e| 1e6 * e.settled.i_drive_a, 1), "");
     row(&mut t, "swp gate fall / rise ps", fig(&|e| 1e12 * e.gate_fall_s, 0), "");
@@ -178,18 +217,16 @@ pub fn text(spec: &Spec, sizing: &Sizing) -> String {
         path.iter().map(|x| format!("{x:.2}")),
         &format!("{} ({} {:.2})", spec.budget.switch_and_drive_pct, names[wpath], path[wpath]),
     );
-    let vdda = spec.budget.vdda_ua * 1e-6;
-    let logic = spec.budget.logic_ua * 1e-6;
     row(
         &mut t,
-        "VDDA (input)",
-        evals.iter().map(|e| format!("{:.2}", e.settled.share_pct(vdda * e.settled.vout_v))),
+        "VDDA",
+        evals.iter().zip(&vdda).map(|(e, i)| format!("{:.2}", e.settled.share_pct(i * e.settled.vout_v))),
         &format!("{} uA", spec.budget.vdda_ua),
     );
     row(
         &mut t,
-        "logic (input)",
-        evals.iter().map(|e| format!("{:.2}", e.settled.share_pct(logic * e.settled.vout_v))),
+        "logic",
+        evals.iter().zip(&logic).map(|(e, i)| format!("{:.2}", e.settled.share_pct(i * e.settled.vout_v))),
         &format!("{} uA", spec.budget.logic_ua),
     );
     let timing: Vec<f64> = evals.iter().zip(&sizing.ideal).map(|(e, i)| i.settled.pce_pct - e.settled.pce_pct).collect();
@@ -208,6 +245,10 @@ pub fn text(spec: &Spec, sizing: &Sizing) -> String {
     row(&mut t, "", sizing.halved_nmos.iter().zip(evals).map(|(h, e)| format!("{:+.4}", h.settled.vce - e.settled.vce)), "");
     t.push('\n');
 
+    if let Some(control) = &sizing.control {
+        control_text(&mut t, spec, control);
+    }
+
     writeln!(t, "qrev % with the turn-off late by (the turn-on as settled):").unwrap();
     if let Some(first) = sizing.late_off.first() {
         for (k, (late_ns, _)) in first.iter().enumerate() {
@@ -215,4 +256,39 @@ pub fn text(spec: &Spec, sizing: &Sizing) -> String {
         }
     }
     t
+}
+
+/// The control's choice and its figures at each corner.
+fn control_text(t: &mut String, spec: &Spec, control: &super::control::ControlSizing) {
+    let c = &control.choice;
+    let e = &control.corners;
+    let names: Vec<String> = e.iter().map(|x| x.corner.clone()).collect();
+    writeln!(
+        t,
+        "control: rppd {} um, comparator sink {} units, t_d fixed capacitor {} um, t_pw fixed capacitor {} um",
+        c.rppd_l_um, c.signal_units, c.td_fixed_w_um, c.pw_fixed_w_um
+    )
+    .unwrap();
+    row(t, "corner", names, "");
+    let fig = |f: &dyn Fn(&super::control::ControlCorner) -> f64, digits: usize| -> Vec<String> {
+        e.iter().map(|x| format!("{:.*}", digits, f(x))).collect()
+    };
+    row(t, "bias unit uA", fig(&|x| 1e6 * x.bias.unit_a, 2), &format!("spec {} uA", spec.bias.unit_ua));
+    row(t, "cmp trip mV (below VDDA)", fig(&|x| 1e3 * x.cmp.trip_v, 0), "");
+    row(t, "cmp delay ps at the overdrive", fig(&|x| 1e12 * x.cmp_delay_s, 0), &format!("{} mV above the trip point", spec.cmp.overdrive_mv));
+    row(t, "cmp decision ps after crossing", fig(&|x| 1e12 * x.cmp_decision_s, 0), "the leg's ramp in the block");
+    row(t, "cmp limit ps", fig(&|x| 1e12 * x.cmp_limit_s, 0), "");
+    row(t, "leg window ps / slope V/ns", fig(&|x| 1e12 * x.window_s, 0), "");
+    row(t, "", fig(&|x| 1e-9 * x.slope_v_s, 2), "");
+    row(t, "drv delay on / off ps", fig(&|x| 1e12 * x.drive_on_s, 0), "");
+    row(t, "", fig(&|x| 1e12 * x.drive_off_s, 0), "");
+    row(t, "t_d code 0 ps / step ps", fig(&|x| 1e12 * x.td.delay(0.0), 0), "");
+    row(t, "", fig(&|x| 1e12 * x.td.step(), 1), &format!("step at most {} ns", spec.dly.step_max_ns));
+    row(t, "t_pw code 0 ps / step ps", fig(&|x| 1e12 * x.pw.delay(0.0), 0), "");
+    row(t, "", fig(&|x| 1e12 * x.pw.step(), 1), "");
+    row(t, "TD settles at", fig(&|x| x.td_code, 1), &format!("{} codes to spare at each end", spec.dly.spare_codes));
+    row(t, "PW settles at", fig(&|x| x.pw_code, 1), "");
+    row(t, "VDDA uA (bias, comparators)", fig(&|x| 1e6 * x.vdda_a, 1), &format!("budget {} uA, row <= 100", spec.budget.vdda_ua));
+    row(t, "VDDD uA (lines, latches, gates)", fig(&|x| 1e6 * x.vddd_a, 1), &format!("budget {} uA", spec.budget.logic_ua));
+    t.push('\n');
 }

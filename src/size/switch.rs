@@ -89,3 +89,62 @@ impl Mos {
         Ok(id * w_um)
     }
 }
+
+// SMALL DEVICES OF THE CONTROL
+
+impl Mos {
+    /// Drain current of a device of width w at |VGS| and |VDS|: straight lines between the swept
+    /// VDS values, flat above the highest, and falling to zero at VDS = 0 below the lowest.
+    pub fn id(&self, w_um: f64, vgs_v: f64, vds_v: f64) -> Result<f64> {
+        let vgs = vgs_v.clamp(0.0, self.vgs_max());
+        let vds = vds_v.max(0.0);
+        let (v0, c0) = &self.curves[0];
+        if vds <= *v0 {
+            return Ok(c0.id_per_w(vgs)? * w_um * vds / v0);
+        }
+        for pair in self.curves.windows(2) {
+            let ((x0, a), (x1, b)) = (&pair[0], &pair[1]);
+            if vds <= *x1 {
+                let (i0, i1) = (a.id_per_w(vgs)?, b.id_per_w(vgs)?);
+                return Ok(w_um * (i0 + (i1 - i0) * (vds - x0) / (x1 - x0)));
+            }
+        }
+        Ok(self.curves[self.curves.len() - 1].1.id_per_w(vgs)? * w_um)
+    }
+
+    /// The |VGS| at which a device of width w carries a current at |VDS|, by bisection.
+    pub fn vgs_at(&self, w_um: f64, id_a: f64, vds_v: f64) -> Result<f64> {
+        let (mut low, mut high) = (0.0, self.vgs_max());
+        if !(id_a > 0.0 && self.id(w_um, high, vds_v)? >= id_a) {
+            bail!("{}: no |VGS| up to {high} V gives {id_a:e} A in {w_um} um at |VDS| = {vds_v} V", self.label);
+        }
+        for _ in 0..60 {
+            let mid = 0.5 * (low + high);
+            if self.id(w_um, mid, vds_v)? < id_a {
+                low = mid;
+            } else {
+                high = mid;
+            }
+        }
+        Ok(0.5 * (low + high))
+    }
+
+    /// Gate capacitance of a device of width w at |VGS|, overlaps included, drain at the source.
+    pub fn cgg(&self, w_um: f64, vgs_v: f64) -> Result<f64> {
+        Ok(self.curves[0].1.cgg_per_w(vgs_v.clamp(0.0, self.vgs_max()))? * w_um)
+    }
+
+    /// Drain junction capacitance of a device of width w at |VDS|, VGS = 0.
+    pub fn cjd(&self, w_um: f64, vds_v: f64) -> Result<f64> {
+        let v = 0.5 * vds_v.max(0.0);
+        if v <= 0.0 {
+            return Ok(self.curves[0].1.cjd_per_w(0.0)? * w_um);
+        }
+        Ok(self.junction_charge(w_um, 2.0 * v)? / (2.0 * v))
+    }
+
+    fn vgs_max(&self) -> f64 {
+        let c = &self.curves[0].1;
+        c.points[c.points.len() - 1].vgs_v
+    }
+}

@@ -1,0 +1,148 @@
+use anyhow::Result;
+
+use super::control::{ControlChoice, LOGIC_NMOS_L_UM, LOGIC_PMOS_L_UM, SWITCH_NMOS_W_UM, SWITCH_PMOS_W_UM};
+use crate::design::{Capacitor, CapacitorNets, Cell, Device, DeviceKind, Direction, MosNets, Port, Resistor, ResistorNets};
+use crate::spec::Spec;
+
+const N: DeviceKind = DeviceKind::HvNmos;
+const P: DeviceKind = DeviceKind::HvPmos;
+
+/// Start-up of the reference: a long PMOS holds NST high until VBN rises, and NST pulls VBP low.
+const STARTUP_PULL_W_UM: f64 = 0.3;
+const STARTUP_PULL_L_UM: f64 = 1.0;
+const STARTUP_LEAK_W_UM: f64 = 0.3;
+const STARTUP_LEAK_L_UM: f64 = 20.0;
+const STARTUP_SENSE_W_UM: f64 = 2.0;
+const STARTUP_SENSE_L_UM: f64 = 1.0;
+
+fn port(name: &str, direction: Direction) -> Port {
+    Port { name: name.into(), direction }
+}
+
+fn mos(name: &str, kind: DeviceKind, w_um: f64, l_um: f64, ng: u32, [d, g, s, b]: [&str; 4]) -> Device {
+    Device { name: name.into(), kind, w_um, l_um, ng, nets: MosNets { d: d.into(), g: g.into(), s: s.into(), b: b.into() } }
+}
+
+/// A cell that has a netlist only.
+fn cell(name: &str, ports: Vec<Port>, devices: Vec<Device>, resistors: Vec<Resistor>, capacitors: Vec<Capacitor>) -> Cell {
+    Cell { name: name.into(), ports, devices, rings: Vec::new(), drawn: false, resistors, capacitors, instances: Vec::new() }
+}
+
+/// The self-biased reference with its rppd and start-up path.
+pub fn bias(spec: &Spec, choice: &ControlChoice) -> Cell {
+    let b = &spec.bias;
+    let ports = vec![port("VBN", Direction::Output), port("VBP", Direction::Output), port("VDDA", Direction::Inout), port("VSS", Direction::Inout)];
+    let devices = vec![
+        mos("MN1", N, b.nmos_w_um, b.nmos_l_um, 1, ["VBN", "VBN", "VSS", "VSS"]),
+        mos("MN2", N, b.ratio * b.nmos_w_um, b.nmos_l_um, 1, ["VBP", "VBN", "NR", "VSS"]),
+        mos("MP1", P, b.pmos_w_um, b.pmos_l_um, 1, ["VBP", "VBP", "VDDA", "VDDA"]),
+        mos("MP2", P, b.pmos_w_um, b.pmos_l_um, 1, ["VBN", "VBP", "VDDA", "VDDA"]),
+        mos("MS1", N, STARTUP_PULL_W_UM, STARTUP_PULL_L_UM, 1, ["VBP", "NST", "VSS", "VSS"]),
+        mos("MS2", P, STARTUP_LEAK_W_UM, STARTUP_LEAK_L_UM, 1, ["NST", "VSS", "VDDA", "VDDA"]),
+        mos("MS3", N, STARTUP_SENSE_W_UM, STARTUP_SENSE_L_UM, 1, ["NST", "VBN", "VSS", "VSS"]),
+    ];
+    let r = Resistor {
+        name: "R1".into(),
+        w_um: b.rppd_w_um,
+        l_um: choice.rppd_l_um,
+        bends: 0,
+        nets: ResistorNets { plus: "NR".into(), minus: "VSS".into(), bulk: "VSS".into() },
+    };
+    cell("bias", ports, devices, vec![r], Vec::new())
+}
+
+/// One leg's comparator: the reference and signal PMOS in fingers of one width for a common
+/// centroid, a dummy finger at each end, the sinks, the common gate's capacitor and the inverter.
+pub fn cmp(spec: &Spec, choice: &ControlChoice) -> Cell {
+    let c = &spec.cmp;
+    let b = &spec.bias;
+    let ports = vec![
+        port("LEG", Direction::Input),
+        port("OUTN", Direction::Output),
+        port("VBN", Direction::Input),
+        port("VDDA", Direction::Inout),
+        port("VSS", Direction::Inout),
+    ];
+    let f = c.finger_w_um;
+    let reference = c.reference_fingers;
+    let signal = reference * c.ratio;
+    let devices = vec![
+        mos("M1", P, f * f64::from(reference), c.pair_l_um, reference, ["CG", "CG", "VDDA", "VDDA"]),
+        mos("M2", P, f * f64::from(signal), c.pair_l_um, signal, ["CO", "CG", "LEG", "VDDA"]),
+        mos("MD1", P, f, c.pair_l_um, 1, ["VDDA", "VDDA", "VDDA", "VDDA"]),
+        mos("MD2", P, f, c.pair_l_um, 1, ["VDDA", "VDDA", "VDDA", "VDDA"]),
+        mos("MS1", N, c.reference_units * b.nmos_w_um, b.nmos_l_um, 1, ["CG", "VBN", "VSS", "VSS"]),
+        mos("MS2", N, choice.signal_units * b.nmos_w_um, b.nmos_l_um, 1, ["CO", "VBN", "VSS", "VSS"]),
+        mos("MP", P, c.inverter_pmos_w_um, LOGIC_PMOS_L_UM, 1, ["OUTN", "CO", "VDDA", "VDDA"]),
+        mos("MN", N, c.inverter_nmos_w_um, LOGIC_NMOS_L_UM, 1, ["OUTN", "CO", "VSS", "VSS"]),
+    ];
+    let cap = Capacitor { name: "CG1".into(), w_um: c.gate_cap_um, l_um: c.gate_cap_um, nets: CapacitorNets { plus: "CG".into(), minus: "VDDA".into() } };
+    cell("cmp", ports, devices, Vec::new(), vec![cap])
+}
+
+/// One leg's half latch, t_d and t_pw lines and pulse gate. The code ports run MSB first.
+pub fn dly(spec: &Spec, choice: &ControlChoice) -> Cell {
+    let d = &spec.dly;
+    let b = &spec.bias;
+    let bits = d.bits;
+    let mut ports = vec![port("OWNN", Direction::Input), port("QI", Direction::Input), port("Q", Direction::Output), port("P", Direction::Output)];
+    for k in (0..bits).rev() {
+        ports.push(port(&format!("TD{k}"), Direction::Input));
+    }
+    for k in (0..bits).rev() {
+        ports.push(port(&format!("PW{k}"), Direction::Input));
+    }
+    for (name, direction) in [("VBN", Direction::Input), ("VBP", Direction::Input), ("VDDD", Direction::Inout), ("VSS", Direction::Inout)] {
+        ports.push(port(name, direction));
+    }
+
+    let [latch_n, latch_p] = d.latch_w_um;
+    let [inv_n, inv_p] = d.inverter_w_um;
+    let [gate_n, gate_p] = d.gate_w_um;
+    let (ln, lp) = (LOGIC_NMOS_L_UM, LOGIC_PMOS_L_UM);
+    let mut devices = vec![
+        // HALF LATCH
+        mos("MLP1", P, latch_p, lp, 1, ["Q", "OWNN", "VDDD", "VDDD"]),
+        mos("MLP2", P, latch_p, lp, 1, ["Q", "QI", "VDDD", "VDDD"]),
+        mos("MLN1", N, latch_n, ln, 1, ["Q", "OWNN", "NL", "VSS"]),
+        mos("MLN2", N, latch_n, ln, 1, ["NL", "QI", "VSS", "VSS"]),
+        // T_D LINE
+        mos("MTS", P, d.td_units * b.pmos_w_um, b.pmos_l_um, 1, ["SP1", "VBP", "VDDD", "VDDD"]),
+        mos("MTP", P, SWITCH_PMOS_W_UM, lp, 1, ["X", "Q", "SP1", "VDDD"]),
+        mos("MTN", N, SWITCH_NMOS_W_UM, ln, 1, ["X", "Q", "SN1", "VSS"]),
+        mos("MTT", N, d.td_fall_units * b.nmos_w_um, b.nmos_l_um, 1, ["SN1", "VBN", "VSS", "VSS"]),
+    ];
+    if choice.td_fixed_w_um > 0.0 {
+        devices.push(mos("MCF", P, choice.td_fixed_w_um, d.td_cap_l_um, 1, ["VDDD", "X", "VDDD", "VDDD"]));
+    }
+    for k in 0..bits {
+        let bit = format!("TD{k}");
+        devices.push(mos(&format!("MC{k}"), P, d.td_cap_w_um * f64::from(1u32 << k), d.td_cap_l_um, 1, [&bit, "X", &bit, "VDDD"]));
+    }
+    devices.push(mos("MXP", P, inv_p, lp, 1, ["XB", "X", "VDDD", "VDDD"]));
+    devices.push(mos("MXN", N, inv_n, ln, 1, ["XB", "X", "VSS", "VSS"]));
+
+    // T_PW LINE
+    devices.push(mos("MWS", P, d.pw_units * b.pmos_w_um, b.pmos_l_um, 1, ["SP2", "VBP", "VDDD", "VDDD"]));
+    devices.push(mos("MWP", P, SWITCH_PMOS_W_UM, lp, 1, ["Z", "XB", "SP2", "VDDD"]));
+    devices.push(mos("MWN", N, SWITCH_NMOS_W_UM, ln, 1, ["Z", "XB", "VSS", "VSS"]));
+    if choice.pw_fixed_w_um > 0.0 {
+        devices.push(mos("MWF", P, choice.pw_fixed_w_um, d.pw_cap_l_um, 1, ["VDDD", "Z", "VDDD", "VDDD"]));
+    }
+    for k in 0..bits {
+        let bit = format!("PW{k}");
+        devices.push(mos(&format!("MW{k}"), P, d.pw_cap_w_um * f64::from(1u32 << k), d.pw_cap_l_um, 1, [&bit, "Z", &bit, "VDDD"]));
+    }
+
+    // PULSE GATE: P is high from XB's fall to Z's rise
+    devices.push(mos("MGP1", P, gate_p, lp, 1, ["NG", "XB", "VDDD", "VDDD"]));
+    devices.push(mos("MGP2", P, gate_p, lp, 1, ["P", "Z", "NG", "VDDD"]));
+    devices.push(mos("MGN1", N, gate_n, ln, 1, ["P", "XB", "VSS", "VSS"]));
+    devices.push(mos("MGN2", N, gate_n, ln, 1, ["P", "Z", "VSS", "VSS"]));
+    cell("dly", ports, devices, Vec::new(), Vec::new())
+}
+
+/// The control cells at a choice.
+pub fn control_cells(spec: &Spec, choice: &ControlChoice) -> Result<Vec<Cell>> {
+    Ok(vec![bias(spec, choice), cmp(spec, choice), dly(spec, choice)])
+}
