@@ -13,10 +13,10 @@ vleg leg 0 pwl(0 {trip-0.3} {t_rise_step} {trip-0.3} {t_rise_step+edge} {trip+od
 xb vbn vbp a_vdd 0 bias
 va_vdd a_vdd 0 {vdd}
 * OUTN drives one input of a NAND as in the latch of dly, the other input being held high.
-xlp1 nand_out outn a_vdd a_vdd sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1
-xlp2 nand_out a_vdd a_vdd a_vdd sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1
-xln1 nand_out outn nand_mid 0 sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
-xln2 nand_mid a_vdd 0 0 sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
+xlp1 nand_out outn a_vdd a_vdd sg13_hv_pmos w=1.2u l=0.4u ng=1 m=1
+xlp2 nand_out a_vdd a_vdd a_vdd sg13_hv_pmos w=1.2u l=0.4u ng=1 m=1
+xln1 nand_out outn nand_mid 0 sg13_hv_nmos w=1.2u l=0.45u ng=1 m=1
+xln2 nand_mid a_vdd 0 0 sg13_hv_nmos w=1.2u l=0.45u ng=1 m=1
 
 * STEPS OF LEG
 * The wait for a decision lasts one carrier period, or twice the predicted delay where that is

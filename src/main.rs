@@ -134,6 +134,7 @@ fn run(cli: Cli) -> Result<()> {
             let (sizing, design) = size::run(&spec, &dirs)?;
             let params = size::report::param_file(&design)?;
             print!("{}", size::report::text(&spec, &sizing));
+            print!("{}", size::report::psp_text(&design)?);
             files::write_atomic(&dir.join(size::POINTS), size::report::points_csv(&sizing).as_bytes())?;
             files::write_atomic(&dir.join(size::PREDICTED), params.as_bytes())?;
             design.write_json(&dir.join(size::SIZED_JSON))?;

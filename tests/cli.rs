@@ -113,7 +113,10 @@ fn emit_spice_writes_every_cell_beside_sized_json() {
         .map(|e| e.unwrap().file_name().into_string().unwrap())
         .collect();
     files.sort();
-    assert_eq!(files, ["drv.spice", "predicted.spice", "size_points.csv", "sized.json", "swn.spice", "swp.spice"]);
+    assert_eq!(
+        files,
+        ["bias.spice", "cmp.spice", "dly.spice", "drv.spice", "predicted.spice", "size_points.csv", "sized.json", "swn.spice", "swp.spice"]
+    );
 }
 
 #[test]
@@ -132,13 +135,13 @@ fn emit_passes_undrawn_cells_of_every_kind_through_to_their_netlists() {
             assert!(dir.join(format!("{cell}.{view}")).is_file(), "{cell}.{view} missing");
         }
     }
-    for cell in ["drv", "bias", "decap", "top"] {
+    for cell in ["drv", "bias", "cmp", "dly", "reference", "decaps", "top"] {
         assert!(dir.join(format!("{cell}.spice")).is_file(), "{cell}.spice missing");
         assert!(!dir.join(format!("{cell}.gds")).exists() && !dir.join(format!("{cell}.lef")).exists(), "{cell} drawn");
     }
-    let bias = std::fs::read_to_string(dir.join("bias.spice")).unwrap();
+    let bias = std::fs::read_to_string(dir.join("reference.spice")).unwrap();
     assert!(bias.contains("\nXR1 VDD NB VSS rppd w=0.5u l=36u b=2 m=1\n"), "{bias}");
-    let decap = std::fs::read_to_string(dir.join("decap.spice")).unwrap();
+    let decap = std::fs::read_to_string(dir.join("decaps.spice")).unwrap();
     assert!(decap.contains("\nXC2 PLUS MINUS cap_cmim w=20u l=20u m=1\n"), "{decap}");
     let top = std::fs::read_to_string(dir.join("top.spice")).unwrap();
     assert!(top.contains("\nXswn RFP RFN VSS swn\n"), "{top}");

@@ -293,7 +293,7 @@ fn psp_count_of_rect144_cells() {
     let mut design = common::rect144();
     common::add_undrawn_cells(&mut design);
     assert_eq!(design.psp_count("swn").unwrap(), 2);
-    assert_eq!(design.psp_count("decap").unwrap(), 0);
+    assert_eq!(design.psp_count("decaps").unwrap(), 0);
     assert_eq!(design.psp_count("top").unwrap(), 3);
 }
 

@@ -106,7 +106,7 @@ fn cell_files_of_every_kind_count_their_lines() {
         assert_eq!(text.lines().filter(|l| l.starts_with('X')).count(), elements, "{text}");
     }
     let top = netlist::cell_file(&design, design.cell("top").unwrap());
-    assert!(top.contains("\nXswn RFP RFN VSS swn\nXbias VOUT NB VSS bias\nXdecap VOUT VSS decap\n"), "{top}");
+    assert!(top.contains("\nXswn RFP RFN VSS swn\nXreference VOUT NB VSS reference\nXdecaps VOUT VSS decaps\n"), "{top}");
 }
 
 // NUMBERS

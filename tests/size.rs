@@ -274,15 +274,19 @@ fn size_prints_every_corner_and_term_and_writes_its_files() {
     let (out, dir) = size_into(&[]);
     let text = String::from_utf8_lossy(&out.stdout);
     assert!(out.status.success(), "{}", String::from_utf8_lossy(&out.stderr));
-    for word in ["tt_27", "ss_85", "ff_m20", "PCE %", "VCE", "ripple mV", "ibias uA (input)", "swp channels", "swn", "swp gates", "drv chains", "VDDA (input)", "logic (input)", "timing", "swn halved"] {
+    for word in [
+        "tt_27", "ss_85", "ff_m20", "PCE %", "VCE", "ripple mV", "ibias uA", "swp channels", "swn", "swp gates", "drv chains", "VDDA", "logic", "timing", "swn halved",
+        "control: rppd", "bias unit uA", "cmp delay ps", "TD settles at", "PW settles at", "VDDD uA", "PSP instances",
+    ] {
         assert!(text.contains(word), "no {word} in:\n{text}");
     }
     let design = Design::read_json(&dir.path().join("rect144/sized.json")).unwrap();
-    assert_eq!(design.cells.iter().map(|c| c.name.as_str()).collect::<Vec<_>>(), ["swn", "swp", "drv"]);
+    assert_eq!(design.cells.iter().map(|c| c.name.as_str()).collect::<Vec<_>>(), ["swn", "swp", "drv", "bias", "cmp", "dly"]);
     assert_eq!(design.predictions.len(), 3);
     assert!(!design.cell("drv").unwrap().drawn);
     let params = fs::read_to_string(dir.path().join("rect144/predicted.spice")).unwrap();
     assert!(params.contains(".param pred_ron_n_ohm = {mos < 0 ?"), "{params}");
+    assert!(params.contains(".param pred_tp_ps = {mos < 0 ?") && params.contains(".param pred_td_code = {mos < 0 ?"), "{params}");
 }
 
 #[test]

@@ -292,3 +292,35 @@ fn control_text(t: &mut String, spec: &Spec, control: &super::control::ControlSi
     row(t, "VDDD uA (lines, latches, gates)", fig(&|x| 1e6 * x.vddd_a, 1), &format!("budget {} uA", spec.budget.logic_ua));
     t.push('\n');
 }
+
+/// The cells of the block and how many of each it holds.
+pub const BLOCK_CELLS: [(&str, u32); 7] = [("swn", 1), ("swp", 2), ("drv", 2), ("bias", 1), ("cmp", 2), ("dly", 2), ("flag", 2)];
+
+/// The PSP instances that simulating the whole block creates (a multi-finger device is one),
+/// and the planned cells that the design does not hold yet.
+pub fn block_psp_count(design: &Design) -> Result<(u32, Vec<&'static str>)> {
+    let mut count = 0;
+    let mut missing = Vec::new();
+    for (name, copies) in BLOCK_CELLS {
+        if design.cells.iter().any(|c| c.name == name) {
+            count += copies * design.psp_count(name)? as u32;
+        } else {
+            missing.push(name);
+        }
+    }
+    Ok((count, missing))
+}
+
+/// The count as size prints it, against the ceiling.
+pub fn psp_text(design: &Design) -> Result<String> {
+    let (count, missing) = block_psp_count(design)?;
+    let mut t = format!("PSP instances of the block: {count} (ceiling {PSP_CEILING})");
+    if !missing.is_empty() {
+        write!(t, "; {} not sized yet", missing.join(", ")).unwrap();
+    }
+    t.push('\n');
+    Ok(t)
+}
+
+/// The most PSP instances that the block may create in simulation.
+pub const PSP_CEILING: u32 = 140;

@@ -78,19 +78,19 @@ pub fn two_level() -> Design {
     Design { block: "top".into(), kit: KIT_NAME.into(), cells: vec![leg, top], predictions: Vec::new() }
 }
 
-/// Undrawn cells after rect144's own: bias with a resistor, decap with two MIM units, and a top
-/// that holds swn, bias and decap.
+/// Undrawn cells after rect144's own: a reference with a resistor, a decap with two MIM units,
+/// and a top that holds swn, the reference and the decap.
 pub fn add_undrawn_cells(design: &mut Design) {
-    let mut bias = empty_cell("bias", &["VDD", "NB", "VSS"]);
+    let mut bias = empty_cell("reference", &["VDD", "NB", "VSS"]);
     bias.devices = vec![mos("MB", ["NB", "NB", "VSS", "VSS"])];
     bias.resistors = vec![resistor("R1", ["VDD", "NB", "VSS"])];
-    let mut decap = empty_cell("decap", &["PLUS", "MINUS"]);
+    let mut decap = empty_cell("decaps", &["PLUS", "MINUS"]);
     decap.capacitors = vec![capacitor("C1", 20.0, 20.0), capacitor("C2", 20.0, 20.0)];
     let mut top = empty_cell("top", &["RFP", "RFN", "VOUT", "VSS"]);
     top.instances = vec![
         instance("swn", "swn", &["RFP", "RFN", "VSS"]),
-        instance("bias", "bias", &["VOUT", "NB", "VSS"]),
-        instance("decap", "decap", &["VOUT", "VSS"]),
+        instance("reference", "reference", &["VOUT", "NB", "VSS"]),
+        instance("decaps", "decaps", &["VOUT", "VSS"]),
     ];
     design.cells.extend([bias, decap, top]);
 }
