@@ -162,7 +162,7 @@ pub struct Comparator {
     signal_w_um: f64,
     sink_w_um: f64,
     vbn_v: f64,
-    inverter_delay_s: f64,
+    pub inverter_delay_s: f64,
     /// Share of a rise of the leg that the signal device's gate capacitance couples onto the
     /// common gate, which its cap_cmim holds against VDDA
     pub coupling: f64,
@@ -211,7 +211,7 @@ impl Comparator {
     /// Current into the output node with the leg od above the trip point and the node at v. The
     /// common gate has followed the leg's rise from where the signal device begins to conduct,
     /// taken as CONDUCTION_V below the trip point.
-    fn net_a(&self, d: &ControlDevices, od_v: f64, v_out: f64) -> Result<f64> {
+    pub fn net_a(&self, d: &ControlDevices, od_v: f64, v_out: f64) -> Result<f64> {
         let leg = self.vdda_v + self.trip_v + od_v;
         let gate = self.vdda_v - self.vsg_ref_v + self.coupling * (od_v + CONDUCTION_V);
         let i_signal = d.pair.id(self.signal_w_um, leg - gate, leg - v_out)?;
@@ -632,8 +632,10 @@ pub fn size(spec: &Spec, inputs: &[ControlInputs], chain: &Chain) -> Result<Cont
     let rppd_l_um = pick_rppd(&spec.bias, typical.corner, typical.devices, typical.power.vout_v)?;
     let d = &spec.dly;
 
+    let mut candidates = spec.cmp.signal_units.clone();
+    candidates.sort_by(f64::total_cmp);
     let mut signal_units = None;
-    for &units in &spec.cmp.signal_units {
+    for units in candidates {
         let choice = ControlChoice { rppd_l_um, signal_units: units, td_fixed_w_um: d.td_fixed_w_um[0], pw_fixed_w_um: d.pw_fixed_w_um[0] };
         let mut fits = true;
         for x in inputs {
@@ -672,13 +674,12 @@ pub fn size(spec: &Spec, inputs: &[ControlInputs], chain: &Chain) -> Result<Cont
     // The range and the step, checked at every corner
     for (name, (_, m, at, high)) in [("t_d", td), ("t_pw", pw)] {
         if m < f64::from(d.spare_codes) {
-            let end = if high { "top" } else { "bottom" };
+            let top = (1u32 << d.bits) - 1;
+            let (end, code) = if high { ("top", f64::from(top) - m) } else { ("bottom", m) };
             bail!(
-                "the {name} line cannot hold the settled code of {} with {} codes to spare: at best {} codes remain below the {end} of its {}-bit range",
+                "the {name} line cannot hold the settled code of {} with {} codes to spare: it settles at code {code}, {m} codes from the {end} of its range (0 to {top})",
                 inputs[at].corner.name,
                 d.spare_codes,
-                m,
-                d.bits
             );
         }
     }

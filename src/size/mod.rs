@@ -47,10 +47,7 @@ pub fn run(spec: &Spec, dirs: &TableDirs) -> Result<(Sizing, Design)> {
 
     let predictions = report::predictions(spec, &sizing, &devices)?;
     let design = design(spec, &sizing.sizes, &sizing.chain, sizing.control.as_ref().map(|c| &c.choice), predictions)?;
-    let (count, _) = report::block_psp_count(&design)?;
-    if count > report::PSP_CEILING {
-        bail!("the block would simulate {count} PSP instances, above the ceiling of {}", report::PSP_CEILING);
-    }
+    report::check_psp(&design)?;
     Ok((sizing, design))
 }
 

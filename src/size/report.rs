@@ -311,6 +311,15 @@ pub fn block_psp_count(design: &Design) -> Result<(u32, Vec<&'static str>)> {
     Ok((count, missing))
 }
 
+/// Fails when the block would simulate more PSP instances than the ceiling.
+pub fn check_psp(design: &Design) -> Result<()> {
+    let (count, _) = block_psp_count(design)?;
+    if count > PSP_CEILING {
+        bail!("the block would simulate {count} PSP instances, above the ceiling of {PSP_CEILING}");
+    }
+    Ok(())
+}
+
 /// The count as size prints it, against the ceiling.
 pub fn psp_text(design: &Design) -> Result<String> {
     let (count, missing) = block_psp_count(design)?;

@@ -1,0 +1,280 @@
+use std::path::Path;
+
+use powrix::design::Design;
+use powrix::size::control::{self, Comparator, ControlDevices, Line};
+use powrix::size::{self, report, Sizing};
+use powrix::spec::Spec;
+
+mod common;
+use common::ROOT;
+
+fn spec_with(changes: &[(&str, &str)]) -> Spec {
+    let root = Path::new(ROOT);
+    let mut text = std::fs::read_to_string(root.join("specs/rect144.toml")).unwrap();
+    for (key, line) in changes {
+        let start = text.lines().position(|l| l.starts_with(&format!("{key} ="))).unwrap_or_else(|| panic!("no {key} in the spec"));
+        let mut lines: Vec<String> = text.lines().map(String::from).collect();
+        lines[start] = line.to_string();
+        text = lines.join("\n");
+    }
+    let mut spec = Spec::parse(&text).unwrap();
+    spec.limits = root.join(&spec.limits);
+    spec
+}
+
+fn run(spec: &Spec) -> anyhow::Result<(Sizing, Design)> {
+    run_result(spec)
+}
+
+/// The error of a run that must fail.
+fn refused(spec: &Spec) -> String {
+    match run_result(spec) {
+        Ok(_) => panic!("size passed"),
+        Err(e) => format!("{e:#}"),
+    }
+}
+
+fn run_result(spec: &Spec) -> anyhow::Result<(Sizing, Design)> {
+    let root = Path::new(ROOT);
+    let (committed, built) = (root.join("tables"), root.join("build/tables"));
+    size::run(spec, &size::TableDirs { committed: &committed, built: &built })
+}
+
+fn typical() -> (Spec, ControlDevices) {
+    let spec = spec_with(&[]);
+    let root = Path::new(ROOT);
+    let corners = size::read_corners(&spec.limits).unwrap();
+    let dirs = size::TableDirs { committed: &root.join("tables"), built: &root.join("build/tables") };
+    let tt = corners.iter().find(|c| c.name == "tt_27").unwrap();
+    let tables = size::read_tables(&spec, &dirs, tt).unwrap();
+    let devices = ControlDevices::new(&spec, tt, &tables).unwrap();
+    (spec, devices)
+}
+
+// HAND CALCULATIONS
+
+#[test]
+fn line_step_is_the_lsb_charge_over_the_starving_current() {
+    // 0.35 fF to 1 V at 5 uA is 70 ps a code
+    let line = Line {
+        i_a: 5e-6,
+        c0_f: 10e-15,
+        c_lsb_f: 0.35e-15,
+        c_shared_f: 0.0,
+        switch_drop_v: 0.0,
+        kick_c: 0.0,
+        v_th_v: 1.0,
+        vddd_v: 2.0,
+        logic_s: 100e-12,
+        gate_c_f: 5e-15,
+        gate_gm_s: 50e-6,
+    };
+    assert!((line.step() - 70e-12).abs() < 1e-15, "{}", line.step());
+    for code in [1.0, 7.0, 15.0] {
+        assert!((line.delay(code) - line.delay(0.0) - code * 70e-12).abs() < 1e-15);
+    }
+    // 10 fF to 1 V at 5 uA is 2 ns, after 100 ps of logic and the gate's delay on the ramp
+    let gate = line.delay(0.0) - 100e-12 - 2e-9;
+    let slope = 5e-6 / (10e-15 + 7.5 * 0.35e-15);
+    let hand: f64 = 5e-15 * 2.0 / (50e-6 * slope);
+    assert!((gate - hand.sqrt()).abs() < 1e-15, "{gate}");
+}
+
+#[test]
+fn shared_charge_and_kick_shorten_the_ramp_by_their_charge() {
+    let mut line = Line {
+        i_a: 10e-6,
+        c0_f: 10e-15,
+        c_lsb_f: 0.5e-15,
+        c_shared_f: 0.0,
+        switch_drop_v: 0.3,
+        kick_c: 0.0,
+        v_th_v: 1.0,
+        vddd_v: 2.0,
+        logic_s: 0.0,
+        gate_c_f: 0.0,
+        gate_gm_s: 1.0,
+    };
+    let plain = line.delay(0.0);
+    // 5 fF that falls from 2 V to 1.3 V gives 3.5 fC, 350 ps at 10 uA; a kick of 2 fC gives 200 ps
+    line.c_shared_f = 5e-15;
+    assert!((plain - line.delay(0.0) - 350e-12).abs() < 1e-15);
+    line.kick_c = 2e-15;
+    assert!((plain - line.delay(0.0) - 550e-12).abs() < 1e-15);
+}
+
+#[test]
+fn comparator_delay_is_the_integral_of_c_dv_over_i() {
+    let (spec, d) = typical();
+    let b = control::bias(&spec.bias, &size::read_corners(&spec.limits).unwrap()[0], &d, 61.0, 2.0).unwrap();
+    let cmp = Comparator::new(&spec, &d, &b, 1.0, 2.0).unwrap();
+    let od = 0.1;
+
+    // Simpson's rule over the output's swing from the net currents at its ends and middle
+    let v = cmp.v_switch_v;
+    let i = |x: f64| cmp.net_a(&d, od, x).unwrap();
+    let hand = cmp.c_out_f * v / 6.0 * (1.0 / i(0.0) + 4.0 / i(v / 2.0) + 1.0 / i(v));
+    let model = cmp.delay_step(&d, od).unwrap() - cmp.inverter_delay_s;
+    assert!((model / hand - 1.0).abs() < 0.05, "model {model:e} s, hand {hand:e} s");
+
+    // More overdrive decides sooner
+    assert!(cmp.delay_step(&d, 0.3).unwrap() < cmp.delay_step(&d, 0.1).unwrap());
+}
+
+#[test]
+fn reference_meets_its_own_equation() {
+    let (spec, d) = typical();
+    let corner = &size::read_corners(&spec.limits).unwrap()[0];
+    let b = control::bias(&spec.bias, corner, &d, 61.0, 2.0).unwrap();
+    let narrow = d.bias_n.vgs_at(spec.bias.nmos_w_um, b.unit_a, 1.0).unwrap();
+    let wide = d.bias_n.vgs_at(spec.bias.ratio * spec.bias.nmos_w_um, b.unit_a, 1.0).unwrap();
+    let drop = (1.0 + powrix::kit::NMOS_HV_BODY_SLOPE) * b.unit_a * b.rppd_ohm;
+    assert!((narrow - wide - drop).abs() < 1e-6, "{narrow} - {wide} against {drop}");
+    // rppd of 61 um at 260 Ohm a square
+    assert!((b.rppd_ohm - 260.0 * 61.0 / 0.506).abs() < 1e-6, "{}", b.rppd_ohm);
+}
+
+// PICKS
+
+#[test]
+fn margin_names_the_tighter_end_in_either_order() {
+    assert_eq!(control::margin(&[3.2, 12.6], 4), (2.0, 1, true));
+    assert_eq!(control::margin(&[12.6, 3.2], 4), (2.0, 0, true));
+    assert_eq!(control::margin(&[1.9, 11.0], 4), (2.0, 0, false));
+    assert_eq!(control::margin(&[11.0, 1.9], 4), (2.0, 1, false));
+    assert_eq!(control::margin(&[-1.2, 7.0], 4), (-1.0, 0, false));
+}
+
+#[test]
+fn comparator_sink_is_the_least_that_decides_in_either_order() {
+    let (a, _) = run(&spec_with(&[("signal_units", "signal_units = [4.0, 1.0, 2.0]")])).unwrap();
+    let (b, _) = run(&spec_with(&[("signal_units", "signal_units = [1.0, 2.0, 4.0]")])).unwrap();
+    assert_eq!(a.control.as_ref().unwrap().choice.signal_units, 1.0);
+    assert_eq!(b.control.as_ref().unwrap().choice.signal_units, 1.0);
+}
+
+#[test]
+fn rppd_length_gives_the_unit_current_nearest_the_spec() {
+    let (spec, d) = typical();
+    let corner = size::read_corners(&spec.limits).unwrap().into_iter().find(|c| c.name == "tt_27").unwrap();
+    let chosen = control::pick_rppd(&spec.bias, &corner, &d, 2.1).unwrap();
+    let miss = |l: f64| (control::bias(&spec.bias, &corner, &d, l, 2.1).unwrap().unit_a * 1e6 - spec.bias.unit_ua).abs();
+    assert!(miss(chosen) <= miss(chosen - 1.0) && miss(chosen) <= miss(chosen + 1.0), "{chosen} um");
+}
+
+// RANGE AND STEP
+
+/// The settled t_d codes with a fixed capacitor of w um, and the margin to the nearer end.
+fn td_margin(w: &str) -> (f64, bool) {
+    let spec = spec_with(&[("td_fixed_w_um", &format!("td_fixed_w_um = [{w}, {w}]")), ("spare_codes", "spare_codes = 0")]);
+    let (sizing, _) = run(&spec).unwrap();
+    let codes: Vec<f64> = sizing.control.unwrap().corners.iter().map(|c| c.td_code).collect();
+    let (m, _, high) = control::margin(&codes, 4);
+    (m, high)
+}
+
+fn range_just_too_short(w: &str, top: bool) {
+    let (m, high) = td_margin(w);
+    assert_eq!(high, top, "the capacitor of {w} um does not limit the expected end");
+    let fixed = format!("td_fixed_w_um = [{w}, {w}]");
+    let enough = format!("spare_codes = {m}");
+    run(&spec_with(&[("td_fixed_w_um", &fixed), ("spare_codes", &enough)])).unwrap();
+    let short = format!("spare_codes = {}", m + 1.0);
+    let err = refused(&spec_with(&[("td_fixed_w_um", &fixed), ("spare_codes", &short)]));
+    let end = if top { "top" } else { "bottom" };
+    assert!(err.contains("the t_d line cannot hold the settled code") && err.contains(end), "{err}");
+}
+
+#[test]
+fn a_range_one_code_too_short_at_the_bottom_fails_size() {
+    range_just_too_short("3.2", false);
+}
+
+#[test]
+fn a_range_one_code_too_short_at_the_top_fails_size() {
+    range_just_too_short("1.2", true);
+}
+
+#[test]
+fn a_step_above_the_limit_fails_size() {
+    let (sizing, _) = run(&spec_with(&[])).unwrap();
+    let worst = sizing.control.unwrap().corners.iter().map(|c| c.td.step().max(c.pw.step())).fold(0.0, f64::max);
+    let just_below = format!("step_max_ns = {:.4}", worst * 1e9 - 0.0001);
+    let err = refused(&spec_with(&[("step_max_ns", &just_below)]));
+    assert!(err.contains("steps by") && err.contains("above"), "{err}");
+    let just_above = format!("step_max_ns = {:.4}", worst * 1e9 + 0.0001);
+    run(&spec_with(&[("step_max_ns", &just_above)])).unwrap();
+}
+
+// PSP CEILING
+
+#[test]
+fn psp_ceiling_holds_at_140_and_fails_at_141() {
+    let (_, mut design) = run(&spec_with(&[])).unwrap();
+    let (count, missing) = report::block_psp_count(&design).unwrap();
+    assert_eq!(missing, ["flag"]);
+
+    // dly is in the block twice, so each device added there counts two
+    let dly = design.cells.iter().position(|c| c.name == "dly").unwrap();
+    let spare = design.cells[dly].devices[0].clone();
+    let add = |design: &mut Design, n: u32| {
+        for k in 0..n {
+            let mut d = spare.clone();
+            d.name = format!("MEXTRA{k}");
+            design.cells[dly].devices.push(d);
+        }
+    };
+    let free = report::PSP_CEILING - count;
+    add(&mut design, free / 2);
+    if free % 2 == 1 {
+        // One more instance in bias, which the block holds once
+        let bias = design.cells.iter().position(|c| c.name == "bias").unwrap();
+        let mut d = design.cells[bias].devices[0].clone();
+        d.name = "MEXTRA".into();
+        design.cells[bias].devices.push(d);
+    }
+    assert_eq!(report::block_psp_count(&design).unwrap().0, 140);
+    report::check_psp(&design).unwrap();
+    let swn = design.cells.iter().position(|c| c.name == "swn").unwrap();
+    let mut d = design.cells[swn].devices[0].clone();
+    d.name = "MEXTRA".into();
+    design.cells[swn].devices.push(d);
+    let err = format!("{:#}", report::check_psp(&design).unwrap_err());
+    assert!(err.contains("141") && err.contains("140"), "{err}");
+}
+
+// BAD INPUT
+
+#[test]
+fn a_pair_length_without_tables_fails_size_naming_it() {
+    let err = refused(&spec_with(&[("pair_l_um", "pair_l_um = 0.5")]));
+    assert!(err.contains("L = 0.5 um"), "{err}");
+}
+
+#[test]
+fn control_spec_values_out_of_range_fail() {
+    let root = Path::new(ROOT);
+    let text = std::fs::read_to_string(root.join("specs/rect144.toml")).unwrap();
+    for (from, to, says) in [
+        ("window_share = 0.5", "window_share = 0.0", "window_share"),
+        ("spare_codes = 2", "spare_codes = 8", "spare_codes"),
+        ("bits = 4", "bits = 0", "dly.bits"),
+        ("rppd_w_um = 0.5", "rppd_w_um = 0.45", "rppd_w_um"),
+        ("signal_units = [1.0, 1.5, 2.0, 3.0, 4.0]", "signal_units = []", "signal_units"),
+        ("ratio = 4.0", "ratio = 1.0", "bias.ratio"),
+        ("td_cap_w_um = 0.3", "td_cap_w_um = 0.25", "td_cap"),
+    ] {
+        assert!(text.contains(from), "{from}");
+        let err = format!("{:#}", Spec::parse(&text.replacen(from, to, 1)).unwrap_err());
+        assert!(err.contains(says), "{to}: {err}");
+    }
+}
+
+#[test]
+fn a_spec_without_the_control_fails_naming_the_section() {
+    let root = Path::new(ROOT);
+    let text = std::fs::read_to_string(root.join("specs/rect144.toml")).unwrap();
+    let cut = &text[..text.find("\n[dly]").unwrap()];
+    let err = format!("{:#}", Spec::parse(cut).unwrap_err());
+    assert!(err.contains("dly"), "{err}");
+}
