@@ -20,6 +20,7 @@ pub struct Spec {
     pub bias: BiasSpec,
     pub cmp: CmpSpec,
     pub dly: DlySpec,
+    pub flag: FlagSpec,
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -102,6 +103,8 @@ pub struct CmpSpec {
     pub overdrive_mv: f64,
     /// The comparator must decide within this share of its leg's conduction less the drv's turn-off edge
     pub window_share: f64,
+    /// and release within this share of the time from its leg's fall below VOUT to the other leg's rise above it
+    pub release_share: f64,
     pub inverter_nmos_w_um: f64,
     pub inverter_pmos_w_um: f64,
 }
@@ -132,6 +135,20 @@ pub struct DlySpec {
     pub step_max_ns: f64,
     /// Codes that the settled code of every corner keeps from each end of the range
     pub spare_codes: u32,
+}
+
+/// One leg's two StrongARM latches and the inverter that clocks FON: NMOS and PMOS widths where
+/// a pair is given, all at the kit's shortest lengths.
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct FlagSpec {
+    pub clock_w_um: [f64; 2],
+    pub tail_w_um: f64,
+    pub pair_w_um: f64,
+    pub latch_w_um: [f64; 2],
+    pub reset_w_um: f64,
+    /// The flags get an enable if they cost more than this share of the input power, in points
+    pub enable_above_pts: f64,
 }
 
 /// Shares of the input power, and the control's currents, that the power path may count on.
@@ -281,8 +298,10 @@ impl Spec {
         }
         positive("cmp.gate_cap_um", c.gate_cap_um)?;
         positive("cmp.overdrive_mv", c.overdrive_mv)?;
-        if !(c.window_share > 0.0 && c.window_share <= 1.0) {
-            bail!("cmp.window_share = {} must lie above 0 and at most 1", c.window_share);
+        for (what, share) in [("cmp.window_share", c.window_share), ("cmp.release_share", c.release_share)] {
+            if !(share > 0.0 && share <= 1.0) {
+                bail!("{what} = {share} must lie above 0 and at most 1");
+            }
         }
 
         let d = &self.dly;
@@ -311,6 +330,20 @@ impl Spec {
         if 2 * d.spare_codes + 1 > (1 << d.bits) {
             bail!("dly.spare_codes = {} leaves no code of {} bits", d.spare_codes, d.bits);
         }
+
+        let f = &self.flag;
+        for (what, facts, w) in [
+            ("flag.clock nmos", nmos, f.clock_w_um[0]),
+            ("flag.clock pmos", pmos, f.clock_w_um[1]),
+            ("flag.tail", nmos, f.tail_w_um),
+            ("flag.pair", nmos, f.pair_w_um),
+            ("flag.latch nmos", nmos, f.latch_w_um[0]),
+            ("flag.latch pmos", pmos, f.latch_w_um[1]),
+            ("flag.reset", pmos, f.reset_w_um),
+        ] {
+            width(what, facts, w)?;
+        }
+        positive("flag.enable_above_pts", f.enable_above_pts)?;
 
         let b = &self.budget;
         for (what, value) in [

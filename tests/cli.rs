@@ -115,7 +115,7 @@ fn emit_spice_writes_every_cell_beside_sized_json() {
     files.sort();
     assert_eq!(
         files,
-        ["bias.spice", "cmp.spice", "dly.spice", "drv.spice", "predicted.spice", "size_points.csv", "sized.json", "swn.spice", "swp.spice"]
+        ["bias.spice", "cmp.spice", "dly.spice", "drv.spice", "flag.spice", "predicted.spice", "size_points.csv", "sized.json", "swn.spice", "swp.spice"]
     );
 }
 
@@ -135,7 +135,7 @@ fn emit_passes_undrawn_cells_of_every_kind_through_to_their_netlists() {
             assert!(dir.join(format!("{cell}.{view}")).is_file(), "{cell}.{view} missing");
         }
     }
-    for cell in ["drv", "bias", "cmp", "dly", "reference", "decaps", "top"] {
+    for cell in ["drv", "bias", "cmp", "dly", "flag", "reference", "decaps", "top"] {
         assert!(dir.join(format!("{cell}.spice")).is_file(), "{cell}.spice missing");
         assert!(!dir.join(format!("{cell}.gds")).exists() && !dir.join(format!("{cell}.lef")).exists(), "{cell} drawn");
     }

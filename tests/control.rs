@@ -54,53 +54,40 @@ fn typical() -> (Spec, ControlDevices) {
 // HAND CALCULATIONS
 
 #[test]
-fn line_step_is_the_lsb_charge_over_the_starving_current() {
-    // 0.35 fF to 1 V at 5 uA is 70 ps a code
-    let line = Line {
-        i_a: 5e-6,
-        c0_f: 10e-15,
-        c_lsb_f: 0.35e-15,
-        c_shared_f: 0.0,
-        switch_drop_v: 0.0,
-        kick_c: 0.0,
-        v_th_v: 1.0,
-        vddd_v: 2.0,
-        logic_s: 100e-12,
-        gate_c_f: 5e-15,
-        gate_gm_s: 50e-6,
-    };
+fn line_step_is_the_mean_over_the_range() {
+    let line = Line { first_s: 1.0e-9, last_s: 2.05e-9, top_code: 15.0, c0_f: 10e-15, c_lsb_f: 0.35e-15, v_th_v: 1.0, reservoir_f: 0.0 };
     assert!((line.step() - 70e-12).abs() < 1e-15, "{}", line.step());
-    for code in [1.0, 7.0, 15.0] {
-        assert!((line.delay(code) - line.delay(0.0) - code * 70e-12).abs() < 1e-15);
-    }
-    // 10 fF to 1 V at 5 uA is 2 ns, after 100 ps of logic and the gate's delay on the ramp
-    let gate = line.delay(0.0) - 100e-12 - 2e-9;
-    let slope = 5e-6 / (10e-15 + 7.5 * 0.35e-15);
-    let hand: f64 = 5e-15 * 2.0 / (50e-6 * slope);
-    assert!((gate - hand.sqrt()).abs() < 1e-15, "{gate}");
+    assert!((line.delay(7.0) - 1.49e-9).abs() < 1e-15);
 }
 
 #[test]
-fn shared_charge_and_kick_shorten_the_ramp_by_their_charge() {
-    let mut line = Line {
-        i_a: 10e-6,
-        c0_f: 10e-15,
-        c_lsb_f: 0.5e-15,
-        c_shared_f: 0.0,
-        switch_drop_v: 0.3,
-        kick_c: 0.0,
-        v_th_v: 1.0,
-        vddd_v: 2.0,
-        logic_s: 0.0,
-        gate_c_f: 0.0,
-        gate_gm_s: 1.0,
+fn ramp_without_reservoir_is_c_dv_over_the_starving_current() {
+    // An empty reservoir and a switch that closes at once: the node charges at the starving
+    // current, 10 fF to 1 V at about 5 uA in 2 ns, and one LSB of 0.35 fF adds 70 ps
+    let (_, d) = typical();
+    let vsg = 1.0;
+    let mut ramp = control::Ramp::new(&d, 5.0, vsg, 2.0, 1e-12).unwrap();
+    ramp.reservoir_f = 0.0;
+    ramp.fixed_f = 1e-18;
+    let i = d.bias_p.id(5.0, vsg, 1.0).unwrap();
+    let (t0, _) = ramp.time_to(10e-15, 1.0).unwrap();
+    let (t1, _) = ramp.time_to(10.35e-15, 1.0).unwrap();
+    let hand = 10e-15 * 1.0 / i;
+    // The switch's drop and the starving device's own VDS move the current by up to a fifth
+    assert!((t0 / hand - 1.0).abs() < 0.25, "{t0:e} against {hand:e} at {i:e} A");
+    assert!(((t1 - t0) / (0.35e-15 / i) - 1.0).abs() < 0.25, "{:e} against {:e}", t1 - t0, 0.35e-15 / i);
+}
+
+#[test]
+fn a_full_reservoir_shortens_the_ramp_by_about_its_charge() {
+    let (_, d) = typical();
+    let plain = {
+        let mut r = control::Ramp::new(&d, 5.0, 1.0, 2.0, 1e-12).unwrap();
+        r.reservoir_f = 0.0;
+        r.time_to(20e-15, 1.0).unwrap().0
     };
-    let plain = line.delay(0.0);
-    // 5 fF that falls from 2 V to 1.3 V gives 3.5 fC, 350 ps at 10 uA; a kick of 2 fC gives 200 ps
-    line.c_shared_f = 5e-15;
-    assert!((plain - line.delay(0.0) - 350e-12).abs() < 1e-15);
-    line.kick_c = 2e-15;
-    assert!((plain - line.delay(0.0) - 550e-12).abs() < 1e-15);
+    let shared = control::Ramp::new(&d, 5.0, 1.0, 2.0, 1e-12).unwrap().time_to(20e-15, 1.0).unwrap().0;
+    assert!(shared < plain, "{shared:e} against {plain:e}");
 }
 
 #[test]
@@ -147,10 +134,13 @@ fn margin_names_the_tighter_end_in_either_order() {
 
 #[test]
 fn comparator_sink_is_the_least_that_decides_in_either_order() {
-    let (a, _) = run(&spec_with(&[("signal_units", "signal_units = [4.0, 1.0, 2.0]")])).unwrap();
-    let (b, _) = run(&spec_with(&[("signal_units", "signal_units = [1.0, 2.0, 4.0]")])).unwrap();
-    assert_eq!(a.control.as_ref().unwrap().choice.signal_units, 1.0);
-    assert_eq!(b.control.as_ref().unwrap().choice.signal_units, 1.0);
+    // Three units release too slowly, four is the least that does everything in time
+    let (a, _) = run(&spec_with(&[("signal_units", "signal_units = [8.0, 4.0, 3.0]")])).unwrap();
+    let (b, _) = run(&spec_with(&[("signal_units", "signal_units = [3.0, 4.0, 8.0]")])).unwrap();
+    assert_eq!(a.control.as_ref().unwrap().choice.signal_units, 4.0);
+    assert_eq!(b.control.as_ref().unwrap().choice.signal_units, 4.0);
+    let err = refused(&spec_with(&[("signal_units", "signal_units = [3.0, 2.0]")]));
+    assert!(err.contains("no comparator sink"), "{err}");
 }
 
 #[test]
@@ -187,12 +177,12 @@ fn range_just_too_short(w: &str, top: bool) {
 
 #[test]
 fn a_range_one_code_too_short_at_the_bottom_fails_size() {
-    range_just_too_short("3.2", false);
+    range_just_too_short("1.6", false);
 }
 
 #[test]
 fn a_range_one_code_too_short_at_the_top_fails_size() {
-    range_just_too_short("1.2", true);
+    range_just_too_short("0.8", true);
 }
 
 #[test]
@@ -212,7 +202,7 @@ fn a_step_above_the_limit_fails_size() {
 fn psp_ceiling_holds_at_140_and_fails_at_141() {
     let (_, mut design) = run(&spec_with(&[])).unwrap();
     let (count, missing) = report::block_psp_count(&design).unwrap();
-    assert_eq!(missing, ["flag"]);
+    assert!(missing.is_empty(), "{missing:?}");
 
     // dly is in the block twice, so each device added there counts two
     let dly = design.cells.iter().position(|c| c.name == "dly").unwrap();
@@ -256,7 +246,9 @@ fn control_spec_values_out_of_range_fail() {
     let root = Path::new(ROOT);
     let text = std::fs::read_to_string(root.join("specs/rect144.toml")).unwrap();
     for (from, to, says) in [
-        ("window_share = 0.5", "window_share = 0.0", "window_share"),
+        ("window_share = 0.75", "window_share = 0.0", "window_share"),
+        ("release_share = 0.5", "release_share = 1.5", "release_share"),
+        ("tail_w_um = 0.6", "tail_w_um = 0.25", "flag.tail"),
         ("spare_codes = 2", "spare_codes = 8", "spare_codes"),
         ("bits = 4", "bits = 0", "dly.bits"),
         ("rppd_w_um = 0.5", "rppd_w_um = 0.45", "rppd_w_um"),

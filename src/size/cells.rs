@@ -134,15 +134,56 @@ pub fn dly(spec: &Spec, choice: &ControlChoice) -> Cell {
         devices.push(mos(&format!("MW{k}"), P, d.pw_cap_w_um * f64::from(1u32 << k), d.pw_cap_l_um, 1, [&bit, "Z", &bit, "VDDD"]));
     }
 
-    // PULSE GATE: P is high from XB's fall to Z's rise
-    devices.push(mos("MGP1", P, gate_p, lp, 1, ["NG", "XB", "VDDD", "VDDD"]));
-    devices.push(mos("MGP2", P, gate_p, lp, 1, ["P", "Z", "NG", "VDDD"]));
+    // PULSE GATE: P is high from XB's fall to Z's rise. Z drives the PMOS at the supply, whose
+    // drain stays at VDDD until Z rises, so P's own rise does not kick charge into Z.
+    devices.push(mos("MGP1", P, gate_p, lp, 1, ["NG", "Z", "VDDD", "VDDD"]));
+    devices.push(mos("MGP2", P, gate_p, lp, 1, ["P", "XB", "NG", "VDDD"]));
     devices.push(mos("MGN1", N, gate_n, ln, 1, ["P", "XB", "VSS", "VSS"]));
     devices.push(mos("MGN2", N, gate_n, ln, 1, ["P", "Z", "VSS", "VSS"]));
     cell("dly", ports, devices, Vec::new(), Vec::new())
 }
 
+/// One leg's two latched comparators of LEG against VOUT: FON at the gate's fall (the switch
+/// turned on), from an inverted copy of G, and FOFF at its rise. Each is a StrongARM latch whose
+/// pin is the output that falls when LEG lies below VOUT; both outputs are precharged high while
+/// the latch waits.
+pub fn flag(spec: &Spec) -> Cell {
+    let f = &spec.flag;
+    let ports = vec![
+        port("LEG", Direction::Input),
+        port("VOUT", Direction::Input),
+        port("G", Direction::Input),
+        port("FON", Direction::Output),
+        port("FOFF", Direction::Output),
+        port("VDDA", Direction::Inout),
+        port("VSS", Direction::Inout),
+    ];
+    let (ln, lp) = (LOGIC_NMOS_L_UM, LOGIC_PMOS_L_UM);
+    let mut devices = vec![
+        mos("MCLKP", P, f.clock_w_um[1], lp, 1, ["CLK_ON", "G", "VDDA", "VDDA"]),
+        mos("MCLKN", N, f.clock_w_um[0], ln, 1, ["CLK_ON", "G", "VSS", "VSS"]),
+    ];
+    for (name, clock, out) in [("ON", "CLK_ON", "FON"), ("OFF", "G", "FOFF")] {
+        let (tail, leg, vout, other) = (format!("TAIL_{name}"), format!("INNER_LEG_{name}"), format!("INNER_VOUT_{name}"), format!("OUT_LEG_{name}"));
+        devices.extend([
+            mos(&format!("M{name}TAIL"), N, f.tail_w_um, ln, 1, [&tail, clock, "VSS", "VSS"]),
+            mos(&format!("M{name}INL"), N, f.pair_w_um, ln, 1, [&leg, "LEG", &tail, "VSS"]),
+            mos(&format!("M{name}INV"), N, f.pair_w_um, ln, 1, [&vout, "VOUT", &tail, "VSS"]),
+            mos(&format!("M{name}NL"), N, f.latch_w_um[0], ln, 1, [&other, out, &leg, "VSS"]),
+            mos(&format!("M{name}NV"), N, f.latch_w_um[0], ln, 1, [out, &other, &vout, "VSS"]),
+            mos(&format!("M{name}PL"), P, f.latch_w_um[1], lp, 1, [&other, out, "VDDA", "VDDA"]),
+            mos(&format!("M{name}PV"), P, f.latch_w_um[1], lp, 1, [out, &other, "VDDA", "VDDA"]),
+            mos(&format!("M{name}RL"), P, f.reset_w_um, lp, 1, [&other, clock, "VDDA", "VDDA"]),
+            mos(&format!("M{name}RV"), P, f.reset_w_um, lp, 1, [out, clock, "VDDA", "VDDA"]),
+            // The leg's swing from 0 V couples into its inner node alone, so the inner nodes are
+            // joined while the latch waits
+            mos(&format!("M{name}EQ"), P, f.reset_w_um, lp, 1, [&leg, clock, &vout, "VDDA"]),
+        ]);
+    }
+    cell("flag", ports, devices, Vec::new(), Vec::new())
+}
+
 /// The control cells at a choice.
 pub fn control_cells(spec: &Spec, choice: &ControlChoice) -> Result<Vec<Cell>> {
-    Ok(vec![bias(spec, choice), cmp(spec, choice), dly(spec, choice)])
+    Ok(vec![bias(spec, choice), cmp(spec, choice), dly(spec, choice), flag(spec)])
 }

@@ -163,6 +163,8 @@ pub struct Comparator {
     sink_w_um: f64,
     vbn_v: f64,
     pub inverter_delay_s: f64,
+    inverter_gm_s: f64,
+    inverter_load_f: f64,
     /// Share of a rise of the leg that the signal device's gate capacitance couples onto the
     /// common gate, which its cap_cmim holds against VDDA
     pub coupling: f64,
@@ -188,6 +190,7 @@ impl Comparator {
         // The output inverter drives one NAND input of the latch
         let load = d.input_c(spec.dly.latch_w_um[0], spec.dly.latch_w_um[1], vdda_v)? + d.output_c(c.inverter_nmos_w_um, c.inverter_pmos_w_um, vdda_v)?;
         let inverter_delay = gate_delay(&d.logic_n, c.inverter_nmos_w_um, load, vdda_v)?;
+        let inverter_gm = gate_gm(d, c.inverter_nmos_w_um, c.inverter_pmos_w_um, v_switch, vdda_v)?;
         let c_gs = d.pair.cgg(signal_w, vsg_trip)?;
         let c_gate = kit::CMIM_F_PER_UM2 * c.gate_cap_um * c.gate_cap_um + d.pair.cgg(reference_w, vsg_ref)?;
         let coupling = c_gs / (c_gs + c_gate);
@@ -204,6 +207,8 @@ impl Comparator {
             sink_w_um: sink_w,
             vbn_v: b.vbn_v,
             inverter_delay_s: inverter_delay,
+            inverter_gm_s: inverter_gm,
+            inverter_load_f: load,
             coupling,
         })
     }
@@ -236,19 +241,36 @@ impl Comparator {
     }
 
     /// Delay from the leg's crossing of the trip point, the leg rising at slope and held od_max
-    /// above the trip point once it gets there (the switch clamps it), in 1 ps steps.
-    pub fn delay_ramp(&self, d: &ControlDevices, slope_v_s: f64, od_max_v: f64) -> Result<f64> {
+    /// above the trip point once it gets there (the switch clamps it), in 1 ps steps, to the
+    /// output's half swing; the output inverter is on the slow ramp of its input. Also gives the
+    /// output's 10 to 90 % edge, which the latch sees.
+    pub fn delay_ramp(&self, d: &ControlDevices, slope_v_s: f64, od_max_v: f64) -> Result<(f64, f64)> {
         let dt = 1e-12;
         let mut v = 0.0_f64;
         for k in 0..20_000 {
             let t = k as f64 * dt;
             let od = (slope_v_s * t).min(od_max_v);
-            v = (v + self.net_a(d, od, v.max(0.0))? * dt / self.c_out_f).max(0.0);
+            let i = self.net_a(d, od, v.max(0.0))?;
+            v = (v + i * dt / self.c_out_f).max(0.0);
             if v >= self.v_switch_v {
-                return Ok(t + self.inverter_delay_s);
+                let inverter = ramp_gate(self.inverter_gm_s, self.inverter_load_f, self.vdda_v, (i / self.c_out_f).max(1e3));
+                return Ok((t + inverter, EDGE_PER_DELAY * inverter));
             }
         }
         bail!("the comparator does not decide within 20 ns of the leg's crossing of its trip point")
+    }
+
+    /// Delay from the leg's drop far below the trip point to the output's rise: the sink
+    /// discharges the output node from VDDA to the inverter's threshold (C dV / I in 100 slices).
+    pub fn release_delay(&self, d: &ControlDevices) -> Result<f64> {
+        let slices = 100;
+        let dv = (self.vdda_v - self.v_switch_v) / slices as f64;
+        let mut t = 0.0;
+        for k in 0..slices {
+            let v = self.v_switch_v + (k as f64 + 0.5) * dv;
+            t += self.c_out_f * dv / d.bias_n.id(self.sink_w_um, self.vbn_v, v)?;
+        }
+        Ok(t + self.inverter_delay_s)
     }
 
     /// Current into VDDA with the leg below the trip point: the reference branch alone.
@@ -259,57 +281,92 @@ impl Comparator {
 
 // DELAY LINES
 
-/// One delay line at one corner: a node precharged to 0 V, which the starving current charges
-/// up to the threshold of the gate it drives once its switch closes. The switch first shares the
-/// charge of the starving device's drain (at VDDD) with the node, which the current then has no
-/// need to supply. The node's capacitors of the code are engaged (S/D at VDDD) or not (S/D at 0 V).
-/// The logic delays that the bench's figure holds, and the gate's own delay on the slow ramp,
-/// are added.
+/// The charging of one line's node. The starving PMOS sits at VDDD and feeds the node through
+/// a PMOS switch whose gate falls in edge_s. While the switch is open the starving device sits in
+/// triode at VDDD, and half its channel is a reservoir that the switch first shares with the
+/// node; it empties as the device leaves triode (an ngspice AC run of the 5 um device gave 21,
+/// 10 and 2.7 fF at 0, 0.2 and 0.4 V across it, tests/cases/control/starve_reservoir.sp), and
+/// the starving current then takes over. Integrated in 1 ps steps from the tables.
+pub struct Ramp<'a> {
+    pub starve: &'a Mos,
+    pub starve_w_um: f64,
+    /// |VGS| of the starving device, set by the reference
+    pub starve_vsg_v: f64,
+    pub switch: &'a Mos,
+    pub switch_w_um: f64,
+    /// Half the starving device's channel, which empties over knee_v across it, and what stays
+    /// at every voltage (its drain and the switch's source)
+    pub reservoir_f: f64,
+    pub knee_v: f64,
+    pub fixed_f: f64,
+    pub vddd_v: f64,
+    pub edge_s: f64,
+}
+
+impl Ramp<'_> {
+    pub fn new<'a>(d: &'a ControlDevices, starve_w_um: f64, starve_vsg_v: f64, vddd_v: f64, edge_s: f64) -> Result<Ramp<'a>> {
+        let reservoir = 0.5 * d.bias_p.cgg(starve_w_um, starve_vsg_v)?;
+        let knee = (starve_vsg_v - d.bias_p.vth(starve_vsg_v)?.abs()).max(0.1);
+        let fixed = kit::PMOS_HV_STARVE_DRAIN_F_PER_UM * starve_w_um + d.logic_p.cjd(SWITCH_PMOS_W_UM, vddd_v)?;
+        Ok(Ramp {
+            starve: &d.bias_p,
+            starve_w_um,
+            starve_vsg_v,
+            switch: &d.logic_p,
+            switch_w_um: SWITCH_PMOS_W_UM,
+            reservoir_f: reservoir,
+            knee_v: knee,
+            fixed_f: fixed,
+            vddd_v,
+            edge_s,
+        })
+    }
+
+    /// Time from the start of the switch's gate edge until a node of c_node_f reaches v_th, and
+    /// the node's slope there.
+    pub fn time_to(&self, c_node_f: f64, v_th: f64) -> Result<(f64, f64)> {
+        let dt = 1e-12;
+        let (mut v_res, mut v) = (self.vddd_v, 0.0_f64);
+        for k in 0..20_000 {
+            let t = k as f64 * dt;
+            let gate = (self.vddd_v * (1.0 - t / self.edge_s)).max(0.0);
+            let i_switch = if v_res > v { self.switch.id(self.switch_w_um, (v_res - gate).max(0.0), v_res - v)? } else { 0.0 };
+            let i_starve = self.starve.id(self.starve_w_um, self.starve_vsg_v, self.vddd_v - v_res)?;
+            let c_res = self.fixed_f + self.reservoir_f * (1.0 - (self.vddd_v - v_res) / self.knee_v).max(0.0);
+            v_res += (i_starve - i_switch) * dt / c_res;
+            v += i_switch * dt / c_node_f;
+            if v >= v_th {
+                return Ok((t, i_switch / c_node_f));
+            }
+        }
+        bail!("a line's node does not reach {v_th:.2} V within 20 ns")
+    }
+}
+
+/// One delay line at one corner: its delay at code 0 and at the top code, the steps between taken
+/// as equal.
 #[derive(Clone, Debug)]
 pub struct Line {
-    pub i_a: f64,
-    /// Node capacitance at code 0, and what each LSB adds
+    pub first_s: f64,
+    pub last_s: f64,
+    pub top_code: f64,
+    /// The node at code 0 and what each LSB adds, the threshold it must reach, the reservoir
     pub c0_f: f64,
     pub c_lsb_f: f64,
-    /// The starving device's drain, at VDDD until the switch closes, and the switch's drop at the end
-    pub c_shared_f: f64,
-    pub switch_drop_v: f64,
-    /// Charge that the gate on the ramp kicks into the node as its own output swings (the pulse
-    /// gate's PMOS on Z, whose channel follows P up)
-    pub kick_c: f64,
     pub v_th_v: f64,
-    pub vddd_v: f64,
-    pub logic_s: f64,
-    /// The gate on the ramp: its output capacitance and its transconductance sum at the threshold
-    pub gate_c_f: f64,
-    pub gate_gm_s: f64,
+    pub reservoir_f: f64,
 }
 
 impl Line {
-    fn ramp(&self, code: f64) -> f64 {
-        let c = self.c0_f + code * self.c_lsb_f;
-        let given = self.c_shared_f * (self.vddd_v - self.v_th_v - self.switch_drop_v) + self.kick_c;
-        ((c * self.v_th_v - given) / self.i_a).max(0.0)
-    }
-
-    /// The gate's delay on the ramp, at the slope of the middle of the range.
-    fn gate(&self) -> f64 {
-        let slope = self.i_a / (self.c0_f + MID_CODE * self.c_lsb_f + self.c_shared_f);
-        (self.gate_c_f * self.vddd_v / (self.gate_gm_s * slope)).sqrt()
-    }
-
     pub fn delay(&self, code: f64) -> f64 {
-        self.logic_s + self.ramp(code) + self.gate()
+        self.first_s + code * self.step()
     }
 
-    /// What one LSB adds: its capacitance times the threshold over the current.
+    /// The mean step over the range.
     pub fn step(&self) -> f64 {
-        self.c_lsb_f * self.v_th_v / self.i_a
+        (self.last_s - self.first_s) / self.top_code
     }
 }
-
-/// The middle of a 4-bit range, where the gate's delay on the ramp is taken.
-const MID_CODE: f64 = 7.5;
 
 /// Capacitance of a PMOS capacitor of width w on a node ramping from 0 to v_th, engaged or not.
 fn cap(mos: &Mos, w_um: f64, vddd: f64, v_th: f64, engaged: bool) -> Result<f64> {
@@ -320,21 +377,6 @@ fn cap(mos: &Mos, w_um: f64, vddd: f64, v_th: f64, engaged: bool) -> Result<f64>
     }
 }
 
-/// Drop across a line's PMOS switch, its gate at 0 V, carrying the starving current with
-/// its source near VDDD: the |VDS| it needs, by bisection.
-fn switch_drop(d: &ControlDevices, i_a: f64, vddd: f64) -> Result<f64> {
-    let (mut low, mut high) = (0.0, vddd / 2.0);
-    for _ in 0..40 {
-        let mid = 0.5 * (low + high);
-        if d.logic_p.id(SWITCH_PMOS_W_UM, vddd - mid, mid)? < i_a {
-            low = mid;
-        } else {
-            high = mid;
-        }
-    }
-    Ok(0.5 * (low + high))
-}
-
 /// Sum of both devices' transconductance of a gate input at its threshold, half the supply across them.
 fn gate_gm(d: &ControlDevices, wn_um: f64, wp_um: f64, v_th: f64, v: f64) -> Result<f64> {
     let h = 0.01;
@@ -343,21 +385,27 @@ fn gate_gm(d: &ControlDevices, wn_um: f64, wp_um: f64, v_th: f64, v: f64) -> Res
     Ok(gm_n + gm_p)
 }
 
-/// The t_d line: from the other half's Q rising, through this half's NAND, the ramp of X to the
-/// inverter's threshold, the inverter and the pulse gate's rise. fixed_w_um is the always-on capacitor.
+/// A gate's delay to its output's half swing with its input ramping through its threshold at
+/// slope: the net current grows as gm times slope times t, so t = sqrt(c v / (gm slope)).
+fn ramp_gate(gm_s: f64, c_f: f64, v: f64, slope_v_s: f64) -> f64 {
+    (c_f * v / (gm_s * slope_v_s)).sqrt()
+}
+
+/// The t_d line: from the other half's Q rising, through this half's NAND (Q's fall opens the
+/// switch), the ramp of X to the inverter's threshold, the inverter on that ramp and the pulse
+/// gate's rise. fixed_w_um is the always-on capacitor.
 pub fn td_line(spec: &DlySpec, bias_spec: &crate::spec::BiasSpec, d: &ControlDevices, b: &Bias, fixed_w_um: f64, vddd: f64) -> Result<Line> {
     let [inv_n, inv_p] = spec.inverter_w_um;
     let [gate_n, gate_p] = spec.gate_w_um;
     let [latch_n, latch_p] = spec.latch_w_um;
     let v_th = d.threshold(inv_n, inv_p, vddd)?;
-    let total_w = spec.td_cap_w_um * f64::from((1u32 << spec.bits) - 1);
+    let top = f64::from((1u32 << spec.bits) - 1);
+    let total_w = spec.td_cap_w_um * top;
     let c0 = cap(&d.td_cap, fixed_w_um, vddd, v_th, true)?
         + cap(&d.td_cap, total_w, vddd, v_th, false)?
         + d.input_c(inv_n, inv_p, vddd)?
         + d.output_c(SWITCH_NMOS_W_UM, SWITCH_PMOS_W_UM, vddd)?;
     let c_lsb = cap(&d.td_cap, spec.td_cap_w_um, vddd, v_th, true)? - cap(&d.td_cap, spec.td_cap_w_um, vddd, v_th, false)?;
-    let c_shared = kit::PMOS_HV_STARVE_DRAIN_F_PER_UM * spec.td_units * bias_spec.pmos_w_um + d.logic_p.cjd(SWITCH_PMOS_W_UM, vddd)?;
-    let switch_drop = switch_drop(d, spec.td_units * b.unit_a, vddd)?;
 
     // Q falls through the NAND's two NMOS in series, and loads the other NAND and this line's inputs
     let q_load = d.input_c(latch_n, latch_p, vddd)? + d.input_c(SWITCH_NMOS_W_UM, SWITCH_PMOS_W_UM, vddd)? + d.output_c(latch_n, 2.0 * latch_p, vddd)?;
@@ -365,60 +413,88 @@ pub fn td_line(spec: &DlySpec, bias_spec: &crate::spec::BiasSpec, d: &ControlDev
     let xb_load = d.input_c(gate_n, gate_p, vddd)? + d.input_c(SWITCH_NMOS_W_UM, SWITCH_PMOS_W_UM, vddd)? + d.output_c(inv_n, inv_p, vddd)?;
     let p_load = d.input_c(0.5, 1.25, vddd)? + d.output_c(2.0 * gate_n, gate_p, vddd)?;
     let rise = gate_delay(&d.logic_p, gate_p / 2.0, p_load, vddd)?;
-    Ok(Line {
-        i_a: spec.td_units * b.unit_a,
-        c0_f: c0,
-        c_lsb_f: c_lsb,
-        c_shared_f: c_shared,
-        switch_drop_v: switch_drop,
-        kick_c: 0.0,
-        v_th_v: v_th,
-        vddd_v: vddd,
-        logic_s: nand + rise,
-        gate_c_f: xb_load,
-        gate_gm_s: gate_gm(d, inv_n, inv_p, v_th, vddd)?,
-    })
+    let gm = gate_gm(d, inv_n, inv_p, v_th, vddd)?;
+
+    let ramp = Ramp::new(d, spec.td_units * bias_spec.pmos_w_um, vddd - b.vbp_v, vddd, EDGE_PER_DELAY * nand)?;
+    // The inverter's delay on the ramp is taken at code 0's slope for every code
+    let (_, slope0) = ramp.time_to(c0, v_th)?;
+    let at = |code: f64| -> Result<f64> {
+        let (t, _) = ramp.time_to(c0 + code * c_lsb, v_th)?;
+        Ok(nand / 2.0 + t + ramp_gate(gm, xb_load, vddd, slope0) + rise)
+    };
+    Ok(Line { first_s: at(0.0)?, last_s: at(top)?, top_code: top, c0_f: c0, c_lsb_f: c_lsb, v_th_v: v_th, reservoir_f: ramp.reservoir_f })
 }
 
-/// The t_pw line: the ramp of Z from XB's fall to the pulse gate's threshold, where P falls; the
-/// figure is P's high time, so the gate's rise on XB is taken off.
+/// The t_pw line: P rises when XB falls through the pulse gate's threshold, and falls once Z,
+/// charged through a switch that XB's fall closes, reaches it on the other input.
 pub fn pw_line(spec: &DlySpec, bias_spec: &crate::spec::BiasSpec, d: &ControlDevices, b: &Bias, fixed_w_um: f64, vddd: f64) -> Result<Line> {
+    let [inv_n, inv_p] = spec.inverter_w_um;
     let [gate_n, gate_p] = spec.gate_w_um;
     // Z drives one NMOS and one PMOS of a two-high stack
     let v_th = d.threshold(gate_n, gate_p / 2.0, vddd)?;
-    let total_w = spec.pw_cap_w_um * f64::from((1u32 << spec.bits) - 1);
+    let top = f64::from((1u32 << spec.bits) - 1);
+    let total_w = spec.pw_cap_w_um * top;
     let c0 = cap(&d.pw_cap, fixed_w_um, vddd, v_th, true)?
         + cap(&d.pw_cap, total_w, vddd, v_th, false)?
         + d.input_c(gate_n, gate_p, vddd)?
         + d.output_c(SWITCH_NMOS_W_UM, SWITCH_PMOS_W_UM, vddd)?;
     let c_lsb = cap(&d.pw_cap, spec.pw_cap_w_um, vddd, v_th, true)? - cap(&d.pw_cap, spec.pw_cap_w_um, vddd, v_th, false)?;
-    let c_shared = kit::PMOS_HV_STARVE_DRAIN_F_PER_UM * spec.pw_units * bias_spec.pmos_w_um + d.logic_p.cjd(SWITCH_PMOS_W_UM, vddd)?;
-    let switch_drop = switch_drop(d, spec.pw_units * b.unit_a, vddd)?;
     let p_load = d.input_c(0.5, 1.25, vddd)? + d.output_c(2.0 * gate_n, gate_p, vddd)?;
     let rise = gate_delay(&d.logic_p, gate_p / 2.0, p_load, vddd)?;
-    Ok(Line {
-        i_a: spec.pw_units * b.unit_a,
-        c0_f: c0,
-        c_lsb_f: c_lsb,
-        c_shared_f: c_shared,
-        switch_drop_v: switch_drop,
-        // P and the stack's middle rise by VDDD under the PMOS whose gate is Z
-        kick_c: d.logic_p.cgg(gate_p, vddd)? * vddd,
-        v_th_v: v_th,
-        vddd_v: vddd,
-        logic_s: -rise,
-        gate_c_f: p_load,
-        gate_gm_s: gate_gm(d, gate_n, gate_p / 2.0, v_th, vddd)?,
-    })
+    let fall = gate_delay(&d.logic_n, gate_n, p_load, vddd)?;
+    let gm = gate_gm(d, gate_n, gate_p / 2.0, v_th, vddd)?;
+
+    // XB falls on the slow ramp of X, so its edge is the inverter's delay there, at the t_d line's slope
+    let xb_load = d.input_c(gate_n, gate_p, vddd)? + d.input_c(SWITCH_NMOS_W_UM, SWITCH_PMOS_W_UM, vddd)? + d.output_c(inv_n, inv_p, vddd)?;
+    let x_slope = spec.td_units * b.unit_a / (cap(&d.td_cap, spec.td_cap_w_um * 8.0, vddd, v_th, true)? + d.input_c(inv_n, inv_p, vddd)?);
+    let edge = 2.0 * ramp_gate(gate_gm(d, inv_n, inv_p, d.threshold(inv_n, inv_p, vddd)?, vddd)?, xb_load, vddd, x_slope);
+
+    let ramp = Ramp::new(d, spec.pw_units * bias_spec.pmos_w_um, vddd - b.vbp_v, vddd, edge)?;
+    // The pulse gate's delay on the ramp is taken at code 0's slope for every code
+    let (_, slope0) = ramp.time_to(c0, v_th)?;
+    let at = |code: f64| -> Result<f64> {
+        let (t, _) = ramp.time_to(c0 + code * c_lsb, v_th)?;
+        Ok(t + ramp_gate(gm, p_load, vddd, slope0) + fall - edge / 2.0 - rise)
+    };
+    Ok(Line { first_s: at(0.0)?, last_s: at(top)?, top_code: top, c0_f: c0, c_lsb_f: c_lsb, v_th_v: v_th, reservoir_f: ramp.reservoir_f })
+}
+
+// FLAGS
+
+/// One leg's flag cell at one corner.
+#[derive(Clone, Debug)]
+pub struct Flags {
+    /// Charge that both latches and the clock inverter draw from VDDA in a cycle
+    pub charge_c: f64,
+    /// How long after the gate's fall FON's latch samples: the clock inverter's delay on G's edge
+    pub on_lag_s: f64,
+}
+
+/// The flag cell's charge a cycle and FON's sampling lag. Every latch resets once a cycle: the
+/// output that fell and its inner node are recharged, and the inverted clock is charged once.
+pub fn flags(spec: &Spec, d: &ControlDevices, v: f64, g_edge_s: f64) -> Result<Flags> {
+    let f = &spec.flag;
+    let [latch_n, latch_p] = f.latch_w_um;
+    let [clock_n, clock_p] = f.clock_w_um;
+    let output = d.input_c(latch_n, latch_p, v)? + d.output_c(latch_n, latch_p + f.reset_w_um, v)?;
+    let inner = d.logic_n.cjd(latch_n + f.pair_w_um, v)? + d.logic_p.cjd(f.reset_w_um, v)?;
+    let vt = d.logic_n.vth(v)?;
+    let latch = output * v + inner * (v - vt);
+    let clock_load = d.logic_n.cgg(f.tail_w_um, v / 2.0)? + d.logic_p.cgg(3.0 * f.reset_w_um, v / 2.0)? + d.output_c(clock_n, clock_p, v)?;
+    let clock = clock_load * v;
+    let lag = gate_delay(&d.logic_p, clock_p, clock_load, v)? + 0.5 * g_edge_s;
+    Ok(Flags { charge_c: 2.0 * latch + clock, on_lag_s: lag })
 }
 
 // DRIVER DELAYS
 
-/// Delay through the driver chain from its input to the swp gate's turn-on threshold (gate at
-/// VOUT less |VT| of swp, about half the swing) and to its turn-off threshold, stage by stage.
-pub fn drive_delays(chain: &Chain, d: &super::drive::DriveDevices, swp_gate_c: f64, v: f64) -> Result<(f64, f64)> {
-    let mut on = 0.0;
-    let mut off = 0.0;
+/// Delay through the driver chain from its input to the swp gate's half swing, at turn-on and at
+/// turn-off, stage by stage. Each stage's input ramps, so half the previous edge's 10 to 90 %
+/// time (1.6 times its delay at a constant current) is added; the first stage's input is the
+/// pulse gate's edge, given as in_rise_s and in_fall_s.
+pub fn drive_delays(chain: &Chain, d: &super::drive::DriveDevices, swp_gate_c: f64, v: f64, in_rise_s: f64, in_fall_s: f64) -> Result<(f64, f64)> {
+    let (mut on, mut off) = (0.0, 0.0);
+    let (mut edge_on, mut edge_off) = (in_rise_s, in_fall_s);
     for (k, stage) in chain.stages.iter().enumerate() {
         let load = match chain.stages.get(k + 1) {
             Some(next) => d.nmos.cgg(next.nmos_w_um, v / 2.0)? + d.pmos.cgg(next.pmos_w_um, v / 2.0)?,
@@ -428,16 +504,17 @@ pub fn drive_delays(chain: &Chain, d: &super::drive::DriveDevices, swp_gate_c: f
         let fall = gate_delay(&d.nmos, stage.nmos_w_um, load, v)?;
         let rise = gate_delay(&d.pmos, stage.pmos_w_um, load, v)?;
         // The input rises at turn-on, so the first stage's output falls
-        if k % 2 == 0 {
-            on += fall;
-            off += rise;
-        } else {
-            on += rise;
-            off += fall;
-        }
+        let (this_on, this_off) = if k % 2 == 0 { (fall, rise) } else { (rise, fall) };
+        on += this_on + 0.5 * edge_on;
+        off += this_off + 0.5 * edge_off;
+        edge_on = EDGE_PER_DELAY * this_on;
+        edge_off = EDGE_PER_DELAY * this_off;
     }
     Ok((on, off))
 }
+
+/// A node moved by a constant current crosses 10 to 90 % in 1.6 times the time to its half swing.
+pub const EDGE_PER_DELAY: f64 = 1.6;
 
 // THE CONTROL IN THE BLOCK
 
@@ -448,6 +525,7 @@ pub struct PowerPoint {
     /// The swp gate's capacitance over its swing, and its turn-off edge (10 to 90 %)
     pub swp_gate_c_f: f64,
     pub gate_rise_s: f64,
+    pub gate_fall_s: f64,
 }
 
 /// The control's figures at one corner.
@@ -465,6 +543,9 @@ pub struct ControlCorner {
     pub cmp_delay_s: f64,
     pub cmp_decision_s: f64,
     pub cmp_limit_s: f64,
+    /// The release after the leg falls, and the time it has before the other leg's decision
+    pub cmp_release_s: f64,
+    pub cmp_release_limit_s: f64,
     pub drive_on_s: f64,
     pub drive_off_s: f64,
     /// Where the search will settle each line, before rounding
@@ -472,6 +553,9 @@ pub struct ControlCorner {
     pub pw_code: f64,
     pub vdda_a: f64,
     pub vddd_a: f64,
+    pub flags: Flags,
+    /// Both legs' flags, from VDDA
+    pub flags_a: f64,
 }
 
 impl ControlCorner {
@@ -524,14 +608,24 @@ pub fn evaluate(spec: &Spec, x: &ControlInputs, chain: &Chain, choice: &ControlC
     // The other leg's comparator sees its leg ramp through the trip point until its switch clamps it
     let od_max = -cmp.trip_v + slope * on_late;
     let cmp_delay = cmp.delay_step(d, spec.cmp.overdrive_mv * 1e-3)?;
-    let decision = cmp.delay_ramp(d, slope, od_max)? + cmp.trip_v / slope;
+    let (decision, decision_edge) = cmp.delay_ramp(d, slope, od_max)?;
+    let decision = decision + cmp.trip_v / slope;
     let limit = spec.cmp.window_share * (window - x.power.gate_rise_s);
-    let (drive_on, drive_off) = drive_delays(chain, x.drive, x.power.swp_gate_c_f, v)?;
+    let release = cmp.release_delay(d)?;
+    let release_limit = spec.cmp.release_share * (0.5 / c.fc_hz - window);
+    let [gate_n, gate_p] = spec.dly.gate_w_um;
+    let p_load = d.input_c(chain.stages[0].nmos_w_um, chain.stages[0].pmos_w_um, v)? + d.output_c(2.0 * gate_n, gate_p, v)?;
+    let p_rise = EDGE_PER_DELAY * gate_delay(&d.logic_p, gate_p / 2.0, p_load, v)?;
+    let p_fall = EDGE_PER_DELAY * gate_delay(&d.logic_n, gate_n, p_load, v)?;
+    let (drive_on, drive_off) = drive_delays(chain, x.drive, x.power.swp_gate_c_f, v, p_rise, p_fall)?;
 
     // The other half's NAND rises on its comparator's decision, then the bench's t_d runs
     let [latch_n, latch_p] = spec.dly.latch_w_um;
     let q_load = d.input_c(latch_n, latch_p, v)? + d.input_c(SWITCH_NMOS_W_UM, SWITCH_PMOS_W_UM, v)? + d.output_c(latch_n, 2.0 * latch_p, v)?;
-    let nand_rise = gate_delay(&d.logic_p, latch_p, q_load, v)?;
+    // The other half's NAND rises on the comparator's slow edge, and this half's NAND falls on
+    // that NAND's edge, which the bench's t_d starts from a fast step
+    let nand_own = gate_delay(&d.logic_p, latch_p, q_load, v)?;
+    let nand_rise = nand_own + 0.5 * decision_edge + 0.5 * EDGE_PER_DELAY * nand_own;
     let half = 0.5 / c.fc_hz;
     let td_code = (half + on_late - drive_on - decision - nand_rise - td.delay(0.0)) / td.step();
     let on_time = window + off_late - on_late;
@@ -540,14 +634,16 @@ pub fn evaluate(spec: &Spec, x: &ControlInputs, chain: &Chain, choice: &ControlC
     // Every node of a leg's lines and gates swings once a cycle; the code at mid-range
     let mid = 0.5 * f64::from((1u32 << spec.dly.bits) - 1);
     let [inv_n, inv_p] = spec.dly.inverter_w_um;
-    let [gate_n, gate_p] = spec.dly.gate_w_um;
     let nodes = (td.c0_f + mid * td.c_lsb_f)
         + (pw.c0_f + mid * pw.c_lsb_f)
         + q_load
         + d.input_c(gate_n, gate_p, v)? + d.input_c(SWITCH_NMOS_W_UM, SWITCH_PMOS_W_UM, v)? + d.output_c(inv_n, inv_p, v)?
         + d.input_c(0.5, 1.25, v)? + d.output_c(2.0 * gate_n, gate_p, v)?;
     let vddd = 2.0 * nodes * v * c.fc_hz;
-    let vdda = b.vdda_a() + 2.0 * cmp.vdda_a();
+    let flags = flags(spec, d, v, x.power.gate_fall_s)?;
+    let flags_a = 2.0 * flags.charge_c * c.fc_hz;
+    let vdda = b.vdda_a() + 2.0 * cmp.vdda_a() + flags_a;
+
     Ok(ControlCorner {
         corner: c.name.clone(),
         bias: b,
@@ -559,12 +655,16 @@ pub fn evaluate(spec: &Spec, x: &ControlInputs, chain: &Chain, choice: &ControlC
         cmp_delay_s: cmp_delay,
         cmp_decision_s: decision,
         cmp_limit_s: limit,
+        cmp_release_s: release,
+        cmp_release_limit_s: release_limit,
         drive_on_s: drive_on,
         drive_off_s: drive_off,
         td_code,
         pw_code,
         vdda_a: vdda,
         vddd_a: vddd,
+        flags,
+        flags_a,
     })
 }
 
@@ -625,7 +725,8 @@ pub fn margin(codes: &[f64], bits: u32) -> (f64, usize, bool) {
 }
 
 /// Sizes the control at every corner: the rppd length for the unit current at the typical
-/// corner, the least comparator sink that decides in time everywhere, and each line's always-on
+/// corner, the least comparator sink that decides in time and releases in time everywhere (the
+/// half latch waits for this leg's comparator to release before the other leg can start it), and each line's always-on
 /// capacitor that keeps the settled codes farthest from the ends of the range.
 pub fn size(spec: &Spec, inputs: &[ControlInputs], chain: &Chain) -> Result<ControlSizing> {
     let typical = inputs.iter().find(|x| x.corner.process == "tt").context("the limits file has no tt corner, where the reference is set")?;
@@ -640,7 +741,7 @@ pub fn size(spec: &Spec, inputs: &[ControlInputs], chain: &Chain) -> Result<Cont
         let mut fits = true;
         for x in inputs {
             let e = evaluate(spec, x, chain, &choice)?;
-            fits &= e.cmp_decision_s <= e.cmp_limit_s;
+            fits &= e.cmp_decision_s <= e.cmp_limit_s && e.cmp_release_s <= e.cmp_release_limit_s;
         }
         if fits {
             signal_units = Some(units);
@@ -648,7 +749,11 @@ pub fn size(spec: &Spec, inputs: &[ControlInputs], chain: &Chain) -> Result<Cont
         }
     }
     let Some(signal_units) = signal_units else {
-        bail!("no comparator sink of cmp.signal_units decides within {} of its leg's conduction before the turn-off edge at every corner", spec.cmp.window_share);
+        bail!(
+            "no comparator sink of cmp.signal_units decides within {} of its leg's conduction before the turn-off edge and releases within {} of the time to the other leg's crossing at every corner",
+            spec.cmp.window_share,
+            spec.cmp.release_share
+        );
     };
 
     // Each line apart: the other line's capacitor does not move this one's code

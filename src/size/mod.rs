@@ -43,6 +43,19 @@ pub fn run(spec: &Spec, dirs: &TableDirs) -> Result<(Sizing, Design)> {
     let inputs = control_inputs(&corners, &devices, &control_devices, &sizing)?;
     let corners_now = inputs.iter().map(|x| control::evaluate(spec, x, &sizing.chain, &chosen.choice)).collect::<Result<Vec<_>>>()?;
     let bench = control::bench_figures(spec, &inputs, &chosen.choice, &corners_now)?;
+
+    // The flag cell has no enable, so its cost must stay under the spec's share
+    for (c, e) in corners_now.iter().zip(&sizing.evaluations) {
+        let points = e.settled.share_pct(c.flags_a * e.settled.vout_v);
+        if points > spec.flag.enable_above_pts {
+            bail!(
+                "the flags draw {:.1} uA at {}, {points:.2} points of the input power, above flag.enable_above_pts = {}; they need an enable (FEN)",
+                1e6 * c.flags_a,
+                c.corner,
+                spec.flag.enable_above_pts
+            );
+        }
+    }
     sizing.control = Some(control::ControlSizing { choice: chosen.choice, corners: corners_now, bench });
 
     let predictions = report::predictions(spec, &sizing, &devices)?;
@@ -69,6 +82,7 @@ fn control_inputs<'a>(
                 vout_v: v,
                 swp_gate_c_f: d.switch_p.gate_charge(sizing.sizes.pmos_w_um, v)? / v,
                 gate_rise_s: e.gate_rise_s,
+                gate_fall_s: e.gate_fall_s,
             },
         });
     }

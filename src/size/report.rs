@@ -278,6 +278,8 @@ fn control_text(t: &mut String, spec: &Spec, control: &super::control::ControlSi
     row(t, "cmp delay ps at the overdrive", fig(&|x| 1e12 * x.cmp_delay_s, 0), &format!("{} mV above the trip point", spec.cmp.overdrive_mv));
     row(t, "cmp decision ps after crossing", fig(&|x| 1e12 * x.cmp_decision_s, 0), "the leg's ramp in the block");
     row(t, "cmp limit ps", fig(&|x| 1e12 * x.cmp_limit_s, 0), "");
+    row(t, "cmp release ps / limit ps", fig(&|x| 1e12 * x.cmp_release_s, 0), "after the leg falls");
+    row(t, "", fig(&|x| 1e12 * x.cmp_release_limit_s, 0), "");
     row(t, "leg window ps / slope V/ns", fig(&|x| 1e12 * x.window_s, 0), "");
     row(t, "", fig(&|x| 1e-9 * x.slope_v_s, 2), "");
     row(t, "drv delay on / off ps", fig(&|x| 1e12 * x.drive_on_s, 0), "");
@@ -288,7 +290,9 @@ fn control_text(t: &mut String, spec: &Spec, control: &super::control::ControlSi
     row(t, "", fig(&|x| 1e12 * x.pw.step(), 1), "");
     row(t, "TD settles at", fig(&|x| x.td_code, 1), &format!("{} codes to spare at each end", spec.dly.spare_codes));
     row(t, "PW settles at", fig(&|x| x.pw_code, 1), "");
-    row(t, "VDDA uA (bias, comparators)", fig(&|x| 1e6 * x.vdda_a, 1), &format!("budget {} uA, row <= 100", spec.budget.vdda_ua));
+    row(t, "VDDA uA (bias, cmp, flags)", fig(&|x| 1e6 * x.vdda_a, 1), &format!("budget {} uA, row <= 100", spec.budget.vdda_ua));
+    row(t, "flags uA (both legs)", fig(&|x| 1e6 * x.flags_a, 1), &format!("an enable above {} point of the input", spec.flag.enable_above_pts));
+    row(t, "FON samples after G's fall ps", fig(&|x| 1e12 * x.flags.on_lag_s, 0), "");
     row(t, "VDDD uA (lines, latches, gates)", fig(&|x| 1e6 * x.vddd_a, 1), &format!("budget {} uA", spec.budget.logic_ua));
     t.push('\n');
 }

@@ -148,3 +148,10 @@ impl Mos {
         c.points[c.points.len() - 1].vgs_v
     }
 }
+
+impl Mos {
+    /// |VT| at |VGS|, from the lowest-VDS sweep.
+    pub fn vth(&self, vgs_v: f64) -> Result<f64> {
+        Ok(self.curves[0].1.vth(vgs_v.clamp(0.0, self.vgs_max()))?.abs())
+    }
+}

@@ -52,7 +52,8 @@ reference_units = 1.0
 signal_units = [1.0, 1.5, 2.0, 3.0, 4.0]
 gate_cap_um = 15.0
 overdrive_mv = 100.0
-window_share = 0.5
+window_share = 0.75
+release_share = 0.5
 inverter_nmos_w_um = 1.2
 inverter_pmos_w_um = 0.6
 
@@ -73,3 +74,11 @@ gate_w_um = [0.6, 2.4]
 inverter_w_um = [0.6, 1.2]
 step_max_ns = 0.08
 spare_codes = 2
+
+[flag]
+clock_w_um = [0.3, 2.0]
+tail_w_um = 0.6
+pair_w_um = 0.6
+latch_w_um = [0.3, 0.3]
+reset_w_um = 0.3
+enable_above_pts = 1.0
