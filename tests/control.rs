@@ -252,7 +252,7 @@ fn control_spec_values_out_of_range_fail() {
         ("spare_codes = 2", "spare_codes = 8", "spare_codes"),
         ("bits = 4", "bits = 0", "dly.bits"),
         ("rppd_w_um = 0.5", "rppd_w_um = 0.45", "rppd_w_um"),
-        ("signal_units = [1.0, 1.5, 2.0, 3.0, 4.0]", "signal_units = []", "signal_units"),
+        ("signal_units = [1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0]", "signal_units = []", "signal_units"),
         ("ratio = 4.0", "ratio = 1.0", "bias.ratio"),
         ("td_cap_w_um = 0.3", "td_cap_w_um = 0.25", "td_cap"),
     ] {

@@ -96,6 +96,11 @@ pub const KIT_NAME: &str = "ihp-sg13g2";
 /// device (tests/cases/control/body_effect.sp). The tables hold VSB = 0 only.
 pub const NMOS_HV_BODY_SLOPE: f64 = 0.28;
 
+/// The same for sg13_hv_pmos with its well above its source, between 0 and 0.2 V: 0.43, 0.46
+/// and 0.41 at tt 27, ss 85 and ff -20 degC for an 8 um by 0.6 um device in 16 fingers
+/// (tests/cases/control/pmos_body_effect.sp).
+pub const PMOS_HV_BODY_SLOPE: f64 = 0.43;
+
 /// A PMOS capacitor whose source and drain sit at 0 V below a gate at 0.1 to 0.9 V, its well at
 /// 2 V, holds 0.78 of the tables' cgg at VGS = 0 (0.77 against 0.96 fF/um at L = 0.4 um and 1.03
 /// against 1.35 fF/um at L = 0.6 um, tt 27 degC, ngspice AC at 1 MHz,

@@ -199,7 +199,8 @@ impl Comparator {
             i_ref_a: i_ref,
             i_sig_a: i_sig,
             vsg_ref_v: vsg_ref,
-            trip_v: vsg_trip - vsg_ref,
+            // The signal device's source (the leg) sits below its well (VDDA) at the trip point
+            trip_v: (vsg_trip - vsg_ref) / (1.0 + kit::PMOS_HV_BODY_SLOPE),
             c_out_f: c_out,
             v_switch_v: v_switch,
             vdda_v,
@@ -219,7 +220,8 @@ impl Comparator {
     pub fn net_a(&self, d: &ControlDevices, od_v: f64, v_out: f64) -> Result<f64> {
         let leg = self.vdda_v + self.trip_v + od_v;
         let gate = self.vdda_v - self.vsg_ref_v + self.coupling * (od_v + CONDUCTION_V);
-        let i_signal = d.pair.id(self.signal_w_um, leg - gate, leg - v_out)?;
+        let vsg = leg - gate - kit::PMOS_HV_BODY_SLOPE * (self.vdda_v - leg);
+        let i_signal = d.pair.id(self.signal_w_um, vsg, leg - v_out)?;
         let i_sink = d.bias_n.id(self.sink_w_um, self.vbn_v, v_out)?;
         Ok(i_signal - i_sink)
     }
@@ -736,23 +738,35 @@ pub fn size(spec: &Spec, inputs: &[ControlInputs], chain: &Chain) -> Result<Cont
     let mut candidates = spec.cmp.signal_units.clone();
     candidates.sort_by(f64::total_cmp);
     let mut signal_units = None;
+    let mut misses = Vec::new();
     for units in candidates {
         let choice = ControlChoice { rppd_l_um, signal_units: units, td_fixed_w_um: d.td_fixed_w_um[0], pw_fixed_w_um: d.pw_fixed_w_um[0] };
-        let mut fits = true;
+        let mut miss = None;
         for x in inputs {
             let e = evaluate(spec, x, chain, &choice)?;
-            fits &= e.cmp_decision_s <= e.cmp_limit_s && e.cmp_release_s <= e.cmp_release_limit_s;
+            if e.cmp_decision_s > e.cmp_limit_s {
+                miss = Some(format!("{units} units decide in {:.0} ps at {}, limit {:.0} ps", 1e12 * e.cmp_decision_s, e.corner, 1e12 * e.cmp_limit_s));
+            } else if e.cmp_release_s > e.cmp_release_limit_s {
+                miss = Some(format!("{units} units release in {:.0} ps at {}, limit {:.0} ps", 1e12 * e.cmp_release_s, e.corner, 1e12 * e.cmp_release_limit_s));
+            }
+            if miss.is_some() {
+                break;
+            }
         }
-        if fits {
-            signal_units = Some(units);
-            break;
+        match miss {
+            None => {
+                signal_units = Some(units);
+                break;
+            }
+            Some(m) => misses.push(m),
         }
     }
     let Some(signal_units) = signal_units else {
         bail!(
-            "no comparator sink of cmp.signal_units decides within {} of its leg's conduction before the turn-off edge and releases within {} of the time to the other leg's crossing at every corner",
+            "no comparator sink of cmp.signal_units decides within {} of its leg's conduction before the turn-off edge and releases within {} of the time to the other leg's crossing at every corner: {}",
             spec.cmp.window_share,
-            spec.cmp.release_share
+            spec.cmp.release_share,
+            misses.join("; ")
         );
     };
 

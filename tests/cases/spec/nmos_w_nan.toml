@@ -43,13 +43,13 @@ unit_ua = 4.0
 
 [cmp]
 pair_l_um = 0.6
-finger_w_um = 0.5
-reference_fingers = 2
+finger_w_um = 1.0
+reference_fingers = 1
 # The signal device is eight times the reference, so the trip point lies below VOUT and the
 # comparator decides on the leg's rising edge rather than on the small I*Ron of a conducting switch
 ratio = 8
 reference_units = 1.0
-signal_units = [1.0, 1.5, 2.0, 3.0, 4.0]
+signal_units = [1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0]
 gate_cap_um = 15.0
 overdrive_mv = 100.0
 window_share = 0.75
