@@ -143,6 +143,15 @@ pub fn pick_rppd(spec: &BiasSpec, corner: &Corner, d: &ControlDevices, vdda_v: f
 
 // COMPARATOR
 
+/// The comparator's output node held 19.6 fF around the inverter's threshold against 8.4 fF at
+/// 0.5 V in an ngspice AC run (tests/cases/control/cmp_output.sp), as the inverter's gain
+/// multiplies its gate-drain capacitance there; the inverter's input is counted twice for it.
+pub const MILLER: f64 = 2.0;
+
+/// Where the leg's ramp in the block starts below the trip point: the leg rises from 0 V, and the
+/// signal device carries a current that charges the output from about here on.
+pub const RAMP_START_V: f64 = 0.3;
+
 /// How far below its trip point the signal device's gate capacitance begins to follow the leg.
 pub const CONDUCTION_V: f64 = 0.2;
 
@@ -185,7 +194,7 @@ impl Comparator {
         // sink's drain from its measured capacitance per um (the tables' drains are shared)
         let c_out = 2.0 * d.pair.cjd(signal_w, 1.0)?
             + kit::NMOS_HV_SINK_DRAIN_F_PER_UM * sink_w
-            + d.input_c(c.inverter_nmos_w_um, c.inverter_pmos_w_um, vdda_v)?;
+            + MILLER * d.input_c(c.inverter_nmos_w_um, c.inverter_pmos_w_um, vdda_v)?;
 
         // The output inverter drives one NAND input of the latch
         let load = d.input_c(spec.dly.latch_w_um[0], spec.dly.latch_w_um[1], vdda_v)? + d.output_c(c.inverter_nmos_w_um, c.inverter_pmos_w_um, vdda_v)?;
@@ -239,24 +248,28 @@ impl Comparator {
             }
             t += self.c_out_f * dv / i;
         }
-        Ok(t + self.inverter_delay_s)
+        // The inverter sees the output node's own slope at its threshold
+        let slope = self.net_a(d, od_v, self.v_switch_v)? / self.c_out_f;
+        Ok(t + ramp_gate(self.inverter_gm_s, self.inverter_load_f, self.vdda_v, slope.max(1e3)))
     }
 
-    /// Delay from the leg's crossing of the trip point, the leg rising at slope and held od_max
-    /// above the trip point once it gets there (the switch clamps it), in 1 ps steps, to the
-    /// output's half swing; the output inverter is on the slow ramp of its input. Also gives the
-    /// output's 10 to 90 % edge, which the latch sees.
+    /// Delay from the leg's crossing of the trip point to the output's half swing, the leg rising
+    /// at slope from RAMP_START_V below the trip point (the signal device already conducts there)
+    /// and held od_max above it once it gets there (the switch clamps it), in 1 ps steps; the
+    /// output inverter is on the slow ramp of its input. Also gives the output's 10 to 90 % edge,
+    /// which the latch sees.
     pub fn delay_ramp(&self, d: &ControlDevices, slope_v_s: f64, od_max_v: f64) -> Result<(f64, f64)> {
         let dt = 1e-12;
+        let start = RAMP_START_V / slope_v_s;
         let mut v = 0.0_f64;
         for k in 0..20_000 {
             let t = k as f64 * dt;
-            let od = (slope_v_s * t).min(od_max_v);
+            let od = (slope_v_s * t - RAMP_START_V).min(od_max_v);
             let i = self.net_a(d, od, v.max(0.0))?;
             v = (v + i * dt / self.c_out_f).max(0.0);
             if v >= self.v_switch_v {
                 let inverter = ramp_gate(self.inverter_gm_s, self.inverter_load_f, self.vdda_v, (i / self.c_out_f).max(1e3));
-                return Ok((t + inverter, EDGE_PER_DELAY * inverter));
+                return Ok((t - start + inverter, EDGE_PER_DELAY * inverter));
             }
         }
         bail!("the comparator does not decide within 20 ns of the leg's crossing of its trip point")
@@ -528,6 +541,8 @@ pub struct PowerPoint {
     pub swp_gate_c_f: f64,
     pub gate_rise_s: f64,
     pub gate_fall_s: f64,
+    /// The most that a conducting leg stands above VOUT
+    pub leg_over_vout_v: f64,
 }
 
 /// The control's figures at one corner.
@@ -607,8 +622,9 @@ pub fn evaluate(spec: &Spec, x: &ControlInputs, chain: &Chain, choice: &ControlC
     let on_late = spec.model.turn_on_late_ns * 1e-9;
     let off_late = spec.model.turn_off_late_ns * 1e-9;
 
-    // The other leg's comparator sees its leg ramp through the trip point until its switch clamps it
-    let od_max = -cmp.trip_v + slope * on_late;
+    // The other leg's comparator sees its leg ramp through the trip point up to the drop across
+    // its conducting switch
+    let od_max = -cmp.trip_v + x.power.leg_over_vout_v.max(slope * on_late);
     let cmp_delay = cmp.delay_step(d, spec.cmp.overdrive_mv * 1e-3)?;
     let (decision, decision_edge) = cmp.delay_ramp(d, slope, od_max)?;
     let decision = decision + cmp.trip_v / slope;

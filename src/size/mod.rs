@@ -83,6 +83,7 @@ fn control_inputs<'a>(
                 swp_gate_c_f: d.switch_p.gate_charge(sizing.sizes.pmos_w_um, v)? / v,
                 gate_rise_s: e.gate_rise_s,
                 gate_fall_s: e.gate_fall_s,
+                leg_over_vout_v: e.settled.leg_over_vout_v,
             },
         });
     }

@@ -80,6 +80,8 @@ pub struct HalfCycle {
     pub drive: DriveCharge,
     pub gate_fall_s: f64,
     pub gate_rise_s: f64,
+    /// The most that the conducting leg stands above VOUT (the drop across swp and its off path)
+    pub leg_over_vout_v: f64,
 }
 
 impl Path<'_> {
@@ -154,6 +156,7 @@ impl Path<'_> {
             }
             let i = i_ch + i_off;
             let v_pin = v_oc - i * rs;
+            out.leg_over_vout_v = out.leg_over_vout_v.max(i_ch * r_p);
             v_pin_prev = v_pin;
 
             out.q_net_c += i * dt;
@@ -243,6 +246,7 @@ pub struct Settled {
     pub i_drive_a: f64,
     pub gate_fall_s: f64,
     pub gate_rise_s: f64,
+    pub leg_over_vout_v: f64,
 }
 
 impl Settled {
@@ -275,6 +279,7 @@ impl Settled {
             i_drive_a: h.drive.total() * f2,
             gate_fall_s: h.gate_fall_s,
             gate_rise_s: h.gate_rise_s,
+            leg_over_vout_v: h.leg_over_vout_v,
         }
     }
 

@@ -52,8 +52,8 @@ reference_units = 1.0
 signal_units = [1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0]
 gate_cap_um = 15.0
 overdrive_mv = 100.0
-window_share = 0.75
-release_share = 0.5
+window_share = 1.0
+release_share = 0.65
 inverter_nmos_w_um = 1.2
 inverter_pmos_w_um = 0.6
 
