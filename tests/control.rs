@@ -101,7 +101,7 @@ fn comparator_delay_is_the_integral_of_c_dv_over_i() {
     let v = cmp.v_switch_v;
     let i = |x: f64| cmp.net_a(&d, od, x).unwrap();
     let hand = cmp.c_out_f * v / 6.0 * (1.0 / i(0.0) + 4.0 / i(v / 2.0) + 1.0 / i(v));
-    let model = cmp.delay_step(&d, od).unwrap() - cmp.inverter_delay_s;
+    let model = cmp.charge_time(&d, od).unwrap();
     assert!((model / hand - 1.0).abs() < 0.05, "model {model:e} s, hand {hand:e} s");
 
     // More overdrive decides sooner
@@ -177,12 +177,12 @@ fn range_just_too_short(w: &str, top: bool) {
 
 #[test]
 fn a_range_one_code_too_short_at_the_bottom_fails_size() {
-    range_just_too_short("1.6", false);
+    range_just_too_short("2.0", false);
 }
 
 #[test]
 fn a_range_one_code_too_short_at_the_top_fails_size() {
-    range_just_too_short("0.8", true);
+    range_just_too_short("1.4", true);
 }
 
 #[test]
@@ -246,8 +246,8 @@ fn control_spec_values_out_of_range_fail() {
     let root = Path::new(ROOT);
     let text = std::fs::read_to_string(root.join("specs/rect144.toml")).unwrap();
     for (from, to, says) in [
-        ("window_share = 0.75", "window_share = 0.0", "window_share"),
-        ("release_share = 0.5", "release_share = 1.5", "release_share"),
+        ("window_share = 1.0", "window_share = 0.0", "window_share"),
+        ("release_share = 0.65", "release_share = 1.5", "release_share"),
         ("tail_w_um = 0.6", "tail_w_um = 0.25", "flag.tail"),
         ("spare_codes = 2", "spare_codes = 8", "spare_codes"),
         ("bits = 4", "bits = 0", "dly.bits"),

@@ -235,9 +235,9 @@ impl Comparator {
         Ok(i_signal - i_sink)
     }
 
-    /// Delay from the leg steps to od above the trip point to the output's fall, the output node
-    /// charged from 0 V to the inverter's threshold (C dV / I in 100 slices).
-    pub fn delay_step(&self, d: &ControlDevices, od_v: f64) -> Result<f64> {
+    /// Time for the output node to charge from 0 V to the inverter's threshold with the leg held
+    /// od above the trip point (C dV / I in 100 slices).
+    pub fn charge_time(&self, d: &ControlDevices, od_v: f64) -> Result<f64> {
         let slices = 100;
         let dv = self.v_switch_v / slices as f64;
         let mut t = 0.0;
@@ -248,9 +248,14 @@ impl Comparator {
             }
             t += self.c_out_f * dv / i;
         }
-        // The inverter sees the output node's own slope at its threshold
+        Ok(t)
+    }
+
+    /// Delay from the leg's step to od above the trip point to the output's half swing: the
+    /// output node's charge, then the inverter on that node's slope at its threshold.
+    pub fn delay_step(&self, d: &ControlDevices, od_v: f64) -> Result<f64> {
         let slope = self.net_a(d, od_v, self.v_switch_v)? / self.c_out_f;
-        Ok(t + ramp_gate(self.inverter_gm_s, self.inverter_load_f, self.vdda_v, slope.max(1e3)))
+        Ok(self.charge_time(d, od_v)? + ramp_gate(self.inverter_gm_s, self.inverter_load_f, self.vdda_v, slope.max(1e3)))
     }
 
     /// Delay from the leg's crossing of the trip point to the output's half swing, the leg rising
