@@ -270,3 +270,47 @@ fn a_spec_without_the_control_fails_naming_the_section() {
     let err = format!("{:#}", Spec::parse(cut).unwrap_err());
     assert!(err.contains("dly"), "{err}");
 }
+
+// FLAG CURRENT
+
+/// Charge a cycle into VDDA of one flag cell in ngspice at tt 27 degC and 2 V, G low for a fifth
+/// of the cycle around the leg's peak, against the model of powrix size.
+fn flag_charge_run() -> (f64, f64) {
+    let spec = spec_with(&[]);
+    let (_, design) = run(&spec).unwrap();
+    let mut deck = String::from("charge of one flag cell a cycle\n.lib cornerMOShv.lib mos_tt\n.temp 27\n");
+    deck += &powrix::netlist::subckt(design.cell("flag").unwrap());
+    deck += "xf leg vout g fon foff vdda 0 flag\nvdda vdda 0 2.0\nvout vout 0 2.0\n\
+             bleg leg 0 v = max(0, 2.35*sin(2*pi*144e6*time))\n\
+             vg g 0 pulse(2.0 0 1.04n 100p 100p 1.29n 6.944n)\n\
+             .control\nset num_threads=1\ntran 1p 13.888n 0 5p\nlet q = integ(i(vdda))\n\
+             meas tran q1 find q at=6.944n\nmeas tran q2 find q at=13.888n\nlet qf_fc = (q1 - q2) * 1e15\nprint qf_fc\n.endc\n.end\n";
+    let kit = powrix::kit::Kit::open("ihp-sg13g2").expect("PDK_ROOT must name the kit's install");
+    let log = powrix::spice::run(&kit, &deck, &[]).unwrap().log;
+    let measured = powrix::bench::figure(&log, "qf_fc").unwrap() * 1e-15;
+    let (spec, d) = typical();
+    let model = control::flags(&spec, &d, 2.0, 100e-12).unwrap().charge_c;
+    eprintln!("flag charge: run {:.2} fC, model {:.2} fC, ratio {:.2}", measured * 1e15, model * 1e15, measured / model);
+    (measured, model)
+}
+
+#[test]
+fn flag_charge_run_is_positive_and_within_the_sign_of_the_model() {
+    // A swapped sign or a run that draws nothing fails here
+    let (measured, model) = flag_charge_run();
+    assert!(measured > 0.0 && model > 0.0, "run {measured:e}, model {model:e}");
+}
+
+/// The model charges each latch's falling output and inner node and the clock inverter's output
+/// once a cycle; it leaves out the clock inverter's crowbar current on G's edges and the latches'
+/// own during regeneration, and reads the charge 2.5 times low; listed in doc/misses.md.
+#[cfg(feature = "misses")]
+mod misses {
+    use super::*;
+
+    #[test]
+    fn flag_charge_within_a_third_of_a_run_of_the_cell() {
+        let (measured, model) = flag_charge_run();
+        assert!((0.75..=4.0 / 3.0).contains(&(measured / model)), "run {measured:e}, model {model:e}");
+    }
+}
