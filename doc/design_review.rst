@@ -95,8 +95,9 @@ its rule is written below and its row in ``signoff/pending`` names it.
        codes, and the bench controller searches each leg apart. The pins of rect144 grow to
        TD_A, TD_B, PW_A, PW_B, FON_A, FON_B, FOFF_A and FOFF_B.
      - open: the 8-sample qrev row at tt_27 (row ``rect144:spec:qrev_mc8``) with the per-leg
-       search. Note that the two extra code DACs add about 22 instances to the 111 of the run-cost
-       stand-in, over the ceiling of 120, unless the DACs are made smaller (``doc/runcost.md``).
+       search. Each leg now has its own cmp, dly (its own TD and PW lines, switched capacitors
+       rather than current DACs) and flag cell, and ``powrix size`` counts 135 PSP instances for the
+       block, under the ceiling of 140 (``doc/control.md``).
    * - S2
      - No bench runs the controller from the cold-start state, and reach_pct can compare a stuck
        output with itself. At ss_85 with the tt reset codes, a late turn-on reads as "early" and the

@@ -35,7 +35,7 @@ with "no guard ring", naming the devices left outside (doc/rings.md).
 | ihp-sg13g2 under `$PDK_ROOT` | models, PCells, rule decks |
 | `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, benches and faults |
 | Magic, Netgen, ngspice | called by signoff; ngspice also by `powrix tables` |
-| Python 3 | the tests of the stand-in scripts in `tests/cases/size/` and the plot of `doc/size.md` |
+| Python 3 | the tests of the stand-in scripts in `tests/cases/size/`, the plot of `doc/size.md` and the code search of `tests/cases/control/settle.py` |
 
 `.ci/run` is the CI script. It checks these tools and calls `make test`.
 
@@ -58,14 +58,15 @@ with "no guard ring", naming the devices left outside (doc/rings.md).
 | `build/signoff.out` | what the last `make test` printed from signoff |
 
 The cells drawn so far are `swn` (the cross-coupled NMOS pair) and `swp` (one high-side PMOS
-switch). `drv` (the tapered chain that drives one swp gate) is emitted as a netlist and has no
-layout yet, so signoff holds its schematic. Everything the plan holds that is not built yet is a
-row of `signoff/pending`.
+switch). `drv` (the tapered chain that drives one swp gate) and the control's cells `bias`, `cmp`,
+`dly` and `flag` are emitted as netlists and have no layout yet, so signoff holds their schematics.
+Everything the plan holds that is not built yet is a row of `signoff/pending`.
 
 | note | what it holds |
 |---|---|
 | doc/design_review.rst | the findings of the plan's review with the test or run that covers each |
 | doc/size.md | the model of `powrix size`, its choice of swn, swp and drv, and its comparison with the stand-in |
+| doc/control.md | the control's cells (bias, cmp, dly, flag), what `powrix size` chooses for them, their benches at the CI corners and the codes in a run of the block |
 | doc/runcost.md | the simulation cost of the steady bench on a stand-in of the block, and the finger width |
 | doc/sw.md | the sw bench and its second computations |
 | doc/rings.md | the guard rings, their check and its fault |

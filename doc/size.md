@@ -34,7 +34,7 @@ the three resistances in the loop.
 | off path | with its gate at VOUT, swp conducts from the leg to VOUT once the leg is more than a drop above VOUT (the drain-to-well diode, and the channel, which turns on as the leg becomes its source); the drop is 0.707 V at 27 degC, from a one-device run at 2 mA, and falls by 0.42 mV/K |
 | swp gate charge | the trapezoid of the table's Cgg/W over |VGS| from 0 to VOUT at |VDS| = 50 mV, times W, drawn from VOUT once a cycle as the gate rises |
 | drv charge | each node of the chain charged once a cycle: the next stage's gates (the same integral) and every stage's drain junctions (the table's cjd/W at VGS = 0, integrated over the swept VDS from 0 to VOUT), half at each edge |
-| control | VDDA and the logic current of the budget, drawn from VOUT, as inputs until the control is sized |
+| control | the VDDA and VDDD currents of the sized control, drawn from VOUT; the first search takes the budget's currents, the control is sized at its operating points, and the search runs again with the control's currents (`doc/control.md`) |
 | output | VOUT is the highest voltage at which the net charge of a half cycle meets the load, the control and the drive; the ripple is the largest swing of the charge on `model.decap_pf` over a half cycle, with the drive's charge taken at its edges |
 
 PCE is the load power over the input power at the pins, which is the integral of the pin voltage
@@ -76,8 +76,11 @@ cores (8 CPU-s).
 ## The chosen point
 
 The figures below come from `powrix size rect144` at commit 4b23da8 (819 points, about 1.5 s on 8
-cores). The netlists of the stand-in comparison were emitted at commit 1d6dc2c, whose choice is
-the same.
+cores), with the budget's control currents. The netlists of the stand-in comparison were emitted
+at commit 1d6dc2c, whose choice is the same. Since the control is sized, the second search runs with
+its currents (19.7 to 20.9 uA of VDDA and 29.4 to 33.4 uA of VDDD against the budget's 40 and 30 uA)
+and picks swn of 2 x 360 um, with the same swp and drv, at commit 5d1c524. Its predictions there
+are PCE 71.54 / 70.40 / 72.14 % and VCE 0.8951 / 0.8709 / 0.9140 at tt_27 / ss_85 / ff_m20.
 
 | cell | devices |
 |---|---|

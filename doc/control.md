@@ -1,0 +1,142 @@
+# The control of rect144
+
+Each leg of the rectifier has its own comparator, delay lines and edge flags, and one reference
+biases both legs. The comparator of one leg starts the other leg's turn-on: leg B's comparator
+decides as leg B rises above VOUT, and half a period later leg A rises above VOUT. Leg A's t_d line
+delays the start by its TD code, and its t_pw line sets how long the pulse lasts by its PW code.
+The pulse drives leg A's drv and so its swp gate. The two flags of leg A sample leg A against VOUT
+at the gate's fall and rise, so that a controller can step leg A's codes until the edges sit at the
+crossings. `powrix size` sizes the four cells at the CI corners, and `powrix emit` writes them as
+netlists. None of them is drawn yet, so signoff holds their schematics.
+
+## Cells
+
+| cell | ports | what it holds | PSP instances |
+|---|---|---|---|
+| bias | VBN VBP VDDA VSS | an NMOS pair of width ratio 4 with an rppd in the wide device's source, a 1:1 PMOS mirror and a three-device start-up path; one unit (2 um by 2 um NMOS on VBN, 4 um by 2 um PMOS on VBP) carries about 4 uA | 7 |
+| cmp | LEG OUTN VBN VDDA VSS | a common-gate comparator of LEG against VDDA (strapped to VOUT): a reference PMOS in one finger and a signal PMOS in eight fingers of 1 um by 0.6 um, a dummy finger at each end for a common centroid, an NMOS sink under each, a 15 um cap_cmim holding the common gate to VDDA, and an inverter. OUTN falls while LEG is above the trip point | 8 |
+| dly | OWNN QI Q P TD3..TD0 PW3..PW0 VBN VBP VDDD VSS | half of the SR latch that the two legs' cells form (Q = NAND(OWNN, QI)), the t_d line (a node starved on both edges, with PMOS capacitors of 0.3, 0.6, 1.2 and 2.4 um switched by the TD bits and a fixed one), the inverter after it, the t_pw line (a node starved on its rise with PMOS capacitors of 0.4 to 3.2 um by 0.6 um) and the pulse gate | 27 |
+| flag | LEG VOUT G FON FOFF VDDA VSS | two StrongARM latches of LEG against VOUT: FON clocked by an inverted copy of G (it samples when the switch turns on), FOFF by G itself (when it turns off). Each pin is the latch output that falls when LEG lies below VOUT | 22 |
+
+The block holds one bias, two of each of the other three, and the power path (swn, two swp, two
+drv). `powrix size` counts 135 PSP instances for it, under the ceiling of 140.
+
+In the block the two dly cells are joined by their Q and QI pins: each leg's Q falls when the
+other leg's comparator decides and rises when its own does. A leg's t_d line starts on the fall
+of its Q. The fall of the t_d node, which ends the pulse at the latest, is starved by four units,
+so that the node is back at 0 V before the next start, half a period later. With 1.5 units a run
+of the block (`tests/cases/control/loop.sh`) found the node still charged at the next start, which
+shortened the line by about 0.6 ns at ff_m20.
+
+The FON latch's pin takes no load. An extra 0.05 fF on the pin flips a decision at 10 mV, and
+0.3 fF one at 100 mV, because the two outputs are then no longer balanced. The benches read the
+pins without load. The flags need output buffers before they are drawn, and these would take the
+block past 140 instances (row `powrix:layout:flag`).
+
+## What size chooses
+
+| choice | at commit 5d1c524 | rule |
+|---|---|---|
+| rppd length | 61 um | the unit current of the model nearest to 4 uA at tt_27 |
+| comparator sink | 4 units (16 uA) | the least of 1 to 8 units that decides before its leg's turn-off edge starts and releases within 0.65 of the time from its leg's fall below VOUT to the other leg's rise, at every corner |
+| t_d fixed capacitor | 1.8 um | the width that keeps the settled TD codes of the three corners farthest from the ends of the range |
+| t_pw fixed capacitor | 0 um | the same for PW |
+
+The comparator's sink current flows from the leg while the leg is above the trip point, and not
+from VDDA. Its size is set by the release: when the leg falls, the sink must pull the comparator's
+output down before the other leg's comparator decides, because the latch waits for it. With one
+unit the release took about 2 ns and held the latch up to 1 ns late in a run of the block.
+
+The models behind these choices work from the device tables. The reference solves VGS of the narrow
+device less VGS of the wide one equal to I R, with the wide device's threshold raised by its source
+voltage. The comparator charges its output node from 0 V with the signal device's current less the
+sink's, the signal device's source below its well; the inverter then switches on that slow slope.
+A line's node is charged through its switch first from the starving device's own channel, which
+sits in triode at VDDD while the switch is open, and then by the starving current; the gate after
+the node switches on its slow slope. Where the tables hold no value, the model takes a figure from
+one ngspice run of the device, each named in `src/kit/mod.rs` with its deck in `tests/cases/control/`:
+the threshold shift per volt of source above bulk, the capacitance of a PMOS capacitor whose
+channel is off, the drain capacitance of one-finger devices, and the channel reservoir of the
+starving device.
+
+## Bench figures
+
+The benches ran with `signoff sim signoff/rect144.toml BENCH --corner CORNER` on the views that
+`make emit` writes at commit e43cb11 (the design is the same at 5d1c524). Predicted figures are
+those of `build/rect144/predicted.spice` at that commit.
+
+| figure | tt_27 | ss_85 | ff_m20 |
+|---|---|---|---|
+| cmp trip point, mV (predicted) | -81.5 (-81.3) | -89.7 (-96.2) | -76.6 (-71.8) |
+| cmp delay at 100 mV above the trip point, ps (predicted) | 1045 (831) | 1233 (943) | 889 (719) |
+| cmp delay at 10 / 30 / 300 mV, rising, ps | not decided / 5496 / 281 | not decided / 6356 / 341 | not decided / 4709 / 236 |
+| cmp delay at 100 / 300 mV, falling, ps | 1517 / 1179 | 1569 / 1182 | 1460 / 1149 |
+| cmp quiescent current from VDDA, uA | 4.01 | 4.12 | 4.10 |
+| `delay_ratio` (row cmp_delay, 0.75 to 1.33 at tt_27) | 1.257 | 1.308 | 1.237 |
+| t_d at code 0 / 15, ps | 1758 / 2684 | 1815 / 2693 | 1659 / 2591 |
+| t_d step, least / most, ps | 49.1 / 66.3 | 46.4 / 62.7 | 49.4 / 66.6 |
+| t_pw at code 0 / 15, ps | 759 / 1587 | 894 / 1670 | 664 / 1499 |
+| t_pw step, least / most, ps | 47.2 / 59.8 | 44.1 / 57.2 | 47.6 / 59.7 |
+| t_d and t_pw monotonic | yes | yes | yes |
+| t_pw at the predicted PW code 6, ps (predicted) | 1085 (1176) | 1190 (1266) | 998 (1086) |
+| `tp_ratio` (row dly_tp, 0.75 to 1.33 at tt_27) | 0.923 | 0.940 | 0.919 |
+| bias unit current, uA | 4.007 | 4.125 | 4.087 |
+| bias current from VDDA, uA (predicted) | 8.40 (7.96) | 8.55 (8.56) | 8.66 (7.76) |
+| bias unit at VDDA = 1.3 / 1.6 / 2.3 V, uA | 3.67 / 3.88 / 4.08 | 3.62 / 4.00 / 4.19 | 3.78 / 3.95 / 4.16 |
+| bias unit 100 ns after a ramp of VDDA from 0 V, uA | 4.008 | 4.126 | 4.087 |
+| FON decision edge after the midpoint of G's fall, ps | 91.8 | 113.7 | 76.2 |
+| FOFF decision edge before the midpoint of G's rise, ps | -3.5 | -7.4 | 1.2 |
+| flag cell current from VDDA at 144 MHz, uA | 4.87 | 4.69 | 5.06 |
+| flag kickback into LEG / VOUT a cycle, fC | 2.76 / 2.78 | 2.55 / 2.57 | 2.99 / 3.01 |
+
+Both ratio rows hold at every CI corner. The comparator's model reads its delay at 100 mV 20 to
+25 % short, and the line model its t_pw 8 % long. The flag edge is the delay at which the flag's
+decision changes. FON samples about 0.1 ns after the gate's midpoint, so a search on FON settles
+the turn-on about that much early. Its window of wrong decisions is no wider than that edge.
+
+Two figures of the model are further off, and neither has a row:
+- The flag cell draws 32.5 fC a cycle in an ngspice run of the emitted cell (tt 27 degC, 2 V),
+  against 12.9 fC in the model, which leaves out the crowbar current of the clock inverter on G's
+  edges and of the latches. It stands as a listed miss (`doc/misses.md`).
+- The model puts FON's sampling 225 ps after the gate's midpoint at tt_27 (the clock inverter and
+  half of G's edge), against 92 ps in the bench.
+
+Under mismatch the flags' offset is large: 12 random samples at tt_27 with held inputs gave a spread
+of 46 mV (FON) and 49 mV (FOFF), about 40 ps at the leg's slope near VOUT. These samples ran outside
+signoff with free seeds, so they are an estimate only.
+
+## Codes in the block
+
+`powrix size` predicts where the search will settle each leg's codes, from the comparator's
+decision on the leg's rise, the latch, the t_d line at VOUT and the driver's delay. A second
+simulation of the same path stepped the codes of a run of the block until both edges sat within a
+step of their targets (`python3 tests/cases/control/settle.py CORNER TD PW build/rect144`, with
+the cells of commit e43cb11; both legs at the same codes, controlled by the script, not by flags).
+
+| | tt_27 | ss_85 | ff_m20 |
+|---|---|---|---|
+| TD predicted (settled by the run) | 9 (6) | 4 (1) | 12 (9 to 10) |
+| PW predicted (settled by the run) | 6 (3) | 6 (4) | 6 (3 to 4) |
+| comparator decision after the crossing, ps, predicted (run at tt) | 346 (390) | 358 | 338 |
+| driver delay at turn-on, ps, predicted (run at tt) | 715 (710) | 913 | 576 |
+
+The model reads TD 3 codes high and PW 2 to 3 codes high at every corner. The spread of the
+settled TD codes over the corners is 8.5 codes in the run and 8 in the model. In the run the t_d
+line from the fall of Q to the pulse takes 2184 ps at tt_27 (code 6), about 8 % more than the
+model gives at VOUT, while the model's t_d at the predicted codes agrees with the dly bench at vdd within 3 % (2286 against 2312 ps at tt_27, 1989 against 2050 ps at ss_85, 2396 against 2398 ps at ff_m20). With the TD code
+of ss_85 at 1 in the run, the line keeps one code below it, not the two that size requires. The
+steady bench will show where the flag search settles.
+
+## Current and power
+
+| from | tt_27 | ss_85 | ff_m20 | budget |
+|---|---|---|---|---|
+| VDDA, predicted (bias, comparators' reference branches, flags) | 19.9 uA | 20.9 uA | 19.7 uA | 40 uA |
+| VDDA from the benches (bias, two comparators, two flag cells) | 26.2 uA | 26.2 uA | 27.0 uA | 40 uA |
+| VDDD of the lines, latches and pulse gates, predicted | 31.5 uA | 29.4 uA | 33.4 uA | 30 uA |
+
+The row ibias allows 100 uA. The flags cost about 0.6 of a point of efficiency, under the one
+point above which they would get an enable (FEN), so the cell has none. The lines, latches and
+pulse gates take 1 to 3.4 uA more from VDDD than the budget at tt_27 and ff_m20. The power path
+was searched again with these currents in place of the budget's, which moved swn from 2 x 380 um to
+2 x 360 um.
