@@ -80,6 +80,20 @@ pub fn cmp(spec: &Spec, choice: &ControlChoice) -> Cell {
     cell("cmp", ports, devices, Vec::new(), vec![cap])
 }
 
+/// A line's PMOS capacitors on its node: the always-on one (source and drain at VDDD, left out at
+/// zero width) and one a bit, binary weighted, whose source and drain are the bit.
+fn capacitors(prefix: &str, bit: &str, node: &str, bits: u32, lsb_w_um: f64, l_um: f64, fixed_w_um: f64) -> Vec<Device> {
+    let mut devices = Vec::new();
+    if fixed_w_um > 0.0 {
+        devices.push(mos(&format!("{prefix}F"), P, fixed_w_um, l_um, 1, ["VDDD", node, "VDDD", "VDDD"]));
+    }
+    for k in 0..bits {
+        let b = format!("{bit}{k}");
+        devices.push(mos(&format!("{prefix}{k}"), P, lsb_w_um * f64::from(1u32 << k), l_um, 1, [&b, node, &b, "VDDD"]));
+    }
+    devices
+}
+
 /// One leg's half latch, t_d and t_pw lines and pulse gate. The code ports run MSB first.
 pub fn dly(spec: &Spec, choice: &ControlChoice) -> Cell {
     let d = &spec.dly;
@@ -112,13 +126,7 @@ pub fn dly(spec: &Spec, choice: &ControlChoice) -> Cell {
         mos("MTN", N, SWITCH_NMOS_W_UM, ln, 1, ["X", "Q", "SN1", "VSS"]),
         mos("MTT", N, d.td_fall_units * b.nmos_w_um, b.nmos_l_um, 1, ["SN1", "VBN", "VSS", "VSS"]),
     ];
-    if choice.td_fixed_w_um > 0.0 {
-        devices.push(mos("MCF", P, choice.td_fixed_w_um, d.td_cap_l_um, 1, ["VDDD", "X", "VDDD", "VDDD"]));
-    }
-    for k in 0..bits {
-        let bit = format!("TD{k}");
-        devices.push(mos(&format!("MC{k}"), P, d.td_cap_w_um * f64::from(1u32 << k), d.td_cap_l_um, 1, [&bit, "X", &bit, "VDDD"]));
-    }
+    devices.extend(capacitors("MC", "TD", "X", bits, d.td_cap_w_um, d.td_cap_l_um, choice.td_fixed_w_um));
     devices.push(mos("MXP", P, inv_p, lp, 1, ["XB", "X", "VDDD", "VDDD"]));
     devices.push(mos("MXN", N, inv_n, ln, 1, ["XB", "X", "VSS", "VSS"]));
 
@@ -126,13 +134,7 @@ pub fn dly(spec: &Spec, choice: &ControlChoice) -> Cell {
     devices.push(mos("MWS", P, d.pw_units * b.pmos_w_um, b.pmos_l_um, 1, ["SP2", "VBP", "VDDD", "VDDD"]));
     devices.push(mos("MWP", P, SWITCH_PMOS_W_UM, lp, 1, ["Z", "XB", "SP2", "VDDD"]));
     devices.push(mos("MWN", N, SWITCH_NMOS_W_UM, ln, 1, ["Z", "XB", "VSS", "VSS"]));
-    if choice.pw_fixed_w_um > 0.0 {
-        devices.push(mos("MWF", P, choice.pw_fixed_w_um, d.pw_cap_l_um, 1, ["VDDD", "Z", "VDDD", "VDDD"]));
-    }
-    for k in 0..bits {
-        let bit = format!("PW{k}");
-        devices.push(mos(&format!("MW{k}"), P, d.pw_cap_w_um * f64::from(1u32 << k), d.pw_cap_l_um, 1, [&bit, "Z", &bit, "VDDD"]));
-    }
+    devices.extend(capacitors("MW", "PW", "Z", bits, d.pw_cap_w_um, d.pw_cap_l_um, choice.pw_fixed_w_um));
 
     // PULSE GATE: P is high from XB's fall to Z's rise. Z drives the PMOS at the supply, whose
     // drain stays at VDDD until Z rises, so P's own rise does not kick charge into Z.

@@ -397,6 +397,18 @@ fn cap(mos: &Mos, w_um: f64, vddd: f64, v_th: f64, engaged: bool) -> Result<f64>
     }
 }
 
+/// A line node's capacitance at code 0 and what each LSB adds: the always-on capacitor engaged,
+/// every code capacitor off, the gate the node drives (NMOS and PMOS width) and the switches' drains.
+#[allow(clippy::too_many_arguments)]
+fn node_caps(d: &ControlDevices, caps: &Mos, lsb_w_um: f64, top: f64, fixed_w_um: f64, (gate_n, gate_p): (f64, f64), vddd: f64, v_th: f64) -> Result<(f64, f64)> {
+    let c0 = cap(caps, fixed_w_um, vddd, v_th, true)?
+        + cap(caps, lsb_w_um * top, vddd, v_th, false)?
+        + d.input_c(gate_n, gate_p, vddd)?
+        + d.output_c(SWITCH_NMOS_W_UM, SWITCH_PMOS_W_UM, vddd)?;
+    let c_lsb = cap(caps, lsb_w_um, vddd, v_th, true)? - cap(caps, lsb_w_um, vddd, v_th, false)?;
+    Ok((c0, c_lsb))
+}
+
 /// Sum of both devices' transconductance of a gate input at its threshold, half the supply across them.
 fn gate_gm(d: &ControlDevices, wn_um: f64, wp_um: f64, v_th: f64, v: f64) -> Result<f64> {
     let h = 0.01;
@@ -420,12 +432,7 @@ pub fn td_line(spec: &DlySpec, bias_spec: &crate::spec::BiasSpec, d: &ControlDev
     let [latch_n, latch_p] = spec.latch_w_um;
     let v_th = d.threshold(inv_n, inv_p, vddd)?;
     let top = f64::from((1u32 << spec.bits) - 1);
-    let total_w = spec.td_cap_w_um * top;
-    let c0 = cap(&d.td_cap, fixed_w_um, vddd, v_th, true)?
-        + cap(&d.td_cap, total_w, vddd, v_th, false)?
-        + d.input_c(inv_n, inv_p, vddd)?
-        + d.output_c(SWITCH_NMOS_W_UM, SWITCH_PMOS_W_UM, vddd)?;
-    let c_lsb = cap(&d.td_cap, spec.td_cap_w_um, vddd, v_th, true)? - cap(&d.td_cap, spec.td_cap_w_um, vddd, v_th, false)?;
+    let (c0, c_lsb) = node_caps(d, &d.td_cap, spec.td_cap_w_um, top, fixed_w_um, (inv_n, inv_p), vddd, v_th)?;
 
     // Q falls through the NAND's two NMOS in series, and loads the other NAND and this line's inputs
     let q_load = d.input_c(latch_n, latch_p, vddd)? + d.input_c(SWITCH_NMOS_W_UM, SWITCH_PMOS_W_UM, vddd)? + d.output_c(latch_n, 2.0 * latch_p, vddd)?;
@@ -453,12 +460,7 @@ pub fn pw_line(spec: &DlySpec, bias_spec: &crate::spec::BiasSpec, d: &ControlDev
     // Z drives one NMOS and one PMOS of a two-high stack
     let v_th = d.threshold(gate_n, gate_p / 2.0, vddd)?;
     let top = f64::from((1u32 << spec.bits) - 1);
-    let total_w = spec.pw_cap_w_um * top;
-    let c0 = cap(&d.pw_cap, fixed_w_um, vddd, v_th, true)?
-        + cap(&d.pw_cap, total_w, vddd, v_th, false)?
-        + d.input_c(gate_n, gate_p, vddd)?
-        + d.output_c(SWITCH_NMOS_W_UM, SWITCH_PMOS_W_UM, vddd)?;
-    let c_lsb = cap(&d.pw_cap, spec.pw_cap_w_um, vddd, v_th, true)? - cap(&d.pw_cap, spec.pw_cap_w_um, vddd, v_th, false)?;
+    let (c0, c_lsb) = node_caps(d, &d.pw_cap, spec.pw_cap_w_um, top, fixed_w_um, (gate_n, gate_p), vddd, v_th)?;
     let p_load = d.input_c(0.5, 1.25, vddd)? + d.output_c(2.0 * gate_n, gate_p, vddd)?;
     let rise = gate_delay(&d.logic_p, gate_p / 2.0, p_load, vddd)?;
     let fall = gate_delay(&d.logic_n, gate_n, p_load, vddd)?;
