@@ -1,4 +1,5 @@
 body effect
+* @MOS@ and @T@ take the section of cornerMOShv.lib and the temperature of a corner
 .lib cornerMOShv.lib @MOS@
 .temp @T@
 .param vsb=0
