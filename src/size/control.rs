@@ -733,6 +733,33 @@ pub fn bench_figures(spec: &Spec, inputs: &[ControlInputs], choice: &ControlChoi
     Ok(out)
 }
 
+/// Fails when a line's settled code at some corner keeps fewer than the spare codes from an end
+/// of its range, or when a line steps by more than the limit.
+pub fn check(spec: &Spec, corners: &[ControlCorner]) -> Result<()> {
+    let d = &spec.dly;
+    for (name, code) in [("t_d", (|e: &ControlCorner| e.td_code) as fn(&ControlCorner) -> f64), ("t_pw", |e: &ControlCorner| e.pw_code)] {
+        let codes: Vec<f64> = corners.iter().map(code).collect();
+        let (m, at, high) = margin(&codes, d.bits);
+        if m < f64::from(d.spare_codes) {
+            let top = (1u32 << d.bits) - 1;
+            let (end, settled) = if high { ("top", f64::from(top) - m) } else { ("bottom", m) };
+            bail!(
+                "the {name} line cannot hold the settled code of {} with {} codes to spare: it settles at code {settled}, {m} codes from the {end} of its range (0 to {top})",
+                corners[at].corner,
+                d.spare_codes,
+            );
+        }
+    }
+    for e in corners {
+        for (name, step) in [("t_d", e.td.step()), ("t_pw", e.pw.step())] {
+            if step > d.step_max_ns * 1e-9 {
+                bail!("the {name} line steps by {:.1} ps at {}, above the {} ns the search needs", step * 1e12, e.corner, d.step_max_ns);
+            }
+        }
+    }
+    Ok(())
+}
+
 /// Codes a line keeps from its two ends at every corner: the least of them, and where.
 pub fn margin(codes: &[f64], bits: u32) -> (f64, usize, bool) {
     let top = f64::from((1u32 << bits) - 1);
@@ -813,24 +840,6 @@ pub fn size(spec: &Spec, inputs: &[ControlInputs], chain: &Chain) -> Result<Cont
     let corners = inputs.iter().map(|x| evaluate(spec, x, chain, &choice)).collect::<Result<Vec<_>>>()?;
     let bench = bench_figures(spec, inputs, &choice, &corners)?;
 
-    // The range and the step, checked at every corner
-    for (name, (_, m, at, high)) in [("t_d", td), ("t_pw", pw)] {
-        if m < f64::from(d.spare_codes) {
-            let top = (1u32 << d.bits) - 1;
-            let (end, code) = if high { ("top", f64::from(top) - m) } else { ("bottom", m) };
-            bail!(
-                "the {name} line cannot hold the settled code of {} with {} codes to spare: it settles at code {code}, {m} codes from the {end} of its range (0 to {top})",
-                inputs[at].corner.name,
-                d.spare_codes,
-            );
-        }
-    }
-    for e in &corners {
-        for (name, step) in [("t_d", e.td.step()), ("t_pw", e.pw.step())] {
-            if step > d.step_max_ns * 1e-9 {
-                bail!("the {name} line steps by {:.1} ps at {}, above the {} ns the search needs", step * 1e12, e.corner, d.step_max_ns);
-            }
-        }
-    }
+    check(spec, &corners)?;
     Ok(ControlSizing { choice, corners, bench })
 }

@@ -42,6 +42,7 @@ pub fn run(spec: &Spec, dirs: &TableDirs) -> Result<(Sizing, Design)> {
     let mut sizing = size(spec, &corners, &devices, &currents)?;
     let inputs = control_inputs(&corners, &devices, &control_devices, &sizing)?;
     let corners_now = inputs.iter().map(|x| control::evaluate(spec, x, &sizing.chain, &chosen.choice)).collect::<Result<Vec<_>>>()?;
+    control::check(spec, &corners_now)?;
     let bench = control::bench_figures(spec, &inputs, &chosen.choice, &corners_now)?;
 
     // The flag cell has no enable, so its cost must stay under the spec's share
