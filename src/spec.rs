@@ -81,6 +81,8 @@ pub struct BiasSpec {
     pub rppd_l_um: [f64; 2],
     pub rppd_step_um: f64,
     pub unit_ua: f64,
+    /// The lowest VDDA at which the reference must run: the passive level of a cold start
+    pub passive_v: f64,
 }
 
 /// The common-gate comparator: a reference PMOS (diode) and a signal PMOS `ratio` times wider
@@ -283,6 +285,7 @@ impl Spec {
         range("bias.rppd_l_um", b.rppd_l_um)?;
         positive("bias.rppd_step_um", b.rppd_step_um)?;
         positive("bias.unit_ua", b.unit_ua)?;
+        positive("bias.passive_v", b.passive_v)?;
 
         let c = &self.cmp;
         length("cmp.pair", pmos, c.pair_l_um)?;

@@ -101,6 +101,15 @@ impl Bias {
     }
 }
 
+/// The least VDDA at which both branches of the reference keep their devices in saturation: the
+/// PMOS diode's VSG, the wide NMOS's saturation voltage and the drop across the rppd.
+pub fn bias_headroom(spec: &BiasSpec, d: &ControlDevices, b: &Bias) -> Result<f64> {
+    let vsg = d.bias_p.vgs_at(spec.pmos_w_um, b.unit_a, 1.0)?;
+    let vgs_wide = d.bias_n.vgs_at(spec.ratio * spec.nmos_w_um, b.unit_a, 1.0)?;
+    let vdsat = (vgs_wide - d.bias_n.vth(vgs_wide)?).max(0.1);
+    Ok(vsg + vdsat + b.unit_a * b.rppd_ohm)
+}
+
 /// Solves the reference: VGS of the narrow NMOS less VGS of the wide one equals I R, the wide
 /// one's threshold raised by its source's I R above the bulk. Both branches carry the unit current through the 1:1 mirror.
 pub fn bias(spec: &BiasSpec, corner: &Corner, d: &ControlDevices, rppd_l_um: f64, vdda_v: f64) -> Result<Bias> {
@@ -580,6 +589,8 @@ pub struct ControlCorner {
     pub flags: Flags,
     /// Both legs' flags, from VDDA
     pub flags_a: f64,
+    /// The least VDDA at which the reference runs
+    pub bias_headroom_v: f64,
 }
 
 impl ControlCorner {
@@ -615,6 +626,7 @@ pub fn evaluate(spec: &Spec, x: &ControlInputs, chain: &Chain, choice: &ControlC
     let d = x.devices;
     let v = x.power.vout_v;
     let b = bias(&spec.bias, c, d, choice.rppd_l_um, v)?;
+    let headroom = bias_headroom(&spec.bias, d, &b)?;
     let cmp = Comparator::new(spec, d, &b, choice.signal_units, v)?;
     let td = td_line(&spec.dly, &spec.bias, d, &b, choice.td_fixed_w_um, v)?;
     let pw = pw_line(&spec.dly, &spec.bias, d, &b, choice.pw_fixed_w_um, v)?;
@@ -690,6 +702,7 @@ pub fn evaluate(spec: &Spec, x: &ControlInputs, chain: &Chain, choice: &ControlC
         vddd_a: vddd,
         flags,
         flags_a,
+        bias_headroom_v: headroom,
     })
 }
 

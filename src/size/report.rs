@@ -274,6 +274,12 @@ fn control_text(t: &mut String, spec: &Spec, control: &super::control::ControlSi
         e.iter().map(|x| format!("{:.*}", digits, f(x))).collect()
     };
     row(t, "bias unit uA", fig(&|x| 1e6 * x.bias.unit_a, 2), &format!("spec {} uA", spec.bias.unit_ua));
+    row(
+        t,
+        "bias saturated from VDDA of V",
+        fig(&|x| x.bias_headroom_v, 2),
+        &format!("against the passive level of {} V; below it the unit current falls", spec.bias.passive_v),
+    );
     row(t, "cmp trip mV (below VDDA)", fig(&|x| 1e3 * x.cmp.trip_v, 0), "");
     row(t, "cmp delay ps at the overdrive", fig(&|x| 1e12 * x.cmp_delay_s, 0), &format!("{} mV above the trip point", spec.cmp.overdrive_mv));
     row(t, "cmp decision ps after crossing", fig(&|x| 1e12 * x.cmp_decision_s, 0), "the leg's ramp in the block");

@@ -40,6 +40,8 @@ rppd_w_um = 0.5
 rppd_l_um = [20.0, 200.0]
 rppd_step_um = 1.0
 unit_ua = 4.0
+# The reference runs from the passive level of a cold start
+passive_v = 1.3
 
 [cmp]
 pair_l_um = 0.6

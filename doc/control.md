@@ -89,6 +89,11 @@ those of `build/rect144/predicted.spice` at that commit.
 | flag cell current from VDDA at 144 MHz, uA | 4.87 | 4.69 | 5.06 |
 | flag kickback into LEG / VOUT a cycle, fC | 2.76 / 2.78 | 2.55 / 2.57 | 2.99 / 3.01 |
 
+`powrix size` also prints the least VDDA at which the reference keeps its devices in saturation
+(the PMOS diode's VSG, the wide NMOS's saturation voltage and the drop across the rppd): 1.25, 1.34
+and 1.18 V at tt_27, ss_85 and ff_m20. The bench agrees: at 1.3 V the unit current is 92 % of its
+value at 2 V at tt_27, 88 % at ss_85 and 92 % at ff_m20, and it starts from 0 V at every corner.
+
 Both ratio rows hold at every CI corner. The comparator's model reads its delay at 100 mV 20 to
 25 % short, and the line model its t_pw 8 % long. The flag edge is the delay at which the flag's
 decision changes. FON samples about 0.1 ns after the gate's midpoint, so a search on FON settles
