@@ -199,6 +199,28 @@ fn a_step_above_the_limit_fails_size() {
 // PSP CEILING
 
 #[test]
+fn block_count_through_the_top_equals_the_cells_times_their_copies() {
+    let (_, design) = run(&spec_with(&[])).unwrap();
+    let mut by_cells = 0;
+    for (name, copies) in report::BLOCK_CELLS {
+        by_cells += copies * design.psp_count(name).unwrap() as u32;
+    }
+    assert_eq!(design.psp_count("rect144").unwrap() as u32, by_cells);
+    assert_eq!(report::block_psp_count(&design).unwrap().0, by_cells);
+}
+
+#[test]
+fn decap_holds_the_spec_capacitance_in_units_within_mim_g() {
+    let spec = spec_with(&[]);
+    let decap = powrix::size::cells::decap(&spec).unwrap();
+    let area: f64 = decap.capacitors.iter().map(|c| c.w_um * c.l_um).sum();
+    let pf = area * powrix::kit::CMIM_F_PER_UM2 * 1e12;
+    assert!((pf / spec.model.decap_pf - 1.0).abs() < 0.01, "{pf} pF");
+    assert!(decap.capacitors.iter().all(|c| c.w_um * c.l_um <= powrix::kit::rules::MIM_G.um2), "{:?}", decap.capacitors[0]);
+    assert_eq!(decap.capacitors.len(), 12);
+}
+
+#[test]
 fn psp_ceiling_holds_at_140_and_fails_at_141() {
     let (_, mut design) = run(&spec_with(&[])).unwrap();
     let (count, missing) = report::block_psp_count(&design).unwrap();

@@ -281,7 +281,7 @@ fn size_prints_every_corner_and_term_and_writes_its_files() {
         assert!(text.contains(word), "no {word} in:\n{text}");
     }
     let design = Design::read_json(&dir.path().join("rect144/sized.json")).unwrap();
-    assert_eq!(design.cells.iter().map(|c| c.name.as_str()).collect::<Vec<_>>(), ["swn", "swp", "drv", "bias", "cmp", "dly", "flag"]);
+    assert_eq!(design.cells.iter().map(|c| c.name.as_str()).collect::<Vec<_>>(), ["swn", "swp", "drv", "bias", "cmp", "dly", "flag", "decap", "rect144"]);
     assert_eq!(design.predictions.len(), 3);
     assert!(!design.cell("drv").unwrap().drawn);
     let params = fs::read_to_string(dir.path().join("rect144/predicted.spice")).unwrap();

@@ -1,7 +1,8 @@
 use anyhow::Result;
 
 use super::control::{ControlChoice, LOGIC_NMOS_L_UM, LOGIC_PMOS_L_UM, SWITCH_NMOS_W_UM, SWITCH_PMOS_W_UM};
-use crate::design::{Capacitor, CapacitorNets, Cell, Device, DeviceKind, Direction, MosNets, Port, Resistor, ResistorNets};
+use crate::design::{Capacitor, CapacitorNets, Cell, Device, DeviceKind, Direction, Instance, MosNets, Port, Resistor, ResistorNets};
+use crate::kit;
 use crate::spec::Spec;
 
 const N: DeviceKind = DeviceKind::HvNmos;
@@ -185,7 +186,65 @@ pub fn flag(spec: &Spec) -> Cell {
     cell("flag", ports, devices, Vec::new(), Vec::new())
 }
 
-/// The control cells at a choice.
+/// The output's decoupling: equal cap_cmim units of the largest area that the kit's rule MIM.g
+/// allows, as many as the spec's capacitance needs.
+pub fn decap(spec: &Spec) -> Result<Cell> {
+    let total_f = spec.model.decap_pf * 1e-12;
+    let unit_max_f = kit::CMIM_F_PER_UM2 * kit::rules::MIM_G.um2;
+    let count = (total_f / unit_max_f).ceil().max(1.0) as u32;
+    let side = ((total_f / f64::from(count) / kit::CMIM_F_PER_UM2).sqrt() / kit::rules::GRID_UM).floor() * kit::rules::GRID_UM;
+    let capacitors = (1..=count)
+        .map(|k| Capacitor { name: format!("C{k}"), w_um: side, l_um: side, nets: CapacitorNets { plus: "VCAP".into(), minus: "VSS".into() } })
+        .collect();
+    Ok(cell("decap", vec![port("VCAP", Direction::Inout), port("VSS", Direction::Inout)], Vec::new(), Vec::new(), capacitors))
+}
+
+/// The block: swn, both legs' swp, drv, cmp, dly and flag, the reference and the decap. A leg's
+/// dly takes its own comparator's output and the other leg's Q, so the two halves form the latch.
+pub fn top(spec: &Spec) -> Cell {
+    let bits = spec.dly.bits;
+    let mut ports: Vec<Port> = ["RFP", "RFN"].iter().map(|p| port(p, Direction::Inout)).collect();
+    ports.push(port("VOUT", Direction::Output));
+    for (name, direction) in [("VCAP", Direction::Inout), ("VDDA", Direction::Input), ("VDDD", Direction::Input), ("VSS", Direction::Inout)] {
+        ports.push(port(name, direction));
+    }
+    for bus in ["TD_A", "TD_B", "PW_A", "PW_B"] {
+        for k in (0..bits).rev() {
+            ports.push(port(&format!("{bus}{k}"), Direction::Input));
+        }
+    }
+    for name in ["FON_A", "FON_B", "FOFF_A", "FOFF_B"] {
+        ports.push(port(name, Direction::Output));
+    }
+
+    let x = |name: &str, cell: &str, nets: Vec<String>| Instance { name: name.into(), cell: cell.into(), nets };
+    let nets = |list: &[&str]| list.iter().map(|n| n.to_string()).collect::<Vec<String>>();
+    let mut instances = vec![
+        x("swn", "swn", nets(&["RFP", "RFN", "VSS"])),
+        x("bias", "bias", nets(&["VBN", "VBP", "VDDA", "VSS"])),
+        x("decap", "decap", nets(&["VCAP", "VSS"])),
+    ];
+    for (leg, other, pin) in [("A", "B", "RFP"), ("B", "A", "RFN")] {
+        let (g, p, on, q) = (format!("G{leg}"), format!("P{leg}"), format!("ON{leg}"), format!("Q{leg}"));
+        instances.push(x(&format!("swp{leg}"), "swp", vec![pin.into(), g.clone(), "VOUT".into(), "VSS".into()]));
+        instances.push(x(&format!("drv{leg}"), "drv", vec![p.clone(), g.clone(), "VDDD".into(), "VSS".into()]));
+        instances.push(x(&format!("cmp{leg}"), "cmp", vec![pin.into(), on.clone(), "VBN".into(), "VDDA".into(), "VSS".into()]));
+        let mut dly = vec![on, format!("Q{other}"), q, p];
+        for bus in ["TD", "PW"] {
+            for k in (0..bits).rev() {
+                dly.push(format!("{bus}_{leg}{k}"));
+            }
+        }
+        dly.extend(nets(&["VBN", "VBP", "VDDD", "VSS"]));
+        instances.push(x(&format!("dly{leg}"), "dly", dly));
+        instances.push(x(&format!("flag{leg}"), "flag", vec![pin.into(), "VOUT".into(), g, format!("FON_{leg}"), format!("FOFF_{leg}"), "VDDA".into(), "VSS".into()]));
+    }
+    let mut top = cell(&spec.block, ports, Vec::new(), Vec::new(), Vec::new());
+    top.instances = instances;
+    top
+}
+
+/// The control cells at a choice, then the decap and the block.
 pub fn control_cells(spec: &Spec, choice: &ControlChoice) -> Result<Vec<Cell>> {
-    Ok(vec![bias(spec, choice), cmp(spec, choice), dly(spec, choice), flag(spec)])
+    Ok(vec![bias(spec, choice), cmp(spec, choice), dly(spec, choice), flag(spec), decap(spec)?, top(spec)])
 }

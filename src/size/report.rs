@@ -306,16 +306,18 @@ fn control_text(t: &mut String, spec: &Spec, control: &super::control::ControlSi
 /// The cells of the block and how many of each it holds.
 pub const BLOCK_CELLS: [(&str, u32); 7] = [("swn", 1), ("swp", 2), ("drv", 2), ("bias", 1), ("cmp", 2), ("dly", 2), ("flag", 2)];
 
-/// The PSP instances that simulating the whole block creates (a multi-finger device is one),
-/// and the planned cells that the design does not hold yet.
+/// The PSP instances that simulating the whole block creates (a multi-finger device is one):
+/// through the top cell once the design holds it, else from the planned cells that it holds,
+/// with the names of those it does not hold yet.
 pub fn block_psp_count(design: &Design) -> Result<(u32, Vec<&'static str>)> {
+    let missing: Vec<&'static str> = BLOCK_CELLS.iter().map(|(name, _)| *name).filter(|name| design.cells.iter().all(|c| c.name != *name)).collect();
+    if design.cells.iter().any(|c| c.name == design.block) {
+        return Ok((design.psp_count(&design.block)? as u32, missing));
+    }
     let mut count = 0;
-    let mut missing = Vec::new();
     for (name, copies) in BLOCK_CELLS {
-        if design.cells.iter().any(|c| c.name == name) {
+        if !missing.contains(&name) {
             count += copies * design.psp_count(name)? as u32;
-        } else {
-            missing.push(name);
         }
     }
     Ok((count, missing))

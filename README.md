@@ -58,8 +58,10 @@ with "no guard ring", naming the devices left outside (doc/rings.md).
 | `build/signoff.out` | what the last `make test` printed from signoff |
 
 The cells drawn so far are `swn` (the cross-coupled NMOS pair) and `swp` (one high-side PMOS
-switch). `drv` (the tapered chain that drives one swp gate) and the control's cells `bias`, `cmp`,
-`dly` and `flag` are emitted as netlists and have no layout yet, so signoff holds their schematics.
+switch). `drv` (the tapered chain that drives one swp gate), the control's cells `bias`, `cmp`,
+`dly` and `flag`, the `decap` (twelve cap_cmim units, 100 pF) and the top cell `rect144`, which
+instantiates them all, are emitted as netlists and have no layout yet, so signoff holds their
+schematics.
 Everything the plan holds that is not built yet is a row of `signoff/pending`.
 
 | note | what it holds |
