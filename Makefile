@@ -52,6 +52,7 @@ extracted: emit
 unit: size-tables
 	cargo test --release --locked -j $(JOBS)
 	python3 tests/cases/size/test_harness.py
+	python3 tests/cases/benches/test_benches.py
 
 # The cases of doc/misses.md: printed, never gating
 misses: size-tables

@@ -1,0 +1,72 @@
+* COMPARATOR
+* OUTN is low while LEG is above VDDA + cmp_trip_mv. The decision reaches OUTN through one of four
+* delay lines, picked by the overdrive of LEG (10, 30, 100 or 300 mV), so that one run of cmp.sp
+* sees a different delay at each overdrive. While every delay is shorter than the window plus the
+* 1 ns of settling, all lines hold the same level whenever the pick changes.
+.subckt cmp LEG OUTN VBN VDDA VSS
+Bside side VSS v = v(VDDA,VSS) * 0.5 * (1 - tanh((v(LEG,VSS) - v(VDDA,VSS) - cmp_trip_mv*1m) / 1m))
+T10 side VSS late10 VSS z0=1k td={cmp_delay_od10_ps*1p}
+R10 late10 VSS 1k
+T30 side VSS late30 VSS z0=1k td={cmp_delay_od30_ps*1p}
+R30 late30 VSS 1k
+T100 side VSS late100 VSS z0=1k td={cmp_delay_od100_ps*1p}
+R100 late100 VSS 1k
+T300 side VSS late300 VSS z0=1k td={cmp_delay_od300_ps*1p}
+R300 late300 VSS 1k
+Bout OUTN VSS v = abs(v(LEG,VSS) - v(VDDA,VSS) - cmp_trip_mv*1m) < 20m ? v(late10,VSS)
++ : abs(v(LEG,VSS) - v(VDDA,VSS) - cmp_trip_mv*1m) < 60m ? v(late30,VSS)
++ : abs(v(LEG,VSS) - v(VDDA,VSS) - cmp_trip_mv*1m) < 200m ? v(late100,VSS) : v(late300,VSS)
+Bq VDDA VSS i = cmp_iq_ua*1u
+.ends cmp
+
+* DELAY LINES
+* P rises dly_td<TD>_ps after QI and falls dly_tp<PW>_ps later, both taken from tables over the
+* codes. A ramp of 1 V per t_d on a 1 F node marks the time since QI rose.
+.subckt dly OWNN QI Q P TD3 TD2 TD1 TD0 PW3 PW2 PW1 PW0 VBN VBP VDDD VSS
+Btd_code td_code VSS v = 8*(v(TD3,VSS) > 1) + 4*(v(TD2,VSS) > 1) + 2*(v(TD1,VSS) > 1) + (v(TD0,VSS) > 1)
+Bpw_code pw_code VSS v = 8*(v(PW3,VSS) > 1) + 4*(v(PW2,VSS) > 1) + 2*(v(PW1,VSS) > 1) + (v(PW0,VSS) > 1)
+Btd td VSS v = pwl(v(td_code,VSS), 0,{dly_td0_ps}, 1,{dly_td1_ps}, 2,{dly_td2_ps}, 3,{dly_td3_ps},
++ 4,{dly_td4_ps}, 5,{dly_td5_ps}, 6,{dly_td6_ps}, 7,{dly_td7_ps}, 8,{dly_td8_ps}, 9,{dly_td9_ps},
++ 10,{dly_td10_ps}, 11,{dly_td11_ps}, 12,{dly_td12_ps}, 13,{dly_td13_ps}, 14,{dly_td14_ps}, 15,{dly_td15_ps})
+Btp tp VSS v = pwl(v(pw_code,VSS), 0,{dly_tp0_ps}, 1,{dly_tp1_ps}, 2,{dly_tp2_ps}, 3,{dly_tp3_ps},
++ 4,{dly_tp4_ps}, 5,{dly_tp5_ps}, 6,{dly_tp6_ps}, 7,{dly_tp7_ps}, 8,{dly_tp8_ps}, 9,{dly_tp9_ps},
++ 10,{dly_tp10_ps}, 11,{dly_tp11_ps}, 12,{dly_tp12_ps}, 13,{dly_tp13_ps}, 14,{dly_tp14_ps}, 15,{dly_tp15_ps})
+Bq Q VSS v = v(VDDD,VSS) * 0.5 * (1 - tanh((v(QI,VSS) - v(VDDD,VSS)/2) / 1m))
+Bramp VSS ramp i = 0.5 * (1 + tanh((v(QI,VSS) - v(VDDD,VSS)/2) / 1m)) / (v(td,VSS)*1p)
+Cramp ramp VSS 1
+Rramp ramp VSS 1e15
+Bp P VSS v = v(VDDD,VSS) * 0.25 * (1 + tanh((v(ramp,VSS) - 1) / 0.5m))
++ * (1 + tanh((1 + v(tp,VSS)/v(td,VSS) - v(ramp,VSS)) / 0.5m))
+.ends dly
+
+* DRIVER
+.subckt drv IN G VDDD VSS
+Bg G VSS v = v(IN,VSS)
+.ends drv
+
+* BIAS
+* A load on each bias line is all that cmp.sp and dly.sp need. bias.sp runs the cell of bias_mos.spice.
+.subckt bias VBN VBP VDDA VSS
+Rbn VBN VSS 100k
+Rbp VBP VDDA 100k
+.ends bias
+
+* FLAGS
+* Each flag samples LEG - VOUT, less its offset, at the midpoint of its edge of G (FON at the fall,
+* FOFF at the rise) and goes low when the sample is negative, until G turns back.
+.subckt flag LEG VOUT G FON FOFF VDDA VSS
+.model hold_switch sw vt=0 vh=0 ron=1 roff=1e12
+Bdiff_on diff_on VSS v = v(LEG,VSS) - v(VOUT,VSS) - flag_on_offset_mv*1m
+Bdiff_off diff_off VSS v = v(LEG,VSS) - v(VOUT,VSS) - flag_off_offset_mv*1m
+Bctrl_on ctrl_on VSS v = v(G,VSS) - v(VDDA,VSS)/2
+Bctrl_off ctrl_off VSS v = v(VDDA,VSS)/2 - v(G,VSS)
+Son diff_on hold_on ctrl_on VSS hold_switch
+Soff diff_off hold_off ctrl_off VSS hold_switch
+Chold_on hold_on VSS 10f
+Chold_off hold_off VSS 10f
+Bfon FON VSS v = (v(G,VSS) < v(VDDA,VSS)/2 && v(hold_on,VSS) < 0) ? 0 : v(VDDA,VSS)
+Bfoff FOFF VSS v = (v(G,VSS) > v(VDDA,VSS)/2 && v(hold_off,VSS) < 0) ? 0 : v(VDDA,VSS)
+Bq VDDA VSS i = flag_iq_ua*1u
+Cleg LEG G {flag_leg_ff*1f}
+Cvout VOUT G {flag_vout_ff*1f}
+.ends flag
