@@ -13,7 +13,7 @@ netlists. None of them is drawn yet, so signoff holds their schematics.
 
 | cell | ports | what it holds | PSP instances |
 |---|---|---|---|
-| bias | VBN VBP VDDA VSS | an NMOS pair of width ratio 4 with an rppd in the wide device's source, a 1:1 PMOS mirror and a three-device start-up path; one unit (2 um by 2 um NMOS on VBN, 4 um by 2 um PMOS on VBP) carries about 4 uA | 7 |
+| bias | VBN VBP VDDA VSS | an NMOS pair of width ratio 4 with an rppd in the wide device's source, a 1:1 PMOS mirror and a three-device start-up path. One unit (2 um by 2 um NMOS on VBN, 4 um by 2 um PMOS on VBP) carries about 4 uA | 7 |
 | cmp | LEG OUTN VBN VDDA VSS | a common-gate comparator of LEG against VDDA (strapped to VOUT): a reference PMOS in one finger and a signal PMOS in eight fingers of 1 um by 0.6 um, a dummy finger at each end for a common centroid, an NMOS sink under each, a 15 um cap_cmim holding the common gate to VDDA, and an inverter. OUTN falls while LEG is above the trip point | 8 |
 | dly | OWNN QI Q P TD3..TD0 PW3..PW0 VBN VBP VDDD VSS | half of the SR latch that the two legs' cells form (Q = NAND(OWNN, QI)), the t_d line (a node starved on both edges, with PMOS capacitors of 0.3, 0.6, 1.2 and 2.4 um switched by the TD bits and a fixed one), the inverter after it, the t_pw line (a node starved on its rise with PMOS capacitors of 0.4 to 3.2 um by 0.6 um) and the pulse gate | 27 |
 | flag | LEG VOUT G FON FOFF VDDA VSS | two StrongARM latches of LEG against VOUT: FON clocked by an inverted copy of G (it samples when the switch turns on), FOFF by G itself (when it turns off). Each pin is the latch output that falls when LEG lies below VOUT | 22 |
@@ -50,9 +50,9 @@ unit the release took about 2 ns and held the latch up to 1 ns late in a run of 
 The models behind these choices work from the device tables. The reference solves VGS of the narrow
 device less VGS of the wide one equal to I R, with the wide device's threshold raised by its source
 voltage. The comparator charges its output node from 0 V with the signal device's current less the
-sink's, the signal device's source below its well; the inverter then switches on that slow slope.
+sink's, with the signal device's source below its well. The inverter then switches on that slow slope.
 A line's node is charged through its switch first from the starving device's own channel, which
-sits in triode at VDDD while the switch is open, and then by the starving current; the gate after
+sits in triode at VDDD while the switch is open, and then by the starving current. The gate after
 the node switches on its slow slope. Where the tables hold no value, the model takes a figure from
 one ngspice run of the device, each named in `src/kit/mod.rs` with its deck in `tests/cases/control/`:
 the threshold shift per volt of source above bulk, the capacitance of a PMOS capacitor whose
@@ -116,7 +116,7 @@ signoff with free seeds, so they are an estimate only.
 decision on the leg's rise, the latch, the t_d line at VOUT and the driver's delay. A second
 simulation of the same path stepped the codes of a run of the block until both edges sat within a
 step of their targets (`python3 tests/cases/control/settle.py CORNER TD PW build/rect144`, with
-the cells of commit e43cb11; both legs at the same codes, controlled by the script, not by flags).
+the cells of commit e43cb11. Both legs run at the same codes, which the script sets, not the flags).
 
 | | tt_27 | ss_85 | ff_m20 |
 |---|---|---|---|
