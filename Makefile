@@ -20,8 +20,11 @@ tool:
 size: size-tables
 	$(POWRIX) size $(BLOCK) --out $(BUILD)
 
+# The cells' views, and the steady bench's controller with the reset codes that size predicts at tt
 emit: size
 	$(POWRIX) emit $(BLOCK) --spice --gds --lef $(BUILD)/
+	iverilog $$(cat $(BUILD)/$(BLOCK)/steady_ctrl.args) -o $(BUILD)/$(BLOCK)/steady_ctrl.tmp benches/steady_ctrl.v
+	mv $(BUILD)/$(BLOCK)/steady_ctrl.tmp $(BUILD)/$(BLOCK)/steady_ctrl
 
 # The tables that powrix size reads beside the committed ones: ss at 85 degC and ff at -20 degC in
 # 1 um fingers (temp_85, temp_m20), and tt at 27 degC, ss at 85 degC and ff at -20 degC in the

@@ -663,9 +663,13 @@ pub fn evaluate(spec: &Spec, x: &ControlInputs, chain: &Chain, choice: &ControlC
     // that NAND's edge, which the bench's t_d starts from a fast step
     let nand_own = gate_delay(&d.logic_p, latch_p, q_load, v)?;
     let nand_rise = nand_own + 0.5 * decision_edge + 0.5 * EDGE_PER_DELAY * nand_own;
+    // The search holds the turn-on where FON stops reading early, and FON samples on_lag after
+    // the gate's fall, so the switch turns on that much before the spec's target
+    let flags = flags(spec, d, v, x.power.gate_fall_s)?;
+    let on_target = on_late - flags.on_lag_s;
     let half = 0.5 / c.fc_hz;
-    let td_code = (half + on_late - drive_on - decision - nand_rise - td.delay(0.0)) / td.step();
-    let on_time = window + off_late - on_late;
+    let td_code = (half + on_target - drive_on - decision - nand_rise - td.delay(0.0)) / td.step();
+    let on_time = window + off_late - on_target;
     let pw_code = (on_time - (drive_off - drive_on) - pw.delay(0.0)) / pw.step();
 
     // Every node of a leg's lines and gates swings once a cycle; the code at mid-range
@@ -677,7 +681,6 @@ pub fn evaluate(spec: &Spec, x: &ControlInputs, chain: &Chain, choice: &ControlC
         + d.input_c(gate_n, gate_p, v)? + d.input_c(SWITCH_NMOS_W_UM, SWITCH_PMOS_W_UM, v)? + d.output_c(inv_n, inv_p, v)?
         + d.input_c(0.5, 1.25, v)? + d.output_c(2.0 * gate_n, gate_p, v)?;
     let vddd = 2.0 * nodes * v * c.fc_hz;
-    let flags = flags(spec, d, v, x.power.gate_fall_s)?;
     let flags_a = 2.0 * flags.charge_c * c.fc_hz;
     let vdda = b.vdda_a() + 2.0 * cmp.vdda_a() + flags_a;
 

@@ -1,0 +1,149 @@
+steady: rect144 at its operating point, each leg's codes searched from its own flags, then PCE, VCE, qrev, ripple and currents
+
+* SOURCE AND LOAD
+* A floating differential source with half the series resistance in each leg; the pins' currents
+* pass through 0 V sources so that the input power is taken at the block.
+vsrc sp sn sin(0 {vamp} {fc})
+rsp sp rp {rsrc/2}
+rsn sn rn {rsrc/2}
+rgnd sn 0 1G
+vinp rp rfp 0
+vinn rn rfn 0
+rload out 0 {rload}
+
+* STRAPS
+* VOUT, VCAP, VDDA and VDDD meet at out through 0 V sources, so that each current is measured apart.
+vmout vout out 0
+vscap out vcap 0
+vsa out vdda 0
+vsd out vddd 0
+
+xdut rfp rfn vout vcap vdda vddd 0
++ td_a3 td_a2 td_a1 td_a0 td_b3 td_b2 td_b1 td_b0 pw_a3 pw_a2 pw_a1 pw_a0 pw_b3 pw_b2 pw_b1 pw_b0
++ fon_a fon_b foff_a foff_b rect144
+
+* CONTROLLER
+* The search runs in Verilog (benches/steady_ctrl.v, compiled by make emit into build/rect144 with
+* the reset codes that powrix size predicts at tt): it reads the four flags and nothing else, and
+* drives the sixteen code bits. A flag counts as low below
+* vdd/4, because the latch output that stays high dips to about half the supply while it resolves.
+aflags [fon_a foff_a fon_b foff_b] [d_fon_a d_foff_a d_fon_b d_foff_b] flag_in
+.model flag_in adc_bridge(in_low={vdd/4} in_high={vdd/4})
+actrl [d_fon_a d_foff_a d_fon_b d_foff_b]
++ [d_td_a3 d_td_a2 d_td_a1 d_td_a0 d_pw_a3 d_pw_a2 d_pw_a1 d_pw_a0
++ d_td_b3 d_td_b2 d_td_b1 d_td_b0 d_pw_b3 d_pw_b2 d_pw_b1 d_pw_b0 d_settled] search
+.model search d_cosim simulation="ivlng" sim_args=["$ROOT/build/rect144/steady_ctrl"]
+acodes [d_td_a3 d_td_a2 d_td_a1 d_td_a0 d_pw_a3 d_pw_a2 d_pw_a1 d_pw_a0
++ d_td_b3 d_td_b2 d_td_b1 d_td_b0 d_pw_b3 d_pw_b2 d_pw_b1 d_pw_b0 d_settled]
++ [td_a3 td_a2 td_a1 td_a0 pw_a3 pw_a2 pw_a1 pw_a0 td_b3 td_b2 td_b1 td_b0 pw_b3 pw_b2 pw_b1 pw_b0 settled] code_out
+.model code_out dac_bridge(out_low=0 out_high={vdd})
+rsettled settled 0 1meg
+
+* The output starts where powrix size puts it at this corner
+.ic v(out)={pred_vout_v} v(vcap)={pred_vout_v}
+
+* WINDOWS in whole carrier periods: the search, the settling and the measured periods
+.param search_periods=30 settle_periods=10 measured_periods=30 max_step=50p
+.csparam t_search={search_periods/fc}
+.csparam t_start={(search_periods + settle_periods)/fc}
+.csparam t_stop={(search_periods + settle_periods + measured_periods)/fc}
+.csparam measured={measured_periods}
+.csparam max_step={max_step}
+.csparam f_carrier={fc}
+.csparam r_load={rload}
+.csparam supply={vdd}
+
+* PREDICTIONS of powrix size at this corner
+.csparam pred_pce={pred_pce_pct}
+.csparam pred_vce={pred_vce}
+.csparam pred_ripple={pred_ripple_mv}
+.csparam pred_ibias={pred_ibias_ua}
+.csparam pred_td_code={pred_td_code}
+.csparam pred_pw_code={pred_pw_code}
+
+.control
+set num_threads=1
+save v(rfp) v(rfn) v(out) v(settled) i(vinp) i(vinn) i(vmout) i(vsa) i(vsd)
++ v(td_a3) v(td_a2) v(td_a1) v(td_a0) v(pw_a3) v(pw_a2) v(pw_a1) v(pw_a0)
++ v(td_b3) v(td_b2) v(td_b1) v(td_b0) v(pw_b3) v(pw_b2) v(pw_b1) v(pw_b0)
++ @n.xdut.xswpa.xmp.nsg13_hv_pmos[ids] @n.xdut.xswpb.xmp.nsg13_hv_pmos[ids]
+tran $&max_step $&t_stop 0 $&max_step
+
+* CODES at the end of the search, and whether it settled
+let half = supply / 2
+let last = length(v(out)) - 1
+let td_a = (v(td_a3)[last] gt half)*8 + (v(td_a2)[last] gt half)*4 + (v(td_a1)[last] gt half)*2 + (v(td_a0)[last] gt half)
+let pw_a = (v(pw_a3)[last] gt half)*8 + (v(pw_a2)[last] gt half)*4 + (v(pw_a1)[last] gt half)*2 + (v(pw_a0)[last] gt half)
+let td_b = (v(td_b3)[last] gt half)*8 + (v(td_b2)[last] gt half)*4 + (v(td_b1)[last] gt half)*2 + (v(td_b0)[last] gt half)
+let pw_b = (v(pw_b3)[last] gt half)*8 + (v(pw_b2)[last] gt half)*4 + (v(pw_b1)[last] gt half)*2 + (v(pw_b0)[last] gt half)
+let search_settled = v(settled)[last] gt half
+let pred_td = pred_td_code
+let pred_pw = pred_pw_code
+print td_a pw_a td_b pw_b pred_td pred_pw search_settled
+
+* POWER AND OUTPUT over the measured periods
+let pin = v(rfp)*i(vinp) + v(rfn)*i(vinn)
+let pload = v(out)*v(out)/r_load
+let vdiff = v(rfp) - v(rfn)
+meas tran pin_avg avg pin from=$&t_start to=$&t_stop > /dev/null
+meas tran pload_avg avg pload from=$&t_start to=$&t_stop > /dev/null
+meas tran vout_v avg v(out) from=$&t_start to=$&t_stop > /dev/null
+meas tran vout_max max v(out) from=$&t_start to=$&t_stop > /dev/null
+meas tran vout_min min v(out) from=$&t_start to=$&t_stop > /dev/null
+meas tran vin_peak max vdiff from=$&t_start to=$&t_stop > /dev/null
+meas tran ia_avg avg i(vsa) from=$&t_start to=$&t_stop > /dev/null
+meas tran id_avg avg i(vsd) from=$&t_start to=$&t_stop > /dev/null
+
+* REVERSE CHARGE from the switches' channel currents. PSP gives ids as a magnitude, so each leg's
+* current takes the sign of its leg less VOUT; forward charge flows while a leg is above VOUT,
+* reverse charge while both legs are below it. The net charge at the VOUT pin is printed beside it.
+let ich = (2*(v(rfp) gt v(out)) - 1)*@n.xdut.xswpa.xmp.nsg13_hv_pmos[ids] + (2*(v(rfn) gt v(out)) - 1)*@n.xdut.xswpb.xmp.nsg13_hv_pmos[ids]
+let fwd = (v(rfp) gt v(out)) or (v(rfn) gt v(out))
+let rev = 1 - fwd
+let qfch = integ(ich*fwd)
+let qrch = integ(ich*rev)
+let qfpin = integ(i(vmout)*fwd)
+let qrpin = integ(i(vmout)*rev)
+meas tran qf1 find qfch at=$&t_start > /dev/null
+meas tran qf2 find qfch at=$&t_stop > /dev/null
+meas tran qr1 find qrch at=$&t_start > /dev/null
+meas tran qr2 find qrch at=$&t_stop > /dev/null
+meas tran qfp1 find qfpin at=$&t_start > /dev/null
+meas tran qfp2 find qfpin at=$&t_stop > /dev/null
+meas tran qrp1 find qrpin at=$&t_start > /dev/null
+meas tran qrp2 find qrpin at=$&t_stop > /dev/null
+let q_forward = qf2 - qf1
+let q_reverse = qr1 - qr2
+let q_load = vout_v/r_load/f_carrier*measured
+
+* FIGURES
+* A search that did not settle, or switches that did not conduct (forward channel charge under half
+* of what the load draws), print figures that fail their rows.
+let pce_pct = 100*pload_avg/pin_avg
+let vce = vout_v/vin_peak
+let ripple_mv = 1000*(vout_max - vout_min)
+let qrev_pct = 100*q_reverse/q_forward
+let qrev_pin_pct = 100*(qrp1 - qrp2)/(qfp2 - qfp1)
+let ibias_ua = 1e6*ia_avg
+let iddd_ua = 1e6*id_avg
+if q_forward lt q_load/2
+  echo "steady: the switches carried $&q_forward C forward against $&q_load C that the load drew"
+  let qrev_pct = 100
+end
+if search_settled lt 1
+  echo "steady: the search did not settle within its periods"
+  let pce_pct = 0
+  let vce = 0
+  let qrev_pct = 100
+  let ripple_mv = 1000
+  let ibias_ua = 1000
+end
+let pce_ratio = pce_pct/pred_pce
+let vce_ratio = vce/pred_vce
+let ripple_ratio = ripple_mv/pred_ripple
+let ibias_ratio = ibias_ua/pred_ibias
+print pce_pct vce qrev_pct qrev_pin_pct ripple_mv ibias_ua iddd_ua vout_v
+print pce_ratio vce_ratio ripple_ratio ibias_ratio
+.endc
+
+.end

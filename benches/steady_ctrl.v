@@ -1,0 +1,127 @@
+// Searches each leg's turn-on and turn-off codes from that leg's flags, for a bounded count of periods.
+`timescale 1ps/1ps
+module steady_ctrl(fon_a, foff_a, fon_b, foff_b, td_a, pw_a, td_b, pw_b, settled);
+  input fon_a, foff_a, fon_b, foff_b;
+  output [3:0] td_a, pw_a, td_b, pw_b;
+  output reg settled = 0;
+
+  parameter PERIOD = 6944;      // ps, one carrier period
+  parameter CYCLES = 30;        // periods of search
+  parameter CADENCE = 3;        // periods between decisions
+  parameter WINDOW = 3;         // last decisions in which each code must stay within one step
+  parameter FIRST_STEP = 4;     // codes, halved at each turn of the search
+  parameter TD_RESET = 8;
+  parameter PW_RESET = 6;
+
+  localparam DECISIONS = CYCLES / CADENCE;
+
+  // The turn-off is searched as the end code, TD + PW, so that a step of TD leaves it in place
+  integer td [0:1];
+  integer stop [0:1];
+  integer td_step [0:1];
+  integer stop_step [0:1];
+  integer td_way [0:1];
+  integer stop_way [0:1];
+  integer td_lo [0:1];
+  integer td_hi [0:1];
+  integer stop_lo [0:1];
+  integer stop_hi [0:1];
+  reg clipped [0:1];
+  reg early [0:1];
+  reg late [0:1];
+  reg clk = 0;
+  integer count = 0;
+  integer decisions = 0;
+  integer leg;
+
+  assign td_a = td[0];
+  assign pw_a = stop[0] - td[0];
+  assign td_b = td[1];
+  assign pw_b = stop[1] - td[1];
+
+  initial begin
+    for (leg = 0; leg < 2; leg = leg + 1) begin
+      td[leg] = TD_RESET;
+      stop[leg] = TD_RESET + PW_RESET;
+      td_step[leg] = FIRST_STEP;
+      stop_step[leg] = FIRST_STEP;
+      td_way[leg] = 0;
+      stop_way[leg] = 0;
+      clipped[leg] = 0;
+      early[leg] = 0;
+      late[leg] = 0;
+    end
+  end
+
+  always #(PERIOD / 2) clk = ~clk;
+
+  // FLAGS: a flag pin falls when its event is seen
+  always @(negedge fon_a) early[0] <= 1;
+  always @(negedge foff_a) late[0] <= 1;
+  always @(negedge fon_b) early[1] <= 1;
+  always @(negedge foff_b) late[1] <= 1;
+
+  // One move of a code: the step halves where the search turns, and a code held at an end of
+  // its range that is pushed further is clipped
+  task move(inout integer code, inout integer step, inout integer way, input integer want,
+            input integer lowest, input integer highest, inout reg clip);
+    begin
+      if (way != 0 && want != way && step > 1) step = step / 2;
+      way = want;
+      if ((want > 0 && code >= highest) || (want < 0 && code <= lowest)) clip = 1;
+      code = code + want * step;
+      if (code > highest) code = highest;
+      if (code < lowest) code = lowest;
+    end
+  endtask
+
+  // SEARCH
+  // Codes change every third period. The period after a change is not read, because an edge
+  // already on its way through a line when the code changed lands between the old and the new
+  // place. The next two periods are read together, because a flag that resolves slowly may fall
+  // just after the clock edge that ends its period.
+  always @(posedge clk) begin
+    if (decisions < DECISIONS && count % CADENCE == CADENCE - 1) begin
+      for (leg = 0; leg < 2; leg = leg + 1) begin
+        // An early turn-on delays the next one, a late turn-off brings it forward
+        move(td[leg], td_step[leg], td_way[leg], early[leg] ? 1 : -1, 0, 15, clipped[leg]);
+        move(stop[leg], stop_step[leg], stop_way[leg], late[leg] ? -1 : 1, td[leg], td[leg] + 15, clipped[leg]);
+
+        // Span of each code over the last WINDOW decisions
+        if (decisions == DECISIONS - WINDOW) begin
+          td_lo[leg] = td[leg]; td_hi[leg] = td[leg];
+          stop_lo[leg] = stop[leg]; stop_hi[leg] = stop[leg];
+          clipped[leg] = 0;
+        end else if (decisions > DECISIONS - WINDOW) begin
+          if (td[leg] < td_lo[leg]) td_lo[leg] = td[leg];
+          if (td[leg] > td_hi[leg]) td_hi[leg] = td[leg];
+          if (stop[leg] < stop_lo[leg]) stop_lo[leg] = stop[leg];
+          if (stop[leg] > stop_hi[leg]) stop_hi[leg] = stop[leg];
+        end
+      end
+      $display("search: period %0d, leg A td %0d stop %0d (early %0d, late %0d), leg B td %0d stop %0d (early %0d, late %0d)",
+               count + 1, td[0], stop[0], early[0], late[0], td[1], stop[1], early[1], late[1]);
+      decisions = decisions + 1;
+
+      // HOLD: the latest turn-on that is not early and the earliest turn-off that is not late
+      if (decisions == DECISIONS) begin
+        settled <= 1;
+        for (leg = 0; leg < 2; leg = leg + 1) begin
+          if (clipped[leg] || td_hi[leg] - td_lo[leg] > 1 || stop_hi[leg] - stop_lo[leg] > 1
+              || stop_lo[leg] < td_hi[leg] || stop_lo[leg] > td_hi[leg] + 15)
+            settled <= 0;
+          td[leg] = td_hi[leg];
+          stop[leg] = stop_lo[leg] < td_hi[leg] ? td_hi[leg] : (stop_lo[leg] > td_hi[leg] + 15 ? td_hi[leg] + 15 : stop_lo[leg]);
+        end
+      end
+    end
+    count <= count + 1;
+
+    if (count % CADENCE == CADENCE - 1 || count % CADENCE == 0) begin
+      for (leg = 0; leg < 2; leg = leg + 1) begin
+        early[leg] <= 0;
+        late[leg] <= 0;
+      end
+    end
+  end
+endmodule
