@@ -43,7 +43,9 @@ rsettled settled 0 1meg
 .ic v(out)={pred_vout_v} v(vcap)={pred_vout_v}
 
 * WINDOWS in whole carrier periods: the search, the settling and the measured periods
-.param search_periods=30 settle_periods=10 measured_periods=30 max_step=50p
+* The short form measures 10 periods, not 30, so that a run stays within 1.3 CPU-minutes: the block
+* runs at 1.5 CPU-s a period at a 50 ps step. The full form measures 200.
+.param search_periods=30 settle_periods=10 measured_periods=10 max_step=50p
 .csparam t_search={search_periods/fc}
 .csparam t_start={(search_periods + settle_periods)/fc}
 .csparam t_stop={(search_periods + settle_periods + measured_periods)/fc}
