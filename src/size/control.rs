@@ -713,6 +713,8 @@ pub fn evaluate(spec: &Spec, x: &ControlInputs, chain: &Chain, choice: &ControlC
 pub struct ControlSizing {
     pub choice: ControlChoice,
     pub corners: Vec<ControlCorner>,
+    /// The same control with the comparator's tail starved (fault starve_comparator_tail)
+    pub starved: Vec<ControlCorner>,
     /// What the cmp, dly and bias benches will measure, at each corner's vdd
     pub bench: Vec<BenchFigures>,
 }
@@ -855,7 +857,18 @@ pub fn size(spec: &Spec, inputs: &[ControlInputs], chain: &Chain) -> Result<Cont
     let choice = ControlChoice { rppd_l_um, signal_units, td_fixed_w_um: td.0, pw_fixed_w_um: pw.0 };
     let corners = inputs.iter().map(|x| evaluate(spec, x, chain, &choice)).collect::<Result<Vec<_>>>()?;
     let bench = bench_figures(spec, inputs, &choice, &corners)?;
+    let starved = starved(spec, inputs, chain, &choice)?;
 
     check(spec, &corners)?;
-    Ok(ControlSizing { choice, corners, bench })
+    Ok(ControlSizing { choice, corners, starved, bench })
+}
+
+/// The share of the comparator's sink current left by the fault starve_comparator_tail
+pub const STARVED_TAIL_SHARE: f64 = 0.2;
+
+/// The control at each corner with the comparator's sink cut to STARVED_TAIL_SHARE: its decision
+/// comes later, and the search moves TD down by as many codes.
+pub fn starved(spec: &Spec, inputs: &[ControlInputs], chain: &Chain, choice: &ControlChoice) -> Result<Vec<ControlCorner>> {
+    let starved = ControlChoice { signal_units: choice.signal_units * STARVED_TAIL_SHARE, ..*choice };
+    inputs.iter().map(|x| evaluate(spec, x, chain, &starved)).collect()
 }

@@ -59,7 +59,8 @@ pub fn run(spec: &Spec, dirs: &TableDirs) -> Result<(Sizing, Design)> {
             );
         }
     }
-    sizing.control = Some(control::ControlSizing { choice: chosen.choice, corners: corners_now, bench });
+    let starved = control::starved(spec, &inputs, &sizing.chain, &chosen.choice)?;
+    sizing.control = Some(control::ControlSizing { choice: chosen.choice, corners: corners_now, starved, bench });
 
     let predictions = report::predictions(spec, &sizing, &devices)?;
     let design = design(spec, &sizing.sizes, &sizing.chain, sizing.control.as_ref().map(|c| &c.choice), predictions)?;

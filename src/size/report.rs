@@ -274,6 +274,7 @@ pub fn text(spec: &Spec, sizing: &Sizing) -> String {
 fn control_text(t: &mut String, spec: &Spec, control: &super::control::ControlSizing) {
     let c = &control.choice;
     let e = &control.corners;
+    let c_starved = &control.starved;
     let names: Vec<String> = e.iter().map(|x| x.corner.clone()).collect();
     writeln!(
         t,
@@ -308,6 +309,12 @@ fn control_text(t: &mut String, spec: &Spec, control: &super::control::ControlSi
     row(t, "", fig(&|x| 1e12 * x.pw.step(), 1), "");
     row(t, "TD settles at", fig(&|x| x.td_code, 1), &format!("{} codes to spare at each end", spec.dly.spare_codes));
     row(t, "PW settles at", fig(&|x| x.pw_code, 1), "");
+    let starved = |f: &dyn Fn(&super::control::ControlCorner) -> f64, digits: usize| -> Vec<String> {
+        c_starved.iter().map(|x| format!("{:.*}", digits, f(x))).collect()
+    };
+    let share = super::control::STARVED_TAIL_SHARE;
+    row(t, "starved tail: cmp decision ps", starved(&|x| 1e12 * x.cmp_decision_s, 0), &format!("fault starve_comparator_tail, {share} of the sink"));
+    row(t, "starved tail: TD settles at", starved(&|x| x.td_code, 1), "below 0 the search clips and every row fails there");
     row(t, "VDDA uA (bias, cmp, flags)", fig(&|x| 1e6 * x.vdda_a, 1), &format!("budget {} uA, row <= 100", spec.budget.vdda_ua));
     row(t, "flags uA (both legs)", fig(&|x| 1e6 * x.flags_a, 1), &format!("an enable above {} point of the input", spec.flag.enable_above_pts));
     row(t, "FON samples after G's fall ps", fig(&|x| 1e12 * x.flags.on_lag_s, 0), "");
