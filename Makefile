@@ -56,6 +56,7 @@ unit: size-tables
 	cargo test --release --locked -j $(JOBS)
 	python3 tests/cases/size/test_harness.py
 	python3 tests/cases/benches/test_benches.py
+	python3 tests/cases/steady/test_ctrl.py
 
 # The cases of doc/misses.md: printed, never gating
 misses: size-tables
