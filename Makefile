@@ -23,7 +23,7 @@ size: size-tables
 # The cells' views, and the steady bench's controller with the reset codes that size predicts at tt
 emit: size
 	$(POWRIX) emit $(BLOCK) --spice --gds --lef $(BUILD)/
-	iverilog $$(cat $(BUILD)/$(BLOCK)/steady_ctrl.args) -o $(BUILD)/$(BLOCK)/steady_ctrl.tmp benches/steady_ctrl.v
+	args=$$(cat $(BUILD)/$(BLOCK)/steady_ctrl.args) && iverilog $$args -o $(BUILD)/$(BLOCK)/steady_ctrl.tmp benches/steady_ctrl.v
 	mv $(BUILD)/$(BLOCK)/steady_ctrl.tmp $(BUILD)/$(BLOCK)/steady_ctrl
 
 # The tables that powrix size reads beside the committed ones: ss at 85 degC and ff at -20 degC in

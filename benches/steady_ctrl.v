@@ -47,6 +47,10 @@ module steady_ctrl(fon_a, foff_a, fon_b, foff_b, td_a, pw_a, td_b, pw_b, settled
       stop_step[leg] = FIRST_STEP;
       td_way[leg] = 0;
       stop_way[leg] = 0;
+      td_lo[leg] = TD_RESET;
+      td_hi[leg] = TD_RESET;
+      stop_lo[leg] = TD_RESET + PW_RESET;
+      stop_hi[leg] = TD_RESET + PW_RESET;
       clipped[leg] = 0;
       early[leg] = 0;
       late[leg] = 0;
@@ -105,7 +109,7 @@ module steady_ctrl(fon_a, foff_a, fon_b, foff_b, td_a, pw_a, td_b, pw_b, settled
 
       // HOLD: the latest turn-on that is not early and the earliest turn-off that is not late
       if (decisions == DECISIONS) begin
-        settled <= 1;
+        settled <= DECISIONS >= WINDOW;
         for (leg = 0; leg < 2; leg = leg + 1) begin
           if (clipped[leg] || td_hi[leg] - td_lo[leg] > 1 || stop_hi[leg] - stop_lo[leg] > 1
               || stop_lo[leg] < td_hi[leg] || stop_lo[leg] > td_hi[leg] + 15)

@@ -314,6 +314,7 @@ fn control_text(t: &mut String, spec: &Spec, control: &super::control::ControlSi
     };
     let share = super::control::STARVED_TAIL_SHARE;
     row(t, "starved tail: cmp decision ps", starved(&|x| 1e12 * x.cmp_decision_s, 0), &format!("fault starve_comparator_tail, {share} of the sink"));
+    row(t, "starved tail: cmp release ps", starved(&|x| 1e12 * x.cmp_release_s, 0), "against the limit above; a late release holds the latch");
     row(t, "starved tail: TD settles at", starved(&|x| x.td_code, 1), "below 0 the search clips and every row fails there");
     row(t, "VDDA uA (bias, cmp, flags)", fig(&|x| 1e6 * x.vdda_a, 1), &format!("budget {} uA, row <= 100", spec.budget.vdda_ua));
     row(t, "flags uA (both legs)", fig(&|x| 1e6 * x.flags_a, 1), &format!("an enable above {} point of the input", spec.flag.enable_above_pts));

@@ -129,9 +129,7 @@ def cases():
         Case("pw_negative", both(8, 6), 0),
         Case("off_below_zero", both(4, -2), 0),
         Case("far_from_reset_in_9_cycles", both(15, 29), 0, parameters=reset(0, 0, CYCLES=9)),
-        Case("far_from_reset_in_6_cycles", both(15, 29), 0, parameters=reset(0, 0, CYCLES=6),
-             listed="with fewer decisions than WINDOW the spans are never started, so they stay x, the hold "
-                    "test reads x as false and settled is raised over codes that are x"),
+        Case("far_from_reset_in_6_cycles", both(15, 29), 0, parameters=reset(0, 0, CYCLES=6)),
 
         # TD 15 and PW 0 are settled from the flags on both sides of them. TD 0 and PW 15 can only be
         # confirmed by pushing past the end of the range, which the hold counts as a clip.
@@ -259,9 +257,7 @@ def runner_checks():
         ("runner_without_iverilog", without_tools(["vvp"]), None),
         ("runner_without_vvp", without_tools(["iverilog"]), None),
         ("emit_with_reset_args", emit(True), None),
-        ("emit_without_reset_args", emit(False),
-         "make emit reads the reset codes through $(cat ...), so a missing steady_ctrl.args leaves iverilog "
-         "with the defaults TD_RESET 8 and PW_RESET 6 and make goes on"),
+        ("emit_without_reset_args", emit(False), None),
     ]
 
 

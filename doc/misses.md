@@ -10,5 +10,3 @@ outcome without failing CI. Each one is a known weakness with its reason.
 | flag charge within a third of a run of the cell | `tests/control.rs`, `misses::flag_charge_within_a_third_of_a_run_of_the_cell` | One flag cell of the chosen size (tt, 27 degC, 2 V, G low for a fifth of the cycle around the leg's peak) draws 32.5 fC a cycle from VDDA in ngspice, against 12.9 fC in the model of `powrix size` (ratio 2.5). | The model charges each latch's falling output and inner node and the clock inverter's output once a cycle. It leaves out the crowbar current of the clock inverter (2 um PMOS against 0.3 um NMOS) on G's edges and of the latches while they regenerate. A test holds only the sign of both. |
 | a garbled prediction refused by the cmp bench | `tests/cases/benches/test_benches.py`, case `cmp_garbled_prediction` (printed as a listed miss, not run by `make misses`) | With `pred_cmp_delay_ps = 7oo` the cmp deck runs and prints `delay_ratio` near 100 instead of failing. | ngspice reads a number with trailing letters as the number before them (`7oo` as 7, `9o` as 9), and a deck cannot see the text. `powrix size` writes `predicted.spice` from numbers, so only a hand edit can garble it. |
 | flags that flip on every decision read as settled | `tests/cases/steady/test_ctrl.py`, cases `flags_every_other_decision` and `target_moves_3_codes_each_decision` (printed as listed misses, not run by `make misses`) | A plant whose flags fall on every other decision, whatever the codes, leaves `settled` at 1 with codes that no target chose (TD 11 and PW 2 from the reset codes 8 and 6). A target that steps 3 codes up and back on alternate decisions also ends with `settled` at 1. | Every decision moves each code, and the step is down to 1 after two turns. Flags that flip on every decision then move each code back and forth by one, which is what the search does at a boundary, so the window test cannot tell the two apart. |
-| fewer decisions than the window | `tests/cases/steady/test_ctrl.py`, case `far_from_reset_in_6_cycles` (printed as a listed miss) | With `-P steady_ctrl.CYCLES=6` (two decisions against a WINDOW of 3) the controller raises `settled` and drives every code as x. | The spans of the window are started at decision DECISIONS - WINDOW, which never comes, so they stay x. A comparison with x is false in the hold test, so nothing clears `settled`. The steady bench runs 30 periods, so only a CYCLES below 9 reaches it. |
-| emit without the reset codes | `tests/cases/steady/test_ctrl.py`, case `emit_without_reset_args` (printed as a listed miss) | `make emit` builds the controller and exits 0 when `steady_ctrl.args` is missing. | The recipe reads the file through `$(cat ...)`, whose failure only prints a message, so iverilog keeps the defaults (TD_RESET 8, PW_RESET 6). `powrix size` writes the file before emit runs, so only a partial build (such as `make -o size emit`) reaches it. |
