@@ -54,11 +54,27 @@ def without_pin(text, pin):
     return " ".join(p for p in pins if p != pin) + "\n" + rest
 
 
-def deck_text(deck, root, corner):
-    """The deck under the header of the corner, in place of its title line."""
+def with_params(text, change):
+    """The deck with new values of some of its own .param names."""
+    for name, value in change.items():
+        pattern = rf"^(\.param\b[^\n]*?\b{name}\s*=\s*)\S+"
+        text, count = re.subn(pattern, lambda found: found.group(1) + str(value), text, flags=re.M | re.I)
+        if count != 1:
+            raise RunnerError(f"the deck has {count} .param lines with {name}, not one")
+    return text
+
+
+def deck_text(deck, root, corner, project=ROOT, params=None):
+    """The deck under the header of the corner, in place of its title line.
+
+    $ROOT names the project root, as signoff substitutes it; params replace values of the deck's
+    own .param lines.
+    """
     body = open(deck).read().split("\n", 1)[1]
     if not re.search(r"^\s*set num_threads=1\s*$", body, re.M):
         raise RunnerError(f"{deck} has no 'set num_threads=1'")
+    body = re.sub(r"\$ROOT\b|\$\{ROOT\}", lambda _: project, body)
+    body = with_params(body, params or {})
     models = os.path.join(root, KIT, "libs.tech", "ngspice", "models")
     lines = [TITLE]
     lines += [f".lib {models}/{lib} {section}" for lib, section in LIBS]
@@ -131,11 +147,29 @@ class Result:
                 self.problems.append(f"{name} printed")
 
 
-def run(name, deck, cells, standin=None, predictions=None, corner=None, env=None):
+def controller(project, parameters, env=None):
+    """benches/steady_ctrl.v compiled into <project>/build/rect144/steady_ctrl, where the deck looks for it."""
+    env = dict(os.environ if env is None else env)
+    program = shutil.which("iverilog", path=env.get("PATH", ""))
+    if not program:
+        raise RunnerError("iverilog is not on PATH")
+    folder = os.path.join(project, "build", "rect144")
+    os.makedirs(folder, exist_ok=True)
+    options = [f"-Psteady_ctrl.{k}={v}" for k, v in parameters.items()]
+    target = os.path.join(folder, "steady_ctrl")
+    done = subprocess.run([program, *options, "-o", target, os.path.join(ROOT, "benches", "steady_ctrl.v")],
+                          env=env, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise RunnerError(f"iverilog failed on benches/steady_ctrl.v: {done.stderr.strip()}")
+    return target
+
+
+def run(name, deck, cells, standin=None, predictions=None, corner=None, env=None, project=ROOT, params=None):
     """Run benches/<deck>.sp at tt_27 in build/bench-tests/<name> with the given cells.
 
     cells holds the text of every subckt; standin and predictions are written as .param lines
-    ahead of the cells and into predicted.spice.
+    ahead of the cells and into predicted.spice. project stands for $ROOT in the deck, and params
+    replace values of the deck's own .param lines.
     """
     env = dict(os.environ if env is None else env, PDK=KIT)
     root = kit_root(env)
@@ -146,7 +180,8 @@ def run(name, deck, cells, standin=None, predictions=None, corner=None, env=None
     shutil.copy(os.path.join(root, KIT, "libs.tech", "ngspice", ".spiceinit"), folder)
 
     with open(os.path.join(folder, "run.sp"), "w") as handle:
-        handle.write(deck_text(os.path.join(ROOT, "benches", f"{deck}.sp"), root, CORNER if corner is None else corner))
+        handle.write(deck_text(os.path.join(ROOT, "benches", f"{deck}.sp"), root, CORNER if corner is None else corner,
+                               project, params))
     with open(os.path.join(folder, "predicted.spice"), "w") as handle:
         handle.writelines(f".param {k} = {v}\n" for k, v in (predictions or {}).items())
     with open(os.path.join(folder, "cells.spice"), "w") as handle:

@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
+import math
 import os
 import resource
+import shutil
 import subprocess
 import sys
 import tempfile
@@ -14,6 +16,7 @@ import runner  # noqa: E402
 
 STANDIN = os.path.join(HERE, "standin.spice")
 BIAS_MOS = os.path.join(HERE, "bias_mos.spice")
+SWP_MOS = os.path.join(HERE, "swp_mos.spice")
 JOBS = 2
 
 PERIOD_PS = 1e12 / float(runner.CORNER["fc"])
@@ -22,7 +25,8 @@ CMP_STEP_PS = 2    # max_step of cmp.sp
 DLY_STEP_PS = 5    # max_step of dly.sp
 
 PREDICTIONS = {"pred_cmp_od_mv": 100, "pred_cmp_delay_ps": 700, "pred_td_code": 8, "pred_pw_code": 5,
-               "pred_td_ps": 2300, "pred_tp_ps": 850, "pred_bias_ua": 9}
+               "pred_td_ps": 2300, "pred_tp_ps": 850, "pred_bias_ua": 9, "pred_vout_v": 2.0, "pred_pce_pct": 70,
+               "pred_vce": 0.9, "pred_ripple_mv": 35, "pred_ibias_ua": 20}
 NO_TRIP = "cmp: OUTN does not fall through vdd/2 in the sweep of LEG, so there is no trip point"
 NOT_A_CODE = "dly: pred_td_code or pred_pw_code is not a code from 0 to 15"
 UNDECIDED = "dly: a code was not decided, so the steps, ranges and monotonic flags are left out"
@@ -31,7 +35,8 @@ DLY_STEPS = ["td_step_max_ps", "td_step_min_ps", "tp_step_max_ps", "tp_step_min_
 
 
 class Case:
-    def __init__(self, name, deck, cells, check, standin=None, predictions=None, corner=None, listed=False):
+    def __init__(self, name, deck, cells, check, standin=None, predictions=None, corner=None, listed=False,
+                 project=runner.ROOT, params=None):
         self.name = name
         self.deck = deck
         self.cells = cells
@@ -40,6 +45,8 @@ class Case:
         self.predictions = PREDICTIONS if predictions is None else predictions
         self.corner = corner
         self.listed = listed
+        self.project = project
+        self.params = params
 
 
 def cells(*names, source=STANDIN, without_pin=None, without_lines=None):
@@ -355,6 +362,159 @@ def flag_cases():
     ]
 
 
+# STEADY BENCH
+
+STEADY_PROJECT = os.path.join(runner.ROOT, runner.WORK, "project-steady")
+SEARCH_PERIODS = 18    # six decisions of the controller
+STEADY_PERIODS = {"search_periods": SEARCH_PERIODS, "settle_periods": 2, "measured_periods": 3}
+CONTROLLER = {"CYCLES": SEARCH_PERIODS, "TD_RESET": PREDICTIONS["pred_td_code"],
+              "PW_RESET": PREDICTIONS["pred_pw_code"]}
+# Each row's limit, and +1 for a minimum or -1 for a maximum
+ROWS = {"pce_pct": (60, 1), "vce": (0.85, 1), "qrev_pct": (5, -1), "ripple_mv": (100, -1), "ibias_ua": (100, -1)}
+STEADY_IQ_UA = 20
+NOT_SETTLED = "steady: the search did not settle within its periods"
+NO_CONDUCTION = "steady: the switches carried"
+
+# From reset codes 8 and 5 the search holds TD 8, PW 5 on leg A and TD 6, PW 8 on leg B, so that
+# a swap of the legs or of the bit order shows in the printed codes.
+FLAG_TARGETS = {"steady_td_a": 8, "steady_stop_a": 13, "steady_td_b": 6, "steady_stop_b": 14}
+HELD_CODES = {"td_a": 8, "pw_a": 5, "td_b": 6, "pw_b": 8}
+
+# Hand calculation of the charge through swp A in one period. The source's EMF, 2.5 V sin(wt),
+# drives the loop of rsrc (20 Ohm), the low side (1 Ohm) and swp A against VOUT, which the decap
+# holds at pred_vout_v (2 V). The switch's gate is at 0 V, and its current in the linear region
+# is beta ((vsg - vt) vsd - vsd^2 / 2) with the source at the higher of LEG and VOUT. beta =
+# 22.5 mA/V^2 and vt = 0.81 V meet a DC run of the cell at tt, 1.363 mA with the leg 50 mV above
+# VOUT and 1.307 mA with it 50 mV below, within 0.5 %. The gate edges of 10 ps are left out.
+SOURCE_PEAK_V = float(runner.CORNER["vamp"])          # 2.5 V
+LOOP_OHM = float(runner.CORNER["rsrc"]) + 1           # 21 Ohm
+VOUT_V = PREDICTIONS["pred_vout_v"]                   # 2 V
+BETA = 22.5e-3                                        # A/V^2
+VT_V = 0.81
+OMEGA = 2 * math.pi * float(runner.CORNER["fc"])
+RISE_PS = 1e12 * math.asin(VOUT_V / SOURCE_PEAK_V) / OMEGA                # 1024.9 ps
+FALL_PS = 1e12 * (math.pi - math.asin(VOUT_V / SOURCE_PEAK_V)) / OMEGA    # 2447.3 ps
+
+
+def swp_current(emf):
+    """Current of swp A for an EMF less VOUT, forward positive.
+
+    With x = |v(LEG) - v(VOUT)|, k = LOOP_OHM beta and a = VOUT - vt, the loop gives
+    |emf| = k (a x +- x^2 / 2) + x, + forward (LEG is the source, vsg = VOUT + x) and - in reverse.
+    """
+    k, a = LOOP_OHM * BETA, VOUT_V - VT_V
+    if emf >= 0:
+        x = (math.sqrt((k * a + 1) ** 2 + 2 * k * emf) - (k * a + 1)) / k
+        return BETA * (a * x + x * x / 2)
+    x = ((k * a + 1) - math.sqrt((k * a + 1) ** 2 + 2 * k * emf)) / k
+    return -BETA * (a * x - x * x / 2)
+
+
+def hand_qrev_pct(on_ps, off_ps, steps=20000):
+    """Reverse over forward charge of swp A, in %, with its gate on from on_ps to off_ps.
+
+    Leg B sits at VSS through the low side over the whole window, so the current is forward while
+    the EMF is above VOUT and reverse below it.
+    """
+    step = (off_ps - on_ps) * 1e-12 / steps
+    forward = reverse = 0.0
+    for k in range(steps):
+        current = swp_current(SOURCE_PEAK_V * math.sin(OMEGA * (on_ps * 1e-12 + (k + 0.5) * step)) - VOUT_V)
+        if current > 0:
+            forward += current * step
+        else:
+            reverse -= current * step
+    return 100 * reverse / forward
+
+
+def steady_standin(on_ps, off_ps, gates=1, flags=1):
+    return dict(FLAG_TARGETS, steady_on_ps=on_ps, steady_off_ps=off_ps, steady_gates=gates, steady_flags=flags,
+                steady_iq_ua=STEADY_IQ_UA)
+
+
+def steady_settled(r):
+    r.passes()
+    r.near("search_settled", 1, 0)
+    for name, code in HELD_CODES.items():
+        r.near(name, code, 0)
+    r.never_says(NOT_SETTLED)
+
+
+def steady_charge(qrev_pct):
+    # Within 10 % of the hand calculation, so that a doubled or halved reverse charge and
+    # forward and reverse swapped all fail
+    def check(r):
+        steady_settled(r)
+        r.near("vout_v", VOUT_V, 0.01)
+        r.near("qrev_pct", qrev_pct, 0.1 * qrev_pct)
+        r.near("ibias_ua", STEADY_IQ_UA, 0.01)
+        r.never_says(NO_CONDUCTION)
+    return check
+
+
+def steady_unsettled(r):
+    r.passes()
+    r.near("search_settled", 0, 0)
+    r.says(NOT_SETTLED)
+    for name, (limit, sense) in ROWS.items():
+        (r.below if sense > 0 else r.above)(name, limit)
+
+
+def steady_no_conduction(r):
+    steady_settled(r)
+    r.near("qrev_pct", 100, 0)
+    r.says(NO_CONDUCTION)
+
+
+def no_passing_figure(r):
+    for name, (limit, sense) in ROWS.items():
+        for value in r.figures.get(name, []):
+            if (value - limit) * sense >= 0:
+                r.problems.append(f"{name} = {value:g} passes its row")
+
+
+def refused_or_incomplete(r):
+    no_passing_figure(r)
+    if r.rc == 0 and all(name in r.figures for name in ROWS):
+        r.problems.append("ngspice exited with 0 and printed every figure")
+
+
+def steady_cases():
+    block = cells("rect144") + cells("swp", source=SWP_MOS)
+    renamed = [block[0].replace("XswpA ", "XhighA "), block[1]]
+    fine = dict(STEADY_PERIODS, max_step="50p")
+    coarse = dict(STEADY_PERIODS, max_step="100p")
+    late_off = (1200, FALL_PS + 250)           # 8.24 pC forward, 0.760 pC back: 9.22 %
+    early_on = (RISE_PS - 300, FALL_PS + 100)  # 8.58 pC forward, 1.22 pC back: 14.2 %
+    exact = (RISE_PS, FALL_PS)
+    plain = steady_standin(*exact)
+    common = {"project": STEADY_PROJECT, "params": coarse}
+    return [
+        Case("steady_charge_late_off", "steady", block, steady_charge(hand_qrev_pct(*late_off)),
+             steady_standin(*late_off), project=STEADY_PROJECT, params=fine),
+        Case("steady_charge_early_on", "steady", block, steady_charge(hand_qrev_pct(*early_on)),
+             steady_standin(*early_on), project=STEADY_PROJECT, params=fine),
+        Case("steady_flags_high", "steady", block, steady_unsettled, steady_standin(*exact, flags=0), **common),
+        Case("steady_gates_off", "steady", block, steady_no_conduction, steady_standin(*exact, gates=0), **common),
+        Case("steady_no_prediction", "steady", block, fails_early(), plain, predictions(drop="pred_pce_pct"),
+             **common),
+        Case("steady_no_vout_prediction", "steady", block, fails_early(), plain, predictions(drop="pred_vout_v"),
+             **common),
+        Case("steady_letters_prediction", "steady", block, fails_early(), plain,
+             predictions(pred_ibias_ua="abc"), **common),
+        Case("steady_no_cell", "steady", block[1:], fails_early("unknown subckt"), plain, **common),
+        Case("steady_renamed_switch", "steady", renamed, refused_or_incomplete, plain, **common),
+        # The case's own folder holds no controller
+        Case("steady_no_controller", "steady", block, no_passing_figure, plain,
+             project=os.path.join(runner.ROOT, runner.WORK, "steady_no_controller"), params=coarse),
+        # vvp cannot open the program and ngspice runs on, so the missing controller reads as a
+        # search that did not settle
+        Case("steady_no_controller_refused", "steady", block, refused_or_incomplete, plain,
+             project=os.path.join(runner.ROOT, runner.WORK, "steady_no_controller_refused"), params=coarse,
+             listed=True),
+    ]
+
+
 # RUNNER
 
 def refused(call, text):
@@ -390,6 +550,16 @@ def figure_checks():
     return problems
 
 
+def substitution_checks(folder):
+    deck = os.path.join(folder, "root.sp")
+    with open(deck, "w") as handle:
+        handle.write("title\n.param periods=30 max_step=50p\n.model m d_cosim sim_args=[\"$ROOT/a\" \"${ROOT}/b\"]\n"
+                     ".control\nset num_threads=1\n.endc\n.end\n")
+    text = runner.deck_text(deck, folder, runner.CORNER, "/project", {"periods": 4})
+    want = [".param periods=4 max_step=50p", 'sim_args=["/project/a" "/project/b"]']
+    return [f"no '{line}'" for line in want if line not in text]
+
+
 def runner_checks():
     with tempfile.TemporaryDirectory() as folder:
         nokit = os.path.join(folder, "nokit", "libs.tech", "ngspice")
@@ -398,6 +568,7 @@ def runner_checks():
         deck = os.path.join(folder, "deck.sp")
         with open(deck, "w") as handle:
             handle.write("title\n.control\nop\n.endc\n.end\n")
+        steady = os.path.join(runner.ROOT, "benches", "steady.sp")
         script = subprocess.run([sys.executable, os.path.abspath(__file__)], capture_output=True, text=True,
                                 env={k: v for k, v in os.environ.items() if k != "PDK_ROOT"})
         return [
@@ -408,6 +579,12 @@ def runner_checks():
                                                    "has no 'set num_threads=1'")),
             ("runner_no_subckt", refused(lambda: runner.subckt(STANDIN, "swn"), "has no subckt swn")),
             ("runner_figures", figure_checks()),
+            ("runner_root_and_params", substitution_checks(folder)),
+            ("runner_unknown_param", refused(lambda: runner.deck_text(steady, folder, runner.CORNER,
+                                                                      params={"no_such_periods": 1}),
+                                             "has 0 .param lines with no_such_periods")),
+            ("runner_no_iverilog", refused(lambda: runner.controller(folder, {}, {"PATH": folder}),
+                                           "iverilog is not on PATH")),
             ("script_without_pdk_root", [] if script.returncode == 1 and "PDK_ROOT is not set" in script.stderr
              else [f"exit {script.returncode}, stderr '{script.stderr.strip()}'"]),
         ]
@@ -422,15 +599,25 @@ def main():
         return 1
 
     start = time.time()
-    cases = cmp_cases() + dly_cases() + flag_cases() + bias_cases()
+    cases = cmp_cases() + dly_cases() + flag_cases() + bias_cases() + steady_cases()
     only = sys.argv[1:]
     cases = [c for c in cases if not only or any(c.name.startswith(o) for o in only)]
     if not cases:
         print(f"test_benches: no case starts with {' or '.join(only)}", file=sys.stderr)
         return 1
 
+    # One controller for the steady cases, compiled as make emit does
+    if any(c.project == STEADY_PROJECT for c in cases):
+        shutil.rmtree(STEADY_PROJECT, ignore_errors=True)
+        try:
+            runner.controller(STEADY_PROJECT, CONTROLLER)
+        except runner.RunnerError as error:
+            print(f"test_benches: {error}", file=sys.stderr)
+            return 1
+
     def go(case):
-        result = runner.run(case.name, case.deck, case.cells, case.standin, case.predictions, case.corner)
+        result = runner.run(case.name, case.deck, case.cells, case.standin, case.predictions, case.corner,
+                            project=case.project, params=case.params)
         case.check(result)
         return case, result.problems
 

@@ -35,7 +35,8 @@ with "no guard ring", naming the devices left outside (doc/rings.md).
 | ihp-sg13g2 under `$PDK_ROOT` | models, PCells, rule decks |
 | `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, benches and faults |
 | Magic, Netgen, ngspice | called by signoff; ngspice also by `powrix tables` |
-| Python 3 | the tests of the stand-in scripts in `tests/cases/size/` and of the control's benches in `tests/cases/benches/`, the plot of `doc/size.md` and the code search of `tests/cases/control/settle.py` |
+| Icarus Verilog (`iverilog`) | the steady bench's controller, compiled by `make emit` and by the bench tests |
+| Python 3 | the tests of the stand-in scripts in `tests/cases/size/` and of the benches in `tests/cases/benches/`, the plot of `doc/size.md` and the code search of `tests/cases/control/settle.py` |
 
 `.ci/run` is the CI script. It checks these tools and calls `make test`.
 
