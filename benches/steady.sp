@@ -41,6 +41,10 @@ rsettled settled 0 1meg
 
 * The output starts where powrix size puts it at this corner
 .ic v(out)={pred_vout_v} v(vcap)={pred_vout_v}
+* The block's latches give the operating point more than one solution, and with mismatch ngspice's
+* gmin and source stepping failed in 6 of 8 samples and started the run from 0 V. 10 GOhm from every
+* node to ground lets it converge, and draws 0.2 nA a node.
+.options rshunt=1e10
 
 * WINDOWS in whole carrier periods: the search, the settling and the measured periods
 * The short form measures 10 periods, not 30, so that a run stays within 1.3 CPU-minutes: the block
@@ -60,6 +64,7 @@ rsettled settled 0 1meg
 .csparam pred_vce={pred_vce}
 .csparam pred_ripple={pred_ripple_mv}
 .csparam pred_ibias={pred_ibias_ua}
+.csparam pred_vout={pred_vout_v}
 .csparam pred_td_code={pred_td_code}
 .csparam pred_pw_code={pred_pw_code}
 
@@ -70,6 +75,10 @@ save v(rfp) v(rfn) v(out) v(settled) i(vinp) i(vinn) i(vmout) i(vsa) i(vsd)
 + v(td_b3) v(td_b2) v(td_b1) v(td_b0) v(pw_b3) v(pw_b2) v(pw_b1) v(pw_b0)
 + @n.xdut.xswpa.xmp.nsg13_hv_pmos[ids] @n.xdut.xswpb.xmp.nsg13_hv_pmos[ids]
 tran $&max_step $&t_stop 0 $&max_step
+
+* START: a run whose operating point failed starts cold, and its figures must not pass
+let vout_start = v(out)[0]
+let started = abs(vout_start - pred_vout) lt 1m
 
 * CODES at the end of the search, and whether it settled
 let half = supply / 2
@@ -131,6 +140,10 @@ let iddd_ua = 1e6*id_avg
 if q_forward lt q_load/2
   echo "steady: the switches carried $&q_forward C forward against $&q_load C that the load drew"
   let qrev_pct = 100
+end
+if started lt 1
+  echo "steady: the run started with VOUT at $&vout_start V, not at the predicted output"
+  let search_settled = 0
 end
 if search_settled lt 1
   echo "steady: the search did not settle within its periods"

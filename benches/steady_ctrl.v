@@ -22,6 +22,8 @@ module steady_ctrl(fon_a, foff_a, fon_b, foff_b, td_a, pw_a, td_b, pw_b, settled
   integer stop_step [0:1];
   integer td_way [0:1];
   integer stop_way [0:1];
+  integer td_run [0:1];
+  integer stop_run [0:1];
   integer td_lo [0:1];
   integer td_hi [0:1];
   integer stop_lo [0:1];
@@ -47,6 +49,8 @@ module steady_ctrl(fon_a, foff_a, fon_b, foff_b, td_a, pw_a, td_b, pw_b, settled
       stop_step[leg] = FIRST_STEP;
       td_way[leg] = 0;
       stop_way[leg] = 0;
+      td_run[leg] = 0;
+      stop_run[leg] = 0;
       td_lo[leg] = TD_RESET;
       td_hi[leg] = TD_RESET;
       stop_lo[leg] = TD_RESET + PW_RESET;
@@ -65,12 +69,22 @@ module steady_ctrl(fon_a, foff_a, fon_b, foff_b, td_a, pw_a, td_b, pw_b, settled
   always @(negedge fon_b) early[1] <= 1;
   always @(negedge foff_b) late[1] <= 1;
 
-  // One move of a code: the step halves where the search turns, and a code held at an end of
-  // its range that is pushed further is clipped
-  task move(inout integer code, inout integer step, inout integer way, input integer want,
-            input integer lowest, input integer highest, inout reg clip);
+  // One move of a code: the step halves where the search turns and doubles after three moves the
+  // same way, up to FIRST_STEP, and a code held at an end of its range that is pushed further is
+  // clipped. The doubling lets the search recover from a turn taken on a flag read too early.
+  task move(inout integer code, inout integer step, inout integer way, inout integer run,
+            input integer want, input integer lowest, input integer highest, inout reg clip);
     begin
-      if (way != 0 && want != way && step > 1) step = step / 2;
+      if (way != 0 && want != way) begin
+        if (step > 1) step = step / 2;
+        run = 0;
+      end else begin
+        run = run + 1;
+        if (run >= 3 && step < FIRST_STEP) begin
+          step = step * 2;
+          run = 0;
+        end
+      end
       way = want;
       if ((want > 0 && code >= highest) || (want < 0 && code <= lowest)) clip = 1;
       code = code + want * step;
@@ -88,8 +102,8 @@ module steady_ctrl(fon_a, foff_a, fon_b, foff_b, td_a, pw_a, td_b, pw_b, settled
     if (decisions < DECISIONS && count % CADENCE == CADENCE - 1) begin
       for (leg = 0; leg < 2; leg = leg + 1) begin
         // An early turn-on delays the next one, a late turn-off brings it forward
-        move(td[leg], td_step[leg], td_way[leg], early[leg] ? 1 : -1, 0, 15, clipped[leg]);
-        move(stop[leg], stop_step[leg], stop_way[leg], late[leg] ? -1 : 1, td[leg], td[leg] + 15, clipped[leg]);
+        move(td[leg], td_step[leg], td_way[leg], td_run[leg], early[leg] ? 1 : -1, 0, 15, clipped[leg]);
+        move(stop[leg], stop_step[leg], stop_way[leg], stop_run[leg], late[leg] ? -1 : 1, td[leg], td[leg] + 15, clipped[leg]);
 
         // Span of each code over the last WINDOW decisions
         if (decisions == DECISIONS - WINDOW) begin
