@@ -8,7 +8,8 @@ module steady_ctrl(fon_a, foff_a, fon_b, foff_b, td_a, pw_a, td_b, pw_b, settled
   parameter PERIOD = 6944;      // ps, one carrier period
   parameter CYCLES = 30;        // periods of search
   parameter CADENCE = 3;        // periods between decisions
-  parameter WINDOW = 3;         // last decisions in which each code must stay within one step
+  parameter WINDOW = 3;         // last decisions, over which each code's span is taken
+  parameter SPREAD = 2;         // the most that a settled code moves over the window
   parameter FIRST_STEP = 4;     // codes, halved at each turn of the search
   parameter TD_RESET = 8;
   parameter PW_RESET = 6;
@@ -125,7 +126,7 @@ module steady_ctrl(fon_a, foff_a, fon_b, foff_b, td_a, pw_a, td_b, pw_b, settled
       if (decisions == DECISIONS) begin
         settled <= DECISIONS >= WINDOW;
         for (leg = 0; leg < 2; leg = leg + 1) begin
-          if (clipped[leg] || td_hi[leg] - td_lo[leg] > 1 || stop_hi[leg] - stop_lo[leg] > 1
+          if (clipped[leg] || td_hi[leg] - td_lo[leg] > SPREAD || stop_hi[leg] - stop_lo[leg] > SPREAD
               || stop_lo[leg] < td_hi[leg] || stop_lo[leg] > td_hi[leg] + 15)
             settled <= 0;
           td[leg] = td_hi[leg];

@@ -121,7 +121,9 @@ def cases():
         # oscillates
         Case("flags_every_other_decision", both(4, 9), 0, plant="alternate", listed=PLANT_MISS),
         Case("target_moves_3_codes_each_decision", (4, 9, 6, 13), 0, plant="moving", listed=PLANT_MISS),
-        Case("flags_in_pairs_of_decisions", both(4, 9), 0, plant="pairs"),
+        Case("flags_in_pairs_of_decisions", both(4, 9), 0, plant="pairs",
+             listed="a code that moves one way for two decisions and back for one spans 2 codes over the "
+                    "window, which SPREAD = 2 accepts as settled"),
         Case("flags_on_odd_periods", both(4, 9), 0, plant="odd"),
 
         # runs out of steps
@@ -145,9 +147,10 @@ def cases():
         Case("flags_floating", both(6, 10), 0, (0, 15, 0, 15), plant="z"),
 
         # limits and garbled inputs
-        # From the reset codes 8 and 6 the window of targets 5 and 9 first holds on the sixth decision
-        Case("found_on_last_decision", both(5, 9), 1, held(*both(5, 9)), {"CYCLES": 18}),
-        Case("found_one_decision_late", both(5, 9), 0, parameters={"CYCLES": 15}),
+        # From the reset codes 8 and 6 the window of targets 5 and 9 first holds on the fifth decision,
+        # with the turn-off one code early, which a span of 2 allows
+        Case("found_on_last_decision", both(5, 9), 1, held(*both(5, 8)), {"CYCLES": 15}),
+        Case("found_one_decision_late", both(5, 9), 0, parameters={"CYCLES": 12}),
         Case("flag_pulses_x", (5, 9, 11, 14), 1, held(5, 9, 11, 14), plant="xpulse"),
         Case("targets_missing", None, check=no_end_line),
         Case("plant_unknown", both(5, 9), plant="nosuch", check=no_end_line),

@@ -11,3 +11,4 @@ outcome without failing CI. Each one is a known weakness with its reason.
 | a garbled prediction refused by the cmp bench | `tests/cases/benches/test_benches.py`, case `cmp_garbled_prediction` (printed as a listed miss, not run by `make misses`) | With `pred_cmp_delay_ps = 7oo` the cmp deck runs and prints `delay_ratio` near 100 instead of failing. | ngspice reads a number with trailing letters as the number before them (`7oo` as 7, `9o` as 9), and a deck cannot see the text. `powrix size` writes `predicted.spice` from numbers, so only a hand edit can garble it. |
 | a missing controller refused by the steady bench | `tests/cases/benches/test_benches.py`, case `steady_no_controller_refused` (printed as a listed miss, not run by `make misses`) | With no program at `$ROOT/build/rect144/steady_ctrl` the steady deck exits with 0 and prints every figure. The figures fail their rows (PCE 0 %, VCE 0, qrev 100 %, ripple 1000 mV, ibias 1000 uA), which the gating case `steady_no_controller` holds, but the deck says only that the search did not settle. | vvp reports that it cannot open the file and d_cosim runs on with no inputs or outputs, so the code pins stay low and `settled` never rises. The deck reads nothing but those pins, and the cause shows only in ngspice's standard error and in the co-simulator's count warnings. |
 | flags that flip on every decision read as settled | `tests/cases/steady/test_ctrl.py`, cases `flags_every_other_decision` and `target_moves_3_codes_each_decision` (printed as listed misses, not run by `make misses`) | A plant whose flags fall on every other decision, whatever the codes, leaves `settled` at 1 with codes that no target chose (TD 11 and PW 2 from the reset codes 8 and 6). A target that steps 3 codes up and back on alternate decisions also ends with `settled` at 1. | Every decision moves each code, and the step is down to 1 after two turns. Flags that flip on every decision then move each code back and forth by one, which is what the search does at a boundary, so the window test cannot tell the two apart. |
+| flags that flip in pairs of decisions read as settled | `tests/cases/steady/test_ctrl.py`, case `flags_in_pairs_of_decisions` (printed as a listed miss) | A plant whose flags fall on two decisions out of every three, whatever the codes, leaves `settled` at 1. | A settled code may span 2 codes over the last 3 decisions (SPREAD = 2), because in the block the flags at a boundary code are read differently from one decision to the next. Two moves one way and one back span exactly 2 codes. |
