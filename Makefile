@@ -20,11 +20,16 @@ tool:
 size: size-tables
 	$(POWRIX) size $(BLOCK) --out $(BUILD)
 
-# The cells' views, and the steady bench's controller with the reset codes that size predicts at tt
+# The cells' views, and the benches' controllers with the reset codes that size predicts at tt. The
+# coldstart bench's controller holds them for COLD_START periods (1.25 us) while the output rises.
+COLD_START := 180
+
 emit: size
 	$(POWRIX) emit $(BLOCK) --spice --gds --lef $(BUILD)/
 	args=$$(cat $(BUILD)/$(BLOCK)/steady_ctrl.args) && iverilog $$args -o $(BUILD)/$(BLOCK)/steady_ctrl.tmp benches/steady_ctrl.v
 	mv $(BUILD)/$(BLOCK)/steady_ctrl.tmp $(BUILD)/$(BLOCK)/steady_ctrl
+	args=$$(cat $(BUILD)/$(BLOCK)/steady_ctrl.args) && iverilog $$args -P steady_ctrl.START=$(COLD_START) -o $(BUILD)/$(BLOCK)/coldstart_ctrl.tmp benches/steady_ctrl.v
+	mv $(BUILD)/$(BLOCK)/coldstart_ctrl.tmp $(BUILD)/$(BLOCK)/coldstart_ctrl
 
 # The tables that powrix size reads beside the committed ones: ss at 85 degC and ff at -20 degC in
 # 1 um fingers (temp_85, temp_m20), and tt at 27 degC, ss at 85 degC and ff at -20 degC in the

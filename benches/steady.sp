@@ -25,8 +25,8 @@ xdut rfp rfn vout vcap vdda vddd 0
 * CONTROLLER
 * The search runs in Verilog (benches/steady_ctrl.v, compiled by make emit into build/rect144 with
 * the reset codes that powrix size predicts at tt): it reads the four flags and nothing else, and
-* drives the sixteen code bits. A flag counts as low below
-* vdd/4, because the latch output that stays high dips to about half the supply while it resolves.
+* drives the sixteen code bits. A flag counts as low below vdd/4, because the latch output that
+* stays high dips to about half the supply while it resolves.
 aflags [fon_a foff_a fon_b foff_b] [d_fon_a d_foff_a d_fon_b d_foff_b] flag_in
 .model flag_in adc_bridge(in_low={vdd/4} in_high={vdd/4})
 actrl [d_fon_a d_foff_a d_fon_b d_foff_b]

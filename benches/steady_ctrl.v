@@ -6,6 +6,7 @@ module steady_ctrl(fon_a, foff_a, fon_b, foff_b, td_a, pw_a, td_b, pw_b, settled
   output reg settled = 0;
 
   parameter PERIOD = 6944;      // ps, one carrier period
+  parameter START = 0;          // periods at the reset codes before the search
   parameter CYCLES = 30;        // periods of search
   parameter CADENCE = 3;        // periods between decisions
   parameter WINDOW = 3;         // last decisions, over which each code's span is taken
@@ -100,7 +101,7 @@ module steady_ctrl(fon_a, foff_a, fon_b, foff_b, td_a, pw_a, td_b, pw_b, settled
   // place. The next two periods are read together, because a flag that resolves slowly may fall
   // just after the clock edge that ends its period.
   always @(posedge clk) begin
-    if (decisions < DECISIONS && count % CADENCE == CADENCE - 1) begin
+    if (count >= START && decisions < DECISIONS && (count - START) % CADENCE == CADENCE - 1) begin
       for (leg = 0; leg < 2; leg = leg + 1) begin
         // An early turn-on delays the next one, a late turn-off brings it forward
         move(td[leg], td_step[leg], td_way[leg], td_run[leg], early[leg] ? 1 : -1, 0, 15, clipped[leg]);
@@ -136,7 +137,7 @@ module steady_ctrl(fon_a, foff_a, fon_b, foff_b, td_a, pw_a, td_b, pw_b, settled
     end
     count <= count + 1;
 
-    if (count % CADENCE == CADENCE - 1 || count % CADENCE == 0) begin
+    if (count < START || (count - START) % CADENCE == CADENCE - 1 || (count - START) % CADENCE == 0) begin
       for (leg = 0; leg < 2; leg = leg + 1) begin
         early[leg] <= 0;
         late[leg] <= 0;
