@@ -49,7 +49,7 @@ rsettled settled 0 1meg
 
 .control
 set num_threads=1
-save v(out) v(settled)
+save v(out) v(settled) v(xdut.ga) v(xdut.gb) v(rfp) v(rfn) v(fon_a) v(foff_a)
 + v(td_a3) v(td_a2) v(td_a1) v(td_a0) v(pw_a3) v(pw_a2) v(pw_a1) v(pw_a0)
 + v(td_b3) v(td_b2) v(td_b1) v(td_b0) v(pw_b3) v(pw_b2) v(pw_b1) v(pw_b0)
 tran $&max_step $&t_stop 0 $&max_step
@@ -67,7 +67,9 @@ let run_ns = 1e9*t_stop
 print cold_td_a cold_pw_a cold_td_b cold_pw_b cold_settled vout_first run_ns
 
 * OUTPUT at the end, and the first time it reaches 90 % of the separate run's output
-meas tran vout_cold_v avg v(out) from=$&t_start to=$&t_stop
+meas tran vout_cold avg v(out) from=$&t_start to=$&t_stop
+let vout_cold_v = vout_cold
+print vout_cold_v
 * An output that never reaches 90 % leaves t90 at -1, and the measure prints an error line
 let t90 = -1
 meas tran t90 when v(out)=$&v90 rise=1
