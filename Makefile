@@ -62,6 +62,7 @@ unit: size-tables
 	python3 tests/cases/size/test_harness.py
 	python3 tests/cases/benches/test_benches.py
 	python3 tests/cases/steady/test_ctrl.py
+	python3 tests/cases/faults/test_fault_netlists.py
 
 # The cases of doc/misses.md: printed, never gating
 misses: size-tables
