@@ -20,8 +20,9 @@ xdut rfp rfn vout vcap vdda vddd 0
 + fon_a fon_b foff_a foff_b rect144
 
 * CONTROLLER
-* The steady bench's controller, compiled by make emit with START: it holds the reset codes while
-* the output rises and then searches as in the steady bench. Nothing resets a node when it starts.
+* The steady bench's controller, compiled by make emit with START: it holds its reset codes (TD 0,
+* PW 0) while the output rises and then searches as in the steady bench. Nothing resets a node when
+* the search starts.
 aflags [fon_a foff_a fon_b foff_b] [d_fon_a d_foff_a d_fon_b d_foff_b] flag_in
 .model flag_in adc_bridge(in_low={vdd/4} in_high={vdd/4})
 actrl [d_fon_a d_foff_a d_fon_b d_foff_b]

@@ -65,6 +65,8 @@ rsettled settled 0 1meg
 .csparam pred_ripple={pred_ripple_mv}
 .csparam pred_ibias={pred_ibias_ua}
 .csparam pred_vout={pred_vout_v}
+.csparam pred_idrv_ua={pred_idrv_ua}
+.csparam pred_vddd_ua={pred_vddd_ua}
 .csparam pred_td_code={pred_td_code}
 .csparam pred_pw_code={pred_pw_code}
 
@@ -136,7 +138,7 @@ let ripple_mv = 1000*(vout_max - vout_min)
 let qrev_pct = 100*q_reverse/q_forward
 let qrev_pin_pct = 100*(qrp1 - qrp2)/(qfp2 - qfp1)
 let ibias_ua = 1e6*ia_avg
-let iddd_ua = 1e6*id_avg
+let idrv_ua = 1e6*id_avg
 if q_forward lt q_load/2
   echo "steady: the switches carried $&q_forward C forward against $&q_load C that the load drew"
   let qrev_pct = 100
@@ -157,8 +159,17 @@ let pce_ratio = pce_pct/pred_pce
 let vce_ratio = vce/pred_vce
 let ripple_ratio = ripple_mv/pred_ripple
 let ibias_ratio = ibias_ua/pred_ibias
-print pce_pct vce qrev_pct qrev_pin_pct ripple_mv ibias_ua iddd_ua vout_v
+print pce_pct vce qrev_pct qrev_pin_pct ripple_mv ibias_ua idrv_ua vout_v
 print pce_ratio vce_ratio ripple_ratio ibias_ratio
+
+* POWER SPLIT as shares of the input power: the load, VDDA, VDDD (drivers and logic together) and
+* the rest, which is lost in the switch path. size's VDDD prediction is printed beside it.
+let load_pct = 100*pload_avg/pin_avg
+let vdda_pct = 100*vout_v*ia_avg/pin_avg
+let vddd_pct = 100*vout_v*id_avg/pin_avg
+let switch_path_pct = 100 - load_pct - vdda_pct - vddd_pct
+let pred_idrv = pred_idrv_ua + pred_vddd_ua
+print load_pct vdda_pct vddd_pct switch_path_pct pred_idrv
 .endc
 
 .end
