@@ -26,7 +26,7 @@ DLY_STEP_PS = 5    # max_step of dly.sp
 
 PREDICTIONS = {"pred_cmp_od_mv": 100, "pred_cmp_delay_ps": 700, "pred_td_code": 8, "pred_pw_code": 5,
                "pred_td_ps": 2300, "pred_tp_ps": 850, "pred_bias_ua": 9, "pred_vout_v": 2.0, "pred_pce_pct": 70,
-               "pred_vce": 0.9, "pred_ripple_mv": 35, "pred_ibias_ua": 20}
+               "pred_vce": 0.9, "pred_ripple_mv": 35, "pred_ibias_ua": 20, "pred_idrv_ua": 240, "pred_vddd_ua": 30}
 NO_TRIP = "cmp: OUTN does not fall through vdd/2 in the sweep of LEG, so there is no trip point"
 NOT_A_CODE = "dly: pred_td_code or pred_pw_code is not a code from 0 to 15"
 UNDECIDED = "dly: a code was not decided, so the steps, ranges and monotonic flags are left out"
