@@ -64,6 +64,7 @@ unit: size-tables
 	cargo test --release --locked -j $(JOBS)
 	python3 tests/cases/size/test_harness.py
 	python3 tests/cases/benches/test_benches.py
+	python3 tests/cases/benches/test_coldstart.py
 	python3 tests/cases/steady/test_ctrl.py
 	python3 tests/cases/faults/test_fault_netlists.py
 
