@@ -57,7 +57,10 @@ def run(folder, name, text):
     for line in done.stdout.splitlines():
         match = FIGURE.match(line)
         if match:
-            figures[match.group(1)] = float(match.group(2))
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"{name}.sp printed {match.group(1)} as {match.group(2)}, which is no number")
     return figures, done.stdout
 
 
