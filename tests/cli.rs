@@ -115,7 +115,21 @@ fn emit_spice_writes_every_cell_beside_sized_json() {
     files.sort();
     assert_eq!(
         files,
-        ["bias.spice", "cmp.spice", "decap.spice", "dly.spice", "drv.spice", "flag.spice", "predicted.spice", "rect144.spice", "size_points.csv", "sized.json", "swn.spice", "swp.spice"]
+        [
+            "bias.spice",
+            "cmp.spice",
+            "decap.spice",
+            "dly.spice",
+            "drv.spice",
+            "flag.spice",
+            "predicted.spice",
+            "rect144.spice",
+            "size_points.csv",
+            "sized.json",
+            "steady_ctrl.args",
+            "swn.spice",
+            "swp.spice"
+        ]
     );
 }
 

@@ -177,12 +177,12 @@ fn range_just_too_short(w: &str, top: bool) {
 
 #[test]
 fn a_range_one_code_too_short_at_the_bottom_fails_size() {
-    range_just_too_short("2.0", false);
+    range_just_too_short("1.7", false);
 }
 
 #[test]
 fn a_range_one_code_too_short_at_the_top_fails_size() {
-    range_just_too_short("1.4", true);
+    range_just_too_short("1.1", true);
 }
 
 #[test]

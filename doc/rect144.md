@@ -1,0 +1,118 @@
+# rect144, the block
+
+rect144 is the full-wave active rectifier with per-leg edge timing. `powrix emit` writes it as a
+netlist from `sized.json`, and signoff holds this schematic to every binding row until the block is
+drawn. It holds the power path (one swn, a swp and a drv on each leg), the control of each leg
+(cmp, dly and flag), one bias cell for both legs and the 100 pF decap of twelve cap_cmim units. Its
+137 PSP instances are under the ceiling of 140.
+
+| cell | copies | PSP instances each | what it does in the block |
+|---|---|---|---|
+| swn | 1 | 2 | cross-coupled NMOS pair, each leg to VSS |
+| swp | 2 | 1 | high-side PMOS of a leg to VOUT, n-well on VOUT |
+| drv | 2 | 6 | tapered chain from the leg's pulse to its swp gate |
+| cmp | 2 | 8 | common-gate comparator of the leg against VDDA |
+| dly | 2 | 28 | half of the SR latch, the t_d and t_pw lines and the pulse gate |
+| flag | 2 | 22 | FON and FOFF latches of the leg, clocked by its gate |
+| bias | 1 | 7 | self-biased reference with an rppd and a start-up path |
+| decap | 1 | 0 | twelve cap_cmim units of 74.285 um on VCAP |
+
+## Pins and straps
+
+| pin | direction | what |
+|---|---|---|
+| RFP, RFN | in | the two legs of the differential RF input |
+| VOUT | out | the swp outputs |
+| VCAP | inout | top plate of the decap |
+| VDDA | in | supply of bias, cmp and flag |
+| VDDD | in | supply of drv and dly |
+| VSS | inout | ground and substrate |
+| TD_A3..TD_A0, TD_B3..TD_B0 | in | turn-on delay code of each leg, most significant bit first |
+| PW_A3..PW_A0, PW_B3..PW_B0 | in | on-pulse code of each leg |
+| FON_A, FON_B | out | falls when the leg's switch turned on while the leg was below VOUT (early) |
+| FOFF_A, FOFF_B | out | falls when the leg's switch turned off while the leg was below VOUT (late) |
+
+VCAP, VDDA and VDDD are strapped to VOUT at the level above. The benches strap them through 0 V
+sources, so that the load, decap, VDDA and VDDD currents are measured apart. The flags have no
+enable, because `powrix size` puts their cost under the 1 point of PCE that would call for one.
+
+## The controller in the benches
+
+In release 1 the controller lives in the benches, in `benches/steady_ctrl.v`, which ngspice runs
+through `d_cosim` (Icarus Verilog). It reads the four flags through an `adc_bridge` (low below
+vdd/4) and drives the sixteen code bits through a `dac_bridge`. Nothing else of the block is read.
+
+Each leg is searched apart, as two codes: TD, and the end code TD + PW, so that a step of TD leaves
+the turn-off in place. An early flag moves TD up and a late flag moves the end code down, and the
+absence of a flag moves them the other way. The codes change every third period. The period after
+a change is not read, because an edge already in flight lands between its old and its new place.
+The next two periods are read together, because leg A's FOFF resolves close to the controller's
+clock edge and was lost at the edge when single periods were read. A step starts at 4 codes, halves
+at each turn and doubles again after three moves the same way.
+
+The search ends after 30 periods (10 decisions). Over its last 3 decisions each code must stay
+within 2 codes, no code may be pushed past an end of its range, and PW must lie from 0 to 15. The
+controller then holds the highest TD and the lowest end code of those decisions, which are the
+latest turn-on that was not early and the earliest turn-off that was not late. A search that fails
+any of these clears `settled`, and the benches then print figures that fail every row.
+
+The span of 2 codes is wider than a bang-bang search needs on a clean flag. In the block the flags
+at a boundary code are read differently from one decision to the next (the output and the other
+leg move with every step), and with a span of 1 code most of the 8 mismatch samples did not settle.
+
+## Benches
+
+| bench | what it runs | figures |
+|---|---|---|
+| steady | the block at the locked operating point, VOUT and VCAP started at size's predicted output, the search from size's tt codes, 10 settling and 10 measured periods at a 50 ps step | pce_pct, vce, qrev_pct, qrev_pin_pct, ripple_mv, ibias_ua, idrv_ua, vout_v, the codes of each leg, the power split, size's predictions and the ratios |
+| coldstart | `benches/coldstart.py` runs the steady bench, then the block from 0 V for 2.2 us with the controller held at TD 0 and PW 0 for 90 periods before it searches | reach_pct, t90_ns, the codes of both runs |
+
+qrev is taken from the channel current of each swp (PSP's `ids`, signed by the leg less VOUT):
+forward charge while a leg is above VOUT, reverse charge while both legs are below it. The net
+charge at the VOUT pin is printed beside it as `qrev_pin_pct` and decides nothing. When the forward
+channel charge is under half of what the load draws, the switches did not conduct and qrev prints
+100. A run whose operating point fails starts from 0 V, and the bench then prints failing figures.
+
+The short steady form measures 10 periods rather than 30. The block runs at about 1.5 CPU-s a
+period at a 50 ps step, so 70 periods took 103 s, above the 1.3 CPU-minutes that a short run may
+take. The full form measures 200.
+
+The operating point of the block has more than one solution, because of its latches. With mismatch,
+ngspice's gmin and source stepping failed in 6 of 8 samples and the run started from 0 V. The steady
+and coldstart decks add 10 GOhm from every node to ground (`.options rshunt=1e10`), which draws
+0.2 nA a node and lets every sample converge.
+
+### The reset codes of a cold start
+
+The coldstart bench first ran the controller from size's tt codes (TD 8, PW 8). At ss_85 the output
+stopped at the passive level, 1.37 V against 2.08 V in the steady run. At that supply the control is
+so slow that the gate fell 2 to 2.5 ns after the leg's rising crossing, after the leg had fallen
+below VOUT again, and each pulse returned charge from VOUT. Both flags then read early and late, and
+the search moved TD up to 15, the wrong way. This is the case that the second review foresaw (S2).
+
+Held codes of 0.7 us from 0 V at ss_85 (runs of `benches/coldstart.sp` without the search):
+
+| TD, PW at reset | VOUT after 0.7 us |
+|---|---|
+| 8, 8 | stalls near 1.31 V |
+| 4, 4 | 1.31 V |
+| 0, 8 | 1.31 V |
+| 0, 4 | 1.31 V |
+| 0, 2 | 2.04 V |
+| 0, 0 | 2.00 V |
+
+The coldstart controller therefore starts from the earliest turn-on and the shortest pulse. At tt_27
+and ff_m20 these codes turn the switches on early, which FON reads correctly, and the output holds at
+1.81 V and 1.58 V until the search moves the codes.
+
+## Rows at the CI corners
+
+RESULTS
+
+## Codes against size's prediction
+
+CODES
+
+## Power at the worst corner
+
+POWER
