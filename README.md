@@ -35,8 +35,8 @@ with "no guard ring", naming the devices left outside (doc/rings.md).
 | ihp-sg13g2 under `$PDK_ROOT` | models, PCells, rule decks |
 | `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, benches and faults |
 | Magic, Netgen, ngspice | called by signoff; ngspice also by `powrix tables` |
-| Icarus Verilog (`iverilog`) | the steady bench's controller, compiled by `make emit` and by the bench tests |
-| Python 3 | the tests of the stand-in scripts in `tests/cases/size/` and of the benches in `tests/cases/benches/`, the plot of `doc/size.md` and the code search of `tests/cases/control/settle.py` |
+| Icarus Verilog (`iverilog`) | the controller of the steady and coldstart benches (`benches/steady_ctrl.v`), run by ngspice through `d_cosim` and compiled by `make emit` and by the tests |
+| Python 3 | the coldstart bench (`benches/coldstart.py`), the tests in `tests/cases/` (size's stand-in scripts, the benches, the controller, the fault netlists), the plot of `doc/size.md` and the code search of `tests/cases/control/settle.py` |
 
 `.ci/run` is the CI script. It checks these tools and calls `make test`.
 
@@ -50,6 +50,8 @@ with "no guard ring", naming the devices left outside (doc/rings.md).
 | `build/tables/ihp-sg13g2/<device>.csv` | the same tables rebuilt by `make test`, which signoff holds equal to the committed ones |
 | `build/rect144/sized.json` | the sized circuit and the predictions of `powrix size` at each CI corner |
 | `build/rect144/predicted.spice` | the predictions as `.param` lines, which every bench includes (`[spice] include`) |
+| `build/rect144/steady_ctrl.args` | the steady bench controller's reset codes (size's prediction at tt) as iverilog options |
+| `build/rect144/steady_ctrl`, `coldstart_ctrl` | the compiled controllers of the steady and coldstart benches |
 | `build/rect144/size_points.csv` | PCE and VCE at each corner for every point that `powrix size` searched |
 | `build/rect144/<cell>.spice` | netlist of each cell |
 | `build/rect144/<cell>.gds`, `<cell>.lef` | layout and abstract of each cell |
@@ -70,6 +72,7 @@ Everything the plan holds that is not built yet is a row of `signoff/pending`.
 | doc/design_review.rst | the findings of the plan's review with the test or run that covers each |
 | doc/size.md | the model of `powrix size`, its choice of swn, swp and drv, and its comparison with the stand-in |
 | doc/control.md | the control's cells (bias, cmp, dly, flag), what `powrix size` chooses for them, their benches at the CI corners and the codes in a run of the block |
+| doc/rect144.md | the block, its pins and straps, the benches' controller, the steady and coldstart benches and the rows at the CI corners and the 8 samples |
 | doc/runcost.md | the simulation cost of the steady bench on a stand-in of the block, and the finger width |
 | doc/sw.md | the sw bench and its second computations |
 | doc/rings.md | the guard rings, their check and its fault |
@@ -83,7 +86,7 @@ powrix tables --dev sg13_hv_pmos --corners ss --temps 85 --out build/tables
                                                  # the same at another temperature, into temp_85/
 powrix tables --dev sg13_hv_pmos --corners tt --finger-um 20 --out build/tables
                                                  # in 10 fingers of 20 um, into finger_20/
-powrix size rect144 --spec specs/rect144.toml    # swn, swp and drv from the tables at the CI corners
+powrix size rect144 --spec specs/rect144.toml    # the power path and the control from the tables at the CI corners
 powrix emit rect144 --spice --gds --lef build/   # views of every cell from build/rect144/sized.json
 powrix verify                                    # not built yet; it names its row in signoff/pending
 powrix merge build/extracted/swn.spice -o build/rect144/swn.merged.spice
