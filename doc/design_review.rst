@@ -24,8 +24,10 @@ First review of the plan
        5 % when an edge is 0.10 to 0.15 ns late.
      - blocks release 1
      - 4-bit t_d and t_pw delay lines, latched edge flags and a controller that steps the codes.
-     - open: the steady bench at ss_85 and ff_m20 with its search log (rows
-       ``rect144:spec:qrev``, ``rect144:spec:vce``).
+     - The steady bench at tt_27, ss_85 and ff_m20 (``make signoff`` at commit RUN, doc/rect144.md):
+       each leg's search settled TD at 6, 1 and 11, and qrev from the channel currents was 2.97, 3.00
+       and 0.61 %. Held open only because rect144 has no layout (rows ``rect144:spec:qrev``,
+       ``rect144:spec:vce``).
    * - R2
      - qrev was set by the integrator and by gate charge. Trapezoidal ringing on the PSP terminal
        currents is rectified by the sign split (10.4 % at 20 ps, 49.6 % at 10 ps with ideal timing).
@@ -36,14 +38,19 @@ First review of the plan
        comparison were made on the run-cost stand-in (``doc/runcost.md``, section "Halved time
        step"): PCE, VCE and the pin qrev hold their bounds at 50 ps, while ripple moves by up to
        2.4 % and the channel qrev by up to 0.38 points, and the two qrev figures differ by 1.4 to 1.8
-       points. Open on the real block: the steady bench (row ``rect144:spec:qrev``).
+       points. On the block, the steady bench prints both figures at every corner and sample
+       (doc/rect144.md). The tests of the deck compare its channel charges with a hand calculation
+       on a made-up waveform (``tests/cases/benches/test_benches.py``, cases
+       ``steady_charge_late_off`` and ``steady_charge_early_on``).
    * - R3
      - The rectifier may stall at the passive level (1.35 V at 2.2 V drive), where the control is
        2.4 times slower and the first pulses return more charge than they deliver.
      - blocks release 1
      - vamp of 2.5 V (locked), control from the passive level with the reset codes, binding row
        ``coldstart_reach``.
-     - open: the coldstart bench at every corner (row ``rect144:spec:coldstart_reach``).
+     - The coldstart bench at tt_27, ss_85 and ff_m20 (``make signoff`` at commit RUN): the block
+       from 0 V reached 100.0 % of the separate steady run at each corner, after the cold-start
+       reset codes were changed (S2). Held open only because rect144 has no layout.
    * - R4
      - The CI budget did not close (139 to 160 CPU-minutes against 100).
      - blocks release 1
@@ -57,7 +64,10 @@ First review of the plan
      - Halving the NMOS switch moves PCE by about one point, so the fault may pass spec:pce.
      - costs days
      - A second fault entry on spec:vce, and a prediction of both effects by ``size``.
-     - open: rows ``powrix:fault:halve_nmos_switch`` and ``powrix:fault:halve_nmos_switch_vce``.
+     - Both entries run (``tests/faults/halve_nmos_switch.patch``). Neither is caught: the steady
+       bench on the fault's copy gave PCE 65.5 % and VCE 0.863 at ss_85, against 65.4 % and 0.873
+       clean. signoff cannot judge a fault in the drawn swn while the rows are held open for the
+       block's layout, so both stand as ``tool:`` rows in ``signoff/pending`` with these figures.
    * - R6
      - The full set could not list a miss, and ``verify`` could not name the CI set.
      - costs days
@@ -94,10 +104,10 @@ its rule is written below and its row in ``signoff/pending`` names it.
      - Rule: each leg has its own flag pair (turned on early, turned off late) and its own TD and PW
        codes, and the bench controller searches each leg apart. The pins of rect144 grow to
        TD_A, TD_B, PW_A, PW_B, FON_A, FON_B, FOFF_A and FOFF_B.
-     - open: the 8-sample qrev row at tt_27 (row ``rect144:spec:qrev_mc8``) with the per-leg
-       search. Each leg now has its own cmp, dly (its own TD and PW lines, switched capacitors
-       rather than current DACs) and flag cell, and ``powrix size`` counts 135 PSP instances for the
-       block, under the ceiling of 140 (``doc/control.md``).
+     - The steady bench in the 8 samples at tt_27 (``make signoff`` at commit RUN): every sample's
+       search settled, with the two legs' codes apart by up to 4 codes, and qrev lay from 0.91 to
+       3.07 %. Each leg has its own cmp, dly and flag cell, and the block has 137 PSP instances
+       (doc/rect144.md).
    * - S2
      - No bench runs the controller from the cold-start state, and reach_pct can compare a stuck
        output with itself. At ss_85 with the tt reset codes, a late turn-on reads as "early" and the
@@ -106,7 +116,12 @@ its rule is written below and its row in ``signoff/pending`` names it.
      - Rule: coldstart runs the flag search from the cold-started state with no node reset, and
        compares its output with a separate run from the saved healthy state with searched codes,
        at every corner.
-     - open: the coldstart bench (row ``rect144:spec:coldstart_reach``).
+     - The coldstart bench (``benches/coldstart.py``) showed the case at ss_85: from size's tt
+       codes the output stopped at 1.37 V, the gate fell after the leg had dropped below VOUT, both
+       flags read set, and the search ran TD to 15. The cold-start controller now resets to TD 0
+       and PW 0, which turns the switches on early at tt_27 and ff_m20, where FON reads it
+       correctly. All three corners then reached 100.0 % (doc/rect144.md, "The reset codes of a cold
+       start").
    * - S3
      - Pin-based qrev lets gate charge at turn-off cancel real reverse charge. A 0.25 ns late
        turn-off returns about 0.5 pC, while the rising gate of a 200 um switch (about 0.4 pF over
@@ -115,10 +130,10 @@ its rule is written below and its row in ``signoff/pending`` names it.
      - Rule: qrev is computed from each switch's channel current, or from the pin current less the
        measured gate and junction displacement charge, at every corner and sample and on the
        extracted view.
-     - open: the steady bench (row ``rect144:spec:qrev``). The run-cost stand-in already shows the
-       effect at tt_27: 3.3 to 3.5 % at the pin against 4.7 to 5.2 % from the channel currents, and
-       1.55 % against 4.54 % once the merged switches keep the models' gate parasitics
-       (``doc/runcost.md``).
+     - The steady bench takes qrev from the channel currents and prints the pin figure beside it.
+       On the block the pin figure read higher than the channel one at tt_27 and ss_85 (3.82 against
+       2.97 % and 4.49 against 3.00 %) and lower at ff_m20 (0.18 against 0.61 %), so the pin cannot
+       stand in for the channel. The deck's tests hold the channel charges to a hand calculation.
 
 Review of the revised plan
 --------------------------
@@ -155,7 +170,10 @@ of the revised plan"). Its four findings follow.
      - costs days
      - The budget takes 1.16 CPU-s per instance-us and 30 measured cycles in CI; the step rule for
        qrev is one-sided, with one 25 ps run where qrev lies within 0.4 points of its limit.
-     - open: the steady bench and the CPU time of the signoff run in CI (row ``rect144:spec:qrev``).
+     - The block runs at about 1.5 CPU-s a period at 50 ps, above the table's rate, so the short
+       steady form measures 10 periods rather than 30 and stays near 1.3 CPU-minutes. The highest
+       qrev at the CI corners and samples was 3.07 %, more than 0.4 points below the limit, so no
+       25 ps run was needed. The CPU time of the whole CI is in the closing note of the issue.
    * - V3
      - A starved comparator tail may leave qrev alone, because the per-leg search absorbs the
        comparator's delay until TD runs out of range; past that the turn-on is late, which costs VCE
@@ -163,15 +181,16 @@ of the revised plan"). Its four findings follow.
      - costs days
      - size predicts the starved case, a second fault entry goes on the row that moves, and qrev
        fails when the forward channel charge per cycle is under half of the load's charge.
-     - open: the comparator and its fault (row ``powrix:fault:starve_comparator_tail``). ``powrix
-       size`` already prints qrev against a late turn-off at each corner, which the prediction of
-       the starved case will use.
+     - ``powrix size`` prints the starved case at each corner: the decision comes 80 ps sooner and
+       the release takes 4.1 to 5.1 ns against a limit of 1.4 to 1.5 ns, which holds the latch, so
+       it predicts a late turn-on and puts the second entry on spec:pce. Both entries run and are
+       caught: the search settled at no corner, so every row failed.
    * - V4
      - A spec fault whose copy is built with ``make emit`` keeps the clean merged netlist, so
        signoff simulates the clean switches.
      - costs days
      - A spec fault's build remakes the extraction and the merge once the cell is drawn, and a test
        shows that the patched netlist differs in the patched device.
-     - open: the spec faults (rows ``powrix:fault:halve_nmos_switch`` and
-       ``powrix:fault:halve_nmos_switch_vce``). ``powrix size`` prints the predicted effect of
-       halving swn at each corner.
+     - The halve_nmos_switch entries build with ``make extracted``, so the copy's swn is emitted,
+       drawn, extracted and merged again. ``tests/cases/faults/test_fault_netlists.py`` builds each
+       spec fault's copy and holds its netlists to the clean ones: only the patched devices differ.

@@ -15,11 +15,11 @@ netlists. None of them is drawn yet, so signoff holds their schematics.
 |---|---|---|---|
 | bias | VBN VBP VDDA VSS | an NMOS pair of width ratio 4 with an rppd in the wide device's source, a 1:1 PMOS mirror and a three-device start-up path. One unit (2 um by 2 um NMOS on VBN, 4 um by 2 um PMOS on VBP) carries about 4 uA | 7 |
 | cmp | LEG OUTN VBN VDDA VSS | a common-gate comparator of LEG against VDDA (strapped to VOUT): a reference PMOS in one finger and a signal PMOS in eight fingers of 1 um by 0.6 um, a dummy finger at each end for a common centroid, an NMOS sink under each, a 15 um cap_cmim holding the common gate to VDDA, and an inverter. OUTN falls while LEG is above the trip point | 8 |
-| dly | OWNN QI Q P TD3..TD0 PW3..PW0 VBN VBP VDDD VSS | half of the SR latch that the two legs' cells form (Q = NAND(OWNN, QI)), the t_d line (a node starved on both edges, with PMOS capacitors of 0.3, 0.6, 1.2 and 2.4 um switched by the TD bits and a fixed one), the inverter after it, the t_pw line (a node starved on its rise with PMOS capacitors of 0.4 to 3.2 um by 0.6 um) and the pulse gate | 27 |
+| dly | OWNN QI Q P TD3..TD0 PW3..PW0 VBN VBP VDDD VSS | half of the SR latch that the two legs' cells form (Q = NAND(OWNN, QI)), the t_d line (a node starved on both edges, with PMOS capacitors of 0.3, 0.6, 1.2 and 2.4 um switched by the TD bits and a fixed one), the inverter after it, the t_pw line (a node starved on its rise with PMOS capacitors of 0.4 to 3.2 um by 0.6 um), a fixed one, and the pulse gate | 28 |
 | flag | LEG VOUT G FON FOFF VDDA VSS | two StrongARM latches of LEG against VOUT: FON clocked by an inverted copy of G (it samples when the switch turns on), FOFF by G itself (when it turns off). Each pin is the latch output that falls when LEG lies below VOUT | 22 |
 
 The block holds one bias, two of each of the other three, and the power path (swn, two swp, two
-drv). `powrix size` counts 135 PSP instances for it, under the ceiling of 140.
+drv). `powrix size` counts 137 PSP instances for it, under the ceiling of 140.
 
 In the block the two dly cells are joined by their Q and QI pins: each leg's Q falls when the
 other leg's comparator decides and rises when its own does. A leg's t_d line starts on the fall
@@ -35,12 +35,12 @@ block past 140 instances (row `powrix:layout:flag`).
 
 ## What size chooses
 
-| choice | at commit 5d1c524 | rule |
+| choice | at commit CHOICE_COMMIT | rule |
 |---|---|---|
 | rppd length | 61 um | the unit current of the model nearest to 4 uA at tt_27 |
 | comparator sink | 4 units (16 uA) | the least of 1 to 8 units that decides before its leg's turn-off edge starts and releases within 0.65 of the time from its leg's fall below VOUT to the other leg's rise, at every corner |
-| t_d fixed capacitor | 1.8 um | the width that keeps the settled TD codes of the three corners farthest from the ends of the range |
-| t_pw fixed capacitor | 0 um | the same for PW |
+| t_d fixed capacitor | 1.3 um | the width that keeps the TD codes where the flag search settles them, at the three corners, farthest from the ends of the range |
+| t_pw fixed capacitor | 0.3 um | the same for PW |
 
 The comparator's sink current flows from the leg while the leg is above the trip point, and not
 from VDDA. Its size is set by the release: when the leg falls, the sink must pull the comparator's
