@@ -24,7 +24,7 @@ First review of the plan
        5 % when an edge is 0.10 to 0.15 ns late.
      - blocks release 1
      - 4-bit t_d and t_pw delay lines, latched edge flags and a controller that steps the codes.
-     - The steady bench at tt_27, ss_85 and ff_m20 (``make signoff`` at commit RUN, doc/rect144.md):
+     - The steady bench at tt_27, ss_85 and ff_m20 (``make signoff`` at commit 9f613a9, doc/rect144.md):
        each leg's search settled TD at 6, 1 and 11, and qrev from the channel currents was 2.97, 3.00
        and 0.61 %. Held open only because rect144 has no layout (rows ``rect144:spec:qrev``,
        ``rect144:spec:vce``).
@@ -48,7 +48,7 @@ First review of the plan
      - blocks release 1
      - vamp of 2.5 V (locked), control from the passive level with the reset codes, binding row
        ``coldstart_reach``.
-     - The coldstart bench at tt_27, ss_85 and ff_m20 (``make signoff`` at commit RUN): the block
+     - The coldstart bench at tt_27, ss_85 and ff_m20 (``make signoff`` at commit 9f613a9): the block
        from 0 V reached 100.0 % of the separate steady run at each corner, after the cold-start
        reset codes were changed (S2). Held open only because rect144 has no layout.
    * - R4
@@ -104,9 +104,9 @@ its rule is written below and its row in ``signoff/pending`` names it.
      - Rule: each leg has its own flag pair (turned on early, turned off late) and its own TD and PW
        codes, and the bench controller searches each leg apart. The pins of rect144 grow to
        TD_A, TD_B, PW_A, PW_B, FON_A, FON_B, FOFF_A and FOFF_B.
-     - The steady bench in the 8 samples at tt_27 (``make signoff`` at commit RUN): every sample's
-       search settled, with the two legs' codes apart by up to 4 codes, and qrev lay from 0.91 to
-       3.07 %. Each leg has its own cmp, dly and flag cell, and the block has 137 PSP instances
+     - The steady bench in the 8 samples at tt_27 (``make signoff`` at commit 9f613a9): every sample's
+       search settled, with the two legs' TD codes up to 2 codes apart and their PW codes up to 4, and
+       qrev lay from 0.91 to 3.07 %. Each leg has its own cmp, dly and flag cell, and the block has 137 PSP instances
        (doc/rect144.md).
    * - S2
      - No bench runs the controller from the cold-start state, and reach_pct can compare a stuck

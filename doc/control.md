@@ -35,7 +35,7 @@ block past 140 instances (row `powrix:layout:flag`).
 
 ## What size chooses
 
-| choice | at commit CHOICE_COMMIT | rule |
+| choice | at commit 9f613a9 | rule |
 |---|---|---|
 | rppd length | 61 um | the unit current of the model nearest to 4 uA at tt_27 |
 | comparator sink | 4 units (16 uA) | the least of 1 to 8 units that decides before its leg's turn-off edge starts and releases within 0.65 of the time from its leg's fall below VOUT to the other leg's rise, at every corner |
@@ -61,9 +61,10 @@ starving device.
 
 ## Bench figures
 
-The benches ran with `signoff sim signoff/rect144.toml BENCH --corner CORNER` on the views that
-`make emit` writes at commit e43cb11 (the design is the same at 5d1c524). Predicted figures are
-those of `build/rect144/predicted.spice` at that commit.
+The benches ran with `signoff sim signoff/rect144.toml BENCH --corner CORNER`. The cmp, bias and
+flag benches ran on the views that `make emit` writes at commit e43cb11, and these cells are the
+same at commit 9f613a9. The dly bench ran at commit 9f613a9, with the fixed capacitors of 1.3 and
+0.3 um. Predicted figures are those of `build/rect144/predicted.spice` at the commit of each run.
 
 | figure | tt_27 | ss_85 | ff_m20 |
 |---|---|---|---|
@@ -73,13 +74,13 @@ those of `build/rect144/predicted.spice` at that commit.
 | cmp delay at 100 / 300 mV, falling, ps | 1517 / 1179 | 1569 / 1182 | 1460 / 1149 |
 | cmp quiescent current from VDDA, uA | 4.01 | 4.12 | 4.10 |
 | `delay_ratio` (row cmp_delay, 0.75 to 1.33 at tt_27) | 1.257 | 1.308 | 1.237 |
-| t_d at code 0 / 15, ps | 1758 / 2684 | 1815 / 2693 | 1659 / 2591 |
-| t_d step, least / most, ps | 49.1 / 66.3 | 46.4 / 62.7 | 49.4 / 66.6 |
-| t_pw at code 0 / 15, ps | 759 / 1587 | 894 / 1670 | 664 / 1499 |
-| t_pw step, least / most, ps | 47.2 / 59.8 | 44.1 / 57.2 | 47.6 / 59.7 |
+| t_d at code 0 / 15, ps | 1590 / 2517 | 1652 / 2531 | 1493 / 2426 |
+| t_d step, least / most, ps | 49.1 / 66.4 | 46.5 / 62.8 | 49.4 / 66.7 |
+| t_pw at code 0 / 15, ps | 822 / 1656 | 954 / 1738 | 727 / 1566 |
+| t_pw step, least / most, ps | 47.4 / 59.9 | 44.6 / 57.6 | 47.7 / 59.7 |
 | t_d and t_pw monotonic | yes | yes | yes |
-| t_pw at the predicted PW code 6, ps (predicted) | 1085 (1176) | 1190 (1266) | 998 (1086) |
-| `tp_ratio` (row dly_tp, 0.75 to 1.33 at tt_27) | 0.923 | 0.940 | 0.919 |
+| t_pw at the predicted PW code (8, 9, 7), ps (predicted) | 1255 (1428) | 1405 (1549) | 1123 (1262) |
+| `tp_ratio` (row dly_tp, 0.75 to 1.33 at tt_27) | 0.879 | 0.907 | 0.890 |
 | bias unit current, uA | 4.007 | 4.125 | 4.087 |
 | bias current from VDDA, uA (predicted) | 8.40 (7.96) | 8.55 (8.56) | 8.66 (7.76) |
 | bias unit at VDDA = 1.3 / 1.6 / 2.3 V, uA | 3.67 / 3.88 / 4.08 | 3.62 / 4.00 / 4.19 | 3.78 / 3.95 / 4.16 |
@@ -95,7 +96,7 @@ and 1.18 V at tt_27, ss_85 and ff_m20. The bench agrees: at 1.3 V the unit curre
 value at 2 V at tt_27, 88 % at ss_85 and 92 % at ff_m20, and it starts from 0 V at every corner.
 
 Both ratio rows hold at every CI corner. The comparator's model reads its delay at 100 mV 20 to
-25 % short, and the line model its t_pw 8 % long. The flag edge is the delay at which the flag's
+25 % short, and the line model its t_pw 10 to 14 % long. The flag edge is the delay at which the flag's
 decision changes. FON samples about 0.1 ns after the gate's midpoint, so a search on FON settles
 the turn-on about that much early. Its window of wrong decisions is no wider than that edge.
 
@@ -112,25 +113,33 @@ signoff with free seeds, so they are an estimate only.
 
 ## Codes in the block
 
-`powrix size` predicts where the search will settle each leg's codes, from the comparator's
-decision on the leg's rise, the latch, the t_d line at VOUT and the driver's delay. A second
-simulation of the same path stepped the codes of a run of the block until both edges sat within a
-step of their targets (`python3 tests/cases/control/settle.py CORNER TD PW build/rect144`, with
-the cells of commit e43cb11. Both legs run at the same codes, which the script sets, not the flags).
+`powrix size` predicts where the flag search will settle each leg's codes, from the comparator's
+decision on the leg's rise, the latch, the t_d line at VOUT and the driver's delay. The search holds
+the turn-on where FON stops reading early, and FON samples after the gate's fall, so the predicted
+turn-on is the crossing less FON's lag (225, 290 and 183 ps in the model at tt_27, ss_85 and
+ff_m20). The fixed capacitors are picked on these codes.
+
+A first, second simulation of the same path stepped the codes of a run of the block until both
+edges sat within a step of their targets (`python3 tests/cases/control/settle.py CORNER TD PW
+build/rect144`, with the cells of commit e43cb11, before the lag was in the model and with fixed
+capacitors of 1.8 and 0 um). It settled TD at 6, 1 and 9 to 10 and PW at 3, 4 and 3 to 4, against
+the model's 9, 4 and 12 and 6, 6 and 6 of that commit. The model's t_d line at VOUT was 8 % short of
+the run.
+
+With the lag in the model and the capacitors it now picks, the steady bench's search settles the
+codes below (`make signoff` at commit 9f613a9, doc/rect144.md):
 
 | | tt_27 | ss_85 | ff_m20 |
 |---|---|---|---|
-| TD predicted (settled by the run) | 9 (6) | 4 (1) | 12 (9 to 10) |
-| PW predicted (settled by the run) | 6 (3) | 6 (4) | 6 (3 to 4) |
-| comparator decision after the crossing, ps, predicted (run at tt) | 346 (390) | 358 | 338 |
-| driver delay at turn-on, ps, predicted (run at tt) | 715 (710) | 913 | 576 |
+| TD predicted (held by the search, leg A / leg B) | 8.4 (6 / 6) | 2.9 (1 / 1) | 12.4 (11 / 11) |
+| PW predicted (held by the search) | 7.6 (5 / 5) | 9.1 (6 / 5) | 7.2 (3 / 3) |
+| comparator decision after the crossing, ps, predicted | 346 | 358 | 338 |
+| driver delay at turn-on, ps, predicted | 715 | 913 | 576 |
 
-The model reads TD 3 codes high and PW 2 to 3 codes high at every corner. The spread of the
-settled TD codes over the corners is 8.5 codes in the run and 8 in the model. In the run the t_d
-line from the fall of Q to the pulse takes 2184 ps at tt_27 (code 6), about 8 % more than the
-model gives at VOUT, while the model's t_d at the predicted codes agrees with the dly bench at vdd within 3 % (2286 against 2312 ps at tt_27, 1989 against 2050 ps at ss_85, 2396 against 2398 ps at ff_m20). With the TD code
-of ss_85 at 1 in the run, the line keeps one code below it, not the two that size requires. The
-steady bench will show where the flag search settles.
+The model reads TD 1 to 2 codes high and PW 3 to 4 codes high. Its FON lag is about twice the flag
+bench's (92 ps at tt_27), and its t_d line is short at VOUT, so the two errors partly cancel in TD.
+With TD at 1 at ss_85, the line keeps one code below the settled one rather than the two that size
+requires of its own prediction.
 
 ## Current and power
 
@@ -138,7 +147,8 @@ steady bench will show where the flag search settles.
 |---|---|---|---|---|
 | VDDA, predicted (bias, comparators' reference branches, flags) | 19.9 uA | 20.9 uA | 19.7 uA | 40 uA |
 | VDDA from the benches (bias, two comparators, two flag cells) | 26.2 uA | 26.2 uA | 27.0 uA | 40 uA |
-| VDDD of the lines, latches and pulse gates, predicted | 31.5 uA | 29.4 uA | 33.4 uA | 30 uA |
+| VDDA in the block, steady bench at commit 9f613a9 | 31.8 uA | 30.6 uA | 34.2 uA | 40 uA |
+| VDDD of the lines, latches and pulse gates, predicted | 31.4 uA | 29.3 uA | 33.3 uA | 30 uA |
 
 The row ibias allows 100 uA. The flags cost about 0.6 of a point of efficiency, under the one
 point above which they would get an enable (FEN), so the cell has none. The lines, latches and

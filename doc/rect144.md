@@ -94,7 +94,7 @@ Held codes of 0.7 us from 0 V at ss_85 (runs of `benches/coldstart.sp` without t
 
 | TD, PW at reset | VOUT after 0.7 us |
 |---|---|
-| 8, 8 | stalls near 1.31 V |
+| 8, 8 | 1.33 V (and after the search, at TD 15 and PW 0, 1.37 V at 2.2 us) |
 | 4, 4 | 1.31 V |
 | 0, 8 | 1.31 V |
 | 0, 4 | 1.31 V |
@@ -107,12 +107,78 @@ and ff_m20 these codes turn the switches on early, which FON reads correctly, an
 
 ## Rows at the CI corners
 
-RESULTS
+The figures below come from `make signoff` at commit 9f613a9 (signoff's `spec/table.md` and the
+benches' logs), on the schematic of every cell except swn and swp, which are judged as their merged
+extractions. Predicted figures are those of `build/rect144/predicted.spice` at the same commit.
+signoff holds each binding row open while rect144 has no layout, so every row below stands in
+`signoff/pending` with these figures.
+
+| row | limit | tt_27 | ss_85 | ff_m20 | 8 samples at tt_27 | worst |
+|---|---|---|---|---|---|---|
+| pce, % (predicted) | >= 60 | 66.46 (71.54) | 65.43 (70.34) | 66.68 (72.14) | 66.16 to 66.79 | 65.43 at ss_85 |
+| vce (predicted) | >= 0.85 | 0.8971 (0.8951) | 0.8733 (0.8708) | 0.9151 (0.9140) | 0.8947 to 0.8979 | 0.8733 at ss_85 |
+| qrev, % (predicted) | <= 5 | 2.97 (0.24) | 3.00 (0.46) | 0.61 (0.15) | 0.91 to 3.07 | 3.07 at sample 8 |
+| qrev at the VOUT pin, % (no row) | | 3.82 | 4.49 | 0.18 | 0.77 to 3.94 | |
+| ripple, mV (predicted) | <= 100 | 35.2 (34.8) | 30.5 (33.0) | 39.0 (36.4) | 34.0 to 36.4 | 39.0 at ff_m20 |
+| ibias, uA (predicted) | <= 100 | 31.8 (19.9) | 30.6 (20.9) | 34.2 (19.7) | 29.6 to 33.5 | 34.2 at ff_m20 |
+| coldstart_reach, % | >= 95 | 100.0 | 100.0 | 100.0 | | 100.0 |
+| startup (stretch), t90 in ns | <= 2000 | 158 | 196 | 710 | | 710 at ff_m20 |
+| pce_stretch, % | >= 75 | 66.46 | 65.43 | 66.68 | | missed |
+| rect_pce, rect_vce, rect_ripple, rect_ibias (tt_27) | 0.75 to 1.33 | 0.929, 1.002, 1.012, 1.599 | | | | rect_ibias missed |
+
+Every binding row is met on the schematic at the three corners and in the 8 samples. The model row
+rect_ibias is missed: the block draws 31.8 uA from VDDA at tt_27 against 19.9 uA predicted. The
+model reads the flag cell's charge 2.5 times low (a listed miss in `doc/misses.md`), which accounts
+for about 5.6 uA, and the rest lies in the comparators' current in the block, which the cell benches
+did not show (26.2 uA from the benches of the cells together). The row stands in
+`signoff/pending` with this figure.
+
+size's qrev assumes edges within a code step of the crossings, and reads 0.15 to 0.46 %. The flag
+search holds the turn-on where FON stops reading early, and FON samples about 0.1 ns after the
+gate's midpoint, so the switches turn on about that much early. The TD codes of size include that
+lag, but its qrev does not.
+
+### The spec faults
+
+| fault | row | what the steady bench gave on the fault's copy | outcome |
+|---|---|---|---|
+| halve_nmos_switch | spec:pce | PCE 66.6, 65.5 and 67.0 % at tt_27, ss_85 and ff_m20 | not caught, listed (size predicts -0.69 points at ss_85) |
+| halve_nmos_switch_vce | spec:vce | VCE 0.888, 0.863 and 0.907 | not caught, listed (size predicts 0.8608 at ss_85) |
+| starve_comparator_tail | spec:qrev | the search settled at no corner, so qrev printed 100 % | caught |
+| starve_comparator_tail_pce | spec:pce | the same runs, PCE printed 0 | caught |
+
+Halving swn costs 0.01 of VCE and no PCE in the block. signoff cannot judge a fault in the
+drawn swn while the block's rows are held open for want of a layout, so the two halve entries stand
+as `tool:` rows in `signoff/pending`. With a fifth of the sink current each comparator releases in
+4.1 to 5.1 ns (size's prediction), which holds the SR latch into the next half period, and the search
+cannot settle.
 
 ## Codes against size's prediction
 
-CODES
+Each leg's codes as the search held them in the steady bench, against size's prediction at the
+corner (the steady controller starts from the tt prediction, TD 8 and PW 8):
+
+| | tt_27 | ss_85 | ff_m20 | 8 samples at tt_27 |
+|---|---|---|---|---|
+| TD of leg A / leg B (predicted) | 6 / 6 (8) | 1 / 1 (3) | 11 / 11 (12) | 3 to 10, the legs at most 2 apart |
+| PW of leg A / leg B (predicted) | 5 / 5 (8) | 6 / 5 (9) | 3 / 3 (7) | 1 to 7, the legs at most 4 apart |
+| TD and PW after the cold start | 6, 5 | 1, 5 | 10, 4 | |
+
+size reads TD 1 to 2 codes high and PW 3 to 4 codes high. With TD at 1 at ss_85 the line keeps one
+code below the settled one, not the two that size requires from its own prediction (3).
 
 ## Power at the worst corner
 
-POWER
+At ss_85, the corner of the least PCE, the steady bench splits the input power as follows. VDDD
+carries both the drivers and the logic, so its split between them is size's.
+
+| share of the input power at ss_85 | measured | predicted |
+|---|---|---|
+| load | 65.43 % | 70.34 % (PCE) |
+| switch path (swn, swp, reverse charge, off paths) | 13.02 % | 11.05 % |
+| VDDD, drivers and logic together | 19.62 % (311.7 uA) | 253.7 uA (224.3 drivers, 29.4 logic) |
+| VDDA | 1.93 % (30.6 uA) | 20.9 uA |
+
+The drivers take about 88 % of VDDD in size's split, so near 17 points of the input go to the gate
+drive and near 2.3 points to the logic. The drive current reads 23 % above size's, as the listed miss
+on the drive charge (`doc/misses.md`) says.
