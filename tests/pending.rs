@@ -15,8 +15,11 @@ fn present_row_is_returned_whole() {
 
 #[test]
 fn key_that_prefixes_another_matches_only_its_own_row() {
-    let row = pending::row(&signoff_pending(), "powrix:fault:halve_nmos_switch").unwrap();
+    let path = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/cases/pending_prefix");
+    let row = pending::row(&path, "rect144:faults:halve_nmos_switch").unwrap();
     assert!(row.contains("spec:pce") && !row.contains("spec:vce"), "{row}");
+    let row = pending::row(&path, "rect144:faults:halve_nmos_switch_vce").unwrap();
+    assert!(row.contains("spec:vce") && !row.contains("spec:pce"), "{row}");
 }
 
 #[test]
