@@ -1,0 +1,119 @@
+loadstep: rect144 from its operating point with searched codes, its load stepped from 2 kOhm to 1 kOhm and back
+
+* SOURCE AND LOAD
+* A floating differential source with half the series resistance in each leg; the pins' currents
+* pass through 0 V sources so that the input power is taken at the block.
+vsrc sp sn sin(0 {vamp} {fc})
+rsp sp rp {rsrc/2}
+rsn sn rn {rsrc/2}
+rgnd sn 0 1G
+vinp rp rfp 0
+vinn rn rfn 0
+rload out 0 {rload}
+* The second half of the load is switched in between t_down and t_up
+rstep out nstep {rload}
+sstep nstep 0 step 0 load_switch
+.model load_switch sw(vt=0.5 vh=0 ron=1m roff=1e12)
+vstep step 0 pwl(0 0 {t_down} 0 {t_down + 10p} 1 {t_up} 1 {t_up + 10p} 0)
+
+* STRAPS
+* VOUT, VCAP, VDDA and VDDD meet at out through 0 V sources, so that each current is measured apart.
+vmout vout out 0
+vscap out vcap 0
+vsa out vdda 0
+vsd out vddd 0
+
+xdut rfp rfn vout vcap vdda vddd 0
++ td_a3 td_a2 td_a1 td_a0 td_b3 td_b2 td_b1 td_b0 pw_a3 pw_a2 pw_a1 pw_a0 pw_b3 pw_b2 pw_b1 pw_b0
++ fon_a fon_b foff_a foff_b rect144
+
+* CONTROLLER
+* The search runs in Verilog (benches/steady_ctrl.v, compiled by make emit into build/rect144 with
+* the reset codes that powrix size predicts at tt): it reads the four flags and nothing else, and
+* drives the sixteen code bits. A flag counts as low below vdd/4, because the latch output that
+* stays high dips to about half the supply while it resolves.
+aflags [fon_a foff_a fon_b foff_b] [d_fon_a d_foff_a d_fon_b d_foff_b] flag_in
+.model flag_in adc_bridge(in_low={vdd/4} in_high={vdd/4})
+actrl [d_fon_a d_foff_a d_fon_b d_foff_b]
++ [d_td_a3 d_td_a2 d_td_a1 d_td_a0 d_pw_a3 d_pw_a2 d_pw_a1 d_pw_a0
++ d_td_b3 d_td_b2 d_td_b1 d_td_b0 d_pw_b3 d_pw_b2 d_pw_b1 d_pw_b0 d_settled] search
+.model search d_cosim simulation="ivlng" sim_args=["$ROOT/build/rect144/steady_ctrl"]
+acodes [d_td_a3 d_td_a2 d_td_a1 d_td_a0 d_pw_a3 d_pw_a2 d_pw_a1 d_pw_a0
++ d_td_b3 d_td_b2 d_td_b1 d_td_b0 d_pw_b3 d_pw_b2 d_pw_b1 d_pw_b0 d_settled]
++ [td_a3 td_a2 td_a1 td_a0 pw_a3 pw_a2 pw_a1 pw_a0 td_b3 td_b2 td_b1 td_b0 pw_b3 pw_b2 pw_b1 pw_b0 settled] code_out
+.model code_out dac_bridge(out_low=0 out_high={vdd})
+rsettled settled 0 1meg
+
+* The output starts where powrix size puts it at this corner
+.ic v(out)={pred_vout_v} v(vcap)={pred_vout_v}
+* The block's latches give the operating point more than one solution, and with mismatch ngspice's
+* gmin and source stepping failed in 6 of 8 samples and started the run from 0 V. 10 GOhm from every
+* node to ground lets it converge, and draws 0.2 nA a node.
+.options rshunt=1e10
+
+* FILTERED OUTPUT
+* An RC of two periods takes the ripple out of VOUT (about 1/25 at twice the carrier), so that the
+* recovery is read from the output's mean. It adds about 14 ns to each recovery.
+bfilter vin_filter 0 v=v(out)
+rfilter vin_filter vf 1k
+cfilter vf 0 {2/(fc*1k)}
+
+* WINDOWS in whole carrier periods: search and settling, the 1 kOhm phase and the 2 kOhm phase
+.param search_periods=30 settle_periods=20 low_periods=100 high_periods=150 max_step=50p
+.param t_down={(search_periods + settle_periods)/fc} t_up={(search_periods + settle_periods + low_periods)/fc}
+.csparam t_before={(search_periods + settle_periods - 10)/fc}
+.csparam t_down={t_down}
+.csparam t_up={t_up}
+.csparam t_low_end={t_up - 10/fc}
+.csparam t_stop={t_up + high_periods/fc}
+.csparam t_end={t_up + (high_periods - 10)/fc}
+.csparam max_step={max_step}
+.csparam supply={vdd}
+
+.control
+set num_threads=1
+save v(out) v(vf) v(settled)
+tran $&max_step $&t_stop 0 $&max_step
+
+let last = length(v(out)) - 1
+let search_settled = v(settled)[last] gt supply/2
+meas tran vout_2k avg v(out) from=$&t_before to=$&t_down > /dev/null
+meas tran vout_1k avg v(out) from=$&t_low_end to=$&t_up > /dev/null
+meas tran vout_end avg v(out) from=$&t_end to=$&t_stop > /dev/null
+meas tran vout_low min v(out) from=$&t_down to=$&t_up > /dev/null
+meas tran vout_high max v(out) from=$&t_up to=$&t_stop > /dev/null
+
+* RECOVERY: the filtered output within 10 mV of the phase's final mean
+let band_down = vout_1k + 10m
+let band_up = vout_end - 10m
+let t_in_down = -1
+let t_in_up = -1
+meas tran t_in_down when v(vf)=$&band_down fall=1 from=$&t_down > /dev/null
+meas tran t_in_up when v(vf)=$&band_up rise=1 from=$&t_up > /dev/null
+
+let droop_mv = 1000*(vout_2k - vout_low)
+let overshoot_mv = 1000*(vout_high - vout_end)
+let step_mv = 1000*(vout_2k - vout_1k)
+let recover_down_ns = 1e9*(t_in_down - t_down)
+let recover_up_ns = 1e9*(t_in_up - t_up)
+if t_in_down lt 0
+  echo "loadstep: the output did not come within 10 mV of its 1 kOhm level"
+  let recover_down_ns = 1e9*(t_up - t_down)
+end
+if t_in_up lt 0
+  echo "loadstep: the output did not come within 10 mV of its final level"
+  let recover_up_ns = 1e9*(t_stop - t_up)
+end
+if search_settled lt 1
+  echo "loadstep: the search did not settle within its periods"
+end
+let recover_ns = recover_down_ns
+if recover_up_ns gt recover_ns
+  let recover_ns = recover_up_ns
+end
+let vout_2k_v = vout_2k
+let vout_1k_v = vout_1k
+print search_settled vout_2k_v vout_1k_v step_mv droop_mv overshoot_mv recover_down_ns recover_up_ns recover_ns
+.endc
+
+.end
