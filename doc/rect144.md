@@ -105,6 +105,25 @@ The coldstart controller therefore starts from the earliest turn-on and the shor
 and ff_m20 these codes turn the switches on early, which FON reads correctly, and the output holds at
 1.81 V and 1.58 V until the search moves the codes.
 
+### Load step
+
+`benches/loadstep.sp` belongs to the full set and holds no row. It starts like the steady bench,
+searches for 30 periods and settles for 20, then switches a second 2 kOhm across the load for 100
+periods and takes it away again for 150. It reads the recovery from VOUT through an RC of two
+periods, which takes out the ripple and adds about 14 ns. One run at tt_27 (`signoff sim` of the
+deck at commit 64e2e65, from a copy of `signoff/rect144.toml` with a `[[bench]]` entry for
+it) gave:
+
+| figure | tt_27 |
+|---|---|
+| VOUT at 2 kOhm / at 1 kOhm, V | 2.128 / 1.959 |
+| droop below the 2 kOhm level, mV | 195 |
+| overshoot above the final level after the load returns to 2 kOhm, mV | 17 |
+| recovery to within 10 mV, after the step down / up, ns | 74 / 69 |
+
+The codes stay where the search left them, so the 1 kOhm level is the block's passive response to
+the load with the codes of 2 kOhm.
+
 ## Rows at the CI corners
 
 The figures below come from `make signoff` at commit 9f613a9 (signoff's `spec/table.md` and the
