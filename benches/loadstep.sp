@@ -36,13 +36,14 @@ aflags [fon_a foff_a fon_b foff_b] [d_fon_a d_foff_a d_fon_b d_foff_b] flag_in
 .model flag_in adc_bridge(in_low={vdd/4} in_high={vdd/4})
 actrl [d_fon_a d_foff_a d_fon_b d_foff_b]
 + [d_td_a3 d_td_a2 d_td_a1 d_td_a0 d_pw_a3 d_pw_a2 d_pw_a1 d_pw_a0
-+ d_td_b3 d_td_b2 d_td_b1 d_td_b0 d_pw_b3 d_pw_b2 d_pw_b1 d_pw_b0 d_settled] search
++ d_td_b3 d_td_b2 d_td_b1 d_td_b0 d_pw_b3 d_pw_b2 d_pw_b1 d_pw_b0 d_settled d_running] search
 .model search d_cosim simulation="ivlng" sim_args=["$ROOT/build/rect144/steady_ctrl"]
 acodes [d_td_a3 d_td_a2 d_td_a1 d_td_a0 d_pw_a3 d_pw_a2 d_pw_a1 d_pw_a0
-+ d_td_b3 d_td_b2 d_td_b1 d_td_b0 d_pw_b3 d_pw_b2 d_pw_b1 d_pw_b0 d_settled]
-+ [td_a3 td_a2 td_a1 td_a0 pw_a3 pw_a2 pw_a1 pw_a0 td_b3 td_b2 td_b1 td_b0 pw_b3 pw_b2 pw_b1 pw_b0 settled] code_out
++ d_td_b3 d_td_b2 d_td_b1 d_td_b0 d_pw_b3 d_pw_b2 d_pw_b1 d_pw_b0 d_settled d_running]
++ [td_a3 td_a2 td_a1 td_a0 pw_a3 pw_a2 pw_a1 pw_a0 td_b3 td_b2 td_b1 td_b0 pw_b3 pw_b2 pw_b1 pw_b0 settled running] code_out
 .model code_out dac_bridge(out_low=0 out_high={vdd})
 rsettled settled 0 1meg
+rrunning running 0 1meg
 
 * The output starts where powrix size puts it at this corner
 .ic v(out)={pred_vout_v} v(vcap)={pred_vout_v}
@@ -72,8 +73,15 @@ cfilter vf 0 {2/(fc*1k)}
 
 .control
 set num_threads=1
-save v(out) v(vf) v(settled)
+save v(out) v(vf) v(settled) v(running)
 tran $&max_step $&t_stop 0 $&max_step
+
+* CONTROLLER: a program that never started leaves every code pin low, which would read as a search
+* that did not settle; the deck stops instead, with the cause and exit code 1
+if vecmax(v(running)) lt supply/2
+  echo "loadstep: no controller ran (no program at $ROOT/build/rect144/steady_ctrl, or vvp could not load it)"
+  quit 1
+end
 
 let last = length(v(out)) - 1
 let search_settled = v(settled)[last] gt supply/2

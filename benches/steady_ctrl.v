@@ -1,9 +1,12 @@
 // Searches each leg's turn-on and turn-off codes from that leg's flags, for a bounded count of periods.
 `timescale 1ps/1ps
-module steady_ctrl(fon_a, foff_a, fon_b, foff_b, td_a, pw_a, td_b, pw_b, settled);
+module steady_ctrl(fon_a, foff_a, fon_b, foff_b, td_a, pw_a, td_b, pw_b, settled, running);
   input fon_a, foff_a, fon_b, foff_b;
   output [3:0] td_a, pw_a, td_b, pw_b;
   output reg settled = 0;
+  // Rises 1 ps into the run, so that a deck can tell a controller that runs from one that never
+  // started (d_cosim runs on with its outputs low when vvp cannot load the program)
+  output reg running = 0;
 
   parameter PERIOD = 6944;      // ps, one carrier period
   parameter START = 0;          // periods at the reset codes before the search
@@ -62,6 +65,8 @@ module steady_ctrl(fon_a, foff_a, fon_b, foff_b, td_a, pw_a, td_b, pw_b, settled
       late[leg] = 0;
     end
   end
+
+  initial #1 running = 1;
 
   always #(PERIOD / 2) clk = ~clk;
 

@@ -479,6 +479,13 @@ def refused_or_incomplete(r):
         r.problems.append("ngspice exited with 0 and printed every figure")
 
 
+def refused_naming(text):
+    def check(r):
+        refused_or_incomplete(r)
+        r.says(text)
+    return check
+
+
 def steady_cases():
     block = cells("rect144") + cells("swp", source=SWP_MOS)
     renamed = [block[0].replace("XswpA ", "XhighA "), block[1]]
@@ -507,11 +514,14 @@ def steady_cases():
         # The case's own folder holds no controller
         Case("steady_no_controller", "steady", block, no_passing_figure, plain,
              project=os.path.join(runner.ROOT, runner.WORK, "steady_no_controller"), params=coarse),
-        # vvp cannot open the program and ngspice runs on, so the missing controller reads as a
-        # search that did not settle
-        Case("steady_no_controller_refused", "steady", block, refused_or_incomplete, plain,
-             project=os.path.join(runner.ROOT, runner.WORK, "steady_no_controller_refused"), params=coarse,
-             listed=True),
+        # vvp cannot open the program and ngspice runs on; the controller's running pin never rises,
+        # and the deck must stop and name the cause
+        Case("steady_no_controller_refused", "steady", block, refused_naming("no controller ran"), plain,
+             project=os.path.join(runner.ROOT, runner.WORK, "steady_no_controller_refused"), params=coarse),
+        # The coldstart deck reads the same running pin; 20 ns of its run are enough to see it low
+        Case("coldstart_no_controller_refused", "coldstart", block, fails_early("no controller ran"), plain,
+             project=os.path.join(runner.ROOT, runner.WORK, "coldstart_no_controller_refused"),
+             params={"t_cold": "20n", "max_step": "100p", "vout_warm": "2"}),
     ]
 
 

@@ -41,6 +41,10 @@ enable, because `powrix size` puts their cost under the 1 point of PCE that woul
 In release 1 the controller lives in the benches, in `benches/steady_ctrl.v`, which ngspice runs
 through `d_cosim` (Icarus Verilog). It reads the four flags through an `adc_bridge` (low below
 vdd/4) and drives the sixteen code bits through a `dac_bridge`. Nothing else of the block is read.
+It also drives a pin `running`, which rises 1 ps into the run. When vvp cannot load the program,
+d_cosim runs on with every output low, so the steady, coldstart and loadstep decks stop with exit
+code 1 and the message "no controller ran" when `running` never rises, rather than read the low
+pins as a search that did not settle.
 
 Each leg is searched apart, as two codes: TD, and the end code TD + PW, so that a step of TD leaves
 the turn-off in place. An early flag moves TD up and a late flag moves the end code down, and the
