@@ -183,9 +183,11 @@ impl SwitchSpec {
     }
 }
 
+/// Values from low to high in steps of step, both ends included, each rounded to 1e-6 of a unit so
+/// that 0.0 + 3 x 0.1 is written as 0.3 and not as 0.30000000000000004.
 pub fn steps([low, high]: [f64; 2], step: f64) -> Vec<f64> {
     let count = ((high - low) / step + 1e-9).floor() as usize;
-    (0..=count).map(|k| low + k as f64 * step).collect()
+    (0..=count).map(|k| ((low + k as f64 * step) * 1e6).round() / 1e6).collect()
 }
 
 /// The smallest taper that the driver may use: a stage drives at least four times its own input.

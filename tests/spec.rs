@@ -169,3 +169,13 @@ fn range_steps_include_both_ends() {
     assert_eq!(widths, [100.0, 110.0, 120.0, 130.0]);
     assert_eq!(spec.switch.widths([100.0, 100.0]), [100.0]);
 }
+
+#[test]
+fn range_steps_are_written_as_their_decimals() {
+    // Three steps of 0.1 from 0 add up to 0.30000000000000004 in binary; the step is taken on the
+    // 1e-6 grid, so that the width lands in sized.json and the report as 0.3
+    let widths = spec::steps([0.0, 0.6], 0.1);
+    assert_eq!(widths, [0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6]);
+    assert_eq!(format!("{}", widths[3]), "0.3");
+    assert_eq!(spec::steps([1.3, 1.3], 0.1), [1.3]);
+}
