@@ -134,7 +134,11 @@ The figures below come from `make signoff` at commit 9f613a9 (signoff's `spec/ta
 benches' logs), on the schematic of every cell except swn and swp, which are judged as their merged
 extractions. Predicted figures are those of `build/rect144/predicted.spice` at the same commit.
 signoff holds each binding row open while rect144 has no layout, so every row below stands in
-`signoff/pending` with these figures.
+`signoff/pending` with these figures. A clean `.ci/run` at commit c114174, whose decks add the
+controller's `running` pin, gave the same codes at the three corners, and each row's figure within
+0.1 of the table in its own unit: PCE 66.48, 65.46 and 66.72 % (66.13 to 66.79 % in the samples),
+qrev 2.98, 2.99 and 0.61 % (0.90 to 3.07 %). qrev at the VOUT pin, which has no row, read 3.84,
+4.52 and 0.16 %, and 0.86 to 5.45 % in the samples.
 
 | row | limit | tt_27 | ss_85 | ff_m20 | 8 samples at tt_27 | worst |
 |---|---|---|---|---|---|---|
