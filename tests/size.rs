@@ -2,7 +2,7 @@ use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
-use powrix::design::Design;
+use powrix::design::{ControlPrediction, Design, Prediction};
 use powrix::kit::{self, DeviceFacts};
 use powrix::size::drive::{self, DriveDevices, Stage};
 use powrix::size::switch::Mos;
@@ -286,7 +286,89 @@ fn size_prints_every_corner_and_term_and_writes_its_files() {
     assert!(!design.cell("drv").unwrap().drawn);
     let params = fs::read_to_string(dir.path().join("rect144/predicted.spice")).unwrap();
     assert!(params.contains(".param pred_ron_n_ohm = {mos < 0 ?"), "{params}");
-    assert!(params.contains(".param pred_tp_ps = {mos < 0 ?") && params.contains(".param pred_td_code = {mos < 0 ?"), "{params}");
+    assert!(params.contains(".param pred_tp_ps = {mos < 0 ?") && params.contains(".param pred_td_code = {mos == -1 ?"), "{params}");
+}
+
+// PREDICTED CODES BY MOS
+
+fn coded(corner: &str, mos: i32, td_code: u32, pw_code: u32) -> Prediction {
+    Prediction {
+        corner: corner.into(),
+        mos,
+        vout_v: 2.1,
+        pce_pct: 70.0,
+        vce: 0.9,
+        ripple_mv: 30.0,
+        ibias_ua: 20.0,
+        qrev_pct: 1.0,
+        idrv_ua: 200.0,
+        switch_path_pct: 20.0,
+        ron_n_ohm: 2.0,
+        ron_p_ohm: 3.0,
+        qg_p_pc: 1.0,
+        control: Some(ControlPrediction {
+            td_code,
+            pw_code,
+            cmp_od_mv: 100.0,
+            cmp_delay_ps: 700.0,
+            cmp_trip_mv: 10.0,
+            td_ps: 2000.0,
+            tp_ps: 800.0,
+            bias_ua: 4.0,
+            vdda_ua: 20.0,
+            vddd_ua: 30.0,
+        }),
+    }
+}
+
+fn coded_design(predictions: Vec<Prediction>) -> Design {
+    Design { block: "rect144".into(), kit: "ihp-sg13g2".into(), cells: Vec::new(), predictions }
+}
+
+/// Three corners with codes of their own, listed ff, ss, tt, so that neither the order of the
+/// list nor a sort by code picks a corner's codes
+fn three_corners() -> Vec<Prediction> {
+    vec![coded("ff_m20", 1, 12, 2), coded("ss_85", -1, 3, 9), coded("tt_27", 0, 8, 5)]
+}
+
+/// pred_td_code and pred_pw_code as ngspice reads them from the file at one value of mos
+fn codes_at(params: &str, mos: &str) -> (f64, f64) {
+    let deck = format!(
+        "predicted codes at mos {mos}\n.param mos = {mos}\n{params}.csparam td = {{pred_td_code}}\n.csparam pw = {{pred_pw_code}}\n\
+         v1 a 0 1\nr1 a 0 1\n.control\nset num_threads=1\nop\nprint td pw\n.endc\n.end\n"
+    );
+    let kit = powrix::kit::Kit::open("ihp-sg13g2").expect("PDK_ROOT must name the kit's install");
+    let log = powrix::spice::run(&kit, &deck, &[]).unwrap().log;
+    (powrix::bench::figure(&log, "td").unwrap(), powrix::bench::figure(&log, "pw").unwrap())
+}
+
+#[test]
+fn the_codes_are_given_at_mos_minus_1_0_and_plus_1_only() {
+    let params = size::report::param_file(&coded_design(three_corners())).unwrap();
+    for (mos, want) in [("-1", (3.0, 9.0)), ("0", (8.0, 5.0)), ("1", (12.0, 2.0)), ("2", (-1.0, -1.0)), ("-2", (-1.0, -1.0)), ("0.5", (-1.0, -1.0))] {
+        assert_eq!(codes_at(&params, mos), want, "mos = {mos}:\n{params}");
+    }
+}
+
+#[test]
+fn the_codes_are_picked_by_mos_and_the_figures_by_its_sign() {
+    let params = size::report::param_file(&coded_design(three_corners())).unwrap();
+    assert!(params.contains(".param pred_tp_ps = {mos < 0 ? 800.000000 : (mos > 0 ? 800.000000 : 800.000000)}"), "{params}");
+    assert!(params.contains(".param pred_td_code = {mos == -1 ? 3 : (mos == 0 ? 8 : (mos == 1 ? 12 : -1))}"), "{params}");
+    assert!(params.contains(".param pred_pw_code = {mos == -1 ? 9 : (mos == 0 ? 5 : (mos == 1 ? 2 : -1))}"), "{params}");
+}
+
+#[test]
+fn a_missing_or_doubled_corner_writes_no_codes() {
+    let mut two = three_corners();
+    two.remove(0);
+    let err = format!("{:#}", size::report::param_file(&coded_design(two)).unwrap_err());
+    assert!(err.contains("no corner with mos = 1"), "{err}");
+
+    let mut four = three_corners();
+    four.push(coded("tt_85", 0, 7, 5));
+    let err = format!("{:#}", size::report::param_file(&coded_design(four)).unwrap_err());
+    assert!(err.contains("2 corners have mos = 0"), "{err}");
 }
 
 #[test]

@@ -64,7 +64,7 @@ pub fn param_file(design: &Design) -> Result<String> {
     let (ss, tt, ff) = (by_mos(-1)?, by_mos(0)?, by_mos(1)?);
     let mut text = format!(
         "* Predictions of powrix size for {}, written with sized.json. The corner's mos picks them:\n\
-         * -1 gives {}, 0 gives {}, +1 gives {}.\n",
+         * -1 gives {}, 0 gives {}, +1 gives {}. The codes are -1, which no code can take, at any other mos.\n",
         design.block, ss.corner, tt.corner, ff.corner
     );
     let figures: [(&str, fn(&Prediction) -> f64); 11] = [
@@ -88,9 +88,14 @@ pub fn param_file(design: &Design) -> Result<String> {
         x.control.clone().with_context(|| format!("corner {} has no prediction of the control; powrix size sizes it", x.corner))
     };
     let (ss, tt, ff) = (control(ss)?, control(tt)?, control(ff)?);
-    let figures: [(&str, fn(&ControlPrediction) -> f64); 9] = [
-        ("td_code", |x| f64::from(x.td_code)),
-        ("pw_code", |x| f64::from(x.pw_code)),
+
+    // The benches' controllers start from the codes, so a mos without a corner of its own gets none
+    let codes: [(&str, fn(&ControlPrediction) -> u32); 2] = [("td_code", |x| x.td_code), ("pw_code", |x| x.pw_code)];
+    for (name, f) in codes {
+        writeln!(text, ".param pred_{name} = {{mos == -1 ? {} : (mos == 0 ? {} : (mos == 1 ? {} : -1))}}", f(&ss), f(&tt), f(&ff)).unwrap();
+    }
+
+    let figures: [(&str, fn(&ControlPrediction) -> f64); 7] = [
         ("cmp_od_mv", |x| x.cmp_od_mv),
         ("cmp_delay_ps", |x| x.cmp_delay_ps),
         ("cmp_trip_mv", |x| x.cmp_trip_mv),
