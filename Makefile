@@ -20,18 +20,17 @@ tool:
 size: size-tables
 	$(POWRIX) size $(BLOCK) --out $(BUILD)
 
-# The cells' views, and the benches' controllers. The steady bench's controller starts from the
-# codes that size predicts at tt. The coldstart bench's controller starts from the earliest turn-on
-# and the shortest pulse (TD 0, PW 0) and holds them for COLD_START periods (0.625 us) while the
-# output rises, because at the passive level of ss_85 the control is so slow that the codes of tt
-# turn the switches on after their legs have fallen below VOUT.
+# The cells' views, and the benches' controllers. Each controller reads its start codes from pins
+# that its deck drives. The coldstart bench's controller holds them for COLD_START periods
+# (0.625 us) while the output rises, because at the passive level of ss_85 the control is so slow
+# that the codes of tt turn the switches on after their legs have fallen below VOUT.
 COLD_START := 90
 
 emit: size
 	$(POWRIX) emit $(BLOCK) --spice --gds --lef $(BUILD)/
-	args=$$(cat $(BUILD)/$(BLOCK)/steady_ctrl.args) && iverilog $$args -o $(BUILD)/$(BLOCK)/steady_ctrl.tmp benches/steady_ctrl.v
+	iverilog -o $(BUILD)/$(BLOCK)/steady_ctrl.tmp benches/steady_ctrl.v
 	mv $(BUILD)/$(BLOCK)/steady_ctrl.tmp $(BUILD)/$(BLOCK)/steady_ctrl
-	iverilog -P steady_ctrl.TD_RESET=0 -P steady_ctrl.PW_RESET=0 -P steady_ctrl.START=$(COLD_START) -o $(BUILD)/$(BLOCK)/coldstart_ctrl.tmp benches/steady_ctrl.v
+	iverilog -P steady_ctrl.START=$(COLD_START) -o $(BUILD)/$(BLOCK)/coldstart_ctrl.tmp benches/steady_ctrl.v
 	mv $(BUILD)/$(BLOCK)/coldstart_ctrl.tmp $(BUILD)/$(BLOCK)/coldstart_ctrl
 
 # The tables that powrix size reads beside the committed ones: ss at 85 degC and ff at -20 degC in

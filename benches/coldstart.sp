@@ -20,12 +20,27 @@ xdut rfp rfn vout vcap vdda vddd 0
 + fon_a fon_b foff_a foff_b rect144
 
 * CONTROLLER
-* The steady bench's controller, compiled by make emit with START: it holds its reset codes (TD 0,
-* PW 0) while the output rises and then searches as in the steady bench. Nothing resets a node when
-* the search starts.
+* The steady bench's controller, compiled by make emit with START: it holds its start codes
+* (cold_td and cold_pw) while the output rises and then searches as in the steady bench. Nothing
+* resets a node when the search starts. A flag pin rises when its event is seen and counts as high
+* above vdd/2.
+.param cold_td=0 cold_pw=0
 aflags [fon_a foff_a fon_b foff_b] [d_fon_a d_foff_a d_fon_b d_foff_b] flag_in
-.model flag_in adc_bridge(in_low={vdd/4} in_high={vdd/4})
-actrl [d_fon_a d_foff_a d_fon_b d_foff_b]
+.model flag_in adc_bridge(in_low={vdd/2} in_high={vdd/2})
+.func code_bit(code, weight) {floor(code/weight) - 2*floor(code/(2*weight))}
+vtd_start3 td_start3 0 {vdd*code_bit(cold_td, 8)}
+vtd_start2 td_start2 0 {vdd*code_bit(cold_td, 4)}
+vtd_start1 td_start1 0 {vdd*code_bit(cold_td, 2)}
+vtd_start0 td_start0 0 {vdd*code_bit(cold_td, 1)}
+vpw_start3 pw_start3 0 {vdd*code_bit(cold_pw, 8)}
+vpw_start2 pw_start2 0 {vdd*code_bit(cold_pw, 4)}
+vpw_start1 pw_start1 0 {vdd*code_bit(cold_pw, 2)}
+vpw_start0 pw_start0 0 {vdd*code_bit(cold_pw, 1)}
+astart [td_start3 td_start2 td_start1 td_start0 pw_start3 pw_start2 pw_start1 pw_start0]
++ [d_td_start3 d_td_start2 d_td_start1 d_td_start0 d_pw_start3 d_pw_start2 d_pw_start1 d_pw_start0] code_in
+.model code_in adc_bridge(in_low={vdd/2} in_high={vdd/2})
+actrl [d_fon_a d_foff_a d_fon_b d_foff_b
++ d_td_start3 d_td_start2 d_td_start1 d_td_start0 d_pw_start3 d_pw_start2 d_pw_start1 d_pw_start0]
 + [d_td_a3 d_td_a2 d_td_a1 d_td_a0 d_pw_a3 d_pw_a2 d_pw_a1 d_pw_a0
 + d_td_b3 d_td_b2 d_td_b1 d_td_b0 d_pw_b3 d_pw_b2 d_pw_b1 d_pw_b0 d_settled d_running] search
 .model search d_cosim simulation="ivlng" sim_args=["$ROOT/build/rect144/coldstart_ctrl"]
@@ -48,9 +63,19 @@ rrunning running 0 1meg
 .csparam max_step={max_step}
 .csparam supply={vdd}
 .csparam v90={0.9*vout_warm}
+.csparam t_first={2/fc}
+.csparam cold_td={cold_td}
+.csparam cold_pw={cold_pw}
 
 .control
 set num_threads=1
+
+* START CODES: whole codes from 0 to 15
+if (cold_td ne floor(cold_td)) or (cold_td lt 0) or (cold_td gt 15) or (cold_pw ne floor(cold_pw)) or (cold_pw lt 0) or (cold_pw gt 15)
+  echo "coldstart: the start codes cold_td $&cold_td and cold_pw $&cold_pw are not whole codes from 0 to 15"
+  quit 1
+end
+
 save v(out) v(settled) v(running) v(xdut.ga) v(xdut.gb) v(rfp) v(rfn) v(fon_a) v(foff_a)
 + v(td_a3) v(td_a2) v(td_a1) v(td_a0) v(pw_a3) v(pw_a2) v(pw_a1) v(pw_a0)
 + v(td_b3) v(td_b2) v(td_b1) v(td_b0) v(pw_b3) v(pw_b2) v(pw_b1) v(pw_b0)
@@ -63,13 +88,29 @@ if vecmax(v(running)) lt supply/2
   quit 1
 end
 
-* CODES at the end of the run, and whether the search settled
+* CODES on the pins. Those driven two periods into the run are the start codes, and must be
+* cold_td and cold_pw on both legs.
 let half = supply / 2
 let last = length(v(out)) - 1
-let cold_td_a = (v(td_a3)[last] gt half)*8 + (v(td_a2)[last] gt half)*4 + (v(td_a1)[last] gt half)*2 + (v(td_a0)[last] gt half)
-let cold_pw_a = (v(pw_a3)[last] gt half)*8 + (v(pw_a2)[last] gt half)*4 + (v(pw_a1)[last] gt half)*2 + (v(pw_a0)[last] gt half)
-let cold_td_b = (v(td_b3)[last] gt half)*8 + (v(td_b2)[last] gt half)*4 + (v(td_b1)[last] gt half)*2 + (v(td_b0)[last] gt half)
-let cold_pw_b = (v(pw_b3)[last] gt half)*8 + (v(pw_b2)[last] gt half)*4 + (v(pw_b1)[last] gt half)*2 + (v(pw_b0)[last] gt half)
+let td_a_pins = (v(td_a3) gt half)*8 + (v(td_a2) gt half)*4 + (v(td_a1) gt half)*2 + (v(td_a0) gt half)
+let pw_a_pins = (v(pw_a3) gt half)*8 + (v(pw_a2) gt half)*4 + (v(pw_a1) gt half)*2 + (v(pw_a0) gt half)
+let td_b_pins = (v(td_b3) gt half)*8 + (v(td_b2) gt half)*4 + (v(td_b1) gt half)*2 + (v(td_b0) gt half)
+let pw_b_pins = (v(pw_b3) gt half)*8 + (v(pw_b2) gt half)*4 + (v(pw_b1) gt half)*2 + (v(pw_b0) gt half)
+meas tran start_td find td_a_pins at=$&t_first > /dev/null
+meas tran start_pw find pw_a_pins at=$&t_first > /dev/null
+meas tran start_td_b find td_b_pins at=$&t_first > /dev/null
+meas tran start_pw_b find pw_b_pins at=$&t_first > /dev/null
+print start_td start_pw
+if (start_td ne cold_td) or (start_pw ne cold_pw) or (start_td_b ne cold_td) or (start_pw_b ne cold_pw)
+  echo "coldstart: the controller started from TD $&start_td, PW $&start_pw on leg A and TD $&start_td_b, PW $&start_pw_b on leg B, not from cold_td $&cold_td, cold_pw $&cold_pw"
+  quit 1
+end
+
+* CODES at the end of the run, and whether the search settled
+let cold_td_a = td_a_pins[last]
+let cold_pw_a = pw_a_pins[last]
+let cold_td_b = td_b_pins[last]
+let cold_pw_b = pw_b_pins[last]
 let cold_settled = v(settled)[last] gt half
 let vout_first = v(out)[0]
 let run_ns = 1e9*t_stop

@@ -28,13 +28,26 @@ xdut rfp rfn vout vcap vdda vddd 0
 + fon_a fon_b foff_a foff_b rect144
 
 * CONTROLLER
-* The search runs in Verilog (benches/steady_ctrl.v, compiled by make emit into build/rect144 with
-* the reset codes that powrix size predicts at tt): it reads the four flags and nothing else, and
-* drives the sixteen code bits. A flag counts as low below vdd/4, because the latch output that
-* stays high dips to about half the supply while it resolves.
+* The search runs in Verilog (benches/steady_ctrl.v, compiled by make emit into build/rect144): it
+* reads the four flags and its start codes, and drives the sixteen code bits. A flag pin rises when
+* its event is seen and counts as high above vdd/2. Both legs start from the codes that powrix size
+* predicts for this corner's mos, which reach the controller as four bits each.
 aflags [fon_a foff_a fon_b foff_b] [d_fon_a d_foff_a d_fon_b d_foff_b] flag_in
-.model flag_in adc_bridge(in_low={vdd/4} in_high={vdd/4})
-actrl [d_fon_a d_foff_a d_fon_b d_foff_b]
+.model flag_in adc_bridge(in_low={vdd/2} in_high={vdd/2})
+.func code_bit(code, weight) {floor(code/weight) - 2*floor(code/(2*weight))}
+vtd_start3 td_start3 0 {vdd*code_bit(pred_td_code, 8)}
+vtd_start2 td_start2 0 {vdd*code_bit(pred_td_code, 4)}
+vtd_start1 td_start1 0 {vdd*code_bit(pred_td_code, 2)}
+vtd_start0 td_start0 0 {vdd*code_bit(pred_td_code, 1)}
+vpw_start3 pw_start3 0 {vdd*code_bit(pred_pw_code, 8)}
+vpw_start2 pw_start2 0 {vdd*code_bit(pred_pw_code, 4)}
+vpw_start1 pw_start1 0 {vdd*code_bit(pred_pw_code, 2)}
+vpw_start0 pw_start0 0 {vdd*code_bit(pred_pw_code, 1)}
+astart [td_start3 td_start2 td_start1 td_start0 pw_start3 pw_start2 pw_start1 pw_start0]
++ [d_td_start3 d_td_start2 d_td_start1 d_td_start0 d_pw_start3 d_pw_start2 d_pw_start1 d_pw_start0] code_in
+.model code_in adc_bridge(in_low={vdd/2} in_high={vdd/2})
+actrl [d_fon_a d_foff_a d_fon_b d_foff_b
++ d_td_start3 d_td_start2 d_td_start1 d_td_start0 d_pw_start3 d_pw_start2 d_pw_start1 d_pw_start0]
 + [d_td_a3 d_td_a2 d_td_a1 d_td_a0 d_pw_a3 d_pw_a2 d_pw_a1 d_pw_a0
 + d_td_b3 d_td_b2 d_td_b1 d_td_b0 d_pw_b3 d_pw_b2 d_pw_b1 d_pw_b0 d_settled d_running] search
 .model search d_cosim simulation="ivlng" sim_args=["$ROOT/build/rect144/steady_ctrl"]
@@ -70,16 +83,45 @@ cfilter vf 0 {2/(fc*1k)}
 .csparam t_end={t_up + (high_periods - 10)/fc}
 .csparam max_step={max_step}
 .csparam supply={vdd}
+.csparam t_first={2/fc}
+.csparam pred_td_code={pred_td_code}
+.csparam pred_pw_code={pred_pw_code}
+.csparam corner_mos={mos}
 
 .control
 set num_threads=1
+
+* START CODES: predicted.spice gives whole codes from 0 to 15 for mos -1, 0 and +1 only
+if (pred_td_code ne floor(pred_td_code)) or (pred_td_code lt 0) or (pred_td_code gt 15) or (pred_pw_code ne floor(pred_pw_code)) or (pred_pw_code lt 0) or (pred_pw_code gt 15)
+  echo "loadstep: no predicted codes for mos = $&corner_mos in predicted.spice (TD $&pred_td_code, PW $&pred_pw_code)"
+  quit 1
+end
+
 save v(out) v(vf) v(settled) v(running)
++ v(td_a3) v(td_a2) v(td_a1) v(td_a0) v(pw_a3) v(pw_a2) v(pw_a1) v(pw_a0)
++ v(td_b3) v(td_b2) v(td_b1) v(td_b0) v(pw_b3) v(pw_b2) v(pw_b1) v(pw_b0)
 tran $&max_step $&t_stop 0 $&max_step
 
 * CONTROLLER: a program that never started leaves every code pin low, which would read as a search
 * that did not settle; the deck stops instead, with the cause and exit code 1
 if vecmax(v(running)) lt supply/2
   echo "loadstep: no controller ran (no program at $ROOT/build/rect144/steady_ctrl, or vvp could not load it)"
+  quit 1
+end
+
+* START CODES that the controller drove two periods into the run, before its first decision
+let half = supply / 2
+let td_a_pins = (v(td_a3) gt half)*8 + (v(td_a2) gt half)*4 + (v(td_a1) gt half)*2 + (v(td_a0) gt half)
+let pw_a_pins = (v(pw_a3) gt half)*8 + (v(pw_a2) gt half)*4 + (v(pw_a1) gt half)*2 + (v(pw_a0) gt half)
+let td_b_pins = (v(td_b3) gt half)*8 + (v(td_b2) gt half)*4 + (v(td_b1) gt half)*2 + (v(td_b0) gt half)
+let pw_b_pins = (v(pw_b3) gt half)*8 + (v(pw_b2) gt half)*4 + (v(pw_b1) gt half)*2 + (v(pw_b0) gt half)
+meas tran start_td find td_a_pins at=$&t_first > /dev/null
+meas tran start_pw find pw_a_pins at=$&t_first > /dev/null
+meas tran start_td_b find td_b_pins at=$&t_first > /dev/null
+meas tran start_pw_b find pw_b_pins at=$&t_first > /dev/null
+print start_td start_pw
+if (start_td ne pred_td_code) or (start_pw ne pred_pw_code) or (start_td_b ne pred_td_code) or (start_pw_b ne pred_pw_code)
+  echo "loadstep: the controller started from TD $&start_td, PW $&start_pw on leg A and TD $&start_td_b, PW $&start_pw_b on leg B, not from the predicted TD $&pred_td_code, PW $&pred_pw_code"
   quit 1
 end
 

@@ -1,7 +1,8 @@
 // Searches each leg's turn-on and turn-off codes from that leg's flags, for a bounded count of periods.
 `timescale 1ps/1ps
-module steady_ctrl(fon_a, foff_a, fon_b, foff_b, td_a, pw_a, td_b, pw_b, settled, running);
+module steady_ctrl(fon_a, foff_a, fon_b, foff_b, td_start, pw_start, td_a, pw_a, td_b, pw_b, settled, running);
   input fon_a, foff_a, fon_b, foff_b;
+  input [3:0] td_start, pw_start;   // codes that both legs start from
   output [3:0] td_a, pw_a, td_b, pw_b;
   output reg settled = 0;
   // Rises 1 ps into the run, so that a deck can tell a controller that runs from one that never
@@ -9,14 +10,12 @@ module steady_ctrl(fon_a, foff_a, fon_b, foff_b, td_a, pw_a, td_b, pw_b, settled
   output reg running = 0;
 
   parameter PERIOD = 6944;      // ps, one carrier period
-  parameter START = 0;          // periods at the reset codes before the search
+  parameter START = 0;          // periods at the start codes before the search
   parameter CYCLES = 30;        // periods of search
   parameter CADENCE = 3;        // periods between decisions
   parameter WINDOW = 3;         // last decisions, over which each code's span is taken
   parameter SPREAD = 2;         // the most that a settled code moves over the window
   parameter FIRST_STEP = 4;     // codes, halved at each turn of the search
-  parameter TD_RESET = 8;
-  parameter PW_RESET = 6;
 
   localparam DECISIONS = CYCLES / CADENCE;
 
@@ -36,6 +35,7 @@ module steady_ctrl(fon_a, foff_a, fon_b, foff_b, td_a, pw_a, td_b, pw_b, settled
   reg clipped [0:1];
   reg early [0:1];
   reg late [0:1];
+  reg undefined = 0;            // a start bit was x or z
   reg clk = 0;
   integer count = 0;
   integer decisions = 0;
@@ -46,35 +46,43 @@ module steady_ctrl(fon_a, foff_a, fon_b, foff_b, td_a, pw_a, td_b, pw_b, settled
   assign td_b = td[1];
   assign pw_b = stop[1] - td[1];
 
+  // START CODES
+  // The pins are read 1 ps into the run, because d_cosim hands their values to the program at
+  // time 0 and a testbench forces them at time 0, in no set order against this block.
   initial begin
+    #1;
+    if (^{td_start, pw_start} === 1'bx) begin
+      undefined = 1;
+      $display("error: start codes td %b pw %b are not defined", td_start, pw_start);
+    end
+    $display("start: td %0d pw %0d", td_start, pw_start);
     for (leg = 0; leg < 2; leg = leg + 1) begin
-      td[leg] = TD_RESET;
-      stop[leg] = TD_RESET + PW_RESET;
+      td[leg] = td_start;
+      stop[leg] = td_start + pw_start;
       td_step[leg] = FIRST_STEP;
       stop_step[leg] = FIRST_STEP;
       td_way[leg] = 0;
       stop_way[leg] = 0;
       td_run[leg] = 0;
       stop_run[leg] = 0;
-      td_lo[leg] = TD_RESET;
-      td_hi[leg] = TD_RESET;
-      stop_lo[leg] = TD_RESET + PW_RESET;
-      stop_hi[leg] = TD_RESET + PW_RESET;
+      td_lo[leg] = td[leg];
+      td_hi[leg] = td[leg];
+      stop_lo[leg] = stop[leg];
+      stop_hi[leg] = stop[leg];
       clipped[leg] = 0;
       early[leg] = 0;
       late[leg] = 0;
     end
+    running = 1;
   end
-
-  initial #1 running = 1;
 
   always #(PERIOD / 2) clk = ~clk;
 
-  // FLAGS: a flag pin falls when its event is seen
-  always @(negedge fon_a) early[0] <= 1;
-  always @(negedge foff_a) late[0] <= 1;
-  always @(negedge fon_b) early[1] <= 1;
-  always @(negedge foff_b) late[1] <= 1;
+  // FLAGS: a flag pin rises when its event is seen
+  always @(posedge fon_a) early[0] <= 1;
+  always @(posedge foff_a) late[0] <= 1;
+  always @(posedge fon_b) early[1] <= 1;
+  always @(posedge foff_b) late[1] <= 1;
 
   // One move of a code: the step halves where the search turns and doubles after three moves the
   // same way, up to FIRST_STEP, and a code held at an end of its range that is pushed further is
@@ -103,7 +111,7 @@ module steady_ctrl(fon_a, foff_a, fon_b, foff_b, td_a, pw_a, td_b, pw_b, settled
   // SEARCH
   // Codes change every third period. The period after a change is not read, because an edge
   // already on its way through a line when the code changed lands between the old and the new
-  // place. The next two periods are read together, because a flag that resolves slowly may fall
+  // place. The next two periods are read together, because a flag that resolves slowly may rise
   // just after the clock edge that ends its period.
   always @(posedge clk) begin
     if (count >= START && decisions < DECISIONS && (count - START) % CADENCE == CADENCE - 1) begin
@@ -130,7 +138,7 @@ module steady_ctrl(fon_a, foff_a, fon_b, foff_b, td_a, pw_a, td_b, pw_b, settled
 
       // HOLD: the latest turn-on that is not early and the earliest turn-off that is not late
       if (decisions == DECISIONS) begin
-        settled <= DECISIONS >= WINDOW;
+        settled <= DECISIONS >= WINDOW && !undefined;
         for (leg = 0; leg < 2; leg = leg + 1) begin
           if (clipped[leg] || td_hi[leg] - td_lo[leg] > SPREAD || stop_hi[leg] - stop_lo[leg] > SPREAD
               || stop_lo[leg] < td_hi[leg] || stop_lo[leg] > td_hi[leg] + 15)

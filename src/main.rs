@@ -123,7 +123,7 @@ fn run(cli: Cli) -> Result<()> {
         Command::Size { block, spec, tables, built_tables, out } => {
             let spec_path = spec.unwrap_or_else(|| PathBuf::from(format!("specs/{block}.toml")));
             let dir = out.join(&block);
-            for name in [size::SIZED_JSON, size::PREDICTED, size::POINTS, size::RESET_CODES] {
+            for name in [size::SIZED_JSON, size::PREDICTED, size::POINTS] {
                 files::remove_stale(&dir.join(name))?;
             }
             let spec = Spec::read(&spec_path)?;
@@ -137,13 +137,11 @@ fn run(cli: Cli) -> Result<()> {
             print!("{}", size::report::psp_text(&design)?);
             files::write_atomic(&dir.join(size::POINTS), size::report::points_csv(&sizing).as_bytes())?;
             files::write_atomic(&dir.join(size::PREDICTED), params.as_bytes())?;
-            files::write_atomic(&dir.join(size::RESET_CODES), size::report::reset_codes(&design)?.as_bytes())?;
             design.write_json(&dir.join(size::SIZED_JSON))?;
             println!(
-                "\nwrote {}, {}, {} and {}",
+                "\nwrote {}, {} and {}",
                 dir.join(size::SIZED_JSON).display(),
                 dir.join(size::PREDICTED).display(),
-                dir.join(size::RESET_CODES).display(),
                 dir.join(size::POINTS).display()
             );
             Ok(())

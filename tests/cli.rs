@@ -126,7 +126,6 @@ fn emit_spice_writes_every_cell_beside_sized_json() {
             "rect144.spice",
             "size_points.csv",
             "sized.json",
-            "steady_ctrl.args",
             "swn.spice",
             "swp.spice"
         ]

@@ -24,8 +24,6 @@ use switch::Mos;
 /// Files that size writes in OUT/BLOCK/.
 pub const SIZED_JSON: &str = "sized.json";
 pub const PREDICTED: &str = "predicted.spice";
-/// iverilog options that give the bench controller its reset codes
-pub const RESET_CODES: &str = "steady_ctrl.args";
 pub const POINTS: &str = "size_points.csv";
 
 /// Reads the corners and tables that the spec names, sizes, and returns the sized circuit. The

@@ -110,18 +110,6 @@ pub fn param_file(design: &Design) -> Result<String> {
     Ok(text)
 }
 
-/// The steady bench's controller starts from the codes predicted at tt: iverilog's -P options
-/// for benches/steady_ctrl.v.
-pub fn reset_codes(design: &Design) -> Result<String> {
-    let tt = design
-        .predictions
-        .iter()
-        .find(|p| p.mos == 0)
-        .context("sized.json has no prediction at the typical corner (mos 0), where the reset codes come from")?;
-    let control = tt.control.as_ref().with_context(|| format!("corner {} has no prediction of the control; powrix size sizes it", tt.corner))?;
-    Ok(format!("-P steady_ctrl.TD_RESET={} -P steady_ctrl.PW_RESET={}\n", control.td_code, control.pw_code))
-}
-
 /// Every searched point, one line each, with PCE and VCE at each corner.
 pub fn points_csv(sizing: &Sizing) -> String {
     let mut text = String::from("nmos_w_um,pmos_w_um,stages");

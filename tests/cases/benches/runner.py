@@ -147,8 +147,11 @@ class Result:
                 self.problems.append(f"{name} printed")
 
 
-def controller(project, parameters, env=None):
-    """benches/steady_ctrl.v compiled into <project>/build/rect144/steady_ctrl, where the deck looks for it."""
+def controller(project, parameters, env=None, name="steady_ctrl", source=None):
+    """A controller compiled into <project>/build/rect144/<name>, where the deck looks for it.
+
+    source is benches/steady_ctrl.v unless another Verilog file with the same module is given.
+    """
     env = dict(os.environ if env is None else env)
     program = shutil.which("iverilog", path=env.get("PATH", ""))
     if not program:
@@ -156,11 +159,11 @@ def controller(project, parameters, env=None):
     folder = os.path.join(project, "build", "rect144")
     os.makedirs(folder, exist_ok=True)
     options = [f"-Psteady_ctrl.{k}={v}" for k, v in parameters.items()]
-    target = os.path.join(folder, "steady_ctrl")
-    done = subprocess.run([program, *options, "-o", target, os.path.join(ROOT, "benches", "steady_ctrl.v")],
-                          env=env, capture_output=True, text=True)
+    target = os.path.join(folder, name)
+    source = source or os.path.join(ROOT, "benches", "steady_ctrl.v")
+    done = subprocess.run([program, *options, "-o", target, source], env=env, capture_output=True, text=True)
     if done.returncode != 0:
-        raise RunnerError(f"iverilog failed on benches/steady_ctrl.v: {done.stderr.strip()}")
+        raise RunnerError(f"iverilog failed on {os.path.relpath(source, ROOT)}: {done.stderr.strip()}")
     return target
 
 

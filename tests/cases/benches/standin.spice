@@ -76,9 +76,9 @@ Cvout VOUT G {flag_vout_ff*1f}
 * steady_on_ps to steady_off_ps of every carrier period (leg B half a period later) and at VDDD
 * otherwise, or at VDDD throughout while steady_gates is 0. The low side connects the lower leg
 * to VSS through 1 Ohm. The decap of 100 nF holds VOUT within a few mV of its initial condition
-* over a short run. A flag of leg X falls once a period, early in it, while the leg's TD code is
-* below steady_td_x (FON) or its end code TD + PW is above steady_stop_x (FOFF), and every flag
-* stays at VDDA while steady_flags is 0.
+* over a short run. A flag of leg X rises once a period, early in it, while the leg's TD code is
+* below steady_td_x (FON) or its end code TD + PW is above steady_stop_x (FOFF). Every flag stays
+* at VSS while steady_flags is 0, and at VDDA while it is 2.
 .subckt rect144 RFP RFN VOUT VCAP VDDA VDDD VSS TD_A3 TD_A2 TD_A1 TD_A0 TD_B3 TD_B2 TD_B1 TD_B0
 + PW_A3 PW_A2 PW_A1 PW_A0 PW_B3 PW_B2 PW_B1 PW_B0 FON_A FON_B FOFF_A FOFF_B
 XswpA RFP GA VOUT VSS swp
@@ -100,10 +100,12 @@ Bstop_a stop_a VSS v = v(td_a,VSS) + 8*(v(PW_A3,VSS) > 1) + 4*(v(PW_A2,VSS) > 1)
 + + (v(PW_A0,VSS) > 1)
 Bstop_b stop_b VSS v = v(td_b,VSS) + 8*(v(PW_B3,VSS) > 1) + 4*(v(PW_B2,VSS) > 1) + 2*(v(PW_B1,VSS) > 1)
 + + (v(PW_B0,VSS) > 1)
-Bfon_a FON_A VSS v = (steady_flags > 0 && v(tick,VSS) > 0.5 && v(td_a,VSS) < steady_td_a - 0.5) ? 0 : v(VDDA,VSS)
-Bfon_b FON_B VSS v = (steady_flags > 0 && v(tick,VSS) > 0.5 && v(td_b,VSS) < steady_td_b - 0.5) ? 0 : v(VDDA,VSS)
-Bfoff_a FOFF_A VSS v = (steady_flags > 0 && v(tick,VSS) > 0.5 && v(stop_a,VSS) > steady_stop_a + 0.5) ? 0
-+ : v(VDDA,VSS)
-Bfoff_b FOFF_B VSS v = (steady_flags > 0 && v(tick,VSS) > 0.5 && v(stop_b,VSS) > steady_stop_b + 0.5) ? 0
-+ : v(VDDA,VSS)
+Bfon_a FON_A VSS v = (steady_flags > 1.5 || (steady_flags > 0.5 && v(tick,VSS) > 0.5
++ && v(td_a,VSS) < steady_td_a - 0.5)) ? v(VDDA,VSS) : 0
+Bfon_b FON_B VSS v = (steady_flags > 1.5 || (steady_flags > 0.5 && v(tick,VSS) > 0.5
++ && v(td_b,VSS) < steady_td_b - 0.5)) ? v(VDDA,VSS) : 0
+Bfoff_a FOFF_A VSS v = (steady_flags > 1.5 || (steady_flags > 0.5 && v(tick,VSS) > 0.5
++ && v(stop_a,VSS) > steady_stop_a + 0.5)) ? v(VDDA,VSS) : 0
+Bfoff_b FOFF_B VSS v = (steady_flags > 1.5 || (steady_flags > 0.5 && v(tick,VSS) > 0.5
++ && v(stop_b,VSS) > steady_stop_b + 0.5)) ? v(VDDA,VSS) : 0
 .ends rect144

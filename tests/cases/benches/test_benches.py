@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import math
 import os
+import re
 import resource
 import shutil
 import subprocess
@@ -15,6 +16,7 @@ sys.path.insert(0, HERE)
 import runner  # noqa: E402
 
 STANDIN = os.path.join(HERE, "standin.spice")
+OFFSET_CTRL = os.path.join(HERE, "offset_ctrl.v")
 BIAS_MOS = os.path.join(HERE, "bias_mos.spice")
 SWP_MOS = os.path.join(HERE, "swp_mos.spice")
 JOBS = 2
@@ -36,7 +38,7 @@ DLY_STEPS = ["td_step_max_ps", "td_step_min_ps", "tp_step_max_ps", "tp_step_min_
 
 class Case:
     def __init__(self, name, deck, cells, check, standin=None, predictions=None, corner=None, listed=False,
-                 project=runner.ROOT, params=None):
+                 project=runner.ROOT, params=None, controllers=()):
         self.name = name
         self.deck = deck
         self.cells = cells
@@ -47,6 +49,7 @@ class Case:
         self.listed = listed
         self.project = project
         self.params = params
+        self.controllers = controllers  # (name, parameters, source) compiled into the project first
 
 
 def cells(*names, source=STANDIN, without_pin=None, without_lines=None):
@@ -367,18 +370,27 @@ def flag_cases():
 STEADY_PROJECT = os.path.join(runner.ROOT, runner.WORK, "project-steady")
 SEARCH_PERIODS = 18    # six decisions of the controller
 STEADY_PERIODS = {"search_periods": SEARCH_PERIODS, "settle_periods": 2, "measured_periods": 3}
-CONTROLLER = {"CYCLES": SEARCH_PERIODS, "TD_RESET": PREDICTIONS["pred_td_code"],
-              "PW_RESET": PREDICTIONS["pred_pw_code"]}
+CONTROLLER = {"CYCLES": SEARCH_PERIODS}
 # Each row's limit, and +1 for a minimum or -1 for a maximum
 ROWS = {"pce_pct": (60, 1), "vce": (0.85, 1), "qrev_pct": (5, -1), "ripple_mv": (100, -1), "ibias_ua": (100, -1)}
 STEADY_IQ_UA = 20
 NOT_SETTLED = "steady: the search did not settle within its periods"
 NO_CONDUCTION = "steady: the switches carried"
 
-# From reset codes 8 and 5 the search holds TD 8, PW 5 on leg A and TD 6, PW 8 on leg B, so that
+# From start codes 8 and 5 the search holds TD 8, PW 5 on leg A and TD 6, PW 8 on leg B, so that
 # a swap of the legs or of the bit order shows in the printed codes.
 FLAG_TARGETS = {"steady_td_a": 8, "steady_stop_a": 13, "steady_td_b": 6, "steady_stop_b": 14}
 HELD_CODES = {"td_a": 8, "pw_a": 5, "td_b": 6, "pw_b": 8}
+
+# PREDICTED CODES by mos, in the form that powrix size writes: TD and PW at mos -1, 0 and +1, and
+# -1 at any other mos. Every bit is set at one corner and clear at another. With the flags of
+# FLAG_TARGETS each start gives a first decision of its own (td A, stop A, td B, stop B), and the
+# search then holds HELD_CODES from all three.
+START_CODES = {-1: (3, 9), 0: (8, 5), 1: (12, 2)}
+FIRST_DECISION = {-1: (7, 16, 7, 16), 0: (4, 17, 4, 17), 1: (8, 10, 8, 18)}
+SEARCH_LINE = re.compile(r"^search: period \d+, leg A td (\d+) stop (\d+) \(early \d, late \d\), "
+                         r"leg B td (\d+) stop (\d+) \(early \d, late \d\)", re.M)
+NO_CODES = "steady: no predicted codes for mos = {} in predicted.spice"
 
 # Hand calculation of the charge through swp A in one period. The source's EMF, 2.5 V sin(wt),
 # drives the loop of rsrc (20 Ohm), the low side (1 Ohm) and swp A against VOUT, which the decap
@@ -432,8 +444,10 @@ def steady_standin(on_ps, off_ps, gates=1, flags=1):
                 steady_iq_ua=STEADY_IQ_UA)
 
 
-def steady_settled(r):
+def steady_settled(r, start=(PREDICTIONS["pred_td_code"], PREDICTIONS["pred_pw_code"])):
     r.passes()
+    r.near("start_td", start[0], 0)
+    r.near("start_pw", start[1], 0)
     r.near("search_settled", 1, 0)
     for name, code in HELD_CODES.items():
         r.near(name, code, 0)
@@ -486,6 +500,61 @@ def refused_naming(text):
     return check
 
 
+def by_mos(codes):
+    """A code as predicted.spice gives it: its value at mos -1, 0 and +1, and -1 at any other mos."""
+    ss, tt, ff = codes
+    return f"{{mos == -1 ? {ss} : (mos == 0 ? {tt} : (mos == 1 ? {ff} : -1))}}"
+
+
+CODES_BY_MOS = predictions(pred_td_code=by_mos(START_CODES[m][0] for m in (-1, 0, 1)),
+                           pred_pw_code=by_mos(START_CODES[m][1] for m in (-1, 0, 1)))
+
+
+def at_mos(mos):
+    return dict(runner.CORNER, mos=str(mos))
+
+
+def own_project(name):
+    return os.path.join(runner.ROOT, runner.WORK, f"project-{name}")
+
+
+def first_decision(r, want):
+    found = SEARCH_LINE.search(r.out)
+    got = tuple(int(x) for x in found.groups()) if found else None
+    if got != want:
+        r.problems.append(f"first decision (td A, stop A, td B, stop B) {got}, not {want}")
+
+
+def steady_starts(mos):
+    # The controller's own line, the pins before the first decision, the first decision and the
+    # held codes all follow from the corner's start codes
+    td, pw = START_CODES[mos]
+
+    def check(r):
+        steady_settled(r, (td, pw))
+        r.says(f"start: td {td} pw {pw}")
+        first_decision(r, FIRST_DECISION[mos])
+    return check
+
+
+def start_refused(deck, started, wanted):
+    """The deck stops once the pins show other start codes than it gave, and names both."""
+    def check(r):
+        r.fails()
+        r.says(f"{deck}: the controller started from {started}, not from {wanted}")
+        r.absent(*ROWS)
+    return check
+
+
+def start_kept(deck, td, pw):
+    def check(r):
+        r.passes()
+        r.near("start_td", td, 0)
+        r.near("start_pw", pw, 0)
+        r.never_says(f"{deck}: the controller started from")
+    return check
+
+
 def steady_cases():
     block = cells("rect144") + cells("swp", source=SWP_MOS)
     renamed = [block[0].replace("XswpA ", "XhighA "), block[1]]
@@ -501,7 +570,8 @@ def steady_cases():
              steady_standin(*late_off), project=STEADY_PROJECT, params=fine),
         Case("steady_charge_early_on", "steady", block, steady_charge(hand_qrev_pct(*early_on)),
              steady_standin(*early_on), project=STEADY_PROJECT, params=fine),
-        Case("steady_flags_high", "steady", block, steady_unsettled, steady_standin(*exact, flags=0), **common),
+        Case("steady_flags_high", "steady", block, steady_unsettled, steady_standin(*exact, flags=2), **common),
+        Case("steady_flags_low", "steady", block, steady_unsettled, steady_standin(*exact, flags=0), **common),
         Case("steady_gates_off", "steady", block, steady_no_conduction, steady_standin(*exact, gates=0), **common),
         Case("steady_no_prediction", "steady", block, fails_early(), plain, predictions(drop="pred_pce_pct"),
              **common),
@@ -523,6 +593,93 @@ def steady_cases():
              project=os.path.join(runner.ROOT, runner.WORK, "coldstart_no_controller_refused"),
              params={"t_cold": "20n", "max_step": "100p", "vout_warm": "2"}),
     ]
+
+
+def start_cases():
+    block = cells("rect144") + cells("swp", source=SWP_MOS)
+    plain = steady_standin(RISE_PS, FALL_PS)
+    coarse = dict(STEADY_PERIODS, max_step="100p")
+    short = {"search_periods": 3, "settle_periods": 0, "measured_periods": 1, "max_step": "100p"}
+    out = []
+
+    # Each corner's own codes, and no codes at mos just past -1 and +1
+    for mos, label in ((-1, "minus_1"), (0, "0"), (1, "plus_1")):
+        out.append(Case(f"steady_start_mos_{label}", "steady", block, steady_starts(mos), plain, CODES_BY_MOS,
+                        at_mos(mos), project=STEADY_PROJECT, params=coarse))
+    for mos, label in ((2, "2"), (-2, "minus_2")):
+        out.append(Case(f"steady_no_codes_mos_{label}", "steady", block, fails_early(NO_CODES.format(mos)), plain,
+                        CODES_BY_MOS, at_mos(mos), project=STEADY_PROJECT, params=coarse))
+
+    # Start codes that no code can take, and parameters left out, which ngspice cannot substitute
+    for name, value in (("td", 16), ("td", -1), ("td", 7.5), ("pw", 16), ("pw", -1), ("pw", 5.5)):
+        label = str(value).replace("-", "minus_").replace(".", "p")
+        out.append(Case(f"steady_{name}_code_{label}", "steady", block, fails_early(NO_CODES.format(0)), plain,
+                        predictions(**{f"pred_{name}_code": value}), project=STEADY_PROJECT, params=coarse))
+    for name in ("td", "pw"):
+        out.append(Case(f"steady_no_{name}_code", "steady", block, fails_early(f"Undefined parameter [pred_{name}_code]"),
+                        plain, predictions(drop=f"pred_{name}_code"), project=STEADY_PROJECT, params=coarse))
+
+    # A controller that drives its start codes plus an offset of one code on one pin group, on
+    # each leg and in each direction. With no offset the deck runs on.
+    wanted = "the predicted TD 8, PW 5"
+    for name, offsets, started in (
+            ("none", {}, None),
+            ("td_a_up", {"TD_A": 1}, "TD 9, PW 5 on leg A and TD 8, PW 5 on leg B"),
+            ("pw_a_down", {"PW_A": -1}, "TD 8, PW 4 on leg A and TD 8, PW 5 on leg B"),
+            ("td_b_down", {"TD_B": -1}, "TD 8, PW 5 on leg A and TD 7, PW 5 on leg B"),
+            ("pw_b_up", {"PW_B": 1}, "TD 8, PW 5 on leg A and TD 8, PW 6 on leg B")):
+        check = start_kept("steady", 8, 5) if started is None else start_refused("steady", started, wanted)
+        out.append(Case(f"steady_start_offset_{name}", "steady", block, check, plain,
+                        project=own_project(f"steady_start_offset_{name}"), params=short,
+                        controllers=[("steady_ctrl", offsets, OFFSET_CTRL)]))
+
+    # COLD START from the deck's own codes, held for the whole run by START
+    cold = {"t_cold": "140n", "max_step": "100p", "vout_warm": "2"}
+    held = [("coldstart_ctrl", {"START": 90}, None)]
+
+    def cold_starts(td, pw):
+        def check(r):
+            r.passes()
+            r.near("start_td", td, 0)
+            r.near("start_pw", pw, 0)
+            r.says(f"start: td {td} pw {pw}")
+            for name, code in (("cold_td_a", td), ("cold_pw_a", pw), ("cold_td_b", td), ("cold_pw_b", pw)):
+                r.near(name, code, 0)
+        return check
+
+    out += [
+        Case("coldstart_start_codes", "coldstart", block, cold_starts(11, 6), plain,
+             project=own_project("coldstart_start_codes"), params=dict(cold, cold_td="11", cold_pw="6"),
+             controllers=held),
+        Case("coldstart_start_default", "coldstart", block, cold_starts(0, 0), plain,
+             project=own_project("coldstart_start_default"), params=cold, controllers=held),
+        Case("coldstart_start_offset", "coldstart", block,
+             start_refused("coldstart", "TD 5, PW 6 on leg A and TD 5, PW 7 on leg B", "cold_td 5, cold_pw 6"), plain,
+             project=own_project("coldstart_start_offset"), params=dict(cold, cold_td="5", cold_pw="6"),
+             controllers=[("coldstart_ctrl", {"PW_B": 1}, OFFSET_CTRL)]),
+    ]
+    for td, pw in ((16, 0), (0, 16), (-1, 0), (0, -1), (2.5, 0), (0, 2.5)):
+        label = f"{td}_{pw}".replace("-", "minus_").replace(".", "p")
+        out.append(Case(f"coldstart_codes_{label}", "coldstart", block,
+                        fails_early(f"coldstart: the start codes cold_td {td:g} and cold_pw {pw:g} are not whole codes "
+                                    "from 0 to 15"), plain,
+                        project=own_project(f"coldstart_codes_{label}"), params=dict(cold, cold_td=str(td),
+                                                                                     cold_pw=str(pw))))
+
+    # LOAD STEP: the shortest windows that its measures allow
+    step = {"search_periods": 6, "settle_periods": 4, "low_periods": 11, "high_periods": 11, "max_step": "100p"}
+    out += [
+        Case("loadstep_start_mos_plus_1", "loadstep", block, start_kept("loadstep", *START_CODES[1]), plain,
+             CODES_BY_MOS, at_mos(1), project=STEADY_PROJECT, params=step),
+        Case("loadstep_no_codes_mos_2", "loadstep", block,
+             fails_early("loadstep: no predicted codes for mos = 2 in predicted.spice"), plain, CODES_BY_MOS, at_mos(2),
+             project=STEADY_PROJECT, params=step),
+        Case("loadstep_start_offset", "loadstep", block,
+             start_refused("loadstep", "TD 7, PW 5 on leg A and TD 8, PW 5 on leg B", wanted), plain,
+             project=own_project("loadstep_start_offset"), params=step,
+             controllers=[("steady_ctrl", {"TD_A": -1}, OFFSET_CTRL)]),
+    ]
+    return out
 
 
 # RUNNER
@@ -609,7 +766,7 @@ def main():
         return 1
 
     start = time.time()
-    cases = cmp_cases() + dly_cases() + flag_cases() + bias_cases() + steady_cases()
+    cases = cmp_cases() + dly_cases() + flag_cases() + bias_cases() + steady_cases() + start_cases()
     only = sys.argv[1:]
     cases = [c for c in cases if not only or any(c.name.startswith(o) for o in only)]
     if not cases:
@@ -626,6 +783,11 @@ def main():
             return 1
 
     def go(case):
+        for name, parameters, source in case.controllers:
+            try:
+                runner.controller(case.project, parameters, name=name, source=source)
+            except runner.RunnerError as error:
+                return case, [str(error)]
         result = runner.run(case.name, case.deck, case.cells, case.standin, case.predictions, case.corner,
                             project=case.project, params=case.params)
         case.check(result)

@@ -1,9 +1,10 @@
 // Plant for the steady bench controller that pulses each leg's flags from the codes it drives.
 `timescale 1ps/1ps
 module ctrl_tb;
-  localparam PULSE = 100;       // ps, width of a flag's low pulse
+  localparam PULSE = 100;       // ps, width of a flag's high pulse
 
-  reg [3:0] pins = 4'b1111;     // FON_A, FOFF_A, FON_B, FOFF_B
+  reg [3:0] pins = 4'b0000;     // FON_A, FOFF_A, FON_B, FOFF_B
+  reg [3:0] td_start, pw_start;
   wire fon_a = pins[0];
   wire foff_a = pins[1];
   wire fon_b = pins[2];
@@ -12,7 +13,7 @@ module ctrl_tb;
   integer on_a, off_a, on_b, off_b;
   integer period, cadence, cycles;
 
-  // Phase of each flag in per mille of the period. FOFF_A falls just after the controller's
+  // Phase of each flag in per mille of the period. FOFF_A rises just after the controller's
   // clock edge at half the period, as it does in the block.
   function integer phase(input integer which);
     case (which)
@@ -23,7 +24,7 @@ module ctrl_tb;
     endcase
   endfunction
 
-  // Whether a flag falls now: FON when the turn-on is early, FOFF when the turn-off is late
+  // Whether a flag rises now: FON when the turn-on is early, FOFF when the turn-off is late
   function wanted(input integer which);
     integer leg, td, stop, decision, shift;
     begin
@@ -57,16 +58,27 @@ module ctrl_tb;
       n = 0;
       forever begin
         #(n * period + phase(which) * period / 1000 - $time);
-        if (wanted(which)) begin
-          pins[which] = plant == "xpulse" ? 1'bx : 1'b0;
-          #PULSE pins[which] = 1'b1;
+        if (wanted(which) && plant == "falling")
+          pins[which] = 1'b0;
+        else if (wanted(which)) begin
+          pins[which] = plant == "xpulse" ? 1'bx : 1'b1;
+          #PULSE pins[which] = 1'b0;
         end
         n = n + 1;
       end
     end
   endtask
 
-  // FLAG PINS
+  // The falling plant's flags fall when wanted and all rise again in the middle of the period
+  // after each decision, which the controller does not read
+  task raise;
+    forever begin
+      #(cadence * period - $time % (cadence * period));
+      pins = 4'b1111;
+    end
+  endtask
+
+  // FLAG AND START PINS
   // The controller is left a root module of its own, as it is under d_cosim, so that iverilog's
   // -P steady_ctrl options reach it. Its inputs are therefore forced rather than connected.
   initial begin
@@ -74,6 +86,8 @@ module ctrl_tb;
     force steady_ctrl.foff_a = foff_a;
     force steady_ctrl.fon_b = fon_b;
     force steady_ctrl.foff_b = foff_b;
+    force steady_ctrl.td_start = td_start;
+    force steady_ctrl.pw_start = pw_start;
   end
 
   // PLUSARGS
@@ -87,17 +101,30 @@ module ctrl_tb;
       $display("error: +on_a, +off_a, +on_b and +off_b are all needed");
       $finish;
     end
+    // Start codes in binary, so that a case can give x or z bits
+    if (!($value$plusargs("td_start=%b", td_start) && $value$plusargs("pw_start=%b", pw_start))) begin
+      $display("error: +td_start and +pw_start are both needed");
+      $finish;
+    end
     if (plant != "target" && plant != "moving" && plant != "alternate" && plant != "pairs" && plant != "odd"
-        && plant != "xpulse" && plant != "high" && plant != "low" && plant != "z") begin
+        && plant != "xpulse" && plant != "falling" && plant != "high" && plant != "low" && plant != "z") begin
       $display("error: no plant %0s", plant);
       $finish;
     end
 
     // FLAGS AND END
     fork
-      if (plant == "low") pins = 4'b0000;
+      if (plant == "high") pins = 4'b1111;
       else if (plant == "z") pins = 4'bzzzz;
-      else if (plant != "high") fork
+      else if (plant == "falling") fork
+        pins = 4'b1111;
+        raise;
+        pulses(0);
+        pulses(1);
+        pulses(2);
+        pulses(3);
+      join
+      else if (plant != "low") fork
         pulses(0);
         pulses(1);
         pulses(2);

@@ -15,6 +15,7 @@ TESTBENCH = os.path.join(HERE, "ctrl_tb.v")
 CYCLES = 30
 CADENCE = 3
 TIMEOUT_S = 20
+JOBS = 2
 
 CODE = r"(\d+|x|z)"
 END = re.compile(rf"end: settled {CODE}, leg A td {CODE} pw {CODE}, leg B td {CODE} pw {CODE}")
@@ -69,7 +70,7 @@ def shown(value):
 
 class Case:
     def __init__(self, name, targets, settled=None, codes=None, parameters=None, plant=None, first=None,
-                 check=None, listed=None):
+                 check=None, listed=None, start=(8, 6)):
         self.name = name
         self.targets = targets          # on_a, off_a, on_b, off_b
         self.settled = settled
@@ -79,15 +80,12 @@ class Case:
         self.first = first              # td_a, stop_a, td_b, stop_b after the first decision
         self.check = check
         self.listed = listed            # why a listed miss fails
+        self.start = start              # TD and PW on the start pins, a number or a string of 4 bits
 
 
 def held(on_a, off_a, on_b, off_b):
     """The latest turn-on that is not early and the earliest turn-off that is not late."""
     return on_a, off_a - on_a, on_b, off_b - on_b
-
-
-def reset(td, pw, **more):
-    return dict(TD_RESET=td, PW_RESET=pw, **more)
 
 
 def both(on, off):
@@ -102,6 +100,18 @@ def no_end_line(run):
     return ["an end: line was printed"]
 
 
+def undefined_start(run):
+    """Start pins with x or z bits: named, and never settled."""
+    problems = [] if "error: start codes" in run.stdout else ["no 'error: start codes' line"]
+    try:
+        end = end_line(run.stdout)
+    except ControlError as error:
+        return problems + [str(error)]
+    if end["settled"] != 0:
+        problems.append(f"settled {shown(end['settled'])}, expected 0")
+    return problems
+
+
 PLANT_MISS = ("every decision moves each code, so flags that flip on every decision look exactly like a code "
               "that sits at the boundary")
 
@@ -109,9 +119,9 @@ PLANT_MISS = ("every decision moves each code, so flags that flip on every decis
 def cases():
     return [
         # converges
-        Case("converges_from_below", both(9, 13), 1, held(*both(9, 13)), reset(2, 3), first=(6, 9, 6, 9)),
-        Case("converges_from_above", both(6, 10), 1, held(*both(6, 10)), reset(13, 2), first=(9, 11, 9, 11)),
-        Case("converges_td_below_stop_above", both(11, 12), 1, held(*both(11, 12)), reset(5, 12)),
+        Case("converges_from_below", both(9, 13), 1, held(*both(9, 13)), start=(2, 3), first=(6, 9, 6, 9)),
+        Case("converges_from_above", both(6, 10), 1, held(*both(6, 10)), start=(13, 2), first=(9, 11, 9, 11)),
+        Case("converges_td_below_stop_above", both(11, 12), 1, held(*both(11, 12)), start=(5, 12)),
         Case("converges_from_predicted_reset", (5, 9, 11, 14), 1, held(5, 9, 11, 14)),
 
         # unequal legs
@@ -130,8 +140,8 @@ def cases():
         Case("on_above_range", both(17, 22), 0),
         Case("pw_negative", both(8, 6), 0),
         Case("off_below_zero", both(4, -2), 0),
-        Case("far_from_reset_in_9_cycles", both(15, 29), 0, parameters=reset(0, 0, CYCLES=9)),
-        Case("far_from_reset_in_6_cycles", both(15, 29), 0, parameters=reset(0, 0, CYCLES=6)),
+        Case("far_from_reset_in_9_cycles", both(15, 29), 0, parameters={"CYCLES": 9}, start=(0, 0)),
+        Case("far_from_reset_in_6_cycles", both(15, 29), 0, parameters={"CYCLES": 6}, start=(0, 0)),
 
         # TD 15 and PW 0 are settled from the flags on both sides of them. TD 0 and PW 15 can only be
         # confirmed by pushing past the end of the range, which the hold counts as a clip.
@@ -141,10 +151,23 @@ def cases():
         Case("pw_fifteen_is_clipped", both(4, 19), 0),
         Case("pw_fourteen", both(4, 18), 1, held(*both(4, 18))),
 
-        # flags that never fall
+        # flags that never rise
         Case("flags_held_high", both(6, 10), 0, (0, 15, 0, 15), plant="high"),
         Case("flags_stuck_low", both(6, 10), 0, (0, 15, 0, 15), plant="low"),
         Case("flags_floating", both(6, 10), 0, (0, 15, 0, 15), plant="z"),
+        # The flags fall when wanted and rise only in periods that the controller does not read, so
+        # the first decision moves TD down and the end code up, as with no flag at all
+        Case("flags_fall_only", both(6, 10), 0, (0, 15, 0, 15), plant="falling", first=(4, 18, 4, 18)),
+
+        # start codes
+        # From start codes 3 and 9, and 12 and 1, with targets that sit at neither, so that the first
+        # decision shows the start
+        Case("start_low_td_high_pw", both(6, 10), 1, held(*both(6, 10)), first=(7, 8, 7, 8), start=(3, 9)),
+        Case("start_high_td_low_pw", both(6, 10), 1, held(*both(6, 10)), first=(8, 9, 8, 9), start=(12, 1)),
+        Case("start_at_ends", both(5, 19), 1, held(*both(5, 19)), first=(11, 26, 11, 26), start=(15, 15)),
+        Case("start_pins_x", both(5, 9), check=undefined_start, start=("1x00", "0110")),
+        Case("start_pins_z", both(5, 9), check=undefined_start, start=("1000", "z110")),
+        Case("start_missing", both(5, 9), check=no_end_line, start=None),
 
         # limits and garbled inputs
         # From the reset codes 8 and 6 the window of targets 5 and 9 first holds on the fifth decision,
@@ -170,6 +193,9 @@ def run_case(case, folder):
     plusargs = []
     if case.targets is not None:
         plusargs = [f"+{k}={v}" for k, v in zip(("on_a", "off_a", "on_b", "off_b"), case.targets)]
+    if case.start is not None:
+        plusargs += [f"+{k}={v:04b}" if isinstance(v, int) else f"+{k}={v}" for k, v in zip(("td_start", "pw_start"),
+                                                                                           case.start)]
     if case.plant:
         plusargs.append(f"+plant={case.plant}")
     run = subprocess.run(["vvp", "-n", binary] + plusargs, capture_output=True, text=True, timeout=TIMEOUT_S)
@@ -228,23 +254,27 @@ def without_tools(keep):
     return []
 
 
-def emit(with_args):
-    """make emit builds the controller from the reset codes that powrix size writes."""
-    if shutil.which("make") is None:
+def emit(with_iverilog):
+    """make emit builds both controllers, and stops when iverilog is missing."""
+    make = shutil.which("make")
+    if make is None:
         return ["make not on PATH"]
     with tempfile.TemporaryDirectory() as folder:
-        os.makedirs(os.path.join(folder, "rect144"))
-        if with_args:
-            with open(os.path.join(folder, "rect144", "steady_ctrl.args"), "w") as handle:
-                handle.write("-P steady_ctrl.TD_RESET=3 -P steady_ctrl.PW_RESET=2\n")
-        run = subprocess.run(["make", "-s", "-o", "size", "POWRIX=true", f"BUILD={folder}", "emit"], cwd=ROOT,
-                             capture_output=True, text=True, timeout=TIMEOUT_S)
-        built = os.path.exists(os.path.join(folder, "rect144", "steady_ctrl"))
-    if with_args and (run.returncode != 0 or not built):
-        return [f"make emit exit {run.returncode}, stderr '{run.stderr.strip()}'"]
-    if not with_args and (run.returncode == 0 or built):
-        return [f"make emit exit {run.returncode} and the controller {'built' if built else 'not built'} "
-                "without steady_ctrl.args"]
+        build = os.path.join(folder, "build")
+        os.makedirs(os.path.join(build, "rect144"))
+        path = os.environ.get("PATH", "")
+        if not with_iverilog:
+            path = os.path.join(folder, "bin")
+            os.makedirs(path)
+            for name in ("true", "mv"):
+                os.symlink(shutil.which(name), os.path.join(path, name))
+        run = subprocess.run([make, "-s", "-o", "size", "POWRIX=true", f"BUILD={build}", "emit"], cwd=ROOT,
+                             capture_output=True, text=True, timeout=TIMEOUT_S, env=dict(os.environ, PATH=path))
+        built = [name for name in ("steady_ctrl", "coldstart_ctrl") if os.path.exists(os.path.join(build, "rect144", name))]
+    if with_iverilog and (run.returncode != 0 or len(built) != 2):
+        return [f"make emit exit {run.returncode}, built {built}, stderr '{run.stderr.strip()}'"]
+    if not with_iverilog and (run.returncode == 0 or built):
+        return [f"make emit exit {run.returncode} and built {built} without iverilog"]
     return []
 
 
@@ -259,8 +289,8 @@ def runner_checks():
          else [f"parsed {end_line(end)}"], None),
         ("runner_without_iverilog", without_tools(["vvp"]), None),
         ("runner_without_vvp", without_tools(["iverilog"]), None),
-        ("emit_with_reset_args", emit(True), None),
-        ("emit_without_reset_args", emit(False), None),
+        ("emit_builds_both_controllers", emit(True), None),
+        ("emit_without_iverilog", emit(False), None),
     ]
 
 
@@ -293,7 +323,7 @@ def main():
 
     outcomes = []
     with tempfile.TemporaryDirectory() as folder:
-        with ThreadPoolExecutor(max_workers=os.cpu_count() or 2) as pool:
+        with ThreadPoolExecutor(max_workers=JOBS) as pool:
             for case, problems in zip(chosen, pool.map(lambda c: run_case(c, folder), chosen)):
                 outcomes.append(report(case.name, problems, case.listed))
     if not only:

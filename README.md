@@ -50,8 +50,7 @@ with "no guard ring", naming the devices left outside (doc/rings.md).
 | `build/tables/ihp-sg13g2/<device>.csv` | the same tables rebuilt by `make test`, which signoff holds equal to the committed ones |
 | `build/rect144/sized.json` | the sized circuit and the predictions of `powrix size` at each CI corner |
 | `build/rect144/predicted.spice` | the predictions as `.param` lines, which every bench includes (`[spice] include`) |
-| `build/rect144/steady_ctrl.args` | the steady bench controller's reset codes (size's prediction at tt) as iverilog options |
-| `build/rect144/steady_ctrl`, `coldstart_ctrl` | the compiled controllers of the steady and coldstart benches |
+| `build/rect144/steady_ctrl`, `coldstart_ctrl` | the compiled controllers of the steady and loadstep benches and of the coldstart bench, which read their start codes from pins that the decks drive |
 | `build/rect144/size_points.csv` | PCE and VCE at each corner for every point that `powrix size` searched |
 | `build/rect144/<cell>.spice` | netlist of each cell |
 | `build/rect144/<cell>.gds`, `<cell>.lef` | layout and abstract of each cell |
