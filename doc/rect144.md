@@ -39,12 +39,45 @@ enable, because `powrix size` puts their cost under the 1 point of PCE that woul
 ## The controller in the benches
 
 In release 1 the controller lives in the benches, in `benches/steady_ctrl.v`, which ngspice runs
-through `d_cosim` (Icarus Verilog). It reads the four flags through an `adc_bridge` (low below
-vdd/4) and drives the sixteen code bits through a `dac_bridge`. Nothing else of the block is read.
-It also drives a pin `running`, which rises 1 ps into the run. When vvp cannot load the program,
-d_cosim runs on with every output low, so the steady, coldstart and loadstep decks stop with exit
-code 1 and the message "no controller ran" when `running` never rises, rather than read the low
-pins as a search that did not settle.
+through `d_cosim` (Icarus Verilog). It reads the four flags and its start codes through
+`adc_bridge`s and drives the sixteen code bits through a `dac_bridge`. Nothing else of the block is
+read. A flag pin rises when its event is seen, and the controller takes the event on the rising
+edge (high above vdd/2). The flag cell of this release still drives each pin straight from its
+latch, so that the pin falls at the event, and the codes and figures of the steady, coldstart and
+loadstep benches on the block mean nothing until the cell has an inverter on each pin.
+
+Both legs start from one TD and one PW, which the controller reads from eight pins (four bits each,
+most significant first) 1 ps into the run. The decks drive these pins through sources and an
+`adc_bridge`:
+
+| deck | start codes | held before the search |
+|---|---|---|
+| steady, loadstep | `pred_td_code` and `pred_pw_code` of `predicted.spice`, size's codes for the corner's mos | no |
+| coldstart | the deck's own `.param` values `cold_td` and `cold_pw`, both 0 | 90 periods (START) |
+
+`predicted.spice` gives the codes for mos -1 (ss), 0 (tt) and +1 (ff) only, and -1 at any other
+mos. Before the transient each deck stops with exit code 1 when a start code is not a whole number
+from 0 to 15, and the steady and loadstep decks name the corner's mos ("steady: no predicted codes
+for mos = 2 in predicted.spice"). A code parameter that is left out stops ngspice itself
+("Undefined parameter").
+
+d_cosim's code model passes the value of every input to the program at time 0, while the inputs
+settle, so a start bit that never changes is not lost. The stand-in runs of the bench tests at mos
+-1, 0 and +1, whose codes set and clear every bit, each started from their own codes. Each deck
+still reads the codes that the controller drove two periods into the run, before its first decision,
+and prints them as `start_td` and `start_pw` (leg A). When either leg's codes differ from those that
+the deck gave, the deck stops with exit code 1 and prints both. The controller also prints a line
+`start: td N pw N`, and a start bit that it reads as x or z clears `settled`.
+
+A run of the steady bench on the block at tt_27 (`signoff sim -j 2 signoff/rect144.toml steady
+--corner tt_27` at commit fce3d5e) started from size's tt codes, TD 8 and PW 8, in the nominal run
+and in each of the 8 samples, and every run reached its end. Its nominal search did not settle, and
+6 of the 8 samples settled on flags read in the wrong sense.
+
+The controller drives a pin `running`, which rises once it has read its start codes. When vvp
+cannot load the program, d_cosim runs on with every output low, so the steady, coldstart and
+loadstep decks stop with exit code 1 and the message "no controller ran" when `running` never
+rises, rather than read the low pins as a search that did not settle.
 
 Each leg is searched apart, as two codes: TD, and the end code TD + PW, so that a step of TD leaves
 the turn-off in place. An early flag moves TD up and a late flag moves the end code down, and the
