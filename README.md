@@ -36,7 +36,7 @@ with "no guard ring", naming the devices left outside (doc/rings.md).
 | `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, benches and faults |
 | Magic, Netgen, ngspice | called by signoff; ngspice also by `powrix tables` |
 | Icarus Verilog (`iverilog`) | the controller of the steady and coldstart benches (`benches/steady_ctrl.v`), run by ngspice through `d_cosim` and compiled by `make emit` and by the tests |
-| Python 3 | the coldstart bench (`benches/coldstart.py`), the tests in `tests/cases/` (size's stand-in scripts, the benches, the controller, the fault netlists), the plot of `doc/size.md` and the code search of `tests/cases/control/settle.py` |
+| Python 3 | the coldstart bench (`benches/coldstart.py`), the tests in `tests/cases/` (size's stand-in scripts, the benches, the controller, the fault netlists, the held-code run), the plot of `doc/size.md` and the code search of `tests/cases/control/settle.py` |
 
 `.ci/run` is the CI script. It checks these tools and calls `make test`.
 

@@ -11,3 +11,4 @@ outcome without failing CI. Each one is a known weakness with its reason.
 | a garbled prediction refused by the cmp bench | `tests/cases/benches/test_benches.py`, case `cmp_garbled_prediction` (printed as a listed miss, not run by `make misses`) | With `pred_cmp_delay_ps = 7oo` the cmp deck runs and prints `delay_ratio` near 100 instead of failing. | ngspice reads a number with trailing letters as the number before them (`7oo` as 7, `9o` as 9), and a deck cannot see the text. `powrix size` writes `predicted.spice` from numbers, so only a hand edit can garble it. |
 | flags that flip on every decision read as settled | `tests/cases/steady/test_ctrl.py`, cases `flags_every_other_decision` and `target_moves_3_codes_each_decision` (printed as listed misses, not run by `make misses`) | A plant whose flags fall on every other decision, whatever the codes, leaves `settled` at 1 with codes that no target chose (TD 11 and PW 2 from the reset codes 8 and 6). A target that steps 3 codes up and back on alternate decisions also ends with `settled` at 1. | Every decision moves each code, and the step is down to 1 after two turns. Flags that flip on every decision then move each code back and forth by one, which is what the search does at a boundary, so the window test cannot tell the two apart. |
 | flags that flip in pairs of decisions read as settled | `tests/cases/steady/test_ctrl.py`, case `flags_in_pairs_of_decisions` (printed as a listed miss) | A plant whose flags fall on two decisions out of every three, whatever the codes, leaves `settled` at 1. | A settled code may span 2 codes over the last 3 decisions (SPREAD = 2), because in the block the flags at a boundary code are read differently from one decision to the next. Two moves one way and one back span exactly 2 codes. |
+| held codes at a 50 ps step | `tests/cases/held/run.sh ff_m20 50p` (run by hand, not by `make misses`) | With both legs' codes held at TD 11 and PW 3 and nothing reading the flags, the block at ff_m20 stops at 327.68 ns with "Timestep too small ... trouble with node sp". | At a 50 ps step a flag latch at ff_m20 decides within one step. ngspice's Newton iteration at that step ran away in the latch (its two outputs at 110 V and -94 V on the third iteration), PSP returned NaN at about 1e9 V, and ngspice starts each shorter retry from the NaN. Node sp is named only because it is the first equation. At 25 ps the case runs through, and the block benches read the flags through an adc_bridge, which holds their steps near 25 ps. |
