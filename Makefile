@@ -67,6 +67,7 @@ unit: size-tables
 	python3 tests/cases/benches/test_coldstart.py
 	python3 tests/cases/steady/test_ctrl.py
 	python3 tests/cases/faults/test_fault_netlists.py
+	python3 tests/cases/control/test_segments.py
 
 # The cases of doc/misses.md: printed, never gating
 misses: size-tables

@@ -55,7 +55,7 @@ fn typical() -> (Spec, ControlDevices) {
 
 #[test]
 fn line_step_is_the_mean_over_the_range() {
-    let line = Line { first_s: 1.0e-9, last_s: 2.05e-9, top_code: 15.0, c0_f: 10e-15, c_lsb_f: 0.35e-15, v_th_v: 1.0, reservoir_f: 0.0 };
+    let line = Line { first_s: 1.0e-9, last_s: 2.05e-9, top_code: 15.0, c0_f: 10e-15, c_lsb_f: 0.35e-15, v_th_v: 1.0, reservoir_f: 0.0, lead_s: 0.0 };
     assert!((line.step() - 70e-12).abs() < 1e-15, "{}", line.step());
     assert!((line.delay(7.0) - 1.49e-9).abs() < 1e-15);
 }

@@ -384,6 +384,8 @@ pub struct Line {
     pub c_lsb_f: f64,
     pub v_th_v: f64,
     pub reservoir_f: f64,
+    /// The part of every delay before the line's input (Q) crosses its half swing
+    pub lead_s: f64,
 }
 
 impl Line {
@@ -458,7 +460,9 @@ pub fn td_line(spec: &DlySpec, bias_spec: &crate::spec::BiasSpec, d: &ControlDev
         let (t, _) = ramp.time_to(c0 + code * c_lsb, v_th)?;
         Ok(nand / 2.0 + t + ramp_gate(gm, xb_load, vddd, slope0) + rise)
     };
-    Ok(Line { first_s: at(0.0)?, last_s: at(top)?, top_code: top, c0_f: c0, c_lsb_f: c_lsb, v_th_v: v_th, reservoir_f: ramp.reservoir_f })
+    // Q's half swing lies 0.8 of its edge into the ramp
+    let lead = nand / 2.0 + 0.5 * EDGE_PER_DELAY * nand;
+    Ok(Line { first_s: at(0.0)?, last_s: at(top)?, top_code: top, c0_f: c0, c_lsb_f: c_lsb, v_th_v: v_th, reservoir_f: ramp.reservoir_f, lead_s: lead })
 }
 
 /// The t_pw line: P rises when XB falls through the pulse gate's threshold, and falls once Z,
@@ -487,7 +491,7 @@ pub fn pw_line(spec: &DlySpec, bias_spec: &crate::spec::BiasSpec, d: &ControlDev
         let (t, _) = ramp.time_to(c0 + code * c_lsb, v_th)?;
         Ok(t + ramp_gate(gm, p_load, vddd, slope0) + fall - edge / 2.0 - rise)
     };
-    Ok(Line { first_s: at(0.0)?, last_s: at(top)?, top_code: top, c0_f: c0, c_lsb_f: c_lsb, v_th_v: v_th, reservoir_f: ramp.reservoir_f })
+    Ok(Line { first_s: at(0.0)?, last_s: at(top)?, top_code: top, c0_f: c0, c_lsb_f: c_lsb, v_th_v: v_th, reservoir_f: ramp.reservoir_f, lead_s: 0.0 })
 }
 
 // FLAGS
@@ -565,6 +569,8 @@ pub struct PowerPoint {
 #[derive(Clone, Debug)]
 pub struct ControlCorner {
     pub corner: String,
+    /// VOUT, at which VDDA and VDDD sit
+    pub vout_v: f64,
     pub bias: Bias,
     pub cmp: Comparator,
     pub td: Line,
@@ -575,6 +581,8 @@ pub struct ControlCorner {
     /// Comparator delay at the spec's overdrive (the bench's step) and in the block (the leg's ramp)
     pub cmp_delay_s: f64,
     pub cmp_decision_s: f64,
+    /// From the decision to the other half's Q at its half swing
+    pub nand_rise_s: f64,
     pub cmp_limit_s: f64,
     /// The release after the leg falls, and the time it has before the other leg's decision
     pub cmp_release_s: f64,
@@ -594,6 +602,19 @@ pub struct ControlCorner {
 }
 
 impl ControlCorner {
+    /// Leg A's timing at given codes, cut where a run of the block (tests/cases/control/loop.sh)
+    /// cuts it.
+    pub fn segments(&self, td_code: f64, pw_code: f64) -> Segments {
+        Segments {
+            decide_s: self.cmp_decision_s,
+            latch_s: self.nand_rise_s + self.td.lead_s,
+            line_s: self.td.delay(td_code) - self.td.lead_s,
+            pulse_s: self.pw.delay(pw_code),
+            drive_on_s: self.drive_on_s,
+            drive_off_s: self.drive_off_s,
+        }
+    }
+
     pub fn td_settled(&self) -> u32 {
         self.td_code.round().max(0.0) as u32
     }
@@ -601,6 +622,22 @@ impl ControlCorner {
     pub fn pw_settled(&self) -> u32 {
         self.pw_code.round().max(0.0) as u32
     }
+}
+
+/// Leg A's path from leg B's crossing of VOUT to its own swp gate, segment by segment.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Segments {
+    /// Leg B's comparator, from the crossing to its output's half swing
+    pub decide_s: f64,
+    /// Both NANDs of the latch, to this leg's Q at its half swing
+    pub latch_s: f64,
+    /// Q's fall to P's rise
+    pub line_s: f64,
+    /// P's width
+    pub pulse_s: f64,
+    /// P's edges to the swp gate's half swing
+    pub drive_on_s: f64,
+    pub drive_off_s: f64,
 }
 
 /// Everything the control needs at one corner: its devices, the driver's, the operating point.
@@ -686,6 +723,7 @@ pub fn evaluate(spec: &Spec, x: &ControlInputs, chain: &Chain, choice: &ControlC
 
     Ok(ControlCorner {
         corner: c.name.clone(),
+        vout_v: v,
         bias: b,
         cmp,
         td,
@@ -694,6 +732,7 @@ pub fn evaluate(spec: &Spec, x: &ControlInputs, chain: &Chain, choice: &ControlC
         slope_v_s: slope,
         cmp_delay_s: cmp_delay,
         cmp_decision_s: decision,
+        nand_rise_s: nand_rise,
         cmp_limit_s: limit,
         cmp_release_s: release,
         cmp_release_limit_s: release_limit,

@@ -68,6 +68,31 @@ pub fn run(spec: &Spec, dirs: &TableDirs) -> Result<(Sizing, Design)> {
     Ok((sizing, design))
 }
 
+/// The sized control at named corners, each at size's own VOUT or at a VOUT given in its place
+/// (the VDDD of the cells, and the swp gate's charge, follow it).
+pub fn control_at(spec: &Spec, dirs: &TableDirs, points: &[(String, Option<f64>)]) -> Result<Vec<control::ControlCorner>> {
+    let (sizing, _) = run(spec, dirs)?;
+    let choice = sizing.control.as_ref().context("size sized no control")?.choice;
+    let corners = read_corners(&spec.limits)?;
+    let tables = corners.iter().map(|c| read_tables(spec, dirs, c)).collect::<Result<Vec<_>>>()?;
+    let devices = corners.iter().zip(&tables).map(|(c, t)| CornerDevices::new(spec, c, t)).collect::<Result<Vec<_>>>()?;
+    let control_devices = corners.iter().zip(&tables).map(|(c, t)| control::ControlDevices::new(spec, c, t)).collect::<Result<Vec<_>>>()?;
+    let inputs = control_inputs(&corners, &devices, &control_devices, &sizing)?;
+    let mut out = Vec::new();
+    for (name, vout) in points {
+        let k = corners.iter().position(|c| &c.name == name).with_context(|| format!("the limits file has no corner {name}"))?;
+        let x = &inputs[k];
+        let mut power = x.power.clone();
+        if let Some(v) = *vout {
+            power.vout_v = v;
+            power.swp_gate_c_f = devices[k].switch_p.gate_charge(sizing.sizes.pmos_w_um, v)? / v;
+        }
+        let at = control::ControlInputs { corner: x.corner, devices: x.devices, drive: x.drive, power };
+        out.push(control::evaluate(spec, &at, &sizing.chain, &choice)?);
+    }
+    Ok(out)
+}
+
 /// What the control sees of a sized power path at each corner.
 fn control_inputs<'a>(
     corners: &'a [Corner],
