@@ -101,17 +101,46 @@ pub const NMOS_HV_BODY_SLOPE: f64 = 0.28;
 /// (tests/cases/control/pmos_body_effect.sp).
 pub const PMOS_HV_BODY_SLOPE: f64 = 0.43;
 
+/// The same for the logic devices, between 0 and 0.8 V of source above bulk: 0.37 for
+/// sg13_hv_pmos of L = 0.4 um and 0.19 for sg13_hv_nmos of L = 0.45 um, at 2 uA per um and 1 V
+/// across, tt 27 degC (tests/cases/control/logic_body.sp). The line switches and the middle
+/// nodes of the latch's and the pulse gate's stacks sit this far from their bulk.
+pub const PMOS_HV_LOGIC_BODY_SLOPE: f64 = 0.37;
+pub const NMOS_HV_LOGIC_BODY_SLOPE: f64 = 0.19;
+
 /// A PMOS capacitor whose source and drain sit at 0 V below a gate at 0.1 to 0.9 V, its well at
 /// 2 V, holds 0.78 of the tables' cgg at VGS = 0 (0.77 against 0.96 fF/um at L = 0.4 um and 1.03
 /// against 1.35 fF/um at L = 0.6 um, tt 27 degC, ngspice AC at 1 MHz,
 /// tests/cases/control/pmos_cap.sp): its surface is depleted, not at flat band.
 pub const PMOS_CAP_OFF_SHARE: f64 = 0.78;
 
+/// With the well at 2.1 V the same capacitor holds 0.76 of that cgg with its gate at 0 V, and
+/// 0.073 more per volt on its gate up to 1.4 V, as the well's depletion under it shrinks (0.756
+/// to 0.837 fF/um at L = 0.4 um and 1.02 to 1.16 fF/um at L = 0.6 um from 0.2 to 1.4 V, tt 27
+/// degC, tests/cases/control/pmos_cap_off.sp). The lines' nodes swing that far.
+pub const PMOS_CAP_OFF_SHARE_AT_0V: f64 = 0.76;
+pub const PMOS_CAP_OFF_SHARE_PER_V: f64 = 0.073;
+
 /// Drain capacitance of a one-finger sg13_hv_pmos of L = 2 um in saturation, junction and gate
 /// overlap together: 0.52 fF per um of width (ngspice AC at 1 MHz, tt 27 degC, drain at 1.6 V,
 /// gate at 1 V, source and well at 2 V, tests/cases/control/starve_drain.sp). The tables' cjd is
 /// that of a drain shared by two fingers and holds no overlap.
 pub const PMOS_HV_STARVE_DRAIN_F_PER_UM: f64 = 0.52e-15;
+
+/// Gate-drain overlap of the logic devices, with the gate at the source and 1 V across the
+/// device: 0.25 fF per um for sg13_hv_nmos of L = 0.45 um and 0.17 fF per um for sg13_hv_pmos of
+/// L = 0.4 um (ngspice AC at 1 MHz, tt 27 degC, 10 fingers of 1 um,
+/// tests/cases/control/logic_drain.sp). The tables' cgg is taken with the drain at the source, so
+/// a gate whose output swings the other way draws this much more per volt of its input.
+pub const NMOS_HV_LOGIC_OVERLAP_F_PER_UM: f64 = 0.25e-15;
+pub const PMOS_HV_LOGIC_OVERLAP_F_PER_UM: f64 = 0.17e-15;
+
+/// Drain junction of a one-finger logic device, its whole drain capacitance with the gate at the
+/// source less the gate-drain overlap, at 1 V across: 0.40 fF per um for sg13_hv_nmos (0.6 um)
+/// and 0.27 fF per um for sg13_hv_pmos (2.4 um), in the same run. The tables' cjd, of a drain
+/// shared by two fingers, is about 0.15 fF per um.
+pub const NMOS_HV_LOGIC_JUNCTION_F_PER_UM: f64 = 0.40e-15;
+pub const PMOS_HV_LOGIC_JUNCTION_F_PER_UM: f64 = 0.27e-15;
 
 /// cap_cmim per um2 of its area: two 20 um by 20 um units gave 1.21 pF in an ngspice AC run
 /// at 1 MHz, tt 27 degC.

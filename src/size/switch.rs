@@ -9,6 +9,10 @@ pub struct Mos {
     /// The sweeps in rising |VDS|; the first is the one with Ron*W
     curves: Vec<(f64, Curve)>,
     ron_w: Sampled,
+    /// Each sweep's current, the first sweep's cgg and its gate charge from 0 V, read in constant time
+    id_w: Vec<Sampled>,
+    cgg_w: Sampled,
+    charge_w: Sampled,
 }
 
 impl Mos {
@@ -22,7 +26,11 @@ impl Mos {
             .map(|&v| Ok((v, table.curve(corner, l_um, v)?)))
             .collect::<Result<Vec<_>>>()?;
         let ron_w = curves[0].1.sampled(|p| p.ron_w_ohm_um)?;
-        Ok(Mos { label: format!("{} {corner} L = {l_um} um", table.model), curves, ron_w })
+        let id_w = curves.iter().map(|(_, c)| c.sampled(|p| Some(p.id_per_w_a_um))).collect::<Result<Vec<_>>>()?;
+        let first = &curves[0].1;
+        let cgg_w = first.sampled(|p| Some(p.cgg_per_w_f_um))?;
+        let charge_w = first.sampled(|p| first.gate_charge_per_w(p.vgs_v).ok())?;
+        Ok(Mos { label: format!("{} {corner} L = {l_um} um", table.model), curves, ron_w, id_w, cgg_w, charge_w })
     }
 
     /// Ron*W in Ohm um against |VGS|, at the table's lowest VDS.
@@ -38,6 +46,11 @@ impl Mos {
     /// Charge into the gate of a device of width w as |VGS| goes from 0 to v, drain at the source.
     pub fn gate_charge(&self, w_um: f64, v: f64) -> Result<f64> {
         Ok(self.curves[0].1.gate_charge_per_w(v)? * w_um)
+    }
+
+    /// The same on the table's grid, straight between its points, in constant time.
+    pub fn gate_charge_on_grid(&self, w_um: f64, v: f64) -> Result<f64> {
+        Ok(self.charge_w.at(v.clamp(0.0, self.vgs_max()))? * w_um)
     }
 
     /// Charge into the drain junction of a device of width w as its reverse voltage goes from 0
@@ -98,18 +111,57 @@ impl Mos {
     pub fn id(&self, w_um: f64, vgs_v: f64, vds_v: f64) -> Result<f64> {
         let vgs = vgs_v.clamp(0.0, self.vgs_max());
         let vds = vds_v.max(0.0);
-        let (v0, c0) = &self.curves[0];
-        if vds <= *v0 {
-            return Ok(c0.id_per_w(vgs)? * w_um * vds / v0);
+        let at = |k: usize| -> Result<f64> { Ok(self.id_w[k].at(vgs)? * w_um) };
+        let v0 = self.curves[0].0;
+        if vds <= v0 {
+            return Ok(at(0)? * vds / v0);
         }
-        for pair in self.curves.windows(2) {
-            let ((x0, a), (x1, b)) = (&pair[0], &pair[1]);
-            if vds <= *x1 {
-                let (i0, i1) = (a.id_per_w(vgs)?, b.id_per_w(vgs)?);
-                return Ok(w_um * (i0 + (i1 - i0) * (vds - x0) / (x1 - x0)));
+        for (k, pair) in self.curves.windows(2).enumerate() {
+            let (x0, x1) = (pair[0].0, pair[1].0);
+            if vds <= x1 {
+                let (i0, i1) = (at(k)?, at(k + 1)?);
+                return Ok(i0 + (i1 - i0) * (vds - x0) / (x1 - x0));
             }
         }
-        Ok(self.curves[self.curves.len() - 1].1.id_per_w(vgs)? * w_um)
+        at(self.curves.len() - 1)
+    }
+
+    /// Drain current of a device of width w at |VGS| and |VDS| as the path model takes it:
+    /// straight lines between the swept VDS values from the second one up, flat above the
+    /// highest. Below the second, the device is saturated on the straight line through the two
+    /// upper sweeps down to a saturation voltage, and in triode below it as isat (2x - x^2),
+    /// x = VDS / VDSAT, with VDSAT the one that meets the lowest sweep's current. The straight
+    /// line of id from the lowest sweep to the next reads a logic NMOS at 2.1 V of gate drive 31 %
+    /// low at 0.5 V (tests/cases/control/triode.sp).
+    pub fn current(&self, w_um: f64, vgs_v: f64, vds_v: f64) -> Result<f64> {
+        let vgs = vgs_v.clamp(0.0, self.vgs_max());
+        let vds = vds_v.max(0.0);
+        let at = |k: usize| -> Result<f64> { Ok(self.id_w[k].at(vgs)? * w_um) };
+        let n = self.curves.len();
+        if n < 2 {
+            return Ok(at(0)? * (vds / self.curves[0].0).min(1.0));
+        }
+        let (v0, v1) = (self.curves[0].0, self.curves[1].0);
+        if vds < v1 {
+            let (i0, i1) = (at(0)?, at(1)?);
+            let clm = if n > 2 { (at(2)? - i1) / (self.curves[2].0 - v1) } else { 0.0 };
+            let isat = |v: f64| (i1 + clm * (v - v1)).max(0.0);
+            if isat(v0) <= 0.0 {
+                return Ok(0.0);
+            }
+            let r = i0 / isat(v0);
+            let vdsat = if r >= 1.0 { v0 } else { (v0 * (1.0 + (1.0 - r).sqrt()) / r).min(v1) };
+            let x = (vds / vdsat).min(1.0);
+            return Ok(isat(vds) * (2.0 * x - x * x));
+        }
+        for (k, pair) in self.curves.windows(2).enumerate().skip(1) {
+            let (x0, x1) = (pair[0].0, pair[1].0);
+            if vds <= x1 {
+                let (i0, i1) = (at(k)?, at(k + 1)?);
+                return Ok(i0 + (i1 - i0) * (vds - x0) / (x1 - x0));
+            }
+        }
+        at(n - 1)
     }
 
     /// The |VGS| at which a device of width w carries a current at |VDS|, by bisection.
@@ -131,7 +183,7 @@ impl Mos {
 
     /// Gate capacitance of a device of width w at |VGS|, overlaps included, drain at the source.
     pub fn cgg(&self, w_um: f64, vgs_v: f64) -> Result<f64> {
-        Ok(self.curves[0].1.cgg_per_w(vgs_v.clamp(0.0, self.vgs_max()))? * w_um)
+        Ok(self.cgg_w.at(vgs_v.clamp(0.0, self.vgs_max()))? * w_um)
     }
 
     /// Drain junction capacitance of a device of width w at |VDS|, VGS = 0.
