@@ -177,9 +177,9 @@ pub struct Comparator {
     pub c_out_f: f64,
     pub v_switch_v: f64,
     pub vdda_v: f64,
-    signal_w_um: f64,
-    sink_w_um: f64,
-    vbn_v: f64,
+    pub signal_w_um: f64,
+    pub sink_w_um: f64,
+    pub vbn_v: f64,
     pub inverter_delay_s: f64,
     inverter_gm_s: f64,
     inverter_load_f: f64,
@@ -563,6 +563,28 @@ pub struct PowerPoint {
     pub gate_fall_s: f64,
     /// The most that a conducting leg stands above VOUT
     pub leg_over_vout_v: f64,
+    /// The share of the source's voltage above VOUT that stands across swp, at even steps of
+    /// angle over the half cycle whose crossing of VOUT lies at leg_cross_rad
+    pub leg_share: Vec<f64>,
+    pub leg_cross_rad: f64,
+}
+
+impl PowerPoint {
+    /// The leg above VOUT at t after its crossing of VOUT: the source's sine less VOUT, times the
+    /// share across swp that the power path gives at that time from its crossing.
+    pub fn leg_over_vout(&self, corner: &Corner, t_s: f64) -> f64 {
+        let omega = 2.0 * std::f64::consts::PI * corner.fc_hz;
+        let theta = (self.vout_v / corner.vamp_v).asin() + omega * t_s;
+        let n = self.leg_share.len();
+        let share = if n < 2 {
+            1.0
+        } else {
+            let x = ((self.leg_cross_rad + omega * t_s) / (std::f64::consts::PI / n as f64) - 0.5).clamp(0.0, (n - 1) as f64);
+            let k = (x.floor() as usize).min(n - 2);
+            self.leg_share[k] + (x - k as f64) * (self.leg_share[k + 1] - self.leg_share[k])
+        };
+        (corner.vamp_v * theta.sin() - self.vout_v) * share
+    }
 }
 
 /// The control's figures at one corner.

@@ -12,9 +12,11 @@ use crate::tables::FINGER_UM;
 pub mod cells;
 pub mod control;
 pub mod drive;
+pub mod path;
 pub mod rect;
 pub mod report;
 pub mod switch;
+pub mod wave;
 
 use drive::{Chain, DriveDevices};
 use rect::{Edges, Path as PowerPath, Settled};
@@ -68,18 +70,31 @@ pub fn run(spec: &Spec, dirs: &TableDirs) -> Result<(Sizing, Design)> {
     Ok((sizing, design))
 }
 
-/// The sized control at named corners, each at size's own VOUT or at a VOUT given in its place
-/// (the VDDD of the cells, and the swp gate's charge, follow it).
-pub fn control_at(spec: &Spec, dirs: &TableDirs, points: &[(String, Option<f64>)]) -> Result<Vec<control::ControlCorner>> {
-    let (sizing, _) = run(spec, dirs)?;
-    let choice = sizing.control.as_ref().context("size sized no control")?.choice;
+/// Leg A's segments at named corners and codes in size's model and in the path model, each at
+/// size's own VOUT or at a VOUT given in its place (the VDDD of the cells, and the swp gate's
+/// charge, follow it). Gives each point's VOUT with both. The control is size's choice, or a
+/// choice given with the power path as sized for the budget's control currents, for
+/// parameters at which size refuses the control.
+pub fn control_segments(spec: &Spec, dirs: &TableDirs, points: &[(String, u32, u32, Option<f64>)], given: Option<control::ControlChoice>) -> Result<Vec<(f64, control::Segments, control::Segments)>> {
     let corners = read_corners(&spec.limits)?;
+    let (sizing, choice) = match given {
+        None => {
+            let (sizing, _) = run(spec, dirs)?;
+            let choice = sizing.control.as_ref().context("size sized no control")?.choice;
+            (sizing, choice)
+        }
+        Some(choice) => {
+            let tables = corners.iter().map(|c| read_tables(spec, dirs, c)).collect::<Result<Vec<_>>>()?;
+            let devices = corners.iter().zip(&tables).map(|(c, t)| CornerDevices::new(spec, c, t)).collect::<Result<Vec<_>>>()?;
+            (size(spec, &corners, &devices, &budget_control(spec, &corners))?, choice)
+        }
+    };
     let tables = corners.iter().map(|c| read_tables(spec, dirs, c)).collect::<Result<Vec<_>>>()?;
     let devices = corners.iter().zip(&tables).map(|(c, t)| CornerDevices::new(spec, c, t)).collect::<Result<Vec<_>>>()?;
     let control_devices = corners.iter().zip(&tables).map(|(c, t)| control::ControlDevices::new(spec, c, t)).collect::<Result<Vec<_>>>()?;
     let inputs = control_inputs(&corners, &devices, &control_devices, &sizing)?;
     let mut out = Vec::new();
-    for (name, vout) in points {
+    for (name, td, pw, vout) in points {
         let k = corners.iter().position(|c| &c.name == name).with_context(|| format!("the limits file has no corner {name}"))?;
         let x = &inputs[k];
         let mut power = x.power.clone();
@@ -88,9 +103,23 @@ pub fn control_at(spec: &Spec, dirs: &TableDirs, points: &[(String, Option<f64>)
             power.swp_gate_c_f = devices[k].switch_p.gate_charge(sizing.sizes.pmos_w_um, v)? / v;
         }
         let at = control::ControlInputs { corner: x.corner, devices: x.devices, drive: x.drive, power };
-        out.push(control::evaluate(spec, &at, &sizing.chain, &choice)?);
+        let size_model = control::evaluate(spec, &at, &sizing.chain, &choice).with_context(|| format!("corner {name}"))?;
+        let path_model = path::segments(spec, &at, &sizing.chain, &choice, *td, *pw).with_context(|| format!("corner {name}"))?;
+        out.push((at.power.vout_v, size_model.segments(f64::from(*td), f64::from(*pw)), path_model));
     }
     Ok(out)
+}
+
+/// The path model's predicted codes at every corner for the control that size chooses.
+pub fn path_predictions(spec: &Spec, dirs: &TableDirs) -> Result<Vec<path::Prediction>> {
+    let (sizing, _) = run(spec, dirs)?;
+    let choice = sizing.control.as_ref().context("size sized no control")?.choice;
+    let corners = read_corners(&spec.limits)?;
+    let tables = corners.iter().map(|c| read_tables(spec, dirs, c)).collect::<Result<Vec<_>>>()?;
+    let devices = corners.iter().zip(&tables).map(|(c, t)| CornerDevices::new(spec, c, t)).collect::<Result<Vec<_>>>()?;
+    let control_devices = corners.iter().zip(&tables).map(|(c, t)| control::ControlDevices::new(spec, c, t)).collect::<Result<Vec<_>>>()?;
+    let inputs = control_inputs(&corners, &devices, &control_devices, &sizing)?;
+    inputs.iter().map(|x| path::predict(spec, x, &sizing.chain, &choice).with_context(|| format!("corner {}", x.corner.name))).collect()
 }
 
 /// What the control sees of a sized power path at each corner.
@@ -113,6 +142,8 @@ fn control_inputs<'a>(
                 gate_rise_s: e.gate_rise_s,
                 gate_fall_s: e.gate_fall_s,
                 leg_over_vout_v: e.settled.leg_over_vout_v,
+                leg_share: e.settled.leg_share.clone(),
+                leg_cross_rad: (v / corner.vamp_v).asin(),
             },
         });
     }

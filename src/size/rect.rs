@@ -78,6 +78,9 @@ pub struct HalfCycle {
     pub v_pin_peak_v: f64,
     pub ripple_v: f64,
     pub drive: DriveCharge,
+    /// At each step of the half cycle, the share of the source's voltage above VOUT that stands
+    /// across the conducting swp, and so between the leg and VOUT
+    pub leg_share: Vec<f64>,
     pub gate_fall_s: f64,
     pub gate_rise_s: f64,
     /// The most that the conducting leg stands above VOUT (the drop across swp and its off path)
@@ -157,6 +160,7 @@ impl Path<'_> {
             let i = i_ch + i_off;
             let v_pin = v_oc - i * rs;
             out.leg_over_vout_v = out.leg_over_vout_v.max(i_ch * r_p);
+            out.leg_share.push(if i_off > 0.0 { self.off_drop_v / (v_oc - vout_v) } else { r_p / (rs + r_n + r_p) });
             v_pin_prev = v_pin;
 
             out.q_net_c += i * dt;
@@ -247,6 +251,7 @@ pub struct Settled {
     pub gate_fall_s: f64,
     pub gate_rise_s: f64,
     pub leg_over_vout_v: f64,
+    pub leg_share: Vec<f64>,
 }
 
 impl Settled {
@@ -280,6 +285,7 @@ impl Settled {
             gate_fall_s: h.gate_fall_s,
             gate_rise_s: h.gate_rise_s,
             leg_over_vout_v: h.leg_over_vout_v,
+            leg_share: h.leg_share,
         }
     }
 

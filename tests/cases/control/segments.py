@@ -8,8 +8,10 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 SEGMENTS = ["decide_ps", "latch_ps", "line_ps", "pulse_ps", "drive_on_ps", "drive_off_ps"]
-CORNERS = ["tt_27", "ss_85", "ff_m20"]
-CODES = [(4, 4), (8, 8), (12, 12)]
+# Near each corner's held codes, where the block rectifies and each pulse ends on its own t_pw line
+POINTS = [("tt_27", 4, 4), ("tt_27", 8, 8), ("tt_27", 10, 10),
+          ("ss_85", 1, 4), ("ss_85", 4, 8), ("ss_85", 7, 10),
+          ("ff_m20", 8, 4), ("ff_m20", 11, 8), ("ff_m20", 14, 10)]
 # A segment is within the goal when it misses by at most this share or this many ps
 SHARE = 0.03
 FLOOR_PS = 20.0
@@ -73,9 +75,9 @@ def loop(corner, td, pw, netdir):
     return parse(lines[0], ["vout_v", *SEGMENTS])
 
 
-def model(points, spec, jobs):
+def model(points, spec, jobs, which, choice=None):
     text = "".join(f"{c} {td} {pw} {vout}\n" for c, td, pw, vout in points)
-    command = ["cargo", "run", "--release", "--locked", "-q", "-j", str(jobs), "--example", "segments", "--", "--spec", spec]
+    command = ["cargo", "run", "--release", "--locked", "-q", "-j", str(jobs), "--example", "segments", "--", "--spec", spec, "--model", which] + (["--choice", choice] if choice else [])
     out = subprocess.run(command, input=text, capture_output=True, text=True)
     if out.returncode != 0:
         raise SegmentError(f"the segments example failed: {out.stderr.strip() or 'exit ' + str(out.returncode)}")
@@ -105,7 +107,9 @@ def main(argv):
     ap.add_argument("netdir", help="the cells' netlists, emitted from the same spec")
     ap.add_argument("--spec", default="specs/rect144.toml")
     ap.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
-    ap.add_argument("--points", help="CORNER:TD:PW,... (default: each CI corner at TD = PW = 4, 8 and 12)")
+    ap.add_argument("--model", choices=["path", "size"], default="path", help="the path model, or size's own")
+    ap.add_argument("--choice", help="RPPD_L,UNITS,TD_FIXED,PW_FIXED of NETDIR's cells, where size refuses the spec's control")
+    ap.add_argument("--points", help="CORNER:TD:PW,... (default: three pairs near each CI corner's held codes)")
     args = ap.parse_args(argv)
     os.chdir(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", ".."))
     if args.points:
@@ -116,11 +120,11 @@ def main(argv):
                 raise SegmentError(f"--points: {p!r} is not CORNER:TD:PW")
             points.append((parts[0], int(parts[1]), int(parts[2])))
     else:
-        points = [(c, td, pw) for c in CORNERS for td, pw in CODES]
+        points = POINTS
 
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         runs = list(pool.map(lambda p: loop(*p, args.netdir), points))
-    models = model([(c, td, pw, r["vout_v"]) for (c, td, pw, r) in runs], args.spec, args.jobs)
+    models = model([(c, td, pw, r["vout_v"]) for (c, td, pw, r) in runs], args.spec, args.jobs, args.model, args.choice)
     rows = []
     for (corner, td, pw, run), (mc, mtd, mpw, mod) in zip(runs, models):
         if (mc, mtd, mpw) != (corner, td, pw):
