@@ -76,7 +76,7 @@ def loop(corner, td, pw, netdir):
 
 
 def model(points, spec, jobs, which, choice=None):
-    text = "".join(f"{c} {td} {pw} {vout}\n" for c, td, pw, vout in points)
+    text = "".join(f"{c} {int(td)} {int(pw)} {vout}\n" for c, td, pw, vout in points)
     command = ["cargo", "run", "--release", "--locked", "-q", "-j", str(jobs), "--example", "segments", "--", "--spec", spec, "--model", which] + (["--choice", choice] if choice else [])
     out = subprocess.run(command, input=text, capture_output=True, text=True)
     if out.returncode != 0:
