@@ -59,6 +59,27 @@ the threshold shift per volt of source above bulk, the capacitance of a PMOS cap
 channel is off, the drain capacitance of one-finger devices, and the channel reservoir of the
 starving device.
 
+A second model of the same path, the path model (`size::path`), follows leg A from leg B's crossing
+of VOUT to leg A's swp gate node by node, in 1 ps steps on the tables. Size does not pick on it
+yet. It differs from size's model in these terms:
+- The leg near its crossing is the source's sine less VOUT, times the share of it that the power
+  path puts across the conducting swp, so the comparator sees the leg clamp as its switch turns on.
+- Below the tables' 1 V sweep a device is saturated down to the voltage at which a parabola meets
+  the 0.05 V sweep, rather than on a straight line between the two sweeps.
+- Every gate (the comparator's inverter, both NANDs, the t_d inverter, the pulse gate and each
+  driver stage) is integrated on the waveform of the node that drives it, with the middle node of
+  a stacked pair as a node of its own, its input's overlap coupling onto its output, one-finger
+  drain junctions, and the channel of a device whose gate is at the rail that turns it fully on.
+- The comparator's output node is integrated together with its inverter, and the sink's channel
+  adds to that node while the sink is in triode.
+- A line's switches take half their channels' charge from the line's node as their gate falls,
+  the line switch's source sits below its well, and the code capacitors are engaged at the code
+  bits' 2.0 V, not at VDDD. An off capacitor holds more as its gate rises.
+
+The figures it takes from ngspice runs beside the tables are in `src/kit/mod.rs` with their decks
+in `tests/cases/control/` (`logic_drain.sp`, `logic_body.sp`, `pmos_cap_off.sp`, `cmp_node.sp`,
+`triode.sp`).
+
 ## Bench figures
 
 The benches ran with `signoff sim signoff/rect144.toml BENCH --corner CORNER`. The cmp, bias and
@@ -140,6 +161,74 @@ The model reads TD 1 to 2 codes high and PW 3 to 4 codes high. Its FON lag is ab
 bench's (92 ps at tt_27), and its t_d line is short at VOUT, so the two errors partly cancel in TD.
 With TD at 1 at ss_85, the line keeps one code below the settled one rather than the two that size
 requires of its own prediction.
+
+### Segments against runs of the block
+
+`tests/cases/control/segments.py NETDIR` runs `loop.sh` at three code pairs near each corner's held
+codes and sets each segment of leg A's timing beside a model's figure at the same codes and at the
+run's VOUT. The table gives run / size's model / path model in ps. Size's model was printed at
+commit 8c0dae5, the path model at commit 70bd673 (`--model path`), both on the cells of
+`make emit` with the spec's parameters. Size's model has no point between its latch and
+its line, so its split between the two is taken where its own Q edge crosses half the supply; their
+sum is its own.
+
+| corner, TD, PW | VOUT, V | decide | latch | line | pulse | drive on | drive off |
+|---|---|---|---|---|---|---|---|
+| tt_27, 4, 4 | 2.068 | 385 / 340 / 401 | 258 / 314 / 249 | 1831 / 1618 / 1900 | 1212 / 1119 / 1170 | 715 / 735 / 718 | 784 / 732 / 785 |
+| tt_27, 8, 8 | 2.098 | 383 / 344 / 409 | 253 / 311 / 244 | 2110 / 1896 / 2198 | 1480 / 1408 / 1476 | 719 / 725 / 706 | 795 / 722 / 776 |
+| tt_27, 10, 10 | 2.048 | 361 / 339 / 395 | 261 / 317 / 252 | 2229 / 2050 / 2318 | 1626 / 1565 / 1611 | 754 / 742 / 728 | 774 / 739 / 802 |
+| ss_85, 1, 4 | 2.071 | 408 / 357 / 421 | 332 / 378 / 317 | 1666 / 1446 / 1656 | 1246 / 1176 / 1160 | 908 / 917 / 917 | 978 / 910 / 976 |
+| ss_85, 4, 8 | 2.055 | 398 / 354 / 416 | 336 / 379 / 320 | 1845 / 1652 / 1846 | 1501 / 1454 / 1416 | 937 / 923 / 926 | 1015 / 917 / 992 |
+| ss_85, 7, 10 | 1.966 | 348 / 347 / 396 | 358 / 396 / 339 | 2031 / 1890 / 2020 | 1649 / 1635 / 1542 | 1026 / 974 / 981 | 1078 / 968 / 1054 |
+| ff_m20, 8, 4 | 2.027 | 352 / 325 / 373 | 209 / 271 / 202 | 2004 / 1830 / 2165 | 1146 / 1034 / 1144 | 587 / 611 / 586 | 649 / 609 / 652 |
+| ff_m20, 11, 8 | 2.137 | 367 / 334 / 404 | 196 / 260 / 189 | 2290 / 2047 / 2460 | 1450 / 1323 / 1505 | 564 / 583 / 553 | 593 / 579 / 619 |
+| ff_m20, 14, 10 | 2.120 | 352 / 332 / 398 | 198 / 261 / 191 | 2483 / 2262 / 2676 | 1350 / 1476 / 1660 | 580 / 587 / 558 | 584 / 583 / 627 |
+
+Within 3 % or 20 ps of the run are 12 of the 54 figures in size's model and 30 in the path model.
+With the parameters planned for the dly cell (pw_units 4.0, pw_cap_w_um 0.55, td_cap_w_um 0.33,
+cells of `make emit` at pw_units 4.0 and pw_cap_w_um 0.55 with the t_d code capacitors widened
+by hand, and `--choice 61,4,1.3,0.8`, because size refuses td_cap_w_um 0.33 at ff_m20 for a step
+of 81.4 ps; `--model size` and `--model path` at commit 70bd673), the counts are 18 and 30, with
+the same pattern of misses.
+
+What the path model still misses:
+- The decision reads 3 to 14 % long, and more where the codes turn the switch on late, because
+  the power path's leg is the one of the spec's turn-on and the run's leg rises further when its
+  switch turns on late.
+- The t_d line reads up to 4 % long at tt_27 and 7 to 8 % long at ff_m20. In the block each line's
+  start kicks VBP down through the gate charge that its starving device gives up as it leaves
+  triode, and VBP recovers over about 10 ns. The run's VSG of the starving devices during the line
+  is 1.007 to 1.033 V at tt_27 and 0.970 to 1.001 V at ff_m20, against the path model's steady
+  1.006 and 0.959 V. The path model has no node for VBP.
+- The pulse reads 6 to 7 % short at ss_85 and up to 3.5 % short at tt_27 and at ff_m20 below PW 8. At ff_m20 with TD 11 and 14 the run's pulse is cut by
+  leg A's own decision (its Q rises and X falls before Z reaches the pulse gate), which neither
+  model holds, so those two figures are no test of the t_pw line.
+- The latch reads 3 to 5 % short.
+
+The same kick is larger on one dly cell and its bias alone, as in the dly bench. `tp_dc.sp` in
+`tests/cases/control/` (run in a folder with the cells of `make emit` at commit 70bd673 and the
+kit's `.spiceinit`) gives t_pw of 744, 1189 and 1596 ps at PW 0, 8 and 15 at ff_m20 from an ideal
+2.137 V, a step of 56.8 ps, with VBP pulled from 1.154 V to 1.091 V. The path model gives 859, 1505
+and 2075 ps there. The block steps by 69 ps a code at ff_m20 from PW 0 to 8 at TD 5 (VOUT 1.72 to 1.92 V), and by
+at least 73 ps at TD 11, where the pulse at PW 8 is already cut, so the dly bench's steps are not
+the block's.
+
+The path model's codes for the control that size chooses (`cargo run --release --example segments
+-- --predict` at commit 70bd673) against size's and the steady bench's:
+
+| | tt_27 | ss_85 | ff_m20 |
+|---|---|---|---|
+| TD held by the search | 6 | 1 | 11 |
+| TD, size's model / path model | 8.4 / 4.2 | 2.9 / -0.3 | 12.4 / 7.2 |
+| PW held by the search | 5 | 6 / 5 | 3 |
+| PW, size's model / path model | 7.6 / 5.6 | 9.1 / 8.5 | 7.2 / 4.1 |
+| t_d step, ps, path model | 72.1 | 64.0 | 77.5 |
+| t_pw step, ps, path model | 74.6 | 63.5 | 81.7 |
+
+Both models aim at the crossing less FON's lag as size computes it (225, 290 and 183 ps), about
+130 ps beyond the flag bench's at tt_27, which puts the path model's TD about 2 codes low and its PW
+about 2 codes high at tt_27. Size keeps its own model for the choice and the checks, because the
+path model's mean t_pw step at ff_m20 (81.7 ps) is above the 80 ps that size requires.
 
 ## Current and power
 
