@@ -534,3 +534,61 @@ pub fn predict(spec: &Spec, x: &ControlInputs, chain: &Chain, choice: &ControlCh
     let segments = path_segments(&path, &s, td_held, nearest(pw_code, bits), v)?;
     Ok(Prediction { corner: c.name.clone(), td_code, pw_code, td, pw, segments })
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::tables::lookup::Table;
+
+    fn pmos(l_um: f64) -> Mos {
+        let device = kit::device("sg13_hv_pmos").unwrap();
+        let path = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("tables/ihp-sg13g2/sg13_hv_pmos.csv");
+        Mos::new(&Table::read(&path, device, 27.0, 1.0).unwrap(), "tt", l_um).unwrap()
+    }
+
+    fn nmos() -> Mos {
+        let device = kit::device("sg13_hv_nmos").unwrap();
+        let path = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("tables/ihp-sg13g2/sg13_hv_nmos.csv");
+        Mos::new(&Table::read(&path, device, 27.0, 1.0).unwrap(), "tt", 0.45).unwrap()
+    }
+
+    #[test]
+    fn an_engaged_capacitor_sees_the_bits_less_its_node_and_its_well_above_them() {
+        let caps = pmos(0.6);
+        // Bits at 2.0 V, well at 2.1 V, node at 0.9 V: VSG of 1.1 V less 0.43 of the 0.1 V
+        let hand = caps.cgg(0.4, 2.0 - 0.9 - 0.43 * 0.1).unwrap();
+        assert!((cap(&caps, 0.4, 2.1, 2.0, 0.9, true).unwrap() - hand).abs() < 1e-21);
+        // The always-on one, at VDDD with its well, has no such shift
+        assert!((cap(&caps, 0.4, 2.1, 2.1, 0.9, true).unwrap() - caps.cgg(0.4, 1.2).unwrap()).abs() < 1e-21);
+    }
+
+    #[test]
+    fn an_off_capacitor_grows_with_its_gate_by_the_measured_slope() {
+        let caps = pmos(0.4);
+        let c0 = caps.cgg(1.0, 0.0).unwrap();
+        assert!((cap(&caps, 1.0, 2.1, 2.0, 0.0, false).unwrap() - 0.76 * c0).abs() < 1e-21);
+        assert!((cap(&caps, 1.0, 2.1, 2.0, 1.2, false).unwrap() - (0.76 + 0.073 * 1.2) * c0).abs() < 1e-21);
+        // A node below 0 V holds no less than at 0 V
+        assert!((cap(&caps, 1.0, 2.1, 2.0, -0.05, false).unwrap() - 0.76 * c0).abs() < 1e-21);
+    }
+
+    #[test]
+    fn an_input_loads_its_driver_with_its_gate_charge_and_its_overlap_once_more() {
+        let (n, p) = (nmos(), pmos(0.4));
+        let v = 2.0;
+        let hand = (n.gate_charge(0.5, v).unwrap() + p.gate_charge(1.25, v).unwrap()) / v + 0.25e-15 * 0.5 + 0.17e-15 * 1.25;
+        assert!((input(&n, &p, 0.5, 1.25, v).unwrap() - hand).abs() < 1e-21);
+        assert!((junction(0.6, 2.4) - (0.40e-15 * 0.6 + 0.27e-15 * 2.4)).abs() < 1e-24);
+        assert!((coupling(0.6, 2.4) - (0.25e-15 * 0.6 + 0.17e-15 * 2.4)).abs() < 1e-24);
+    }
+
+    #[test]
+    fn the_sampled_codes_are_both_ends_and_two_between_or_every_code() {
+        assert_eq!(sample_codes(4), vec![0, 5, 10, 15]);
+        assert_eq!(sample_codes(5), vec![0, 10, 21, 31]);
+        assert_eq!(sample_codes(2), vec![0, 1, 2, 3]);
+        assert_eq!(nearest(-0.6, 4), 0);
+        assert_eq!(nearest(15.6, 4), 15);
+        assert_eq!(nearest(7.5, 4), 8);
+    }
+}

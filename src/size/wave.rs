@@ -184,3 +184,44 @@ impl Gate<'_> {
         bail!("a gate's output does not cross half of {v:.2} V {crossings} times within {} ns of its inputs' start", MAX_STEPS as f64 * DT_S * 1e9)
     }
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::tables::lookup::Table;
+
+    fn nmos() -> Mos {
+        let device = kit::device("sg13_hv_nmos").unwrap();
+        let path = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("tables/ihp-sg13g2/sg13_hv_nmos.csv");
+        Mos::new(&Table::read(&path, device, 27.0, 1.0).unwrap(), "tt", 0.45).unwrap()
+    }
+
+    #[test]
+    fn a_device_at_its_rail_holds_half_its_channel_and_one_short_of_it_none() {
+        let n = nmos();
+        let d = Device { mos: &n, w_um: 1.2, input: 0, overlap_f: 0.25e-15 * 1.2 };
+        let v = 2.0;
+        let hand = 0.5 * (n.cgg(1.2, v).unwrap() - 2.0 * 0.25e-15 * 1.2);
+        assert!((channel(&d, &[v], v).unwrap() - hand).abs() < 1e-21);
+        assert!((channel(&d, &[0.981 * v], v).unwrap() - 0.5 * (n.cgg(1.2, 0.981 * v).unwrap() - 0.6e-15)).abs() < 1e-21);
+        assert_eq!(channel(&d, &[0.979 * v], v).unwrap(), 0.0);
+    }
+
+    #[test]
+    fn a_series_pair_starts_where_both_carry_the_same_current() {
+        let n = nmos();
+        let rail = Device { mos: &n, w_um: 1.2, input: 0, overlap_f: 0.0 };
+        let top = Device { mos: &n, w_um: 1.2, input: 1, overlap_f: 0.0 };
+        let pair = Network::series(rail, top, 1e-15);
+        let (drive, out) = ([2.0, 2.0], 1.0);
+        let i = pair.current(&drive, 2.0, out, 0.19).unwrap();
+        let Network::Series(_, _, _, middle) = &pair else { unreachable!() };
+        // The step moves the middle node by the two currents' difference, which starts near zero
+        let m = middle.get();
+        assert!(m > 0.0 && m < out, "{m}");
+        let i_rail = n.current(1.2, 2.0, m).unwrap();
+        assert!((i - i_rail).abs() < 0.01 * i, "{i:e} against {i_rail:e}");
+        // Two devices in series carry less than one alone
+        assert!(i < n.current(1.2, 2.0, out).unwrap());
+    }
+}
