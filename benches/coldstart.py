@@ -82,9 +82,16 @@ def main():
     warm, _ = run(os.path.join(folder, "warm"), "steady", deck(os.path.join(bench, "steady.sp"), header, netlist, root, {}))
     vout_warm, warm_settled = need(warm, ["vout_v", "search_settled"], "the steady run")
 
-    # COLD START with the reset codes, searched once the output has risen
-    cold, _ = run(os.path.join(folder, "cold"), "coldstart",
-                     deck(os.path.join(bench, "coldstart.sp"), header, netlist, root, {"vout_warm": repr(vout_warm)}))
+    # COLD START with the reset codes, searched once the output has risen. A run's parameters
+    # cold_td and cold_pw (signoff sim --at) move the reset codes from the deck's own.
+    params = {"vout_warm": repr(vout_warm)}
+    for name in ("cold_td", "cold_pw"):
+        value = os.environ.get(f"SIGNOFF_{name.upper()}")
+        if value:
+            if not (value.isdigit() and int(value) <= 15):
+                raise BenchError(f"{name} = {value} is not a code from 0 to 15")
+            params[name] = value
+    cold, _ = run(os.path.join(folder, "cold"), "coldstart", deck(os.path.join(bench, "coldstart.sp"), header, netlist, root, params))
     vout_cold, cold_settled, vout_first, run_ns = need(cold, ["vout_cold_v", "cold_settled", "vout_first", "run_ns"],
                                                        "the cold run")
     if abs(vout_first) > 1e-3:

@@ -22,7 +22,7 @@ xb vbn vbp vdd_d 0 bias
 
 * DRIVER
 * The 100 fF on G stands in for the gate of the switch.
-xdrv p g vdd_d 0 drv
+xdrv p g gb vdd_d 0 drv
 cg g 0 100f
 
 * TIMING

@@ -17,7 +17,7 @@ vp_leg p_leg 0 {vdd-50m}
 xq q_vout q_g q_vout 0 swp
 vq_vout q_vout 0 {vdd}
 vq_in q_in 0 pulse({vdd} 0 {0.5/fc} 20p 20p {0.5/fc-20p} {1/fc})
-xqd q_in q_drv q_vout 0 drv
+xqd q_in q_drv q_gb q_vout 0 drv
 vq_g q_drv q_g 0
 
 * PREDICTIONS of powrix size at this corner

@@ -139,16 +139,24 @@ pub struct DlySpec {
     pub spare_codes: u32,
 }
 
-/// One leg's two StrongARM latches and the inverter that clocks FON: NMOS and PMOS widths where
-/// a pair is given, all at the kit's shortest lengths.
+/// One leg's two StrongARM latches, the two inverters that clock them and the latches' output
+/// stages: NMOS and PMOS widths where a pair is given, all at the kit's shortest lengths.
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct FlagSpec {
-    pub clock_w_um: [f64; 2],
+    /// Inverter from the input of the driver's last stage to the FOFF clock
+    pub clock_first_w_um: [f64; 2],
+    /// Inverter from the FOFF clock to the FON clock
+    pub clock_second_w_um: [f64; 2],
     pub tail_w_um: f64,
     pub pair_w_um: f64,
     pub latch_w_um: [f64; 2],
     pub reset_w_um: f64,
+    /// The PMOS that joins the FON latch's inner nodes while it waits (FOFF's are precharged by two
+    /// of reset_w_um)
+    pub equalise_w_um: f64,
+    /// Inverter from each latch output to its pin, or to a dummy node on the other output
+    pub stage_w_um: [f64; 2],
     /// The flags get an enable if they cost more than this share of the input power, in points
     pub enable_above_pts: f64,
 }
@@ -257,6 +265,9 @@ impl Spec {
             if n % 2 == 0 || n > STAGES_MAX {
                 bail!("drv.stages holds {n}; the driver must invert, so each count must be odd and at most {STAGES_MAX}");
             }
+            if n < 3 {
+                bail!("drv.stages holds {n}; the flags are clocked from the input of the driver's last stage, which a driver of one stage does not have, so each count must be 3 or more");
+            }
         }
 
         let m = &self.model;
@@ -338,13 +349,18 @@ impl Spec {
 
         let f = &self.flag;
         for (what, facts, w) in [
-            ("flag.clock nmos", nmos, f.clock_w_um[0]),
-            ("flag.clock pmos", pmos, f.clock_w_um[1]),
+            ("flag.clock_first nmos", nmos, f.clock_first_w_um[0]),
+            ("flag.clock_first pmos", pmos, f.clock_first_w_um[1]),
+            ("flag.clock_second nmos", nmos, f.clock_second_w_um[0]),
+            ("flag.clock_second pmos", pmos, f.clock_second_w_um[1]),
+            ("flag.stage nmos", nmos, f.stage_w_um[0]),
+            ("flag.stage pmos", pmos, f.stage_w_um[1]),
             ("flag.tail", nmos, f.tail_w_um),
             ("flag.pair", nmos, f.pair_w_um),
             ("flag.latch nmos", nmos, f.latch_w_um[0]),
             ("flag.latch pmos", pmos, f.latch_w_um[1]),
             ("flag.reset", pmos, f.reset_w_um),
+            ("flag.equalise", pmos, f.equalise_w_um),
         ] {
             width(what, facts, w)?;
         }

@@ -154,35 +154,55 @@ fn rppd_length_gives_the_unit_current_nearest_the_spec() {
 
 // RANGE AND STEP
 
-/// The settled t_d codes with a fixed capacitor of w um, and the margin to the nearer end.
-fn td_margin(w: &str) -> (f64, bool) {
-    let spec = spec_with(&[("td_fixed_w_um", &format!("td_fixed_w_um = [{w}, {w}]")), ("spare_codes", "spare_codes = 0")]);
-    let (sizing, _) = run(&spec).unwrap();
-    let codes: Vec<f64> = sizing.control.unwrap().corners.iter().map(|c| c.td_code).collect();
-    let (m, _, high) = control::margin(&codes, 4);
-    (m, high)
-}
-
-fn range_just_too_short(w: &str, top: bool) {
-    let (m, high) = td_margin(w);
-    assert_eq!(high, top, "the capacitor of {w} um does not limit the expected end");
-    let fixed = format!("td_fixed_w_um = [{w}, {w}]");
-    let enough = format!("spare_codes = {m}");
-    run(&spec_with(&[("td_fixed_w_um", &fixed), ("spare_codes", &enough)])).unwrap();
-    let short = format!("spare_codes = {}", m + 1.0);
-    let err = refused(&spec_with(&[("td_fixed_w_um", &fixed), ("spare_codes", &short)]));
-    let end = if top { "top" } else { "bottom" };
-    assert!(err.contains("the t_d line cannot hold the settled code") && err.contains(end), "{err}");
+/// check_codes on two corners' codes with 3 spare codes of 4 bits: the error, or None.
+fn spare_check(td: [f64; 2], pw: [f64; 2]) -> Option<String> {
+    let codes = [("tt_27", td[0], pw[0]), ("ss_85", td[1], pw[1])];
+    control::check_codes(&codes, 4, 3).err().map(|e| format!("{e:#}"))
 }
 
 #[test]
-fn a_range_one_code_too_short_at_the_bottom_fails_size() {
-    range_just_too_short("1.7", false);
+fn a_code_just_inside_three_spare_codes_passes_in_either_order() {
+    // 2.6 rounds to code 3 and 12.4 to code 12, three codes from each end of 0 to 15
+    for (td, pw) in [([3.0, 12.0], [12.0, 3.0]), ([12.0, 3.0], [3.0, 12.0]), ([2.6, 12.4], [12.4, 2.6])] {
+        assert_eq!(spare_check(td, pw), None, "td {td:?}, pw {pw:?}");
+    }
 }
 
 #[test]
-fn a_range_one_code_too_short_at_the_top_fails_size() {
-    range_just_too_short("1.1", true);
+fn a_code_just_past_three_spare_codes_fails_at_either_end_in_either_order() {
+    for (td, pw, line, corner, end) in [
+        ([2.0, 12.0], [8.0, 8.0], "t_d", "tt_27", "bottom"),
+        ([12.0, 2.0], [8.0, 8.0], "t_d", "ss_85", "bottom"),
+        ([3.0, 13.0], [8.0, 8.0], "t_d", "ss_85", "top"),
+        ([13.0, 3.0], [8.0, 8.0], "t_d", "tt_27", "top"),
+        ([8.0, 8.0], [2.4, 12.0], "t_pw", "tt_27", "bottom"),
+        ([8.0, 8.0], [12.0, 2.4], "t_pw", "ss_85", "bottom"),
+        ([8.0, 8.0], [3.0, 12.6], "t_pw", "ss_85", "top"),
+        ([8.0, 8.0], [12.6, 3.0], "t_pw", "tt_27", "top"),
+    ] {
+        let err = spare_check(td, pw).unwrap_or_else(|| panic!("td {td:?}, pw {pw:?} passed"));
+        assert!(
+            err.contains(&format!("the {line} line cannot hold the settled code of {corner} with 3 codes to spare")) && err.contains(&format!("the {end} of its range")),
+            "td {td:?}, pw {pw:?}: {err}"
+        );
+    }
+}
+
+#[test]
+fn the_spare_codes_of_the_spec_reach_the_check() {
+    // The chosen design keeps its codes; one more spare code than the least it keeps fails size
+    let (sizing, _) = run(&spec_with(&[])).unwrap();
+    let corners = sizing.control.unwrap().corners;
+    let least = ["td", "pw"]
+        .iter()
+        .map(|line| {
+            let codes: Vec<f64> = corners.iter().map(|c| if *line == "td" { c.td_code } else { c.pw_code }).collect();
+            control::margin(&codes, 4).0
+        })
+        .fold(f64::INFINITY, f64::min);
+    let short = format!("spare_codes = {}", least + 1.0);
+    let err = refused(&spec_with(&[("spare_codes", &short)]));
+    assert!(err.contains("cannot hold the settled code"), "{err}");
 }
 
 #[test]
@@ -221,7 +241,7 @@ fn decap_holds_the_spec_capacitance_in_units_within_mim_g() {
 }
 
 #[test]
-fn psp_ceiling_holds_at_140_and_fails_at_141() {
+fn psp_ceiling_holds_at_160_and_fails_at_161() {
     let (_, mut design) = run(&spec_with(&[])).unwrap();
     let (count, missing) = report::block_psp_count(&design).unwrap();
     assert!(missing.is_empty(), "{missing:?}");
@@ -245,14 +265,14 @@ fn psp_ceiling_holds_at_140_and_fails_at_141() {
         d.name = "MEXTRA".into();
         design.cells[bias].devices.push(d);
     }
-    assert_eq!(report::block_psp_count(&design).unwrap().0, 140);
+    assert_eq!(report::block_psp_count(&design).unwrap().0, 160);
     report::check_psp(&design).unwrap();
     let swn = design.cells.iter().position(|c| c.name == "swn").unwrap();
     let mut d = design.cells[swn].devices[0].clone();
     d.name = "MEXTRA".into();
     design.cells[swn].devices.push(d);
     let err = format!("{:#}", report::check_psp(&design).unwrap_err());
-    assert!(err.contains("141") && err.contains("140"), "{err}");
+    assert!(err.contains("161") && err.contains("160"), "{err}");
 }
 
 // BAD INPUT
@@ -271,7 +291,10 @@ fn control_spec_values_out_of_range_fail() {
         ("window_share = 1.0", "window_share = 0.0", "window_share"),
         ("release_share = 0.65", "release_share = 1.5", "release_share"),
         ("tail_w_um = 0.6", "tail_w_um = 0.25", "flag.tail"),
-        ("spare_codes = 2", "spare_codes = 8", "spare_codes"),
+        ("spare_codes = 3", "spare_codes = 8", "spare_codes"),
+        ("stage_w_um = [0.6, 0.6]", "stage_w_um = [0.6, 0.25]", "flag.stage pmos"),
+        ("clock_first_w_um = [1.0, 0.6]", "clock_first_w_um = [0.25, 0.6]", "flag.clock_first nmos"),
+        ("equalise_w_um = 0.3", "equalise_w_um = 0.2", "flag.equalise"),
         ("bits = 4", "bits = 0", "dly.bits"),
         ("rppd_w_um = 0.5", "rppd_w_um = 0.45", "rppd_w_um"),
         ("signal_units = [1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0]", "signal_units = []", "signal_units"),
@@ -295,23 +318,24 @@ fn a_spec_without_the_control_fails_naming_the_section() {
 
 // FLAG CURRENT
 
-/// Charge a cycle into VDDA of one flag cell in ngspice at tt 27 degC and 2 V, G low for a fifth
-/// of the cycle around the leg's peak, against the model of powrix size.
+/// Charge a cycle into VDDA of one flag cell in ngspice at tt 27 degC and 2 V, GB (the input of
+/// the driver's last stage, high while the gate is low) high for a fifth of the cycle around the
+/// leg's peak, against the model of powrix size.
 fn flag_charge_run() -> (f64, f64) {
     let spec = spec_with(&[]);
     let (_, design) = run(&spec).unwrap();
     let mut deck = String::from("charge of one flag cell a cycle\n.lib cornerMOShv.lib mos_tt\n.temp 27\n");
     deck += &powrix::netlist::subckt(design.cell("flag").unwrap());
-    deck += "xf leg vout g fon foff vdda 0 flag\nvdda vdda 0 2.0\nvout vout 0 2.0\n\
+    deck += "xf leg vout gb fon foff vdda 0 flag\nvdda vdda 0 2.0\nvout vout 0 2.0\n\
              bleg leg 0 v = max(0, 2.35*sin(2*pi*144e6*time))\n\
-             vg g 0 pulse(2.0 0 1.04n 100p 100p 1.29n 6.944n)\n\
+             vgb gb 0 pulse(0 2.0 1.04n 100p 100p 1.29n 6.944n)\n\
              .control\nset num_threads=1\ntran 1p 13.888n 0 5p\nlet q = integ(i(vdda))\n\
              meas tran q1 find q at=6.944n\nmeas tran q2 find q at=13.888n\nlet qf_fc = (q1 - q2) * 1e15\nprint qf_fc\n.endc\n.end\n";
     let kit = powrix::kit::Kit::open("ihp-sg13g2").expect("PDK_ROOT must name the kit's install");
     let log = powrix::spice::run(&kit, &deck, &[]).unwrap().log;
     let measured = powrix::bench::figure(&log, "qf_fc").unwrap() * 1e-15;
     let (spec, d) = typical();
-    let model = control::flags(&spec, &d, 2.0, 100e-12).unwrap().charge_c;
+    let model = control::flags(&spec, &d, 2.0).unwrap().charge_c;
     eprintln!("flag charge: run {:.2} fC, model {:.2} fC, ratio {:.2}", measured * 1e15, model * 1e15, measured / model);
     (measured, model)
 }
@@ -323,9 +347,9 @@ fn flag_charge_run_is_positive_and_within_the_sign_of_the_model() {
     assert!(measured > 0.0 && model > 0.0, "run {measured:e}, model {model:e}");
 }
 
-/// The model charges each latch's falling output and inner node and the clock inverter's output
-/// once a cycle; it leaves out the clock inverter's crowbar current on G's edges and the latches'
-/// own during regeneration, and reads the charge 2.5 times low; listed in doc/misses.md.
+/// The model charges each latch's falling output and inner node, one output stage and the two
+/// clock inverters' outputs once a cycle; it leaves out the crowbar currents of the clock
+/// inverters and of the latches during regeneration; listed in doc/misses.md.
 #[cfg(feature = "misses")]
 mod misses {
     use super::*;

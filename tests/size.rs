@@ -419,7 +419,7 @@ fn a_failed_run_removes_an_earlier_sized_json() {
 #[test]
 fn ranges_that_cannot_keep_vce_fail_with_the_best_found() {
     let spec = tempfile::NamedTempFile::new_in(ROOT).unwrap();
-    let text = fs::read_to_string(root("specs/rect144.toml")).unwrap().replace("pmos_w_um = [100.0, 300.0]", "pmos_w_um = [100.0, 120.0]");
+    let text = fs::read_to_string(root("specs/rect144.toml")).unwrap().replace("pmos_w_um = [100.0, 300.0]", "pmos_w_um = [140.0, 160.0]");
     fs::write(spec.path(), text).unwrap();
     let (out, dir) = size_into(&["--spec", spec.path().to_str().unwrap()]);
     let err = stderr(&out);
@@ -439,7 +439,7 @@ fn drive_charge_run(v: f64) -> (f64, f64) {
         deck += &powrix::netlist::subckt(design.cell(cell).unwrap());
     }
     deck += &format!(
-        "xq vout g vout 0 swp\nvout vout 0 {v}\nvd vddd vout 0\nxd in g vddd 0 drv\n\
+        "xq vout g vout 0 swp\nvout vout 0 {v}\nvd vddd vout 0\nxd in g gb vddd 0 drv\n\
          vin in 0 pulse(0 {v} 1.39n 150p 150p 2.43n 6.944n)\n\
          .control\nset num_threads=1\ntran 1p 13.888n 0 5p\nlet q = integ(i(vd))\n\
          meas tran q1 find q at=6.944n\nmeas tran q2 find q at=13.888n\nlet qc_pc = (q1 - q2) * 1e12\nprint qc_pc\n.endc\n.end\n"

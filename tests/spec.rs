@@ -89,6 +89,8 @@ fn driver_stage_counts_must_be_odd_and_few() {
     assert!(text.contains("holds 11"), "{text}");
     let text = refused("stages_none.toml");
     assert!(text.contains("no stage count"), "{text}");
+    let text = refused("stages_one.toml");
+    assert!(text.contains("holds 1") && text.contains("last stage"), "{text}");
 }
 
 #[test]

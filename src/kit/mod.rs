@@ -246,3 +246,10 @@ pub fn corner_section(name: &str) -> Result<&'static str, KitError> {
         .find(|c| *c == name || c.strip_prefix("mos_") == Some(name))
         .ok_or_else(|| KitError::UnknownCorner(name.to_string(), MOS_CORNERS.join(", ")))
 }
+
+/// How long after the midpoints of the swp gate's fall and rise the FON and FOFF latches sample
+/// LEG against VOUT. The flag cell clocks both latches from the input of the driver's last stage
+/// through inverters sized for the midpoints, and the flag bench at tt_27 (benches/flag.sp,
+/// fon_lag_ps and foff_lag_ps) gave these.
+pub const FLAG_ON_LAG_S: f64 = 15e-12;
+pub const FLAG_OFF_LAG_S: f64 = 20e-12;

@@ -146,42 +146,64 @@ pub fn dly(spec: &Spec, choice: &ControlChoice) -> Cell {
     cell("dly", ports, devices, Vec::new(), Vec::new())
 }
 
-/// One leg's two latched comparators of LEG against VOUT: FON at the gate's fall (the switch
-/// turned on), from an inverted copy of G, and FOFF at its rise. Each is a StrongARM latch whose
-/// pin is the output that falls when LEG lies below VOUT; both outputs are precharged high while
-/// the latch waits.
+/// One leg's two latched comparators of LEG against VOUT. Both are clocked from GB, the input of
+/// the driver's last stage, which moves one stage ahead of the swp gate: CB (an inverter of GB)
+/// clocks FOFF as the gate rises, and CLK_ON (an inverter of CB) clocks FON as it falls. The two
+/// inverters are sized so that each latch samples near the midpoint of its gate edge. Each is a
+/// StrongARM latch whose outputs are precharged high while it waits; the output that falls when
+/// LEG lies below VOUT drives the pin through an inverter, so a pin rises on its event, and the
+/// other output drives an equal inverter, so that both outputs carry the same load.
 pub fn flag(spec: &Spec) -> Cell {
     let f = &spec.flag;
     let ports = vec![
         port("LEG", Direction::Input),
         port("VOUT", Direction::Input),
-        port("G", Direction::Input),
+        port("GB", Direction::Input),
         port("FON", Direction::Output),
         port("FOFF", Direction::Output),
         port("VDDA", Direction::Inout),
         port("VSS", Direction::Inout),
     ];
     let (ln, lp) = (LOGIC_NMOS_L_UM, LOGIC_PMOS_L_UM);
+    let [first_n, first_p] = f.clock_first_w_um;
+    let [second_n, second_p] = f.clock_second_w_um;
+    let [stage_n, stage_p] = f.stage_w_um;
     let mut devices = vec![
-        mos("MCLKP", P, f.clock_w_um[1], lp, 1, ["CLK_ON", "G", "VDDA", "VDDA"]),
-        mos("MCLKN", N, f.clock_w_um[0], ln, 1, ["CLK_ON", "G", "VSS", "VSS"]),
+        mos("MCK1P", P, first_p, lp, 1, ["CB", "GB", "VDDA", "VDDA"]),
+        mos("MCK1N", N, first_n, ln, 1, ["CB", "GB", "VSS", "VSS"]),
+        mos("MCK2P", P, second_p, lp, 1, ["CLK_ON", "CB", "VDDA", "VDDA"]),
+        mos("MCK2N", N, second_n, ln, 1, ["CLK_ON", "CB", "VSS", "VSS"]),
     ];
-    for (name, clock, out) in [("ON", "CLK_ON", "FON"), ("OFF", "G", "FOFF")] {
-        let (tail, leg, vout, other) = (format!("TAIL_{name}"), format!("INNER_LEG_{name}"), format!("INNER_VOUT_{name}"), format!("OUT_LEG_{name}"));
+    for (name, clock, pin) in [("ON", "CLK_ON", "FON"), ("OFF", "CB", "FOFF")] {
+        let (tail, leg, vout) = (format!("TAIL_{name}"), format!("INNER_LEG_{name}"), format!("INNER_VOUT_{name}"));
+        let (out, other, dummy) = (format!("OUT_VOUT_{name}"), format!("OUT_LEG_{name}"), format!("DUMMY_{name}"));
         devices.extend([
             mos(&format!("M{name}TAIL"), N, f.tail_w_um, ln, 1, [&tail, clock, "VSS", "VSS"]),
             mos(&format!("M{name}INL"), N, f.pair_w_um, ln, 1, [&leg, "LEG", &tail, "VSS"]),
             mos(&format!("M{name}INV"), N, f.pair_w_um, ln, 1, [&vout, "VOUT", &tail, "VSS"]),
-            mos(&format!("M{name}NL"), N, f.latch_w_um[0], ln, 1, [&other, out, &leg, "VSS"]),
-            mos(&format!("M{name}NV"), N, f.latch_w_um[0], ln, 1, [out, &other, &vout, "VSS"]),
-            mos(&format!("M{name}PL"), P, f.latch_w_um[1], lp, 1, [&other, out, "VDDA", "VDDA"]),
-            mos(&format!("M{name}PV"), P, f.latch_w_um[1], lp, 1, [out, &other, "VDDA", "VDDA"]),
+            mos(&format!("M{name}NL"), N, f.latch_w_um[0], ln, 1, [&other, &out, &leg, "VSS"]),
+            mos(&format!("M{name}NV"), N, f.latch_w_um[0], ln, 1, [&out, &other, &vout, "VSS"]),
+            mos(&format!("M{name}PL"), P, f.latch_w_um[1], lp, 1, [&other, &out, "VDDA", "VDDA"]),
+            mos(&format!("M{name}PV"), P, f.latch_w_um[1], lp, 1, [&out, &other, "VDDA", "VDDA"]),
             mos(&format!("M{name}RL"), P, f.reset_w_um, lp, 1, [&other, clock, "VDDA", "VDDA"]),
-            mos(&format!("M{name}RV"), P, f.reset_w_um, lp, 1, [out, clock, "VDDA", "VDDA"]),
+            mos(&format!("M{name}RV"), P, f.reset_w_um, lp, 1, [&out, clock, "VDDA", "VDDA"]),
+            // OUTPUT STAGES
+            mos(&format!("M{name}SN"), N, stage_n, ln, 1, [pin, &out, "VSS", "VSS"]),
+            mos(&format!("M{name}SP"), P, stage_p, lp, 1, [pin, &out, "VDDA", "VDDA"]),
+            mos(&format!("M{name}DN"), N, stage_n, ln, 1, [&dummy, &other, "VSS", "VSS"]),
+            mos(&format!("M{name}DP"), P, stage_p, lp, 1, [&dummy, &other, "VDDA", "VDDA"]),
+        ]);
+        if name == "ON" {
             // The leg's swing from 0 V couples into its inner node alone, so the inner nodes are
             // joined while the latch waits
-            mos(&format!("M{name}EQ"), P, f.reset_w_um, lp, 1, [&leg, clock, &vout, "VDDA"]),
-        ]);
+            devices.push(mos("MONEQ", P, f.equalise_w_um, lp, 1, [&leg, clock, &vout, "VDDA"]));
+        } else {
+            // FOFF waits only while the switch is on, so its inner nodes are precharged directly:
+            // charged through the latch's own NMOS they did not recover within a short pulse under
+            // mismatch, and the latch then read late at every code
+            devices.push(mos("MOFFCL", P, f.reset_w_um, lp, 1, [&leg, clock, "VDDA", "VDDA"]));
+            devices.push(mos("MOFFCV", P, f.reset_w_um, lp, 1, [&vout, clock, "VDDA", "VDDA"]));
+        }
     }
     cell("flag", ports, devices, Vec::new(), Vec::new())
 }
@@ -225,9 +247,9 @@ pub fn top(spec: &Spec) -> Cell {
         x("decap", "decap", nets(&["VCAP", "VSS"])),
     ];
     for (leg, other, pin) in [("A", "B", "RFP"), ("B", "A", "RFN")] {
-        let (g, p, on, q) = (format!("G{leg}"), format!("P{leg}"), format!("ON{leg}"), format!("Q{leg}"));
+        let (g, gb, p, on, q) = (format!("G{leg}"), format!("GB{leg}"), format!("P{leg}"), format!("ON{leg}"), format!("Q{leg}"));
         instances.push(x(&format!("swp{leg}"), "swp", vec![pin.into(), g.clone(), "VOUT".into(), "VSS".into()]));
-        instances.push(x(&format!("drv{leg}"), "drv", vec![p.clone(), g.clone(), "VDDD".into(), "VSS".into()]));
+        instances.push(x(&format!("drv{leg}"), "drv", vec![p.clone(), g, gb.clone(), "VDDD".into(), "VSS".into()]));
         instances.push(x(&format!("cmp{leg}"), "cmp", vec![pin.into(), on.clone(), "VBN".into(), "VDDA".into(), "VSS".into()]));
         let mut dly = vec![on, format!("Q{other}"), q, p];
         for bus in ["TD", "PW"] {
@@ -237,7 +259,7 @@ pub fn top(spec: &Spec) -> Cell {
         }
         dly.extend(nets(&["VBN", "VBP", "VDDD", "VSS"]));
         instances.push(x(&format!("dly{leg}"), "dly", dly));
-        instances.push(x(&format!("flag{leg}"), "flag", vec![pin.into(), "VOUT".into(), g, format!("FON_{leg}"), format!("FOFF_{leg}"), "VDDA".into(), "VSS".into()]));
+        instances.push(x(&format!("flag{leg}"), "flag", vec![pin.into(), "VOUT".into(), gb, format!("FON_{leg}"), format!("FOFF_{leg}"), "VDDA".into(), "VSS".into()]));
     }
     let mut top = cell(&spec.block, ports, Vec::new(), Vec::new(), Vec::new());
     top.instances = instances;

@@ -499,26 +499,39 @@ pub fn pw_line(spec: &DlySpec, bias_spec: &crate::spec::BiasSpec, d: &ControlDev
 /// One leg's flag cell at one corner.
 #[derive(Clone, Debug)]
 pub struct Flags {
-    /// Charge that both latches and the clock inverter draw from VDDA in a cycle
+    /// Charge that both latches, their output stages and the two clock inverters draw from VDDA in a cycle
     pub charge_c: f64,
-    /// How long after the gate's fall FON's latch samples: the clock inverter's delay on G's edge
+    /// How long after the midpoint of the gate's fall FON's latch samples
     pub on_lag_s: f64,
+    /// How long after the midpoint of the gate's rise FOFF's latch samples
+    pub off_lag_s: f64,
 }
 
-/// The flag cell's charge a cycle and FON's sampling lag. Every latch resets once a cycle: the
-/// output that fell and its inner node are recharged, and the inverted clock is charged once.
-pub fn flags(spec: &Spec, d: &ControlDevices, v: f64, g_edge_s: f64) -> Result<Flags> {
+/// The flag cell's charge a cycle and the sampling lags of its latches. Both latches are clocked
+/// from GB, the input of the driver's last stage, through two inverters sized so that each
+/// samples near the midpoint of its gate edge; the lags are the flag bench's at tt_27. Every
+/// latch resets once a cycle: the output that fell and its inner node are recharged, one of its
+/// two output stages toggles, and both clock nodes are charged once.
+pub fn flags(spec: &Spec, d: &ControlDevices, v: f64) -> Result<Flags> {
     let f = &spec.flag;
     let [latch_n, latch_p] = f.latch_w_um;
-    let [clock_n, clock_p] = f.clock_w_um;
-    let output = d.input_c(latch_n, latch_p, v)? + d.output_c(latch_n, latch_p + f.reset_w_um, v)?;
-    let inner = d.logic_n.cjd(latch_n + f.pair_w_um, v)? + d.logic_p.cjd(f.reset_w_um, v)?;
+    let [first_n, first_p] = f.clock_first_w_um;
+    let [second_n, second_p] = f.clock_second_w_um;
+    let [stage_n, stage_p] = f.stage_w_um;
+
+    // NODES
+    let output = d.input_c(latch_n, latch_p, v)? + d.input_c(stage_n, stage_p, v)? + d.output_c(latch_n, latch_p + f.reset_w_um, v)?;
+    let inner = d.logic_n.cjd(latch_n + f.pair_w_um, v)? + d.logic_p.cjd(f.equalise_w_um.max(f.reset_w_um), v)?;
+    let stage_out = d.output_c(stage_n, stage_p, v)?;
+    // FON's clock drives its tail, two reset devices and the equaliser, FOFF's its tail and four reset devices
+    let clock_on = d.logic_n.cgg(f.tail_w_um, v / 2.0)? + d.logic_p.cgg(2.0 * f.reset_w_um + f.equalise_w_um, v / 2.0)?;
+    let clock_off = d.logic_n.cgg(f.tail_w_um, v / 2.0)? + d.logic_p.cgg(4.0 * f.reset_w_um, v / 2.0)?;
+    let cb = clock_off + d.input_c(second_n, second_p, v)? + d.output_c(first_n, first_p, v)?;
+    let clk_on = clock_on + d.output_c(second_n, second_p, v)?;
+
     let vt = d.logic_n.vth(v)?;
-    let latch = output * v + inner * (v - vt);
-    let clock_load = d.logic_n.cgg(f.tail_w_um, v / 2.0)? + d.logic_p.cgg(3.0 * f.reset_w_um, v / 2.0)? + d.output_c(clock_n, clock_p, v)?;
-    let clock = clock_load * v;
-    let lag = gate_delay(&d.logic_p, clock_p, clock_load, v)? + 0.5 * g_edge_s;
-    Ok(Flags { charge_c: 2.0 * latch + clock, on_lag_s: lag })
+    let latch = output * v + inner * (v - vt) + stage_out * v;
+    Ok(Flags { charge_c: 2.0 * latch + (cb + clk_on) * v, on_lag_s: kit::FLAG_ON_LAG_S, off_lag_s: kit::FLAG_OFF_LAG_S })
 }
 
 // DRIVER DELAYS
@@ -526,13 +539,15 @@ pub fn flags(spec: &Spec, d: &ControlDevices, v: f64, g_edge_s: f64) -> Result<F
 /// Delay through the driver chain from its input to the swp gate's half swing, at turn-on and at
 /// turn-off, stage by stage. Each stage's input ramps, so half the previous edge's 10 to 90 %
 /// time (1.6 times its delay at a constant current) is added; the first stage's input is the
-/// pulse gate's edge, given as in_rise_s and in_fall_s.
-pub fn drive_delays(chain: &Chain, d: &super::drive::DriveDevices, swp_gate_c: f64, v: f64, in_rise_s: f64, in_fall_s: f64) -> Result<(f64, f64)> {
+/// pulse gate's edge, given as in_rise_s and in_fall_s. GB, the last stage's input, also drives
+/// the flag cell's first clock inverter, flag_c_f.
+pub fn drive_delays(chain: &Chain, d: &super::drive::DriveDevices, swp_gate_c: f64, flag_c_f: f64, v: f64, in_rise_s: f64, in_fall_s: f64) -> Result<(f64, f64)> {
     let (mut on, mut off) = (0.0, 0.0);
     let (mut edge_on, mut edge_off) = (in_rise_s, in_fall_s);
+    let count = chain.stages.len();
     for (k, stage) in chain.stages.iter().enumerate() {
         let load = match chain.stages.get(k + 1) {
-            Some(next) => d.nmos.cgg(next.nmos_w_um, v / 2.0)? + d.pmos.cgg(next.pmos_w_um, v / 2.0)?,
+            Some(next) => d.nmos.cgg(next.nmos_w_um, v / 2.0)? + d.pmos.cgg(next.pmos_w_um, v / 2.0)? + if k + 2 == count { flag_c_f } else { 0.0 },
             None => swp_gate_c,
         } + d.nmos.cjd(stage.nmos_w_um, v)?
             + d.pmos.cjd(stage.pmos_w_um, v)?;
@@ -663,6 +678,7 @@ pub struct Segments {
 }
 
 /// Everything the control needs at one corner: its devices, the driver's, the operating point.
+#[derive(Clone)]
 pub struct ControlInputs<'a> {
     pub corner: &'a Corner,
     pub devices: &'a ControlDevices,
@@ -677,6 +693,21 @@ pub struct ControlChoice {
     pub signal_units: f64,
     pub td_fixed_w_um: f64,
     pub pw_fixed_w_um: f64,
+}
+
+/// The driver in the block at one corner: its delays from P to the swp gate's half swing at
+/// turn-on and turn-off. P comes from the pulse gate, and GB, the input of the last stage, also
+/// drives the flag cell's first clock inverter.
+pub fn block_drive(spec: &Spec, x: &ControlInputs, chain: &Chain) -> Result<(f64, f64)> {
+    let d = x.devices;
+    let v = x.power.vout_v;
+    let [gate_n, gate_p] = spec.dly.gate_w_um;
+    let p_load = d.input_c(chain.stages[0].nmos_w_um, chain.stages[0].pmos_w_um, v)? + d.output_c(2.0 * gate_n, gate_p, v)?;
+    let p_rise = EDGE_PER_DELAY * gate_delay(&d.logic_p, gate_p / 2.0, p_load, v)?;
+    let p_fall = EDGE_PER_DELAY * gate_delay(&d.logic_n, gate_n, p_load, v)?;
+    let [first_n, first_p] = spec.flag.clock_first_w_um;
+    let flag_c = d.input_c(first_n, first_p, v)?;
+    drive_delays(chain, x.drive, x.power.swp_gate_c_f, flag_c, v, p_rise, p_fall)
 }
 
 /// The control at one corner for a choice.
@@ -698,7 +729,6 @@ pub fn evaluate(spec: &Spec, x: &ControlInputs, chain: &Chain, choice: &ControlC
     let window = (std::f64::consts::PI - 2.0 * cross) / omega;
     let slope = c.vamp_v * omega * cross.cos();
     let on_late = spec.model.turn_on_late_ns * 1e-9;
-    let off_late = spec.model.turn_off_late_ns * 1e-9;
 
     // The other leg's comparator sees its leg ramp through the trip point up to the drop across
     // its conducting switch
@@ -710,10 +740,7 @@ pub fn evaluate(spec: &Spec, x: &ControlInputs, chain: &Chain, choice: &ControlC
     let release = cmp.release_delay(d)?;
     let release_limit = spec.cmp.release_share * (0.5 / c.fc_hz - window);
     let [gate_n, gate_p] = spec.dly.gate_w_um;
-    let p_load = d.input_c(chain.stages[0].nmos_w_um, chain.stages[0].pmos_w_um, v)? + d.output_c(2.0 * gate_n, gate_p, v)?;
-    let p_rise = EDGE_PER_DELAY * gate_delay(&d.logic_p, gate_p / 2.0, p_load, v)?;
-    let p_fall = EDGE_PER_DELAY * gate_delay(&d.logic_n, gate_n, p_load, v)?;
-    let (drive_on, drive_off) = drive_delays(chain, x.drive, x.power.swp_gate_c_f, v, p_rise, p_fall)?;
+    let (drive_on, drive_off) = block_drive(spec, x, chain)?;
 
     // The other half's NAND rises on its comparator's decision, then the bench's t_d runs
     let [latch_n, latch_p] = spec.dly.latch_w_um;
@@ -722,14 +749,12 @@ pub fn evaluate(spec: &Spec, x: &ControlInputs, chain: &Chain, choice: &ControlC
     // that NAND's edge, which the bench's t_d starts from a fast step
     let nand_own = gate_delay(&d.logic_p, latch_p, q_load, v)?;
     let nand_rise = nand_own + 0.5 * decision_edge + 0.5 * EDGE_PER_DELAY * nand_own;
-    // The search holds the turn-on where FON stops reading early, and FON samples on_lag after
-    // the gate's fall, so the switch turns on that much before the spec's target
-    let flags = flags(spec, d, v, x.power.gate_fall_s)?;
-    let on_target = on_late - flags.on_lag_s;
-    let half = 0.5 / c.fc_hz;
-    let td_code = (half + on_target - drive_on - decision - nand_rise - td.delay(0.0)) / td.step();
-    let on_time = window + off_late - on_target;
-    let pw_code = (on_time - (drive_off - drive_on) - pw.delay(0.0)) / pw.step();
+    // The codes where the search will hold each line come from the path model, which integrates
+    // leg A's path node by node; FON and FOFF sample on_lag and off_lag after the gate's
+    // midpoints, so the search holds each edge that much before the spec's target
+    let flags = flags(spec, d, v)?;
+    let path = super::path::predict(spec, x, chain, choice)?;
+    let (td_code, pw_code) = (path.td_code, path.pw_code);
 
     // Every node of a leg's lines and gates swings once a cycle; the code at mid-range
     let mid = 0.5 * f64::from((1u32 << spec.dly.bits) - 1);
@@ -816,24 +841,31 @@ pub fn bench_figures(spec: &Spec, inputs: &[ControlInputs], choice: &ControlChoi
 /// of its range, or when a line steps by more than the limit.
 pub fn check(spec: &Spec, corners: &[ControlCorner]) -> Result<()> {
     let d = &spec.dly;
-    for (name, code) in [("t_d", (|e: &ControlCorner| e.td_code) as fn(&ControlCorner) -> f64), ("t_pw", |e: &ControlCorner| e.pw_code)] {
-        let codes: Vec<f64> = corners.iter().map(code).collect();
-        let (m, at, high) = margin(&codes, d.bits);
-        if m < f64::from(d.spare_codes) {
-            let top = (1u32 << d.bits) - 1;
-            let (end, settled) = if high { ("top", f64::from(top) - m) } else { ("bottom", m) };
-            bail!(
-                "the {name} line cannot hold the settled code of {} with {} codes to spare: it settles at code {settled}, {m} codes from the {end} of its range (0 to {top})",
-                corners[at].corner,
-                d.spare_codes,
-            );
-        }
-    }
+    let codes: Vec<(&str, f64, f64)> = corners.iter().map(|e| (e.corner.as_str(), e.td_code, e.pw_code)).collect();
+    check_codes(&codes, d.bits, d.spare_codes)?;
     for e in corners {
         for (name, step) in [("t_d", e.td.step()), ("t_pw", e.pw.step())] {
             if step > d.step_max_ns * 1e-9 {
                 bail!("the {name} line steps by {:.1} ps at {}, above the {} ns the search needs", step * 1e12, e.corner, d.step_max_ns);
             }
+        }
+    }
+    Ok(())
+}
+
+/// Fails when a predicted code (corner, TD, PW) keeps fewer than spare codes from an end of its
+/// range of the given bits, naming the line, the corner and the end.
+pub fn check_codes(codes: &[(&str, f64, f64)], bits: u32, spare: u32) -> Result<()> {
+    let top = (1u32 << bits) - 1;
+    for (name, pick) in [("t_d", (|c: &(&str, f64, f64)| c.1) as fn(&(&str, f64, f64)) -> f64), ("t_pw", |c| c.2)] {
+        let line: Vec<f64> = codes.iter().map(pick).collect();
+        let (m, at, high) = margin(&line, bits);
+        if m < f64::from(spare) {
+            let (end, settled) = if high { ("top", f64::from(top) - m) } else { ("bottom", m) };
+            bail!(
+                "the {name} line cannot hold the settled code of {} with {spare} codes to spare: it settles at code {settled}, {m} codes from the {end} of its range (0 to {top})",
+                codes[at].0,
+            );
         }
     }
     Ok(())

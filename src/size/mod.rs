@@ -614,11 +614,16 @@ pub fn design(spec: &Spec, sizes: &Sizes, chain: &Chain, control: Option<&contro
         drawn: true,
     };
 
+    // The last stage's input is a port, GB, which clocks the flags one stage ahead of the gate
     let count = chain.stages.len();
+    if count < 3 {
+        bail!("drv has {count} stages; the flags are clocked from the input of its last stage, so it needs 3 or more");
+    }
+    let node = |k: usize| if k + 1 == count { "GB".to_string() } else { format!("N{k}") };
     let mut devices = Vec::new();
     for (k, stage) in chain.stages.iter().enumerate() {
-        let input = if k == 0 { "IN".to_string() } else { format!("N{k}") };
-        let output = if k + 1 == count { "G".to_string() } else { format!("N{}", k + 1) };
+        let input = if k == 0 { "IN".to_string() } else { node(k) };
+        let output = if k + 1 == count { "G".to_string() } else { node(k + 1) };
         let n = k + 1;
         devices.push(mos(&format!("MN{n}"), DeviceKind::HvNmos, stage.nmos_w_um, spec.drv.nmos_l_um, [&output, &input, "VSS", "VSS"])?);
         devices.push(mos(&format!("MP{n}"), DeviceKind::HvPmos, stage.pmos_w_um, spec.drv.pmos_l_um, [&output, &input, "VDDD", "VDDD"])?);
@@ -628,6 +633,7 @@ pub fn design(spec: &Spec, sizes: &Sizes, chain: &Chain, control: Option<&contro
         ports: vec![
             port("IN", Direction::Input),
             port("G", Direction::Output),
+            port("GB", Direction::Output),
             port("VDDD", Direction::Inout),
             port("VSS", Direction::Inout),
         ],

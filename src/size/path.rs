@@ -244,6 +244,8 @@ impl<'a> Node<'a> {
 /// nodes that drive it.
 pub struct Path<'a> {
     drive: &'a DriveDevices,
+    /// The flag cell's first clock inverter on GB, the input of the driver's last stage
+    flag_in_f: f64,
     chain: &'a Chain,
     v: f64,
     swp_gate_c_f: f64,
@@ -316,9 +318,13 @@ impl<'a> Path<'a> {
             coupling_f: vec![coupling(gate_n, gate_p), coupling(gate_n, 0.0)],
             v,
         };
+        // GB also drives the flag cell's first clock inverter
+        let [first_n, first_p] = spec.flag.clock_first_w_um;
+
         let vsg = v - b.vbp_v;
         Ok(Path {
             drive,
+            flag_in_f: input(&d.logic_n, &d.logic_p, first_n, first_p, v)?,
             chain,
             v,
             swp_gate_c_f,
@@ -372,10 +378,11 @@ impl<'a> Path<'a> {
     pub fn gate(&self, p: &Wave, crossings: usize) -> Result<Wave> {
         let d = self.drive;
         let v = self.v;
+        let count = self.chain.stages.len();
         let mut wave = p.clone();
         for (k, stage) in self.chain.stages.iter().enumerate() {
             let load = match self.chain.stages.get(k + 1) {
-                Some(next) => input(&d.nmos, &d.pmos, next.nmos_w_um, next.pmos_w_um, v)?,
+                Some(next) => input(&d.nmos, &d.pmos, next.nmos_w_um, next.pmos_w_um, v)? + if k + 2 == count { self.flag_in_f } else { 0.0 },
                 None => self.swp_gate_c_f,
             } + junction(stage.nmos_w_um, stage.pmos_w_um);
             let start = if wave.0[0] > v / 2.0 { 0.0 } else { v };
@@ -503,8 +510,9 @@ pub fn predict(spec: &Spec, x: &ControlInputs, chain: &Chain, choice: &ControlCh
 
     let omega = 2.0 * std::f64::consts::PI * c.fc_hz;
     let window = (std::f64::consts::PI - 2.0 * (v / c.vamp_v).asin()) / omega;
-    let flags = flags(spec, d, v, x.power.gate_fall_s)?;
+    let flags = flags(spec, d, v)?;
     let on_target = spec.model.turn_on_late_ns * 1e-9 - flags.on_lag_s;
+    let off_target = spec.model.turn_off_late_ns * 1e-9 - flags.off_lag_s;
     let half = 0.5 / c.fc_hz;
 
     // TD: the line, then the driver's turn-on at the code that the line gives with the driver at
@@ -524,7 +532,7 @@ pub fn predict(spec: &Spec, x: &ControlInputs, chain: &Chain, choice: &ControlCh
     let (_, xb) = path.td_line(&s.q, td_held)?;
     let widths = samples.iter().map(|&k| Ok(pulse_edges(&path, &xb, k, s.t_q_s, v)?.2)).collect::<Result<Vec<f64>>>()?;
     let pw = Line::from_samples(&samples, &widths, top);
-    let on_time = window + spec.model.turn_off_late_ns * 1e-9 - on_target;
+    let on_time = window + off_target - on_target;
     let drive_off_at = |code: u32| -> Result<f64> { Ok(path_segments(&path, &s, td_held, code, v)?.drive_off_s) };
     let mut drive_off = drive_off_at(nearest(pw.code_at(on_time)?, bits))?;
     let mut pw_code = pw.code_at(on_time - drive_off + drive_on)?;

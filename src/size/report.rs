@@ -311,7 +311,8 @@ fn control_text(t: &mut String, spec: &Spec, control: &super::control::ControlSi
     row(t, "starved tail: TD settles at", starved(&|x| x.td_code, 1), "below 0 the search clips and every row fails there");
     row(t, "VDDA uA (bias, cmp, flags)", fig(&|x| 1e6 * x.vdda_a, 1), &format!("budget {} uA, row <= 100", spec.budget.vdda_ua));
     row(t, "flags uA (both legs)", fig(&|x| 1e6 * x.flags_a, 1), &format!("an enable above {} point of the input", spec.flag.enable_above_pts));
-    row(t, "FON samples after G's fall ps", fig(&|x| 1e12 * x.flags.on_lag_s, 0), "");
+    row(t, "FON samples after G's fall ps", fig(&|x| 1e12 * x.flags.on_lag_s, 0), "the flag bench's at tt_27");
+    row(t, "FOFF samples after G's rise ps", fig(&|x| 1e12 * x.flags.off_lag_s, 0), "");
     row(t, "VDDD uA (lines, latches, gates)", fig(&|x| 1e6 * x.vddd_a, 1), &format!("budget {} uA", spec.budget.logic_ua));
     t.push('\n');
 }
@@ -357,4 +358,4 @@ pub fn psp_text(design: &Design) -> Result<String> {
 }
 
 /// The most PSP instances that the block may create in simulation.
-pub const PSP_CEILING: u32 = 140;
+pub const PSP_CEILING: u32 = 160;

@@ -40,8 +40,10 @@ Bp P VSS v = v(VDDD,VSS) * 0.25 * (1 + tanh((v(ramp,VSS) - 1) / 0.5m))
 .ends dly
 
 * DRIVER
-.subckt drv IN G VDDD VSS
-Bg G VSS v = v(IN,VSS)
+* The gate is the inverse of IN and GB, the input of the last stage, follows IN, both without delay.
+.subckt drv IN G GB VDDD VSS
+Bg G VSS v = v(VDDD,VSS) - v(IN,VSS)
+Bgb GB VSS v = v(IN,VSS)
 .ends drv
 
 * BIAS
@@ -52,23 +54,33 @@ Rbp VBP VDDA 100k
 .ends bias
 
 * FLAGS
-* Each flag samples LEG - VOUT, less its offset, at the midpoint of its edge of G (FON at the fall,
-* FOFF at the rise) and goes low when the sample is negative, until G turns back.
-.subckt flag LEG VOUT G FON FOFF VDDA VSS
+* Each flag is armed by its edge of GB (FON by its rise, FOFF by its fall) and then charges its pin
+* and 10 fF of its own with flag_drive_ua. LEG - VOUT, less the flag's offset, is sampled as the pin
+* passes vdd/4; a sample below zero lets the pin rise on to VDDA, and one above zero stops it
+* there. The sample is taken (10 fF + the pin's load) * vdd/4 / flag_drive_ua after the edge, so
+* a load on a pin moves its edge by the charge it adds over that current. A flag that is not armed
+* holds its pin at VSS.
+.subckt flag LEG VOUT GB FON FOFF VDDA VSS
 .model hold_switch sw vt=0 vh=0 ron=1 roff=1e12
 Bdiff_on diff_on VSS v = v(LEG,VSS) - v(VOUT,VSS) - flag_on_offset_mv*1m
 Bdiff_off diff_off VSS v = v(LEG,VSS) - v(VOUT,VSS) - flag_off_offset_mv*1m
-Bctrl_on ctrl_on VSS v = v(G,VSS) - v(VDDA,VSS)/2
-Bctrl_off ctrl_off VSS v = v(VDDA,VSS)/2 - v(G,VSS)
+Barm_on arm_on VSS v = v(GB,VSS) > v(VDDA,VSS)/2 ? 1 : 0
+Barm_off arm_off VSS v = v(GB,VSS) < v(VDDA,VSS)/2 ? 1 : 0
+Bctrl_on ctrl_on VSS v = v(VDDA,VSS)/4 - 10m - v(FON,VSS)
+Bctrl_off ctrl_off VSS v = v(VDDA,VSS)/4 - 10m - v(FOFF,VSS)
 Son diff_on hold_on ctrl_on VSS hold_switch
 Soff diff_off hold_off ctrl_off VSS hold_switch
 Chold_on hold_on VSS 10f
 Chold_off hold_off VSS 10f
-Bfon FON VSS v = (v(G,VSS) < v(VDDA,VSS)/2 && v(hold_on,VSS) < 0) ? 0 : v(VDDA,VSS)
-Bfoff FOFF VSS v = (v(G,VSS) > v(VDDA,VSS)/2 && v(hold_off,VSS) < 0) ? 0 : v(VDDA,VSS)
+Bfon VSS FON i = v(arm_on,VSS) > 0.5 ? ((v(FON,VSS) < v(VDDA,VSS)/4 || v(hold_on,VSS) < 0) && v(FON,VSS) < v(VDDA,VSS) ?
++ flag_drive_ua*1u : 0) : -v(FON,VSS)/100
+Bfoff VSS FOFF i = v(arm_off,VSS) > 0.5 ? ((v(FOFF,VSS) < v(VDDA,VSS)/4 || v(hold_off,VSS) < 0) && v(FOFF,VSS) < v(VDDA,VSS) ?
++ flag_drive_ua*1u : 0) : -v(FOFF,VSS)/100
+Cfon FON VSS 10f
+Cfoff FOFF VSS 10f
 Bq VDDA VSS i = flag_iq_ua*1u
-Cleg LEG G {flag_leg_ff*1f}
-Cvout VOUT G {flag_vout_ff*1f}
+Cleg LEG GB {flag_leg_ff*1f}
+Cvout VOUT GB {flag_vout_ff*1f}
 .ends flag
 
 * BLOCK

@@ -320,46 +320,55 @@ def bias_cases():
 
 # FLAGS
 
-def flag_standin(on_mv, off_mv, iq_ua, leg_ff, vout_ff):
-    return {"flag_on_offset_mv": on_mv, "flag_off_offset_mv": off_mv, "flag_iq_ua": iq_ua,
-            "flag_leg_ff": leg_ff, "flag_vout_ff": vout_ff}
+FLAG_SLOPE_V_PER_PS = 1.2e-3   # slope of LEG in flag.sp
+FLAG_OWN_FF = 10               # the stand-in's own capacitance on each pin
+FLAG_LOAD_FF = 20              # cload_ff of flag.sp
 
 
-def flag_edges(fon_ps, foff_ps, iq_ua, leg_ff, vout_ff):
-    # edge and window within the resolution of 9 halvings of the 200 ps span
+def flag_standin(on_mv, off_mv, drive_ua, iq_ua, leg_ff, vout_ff):
+    return {"flag_on_offset_mv": on_mv, "flag_off_offset_mv": off_mv, "flag_drive_ua": drive_ua,
+            "flag_iq_ua": iq_ua, "flag_leg_ff": leg_ff, "flag_vout_ff": vout_ff}
+
+
+def flag_sample_ps(drive_ua, load_ff):
+    """Hand estimate of the stand-in's sampling delay after its edge of GB: the charge of its own
+    10 fF and the pin's load to 10 mV below vdd/4, over its drive current."""
+    vdd = float(runner.CORNER["vdd"])
+    return (FLAG_OWN_FF + load_ff) * 1e-15 * (vdd / 4 - 0.01) / (drive_ua * 1e-6) * 1e12
+
+
+def flag_lags(on_mv, off_mv, drive_ua, iq_ua, leg_ff, vout_ff):
+    # FON samples on_mv / slope before its crossing when on_mv is above zero, FOFF off_mv / slope
+    # after it; both sample flag_sample_ps after the gate's midpoint. The resolution is 600 ps over
+    # 9 halvings.
     def check(r):
         r.passes()
-        r.near("fon_edge_ps", fon_ps, 1)
-        r.near("foff_edge_ps", foff_ps, 1)
-        r.near("fon_window_ps", abs(fon_ps), 1.5)
-        r.near("foff_window_ps", abs(foff_ps), 1.5)
+        for load, suffix in ((0, ""), (FLAG_LOAD_FF, "_load")):
+            sample = flag_sample_ps(drive_ua, load)
+            r.near(f"fon_lag{suffix}_ps", sample - on_mv / FLAG_SLOPE_V_PER_PS / 1e3, 3)
+            r.near(f"foff_lag{suffix}_ps", sample + off_mv / FLAG_SLOPE_V_PER_PS / 1e3, 3)
+        # within 15 %, so that a halved or doubled shift fails
+        shift = flag_sample_ps(drive_ua, FLAG_LOAD_FF) - flag_sample_ps(drive_ua, 0)
+        r.near("fon_load_shift_ps", shift, 0.15 * shift)
+        r.near("foff_load_shift_ps", shift, 0.15 * shift)
+        r.near("cload_ff", FLAG_LOAD_FF, 0)
         r.near("iq_vdda_ua", iq_ua, 0.01)
-        r.near("kick_leg_fc", leg_ff * 2.0, 0.01)
-        r.near("kick_vout_fc", vout_ff * 2.0, 0.01)
-    return check
-
-
-def flag_past_span(fon_end, foff_end):
-    def check(r):
-        r.passes()
-        r.near("fon_edge_ps", 200 * fon_end, 1)
-        r.near("foff_edge_ps", 200 * foff_end, 1)
-        r.near("fon_window_ps", 200, 1)
-        r.near("foff_window_ps", 200, 1)
+        r.near("kick_leg_fc", leg_ff * 2.0, 0.02)
+        r.near("kick_vout_fc", vout_ff * 2.0, 0.02)
     return check
 
 
 def flag_cases():
-    # At 1 V/ns an offset of 1 mV moves the edge of FON by 1 ps and that of FOFF by -1 ps.
-    plain = cells("flag")
-    regular = flag_standin(0, 0, 5, 1, 2)
+    plain = cells("flag", "drv") + cells("swp", source=SWP_MOS)
+    regular = flag_standin(0, 0, 1000, 5, 1, 2)
     return [
-        Case("flag_edges_on_early", "flag", plain, flag_edges(-195, 185, 5, 1, 2), flag_standin(-195, -185, 5, 1, 2)),
-        Case("flag_edges_on_late", "flag", plain, flag_edges(185, -195, 10, 2, 1), flag_standin(185, 195, 10, 2, 1)),
-        Case("flag_past_span_on_early", "flag", plain, flag_past_span(-1, 1), flag_standin(-205, -205, 5, 1, 2)),
-        Case("flag_past_span_on_late", "flag", plain, flag_past_span(1, -1), flag_standin(205, 205, 5, 1, 2)),
-        Case("flag_no_cell", "flag", [], fails_early("unknown subckt"), regular),
-        Case("flag_cell_without_foff", "flag", cells("flag", without_pin=("flag", "FOFF")), fails_early(), regular),
+        # 10 ps and 20 ps of shift from 20 fF at 1 mA and 0.5 mA, against the hand estimate
+        Case("flag_lags_on_early", "flag", plain, flag_lags(24, -36, 1000, 5, 1, 2), flag_standin(24, -36, 1000, 5, 1, 2)),
+        Case("flag_lags_on_late", "flag", plain, flag_lags(-36, 24, 500, 10, 2, 1), flag_standin(-36, 24, 500, 10, 2, 1)),
+        Case("flag_no_cell", "flag", cells("drv") + cells("swp", source=SWP_MOS), fails_early("unknown subckt"), regular),
+        Case("flag_no_driver", "flag", cells("flag") + cells("swp", source=SWP_MOS), fails_early("unknown subckt"), regular),
+        Case("flag_cell_without_foff", "flag", cells("flag", without_pin=("flag", "FOFF")) + cells("drv") +
+             cells("swp", source=SWP_MOS), fails_early(), regular),
         Case("flag_no_fc", "flag", plain, fails_early(), regular,
              corner={k: v for k, v in runner.CORNER.items() if k != "fc"}),
     ]

@@ -113,7 +113,7 @@ class Run:
             self.problems.append(f"'{text}' printed")
 
 
-def bench(folder, warm, cold, warm_err="", cold_err="", warm_rc=0, cold_rc=0, unset=()):
+def bench(folder, warm, cold, warm_err="", cold_err="", warm_rc=0, cold_rc=0, unset=(), extra=None):
     """benches/coldstart.py run from a copy of the project, with a fake ngspice that prints the canned text."""
     project = os.path.join(folder, "project")
     os.makedirs(os.path.join(project, "benches"))
@@ -152,6 +152,7 @@ def bench(folder, warm, cold, warm_err="", cold_err="", warm_rc=0, cold_rc=0, un
                SIGNOFF_DIR=signoff, SIGNOFF_HEADER=header, SIGNOFF_NETLIST=netlist)
     for name in unset:
         env.pop(name, None)
+    env.update(extra or {})
     done = subprocess.run([sys.executable, os.path.join("benches", "coldstart.py")], cwd=project, env=env,
                           capture_output=True, text=True, timeout=TIMEOUT_S)
     return Run(done, signoff, project, header, netlist)
@@ -247,6 +248,16 @@ def written_decks(r):
             r.problems.append(f"{deck}.sp differs from benches/{deck}.sp in more than the header, $ROOT and .param")
 
 
+def reset_codes(td, pw):
+    def check(r):
+        r.passes()
+        path = os.path.join(r.signoff, "cold", "coldstart.sp")
+        lines = [line for line in open(path).read().splitlines() if line.startswith(".param") and " cold_td=" in f" {line}"]
+        if len(lines) != 1 or f"cold_td={td} " not in lines[0] + " " or f"cold_pw={pw} " not in lines[0] + " ":
+            r.problems.append(f"the cold deck sets {lines}, not cold_td={td} and cold_pw={pw}")
+    return check
+
+
 # CASES
 
 class Case:
@@ -289,6 +300,10 @@ def cases():
         Case("garbled_letters", refused("the steady run printed no vout_v"), warm=warm_output(vout_v="2.1x")),
         Case("garbled_two_points", refused("2.1.0"), cold=cold_output(vout_cold_v="2.1.0")),
         Case("written_decks", written_decks),
+        Case("reset_codes_from_parameters", reset_codes(2, 13), extra={"SIGNOFF_COLD_TD": "2", "SIGNOFF_COLD_PW": "13"}),
+        Case("reset_code_one_past_the_range", refused("cold_pw = 16 is not a code from 0 to 15"),
+             extra={"SIGNOFF_COLD_PW": "16"}),
+        Case("reset_code_garbled", refused("cold_td = 3x is not a code from 0 to 15"), extra={"SIGNOFF_COLD_TD": "3x"}),
     ]
 
 

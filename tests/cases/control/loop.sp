@@ -31,8 +31,8 @@ XcmpA rfp ona vbn out 0 cmp
 XcmpB rfn onb vbn out 0 cmp
 XdlyA ona qb qa pa t3 t2 t1 t0 w3 w2 w1 w0 vbn vbp out 0 dly
 XdlyB onb qa qb pb t3 t2 t1 t0 w3 w2 w1 w0 vbn vbp out 0 dly
-XdrvA pa ga out 0 drv
-XdrvB pb gb out 0 drv
+XdrvA pa ga gba out 0 drv
+XdrvB pb gb gbb out 0 drv
 Vt3 t3 0 {2*floor(td/8)}
 Vt2 t2 0 {2*(floor(td/4)-2*floor(td/8))}
 Vt1 t1 0 {2*(floor(td/2)-2*floor(td/4))}

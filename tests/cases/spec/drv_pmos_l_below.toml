@@ -15,7 +15,7 @@ nmos_l_um = 0.45
 pmos_l_um = 0.399
 pmos_per_nmos = 2.5
 first_nmos_w_um = 0.5
-stages = [1, 3, 5]
+stages = [3, 5]
 
 [model]
 decap_pf = 100.0
@@ -78,9 +78,12 @@ step_max_ns = 0.08
 spare_codes = 2
 
 [flag]
-clock_w_um = [0.3, 2.0]
+clock_first_w_um = [1.0, 0.6]
+clock_second_w_um = [0.3, 1.0]
 tail_w_um = 0.6
 pair_w_um = 0.6
 latch_w_um = [0.3, 0.3]
-reset_w_um = 0.3
+reset_w_um = 0.45
+equalise_w_um = 0.3
+stage_w_um = [0.6, 0.3]
 enable_above_pts = 1.0
