@@ -54,7 +54,9 @@ rsettled settled 0 1meg
 rrunning running 0 1meg
 
 * The output starts where powrix size puts it at this corner
-.ic v(out)={pred_vout_v} v(vcap)={pred_vout_v}
+* start_offset moves the start away from the prediction, for a run that probes the search's sensitivity
+.param start_offset=0
+.ic v(out)={pred_vout_v + start_offset} v(vcap)={pred_vout_v + start_offset}
 * The block's latches give the operating point more than one solution, and with mismatch ngspice's
 * gmin and source stepping failed in 6 of 8 samples and started the run from 0 V. 10 GOhm from every
 * node to ground lets it converge, and draws 0.2 nA a node.
@@ -80,6 +82,7 @@ rrunning running 0 1meg
 .csparam pred_ripple={pred_ripple_mv}
 .csparam pred_ibias={pred_ibias_ua}
 .csparam pred_vout={pred_vout_v}
+.csparam vout_begin={pred_vout_v + start_offset}
 .csparam pred_idrv_ua={pred_idrv_ua}
 .csparam pred_vddd_ua={pred_vddd_ua}
 .csparam pred_td_code={pred_td_code}
@@ -128,7 +131,7 @@ end
 
 * START: a run whose operating point failed starts cold, and its figures must not pass
 let vout_start = v(out)[0]
-let started = abs(vout_start - pred_vout) lt 1m
+let started = abs(vout_start - vout_begin) lt 1m
 
 * CODES at the end of the search, and whether it settled
 let td_a = td_a_pins[last]
@@ -190,7 +193,7 @@ if q_forward lt q_load/2
   let qrev_pct = 100
 end
 if started lt 1
-  echo "steady: the run started with VOUT at $&vout_start V, not at the predicted output"
+  echo "steady: the run started with VOUT at $&vout_start V, not at the predicted output $&vout_begin V"
   let search_settled = 0
 end
 if search_settled lt 1

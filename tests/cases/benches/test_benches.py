@@ -475,6 +475,14 @@ def steady_charge(qrev_pct):
     return check
 
 
+def steady_started_at(vout):
+    def check(r):
+        steady_settled(r)
+        r.near("vout_v", vout, 0.002)
+        r.never_says("not at the predicted output")
+    return check
+
+
 def steady_unsettled(r):
     r.passes()
     r.near("search_settled", 0, 0)
@@ -579,6 +587,9 @@ def steady_cases():
              steady_standin(*late_off), project=STEADY_PROJECT, params=fine),
         Case("steady_charge_early_on", "steady", block, steady_charge(hand_qrev_pct(*early_on)),
              steady_standin(*early_on), project=STEADY_PROJECT, params=fine),
+        # A start 5 mV above the prediction is taken as the deck's own start, not as a failed one
+        Case("steady_start_offset", "steady", block, steady_started_at(VOUT_V + 0.005), plain, project=STEADY_PROJECT,
+             params=dict(coarse, start_offset="5m")),
         Case("steady_flags_high", "steady", block, steady_unsettled, steady_standin(*exact, flags=2), **common),
         Case("steady_flags_low", "steady", block, steady_unsettled, steady_standin(*exact, flags=0), **common),
         Case("steady_gates_off", "steady", block, steady_no_conduction, steady_standin(*exact, gates=0), **common),
