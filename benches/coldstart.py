@@ -8,6 +8,7 @@ import sys
 KIT = "ihp-sg13g2"
 # The measure that an output short of 90 % leaves undecided; the deck reads its failure
 MAY_FAIL = ("Error: measure  t90 ",)
+NOT_REACHED_NS = 1e6
 FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -99,7 +100,7 @@ def main():
 
     # FIGURES
     # A search that did not settle in either run gives a reach that fails its row. An output that
-    # never reached 90 % gives the run's length as t90.
+    # never reached 90 % gives a t90 of 1 ms, which fails the row however short the run was.
     reach = 100.0 * vout_cold / vout_warm if vout_warm > 0 else 0.0
     if warm_settled < 1 or cold_settled < 1:
         print(f"coldstart: the search did not settle (steady run {warm_settled:.0f}, cold run {cold_settled:.0f})")
@@ -107,7 +108,7 @@ def main():
     t90 = cold.get("t90_ns")
     if t90 is None:
         print(f"coldstart: VOUT did not reach 90 % of {vout_warm:.4f} V within the run")
-        t90 = run_ns
+        t90 = NOT_REACHED_NS
     for name in ("cold_td_a", "cold_pw_a", "cold_td_b", "cold_pw_b", "cold_settled"):
         print(f"{name} = {cold[name]:g}" if name in cold else f"coldstart: the cold run printed no {name}")
     for name in ("td_a", "pw_a", "td_b", "pw_b"):

@@ -55,9 +55,11 @@ rrunning running 0 1meg
 .options rshunt=1e10
 
 * WINDOWS
-* The output is taken over the last 10 periods of the run. vout_warm is the output of the separate
-* run from the operating state (the steady bench), which benches/coldstart.py passes in.
-.param t_cold=2.2u measured_periods=10 max_step=50p vout_warm=0
+* The controller holds its reset codes for 90 periods and searches for 30, so the run ends 20
+* periods after the search and the output is taken over its last 10. While the output still
+* rises, a run cut short reads reach low, never high. vout_warm is the output of the separate run
+* from the operating state (the steady bench), which benches/coldstart.py passes in.
+.param cold_periods=140 t_cold={cold_periods/fc} measured_periods=10 max_step=50p vout_warm=0
 .csparam t_stop={t_cold}
 .csparam t_start={t_cold - measured_periods/fc}
 .csparam max_step={max_step}

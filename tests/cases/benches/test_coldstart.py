@@ -197,8 +197,8 @@ def t90_missing(r):
     r.near("reach_pct", HAND_REACH_PCT, 0.005)
     r.says("did not reach 90 % of 2.1200 V")
     got = r.value("t90_ns")
-    if got is not None and got != RUN_NS:
-        r.problems.append(f"t90_ns = {got:g}, not the run's {RUN_NS} ns")
+    if got is not None and got != 1e6:
+        r.problems.append(f"t90_ns = {got:g}, not the 1 ms that no row passes")
     if got is not None and got <= 2000:
         r.problems.append(f"t90_ns = {got:g} passes the row t90_ns <= 2000")
 
@@ -279,6 +279,9 @@ def cases():
         Case("warm_not_settled", unsettled(0, 1), warm=warm_output(search_settled=0)),
         Case("cold_not_settled", unsettled(1, 0), cold=cold_output(cold_settled=0)),
         Case("t90_not_reached", t90_missing, cold=cold_output(t90_ns=None), cold_err=T90_ERROR + "\n"),
+        # A run of 140 periods that never reaches 90 % must not pass the row of 2000 ns with its length
+        Case("t90_not_reached_short_run", t90_missing, cold=cold_output(t90_ns=None, run_ns=972.2),
+             cold_err=T90_ERROR + "\n"),
         Case("cold_starts_high", refused("not at 0 V"), cold=cold_output(vout_first=0.2)),
         Case("warm_no_vout", refused("the steady run printed no vout_v"), warm=warm_output(drop=("vout_v",))),
         Case("cold_no_settled", refused("the cold run printed no cold_settled"),
