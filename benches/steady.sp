@@ -83,6 +83,7 @@ rrunning running 0 1meg
 .csparam pred_ibias={pred_ibias_ua}
 .csparam pred_vout={pred_vout_v}
 .csparam vout_begin={pred_vout_v + start_offset}
+.csparam start_offset_v={start_offset}
 .csparam pred_idrv_ua={pred_idrv_ua}
 .csparam pred_vddd_ua={pred_vddd_ua}
 .csparam pred_td_code={pred_td_code}
