@@ -89,9 +89,13 @@ def main():
     for name in ("cold_td", "cold_pw"):
         value = os.environ.get(f"SIGNOFF_{name.upper()}")
         if value:
-            if not (value.isdigit() and int(value) <= 15):
+            try:
+                code = float(value)
+            except ValueError:
+                code = -1.0
+            if not (code.is_integer() and 0 <= code <= 15):
                 raise BenchError(f"{name} = {value} is not a code from 0 to 15")
-            params[name] = value
+            params[name] = str(int(code))
     cold, _ = run(os.path.join(folder, "cold"), "coldstart", deck(os.path.join(bench, "coldstart.sp"), header, netlist, root, params))
     vout_cold, cold_settled, vout_first, run_ns = need(cold, ["vout_cold_v", "cold_settled", "vout_first", "run_ns"],
                                                        "the cold run")

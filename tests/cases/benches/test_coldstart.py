@@ -307,6 +307,9 @@ def cases():
         Case("reset_code_one_past_the_range", refused("cold_pw = 16 is not a code from 0 to 15"),
              extra={"SIGNOFF_COLD_PW": "16"}),
         Case("reset_code_garbled", refused("cold_td = 3x is not a code from 0 to 15"), extra={"SIGNOFF_COLD_TD": "3x"}),
+        # signoff sim --at writes a parameter as a float
+        Case("reset_code_as_a_float", reset_codes(0, 3), extra={"SIGNOFF_COLD_PW": "3.0"}),
+        Case("reset_code_between_codes", refused("cold_pw = 2.5 is not a code from 0 to 15"), extra={"SIGNOFF_COLD_PW": "2.5"}),
     ]
 
 
