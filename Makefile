@@ -23,14 +23,17 @@ size: size-tables
 # The cells' views, and the benches' controllers. Each controller reads its start codes from pins
 # that its deck drives. The coldstart bench's controller holds them for COLD_START periods
 # (0.625 us) while the output rises, because at the passive level of ss_85 the control is so slow
-# that the codes of tt turn the switches on after their legs have fallen below VOUT.
+# that the codes of tt turn the switches on after their legs have fallen below VOUT. It then
+# searches for COLD_SEARCH periods, twice the steady bench's 30, because it starts from TD 0 and
+# PW 0, far from the codes it settles at (with 30, neither tt_27 nor ss_85 settled).
 COLD_START := 90
+COLD_SEARCH := 60
 
 emit: size
 	$(POWRIX) emit $(BLOCK) --spice --gds --lef $(BUILD)/
 	iverilog -o $(BUILD)/$(BLOCK)/steady_ctrl.tmp benches/steady_ctrl.v
 	mv $(BUILD)/$(BLOCK)/steady_ctrl.tmp $(BUILD)/$(BLOCK)/steady_ctrl
-	iverilog -P steady_ctrl.START=$(COLD_START) -o $(BUILD)/$(BLOCK)/coldstart_ctrl.tmp benches/steady_ctrl.v
+	iverilog -P steady_ctrl.START=$(COLD_START) -P steady_ctrl.CYCLES=$(COLD_SEARCH) -o $(BUILD)/$(BLOCK)/coldstart_ctrl.tmp benches/steady_ctrl.v
 	mv $(BUILD)/$(BLOCK)/coldstart_ctrl.tmp $(BUILD)/$(BLOCK)/coldstart_ctrl
 
 # The tables that powrix size reads beside the committed ones: ss at 85 degC and ff at -20 degC in

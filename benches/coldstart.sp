@@ -20,9 +20,9 @@ xdut rfp rfn vout vcap vdda vddd 0
 + fon_a fon_b foff_a foff_b rect144
 
 * CONTROLLER
-* The steady bench's controller, compiled by make emit with START: it holds its start codes
-* (cold_td and cold_pw) while the output rises and then searches as in the steady bench. Nothing
-* resets a node when the search starts. A flag pin rises when its event is seen and counts as high
+* The steady bench's controller, compiled by make emit with START and CYCLES: it holds its start
+* codes (cold_td and cold_pw) while the output rises and then searches as in the steady bench, for
+* twice as many periods. Nothing resets a node when the search starts. A flag pin rises when its event is seen and counts as high
 * above vdd/2.
 .param cold_td=0 cold_pw=0
 aflags [fon_a foff_a fon_b foff_b] [d_fon_a d_foff_a d_fon_b d_foff_b] flag_in
@@ -55,11 +55,11 @@ rrunning running 0 1meg
 .options rshunt=1e10
 
 * WINDOWS
-* The controller holds its reset codes for 90 periods and searches for 30, so the run ends 20
+* The controller holds its reset codes for 90 periods and searches for 60, so the run ends 20
 * periods after the search and the output is taken over its last 10. While the output still
 * rises, a run cut short reads reach low, never high. vout_warm is the output of the separate run
 * from the operating state (the steady bench), which benches/coldstart.py passes in.
-.param cold_periods=140 t_cold={cold_periods/fc} measured_periods=10 max_step=50p vout_warm=0
+.param cold_periods=170 t_cold={cold_periods/fc} measured_periods=10 max_step=50p vout_warm=0
 .csparam t_stop={t_cold}
 .csparam t_start={t_cold - measured_periods/fc}
 .csparam max_step={max_step}

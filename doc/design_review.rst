@@ -169,11 +169,11 @@ of the revised plan"). Its four findings follow.
        moved by up to 0.38 points when the step was halved, against a two-sided rule of 0.2 points.
      - costs days
      - The budget takes 1.16 CPU-s per instance-us and 30 measured cycles in CI; the step rule for
-       qrev is one-sided, with one 25 ps run where qrev lies within 0.4 points of its limit.
+       qrev is one-sided. 50 ps is the step that signs off (T5), and a 25 ps run is a diagnostic.
      - The block runs at about 1.5 CPU-s a period at 50 ps, above the table's rate, so the short
        steady form measures 10 periods rather than 30 and stays near 1.3 CPU-minutes. The highest
-       qrev at the CI corners and samples was 3.07 %, more than 0.4 points below the limit, so no
-       25 ps run was needed. The CPU time of the whole CI is in the closing note of the issue.
+       qrev at the CI corners and samples was 3.07 %, more than 0.4 points below the limit. The CPU
+       time of the whole CI is in the closing note of the issue.
    * - V3
      - A starved comparator tail may leave qrev alone, because the per-leg search absorbs the
        comparator's delay until TD runs out of range; past that the turn-on is late, which costs VCE
@@ -194,3 +194,64 @@ of the revised plan"). Its four findings follow.
      - The halve_nmos_switch entries build with ``make extracted``, so the copy's swn is emitted,
        drawn, extracted and merged again. ``tests/cases/faults/test_fault_netlists.py`` builds each
        spec fault's copy and holds its netlists to the clean ones: only the patched devices differ.
+
+Third revision of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - T1
+     - FON sampled 76 to 114 ps after the midpoint of the gate's fall, so moving it to the midpoint
+       holds each turn-on 1 to 3 codes later and PW that much shorter; one sample already held PW 1
+       against a t_pw of 822 ps at code 0, and the corners spanned about 10 TD codes where 3 spare
+       codes at each end leave 9.
+     - blocks release 1
+     - Both flag latches clocked from drv's last-stage input through two inverters, an output
+       stage on each latch output, FOFF's inner nodes precharged; the pulse gate's PMOS halved, so
+       t_pw at code 0 is 4.9 to 5.5 bench steps shorter; 3 spare codes in size's check. The t_d step
+       was not lengthened, because size's step at ff_m20 would reach 81.3 ps.
+     - The flag bench at the CI corners (doc/control.md, "Bench figures"): FON within 26 ps of the
+       midpoint, 20 fF moving an edge by at most 5.2 ps. The dly bench at commit 624a3d3. The steady
+       bench at commit 624a3d3 (doc/rect144.md, "Codes against size's prediction"): every code of
+       the three corners keeps 3 spare codes except TD at ff_m20 (13), and samples 3, 5 and 7 keep
+       fewer (row ``powrix:margin:codes``). The spare-code check's cases are in
+       ``tests/control.rs``.
+   * - T2
+     - The cold start sat at the end of the code range: at ss_85 the block stalled at the passive
+       level from end code 4, and a turn-off that extraction makes 2 to 4 codes later stalls it for
+       good.
+     - blocks release 1
+     - The block must also rise with its turn-off 3 codes later than the reset end code, at ss_85
+       and at ss_m20, and the reset codes are chosen for that.
+     - The coldstart bench at ss_85 and ss_m20 with the reset codes TD 0, PW 0 and with PW 3
+       (``signoff sim ... coldstart --at cold_pw=3``), doc/rect144.md, "The reset codes of a cold
+       start".
+   * - T3
+     - The halved swn can never be caught on PCE or VCE, because the cross-coupled pair has room.
+     - costs days
+     - The two entries stay as listed misses, a third entry judges swn on sw_ron_n, and
+       halve_pmos_switch is the power-path fault that a binding row can catch.
+     - open: rows ``rect144:faults:halve_nmos_switch``, ``rect144:faults:halve_nmos_switch_vce``
+       and the missing halve_pmos_switch entry of the next piece of work.
+   * - T4
+     - The budget has no room for the flags' output stages and the extracted faults.
+     - costs days
+     - The coldstart bench's cold run ends 20 periods after its search (140 periods in place of
+       2.2 us).
+     - The CI run of the closing note of this piece gives the CPU time; the short steady run costs
+       about 2 CPU-minutes on the schematic, above its ceiling of 1.3 (row ``powrix:budget:steady``).
+   * - T5
+     - A 25 ps run changes no verdict, because signoff judges the deck it runs at 50 ps, and a full
+       set at 25 ps would cost about twice as much.
+     - costs days
+     - 50 ps is the step that signs off in CI and in the full set; 25 ps runs are diagnostics.
+     - Every block deck (steady, coldstart, loadstep) runs at ``max_step=50p``, and signoff's CI run
+       judges those decks. The held-code case of ``tests/cases/held/`` runs at 25 ps as a
+       diagnostic of an ngspice failure at 50 ps, not of a row (doc/misses.md).

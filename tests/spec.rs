@@ -84,7 +84,7 @@ fn driver_first_stage_below_the_kit_fails() {
 #[test]
 fn driver_stage_counts_must_be_odd_and_few() {
     let text = refused("stages_even.toml");
-    assert!(text.contains("holds 2") && text.contains("odd"), "{text}");
+    assert!(text.contains("holds 4") && text.contains("odd"), "{text}");
     let text = refused("stages_eleven.toml");
     assert!(text.contains("holds 11"), "{text}");
     let text = refused("stages_none.toml");

@@ -15,11 +15,11 @@ netlists. None of them is drawn yet, so signoff holds their schematics.
 |---|---|---|---|
 | bias | VBN VBP VDDA VSS | an NMOS pair of width ratio 4 with an rppd in the wide device's source, a 1:1 PMOS mirror and a three-device start-up path. One unit (2 um by 2 um NMOS on VBN, 4 um by 2 um PMOS on VBP) carries about 4 uA | 7 |
 | cmp | LEG OUTN VBN VDDA VSS | a common-gate comparator of LEG against VDDA (strapped to VOUT): a reference PMOS in one finger and a signal PMOS in eight fingers of 1 um by 0.6 um, a dummy finger at each end for a common centroid, an NMOS sink under each, a 15 um cap_cmim holding the common gate to VDDA, and an inverter. OUTN falls while LEG is above the trip point | 8 |
-| dly | OWNN QI Q P TD3..TD0 PW3..PW0 VBN VBP VDDD VSS | half of the SR latch that the two legs' cells form (Q = NAND(OWNN, QI)), the t_d line (a node starved on both edges, with PMOS capacitors of 0.3, 0.6, 1.2 and 2.4 um switched by the TD bits and a fixed one), the inverter after it, the t_pw line (a node starved on its rise with PMOS capacitors of 0.4 to 3.2 um by 0.6 um), a fixed one, and the pulse gate | 28 |
-| flag | LEG VOUT G FON FOFF VDDA VSS | two StrongARM latches of LEG against VOUT: FON clocked by an inverted copy of G (it samples when the switch turns on), FOFF by G itself (when it turns off). Each pin is the latch output that falls when LEG lies below VOUT | 22 |
+| dly | OWNN QI Q P TD3..TD0 PW3..PW0 VBN VBP VDDD VSS | half of the SR latch that the two legs' cells form (Q = NAND(OWNN, QI)), the t_d line (a node starved on both edges, with PMOS capacitors of 0.3, 0.6, 1.2 and 2.4 um switched by the TD bits and a fixed one), the inverter after it, the t_pw line (a node starved on its rise with PMOS capacitors of 0.4 to 3.2 um by 0.6 um), a fixed one, and the pulse gate P = NOR(XB, Z) with 0.6 um NMOS and 1.2 um PMOS | 27 |
+| flag | LEG VOUT GB FON FOFF VDDA VSS | two StrongARM latches of LEG against VOUT, both clocked from GB, the input of drv's last stage: CB (an inverter of GB, 1.0 um NMOS, 0.6 um PMOS) clocks FOFF as the gate rises, and CLK_ON (an inverter of CB, 0.3 um NMOS, 1.0 um PMOS) clocks FON as it falls. Each latch output drives an inverter of 0.6 um by 0.6 um, the one that falls when LEG lies below VOUT to the pin and the other to a dummy node, so a pin rises on its event. FOFF's inner nodes are precharged by two PMOS, FON's joined by an equaliser | 33 |
 
 The block holds one bias, two of each of the other three, and the power path (swn, two swp, two
-drv). `powrix size` counts 137 PSP instances for it, under the ceiling of 140.
+drv). `powrix size` counts 159 PSP instances for it, under the ceiling of 160.
 
 In the block the two dly cells are joined by their Q and QI pins: each leg's Q falls when the
 other leg's comparator decides and rises when its own does. A leg's t_d line starts on the fall
@@ -28,19 +28,40 @@ so that the node is back at 0 V before the next start, half a period later. With
 of the block (`tests/cases/control/loop.sh`) found the node still charged at the next start, which
 shortened the line by about 0.6 ns at ff_m20.
 
-The FON latch's pin takes no load. An extra 0.05 fF on the pin flips a decision at 10 mV, and
-0.3 fF one at 100 mV, because the two outputs are then no longer balanced. The benches read the
-pins without load. The flags need output buffers before they are drawn, and these would take the
-block past 140 instances (row `powrix:layout:flag`).
+### The flag cell
+
+The first flag cell clocked FON from an inverter of the swp gate G and drove each pin straight
+from its latch. Its FON sampled 76 to 114 ps after the midpoint of the gate's fall, because the
+inverter switched on G's slow edge (410 ps from 10 to 90 % at tt_27), and an extra 0.05 fF on a
+pin flipped a decision at 10 mV, because the two latch outputs were then no longer balanced.
+
+Both latches now take their clock from GB, the input of drv's last stage, which moves one stage
+ahead of the gate. The two inverters in the clock path stand in for that last stage's delay.
+CB falls through a 1.0 um NMOS as GB rises, and CLK_ON rises through a 1.0 um PMOS, so FON samples
+near the midpoint of the gate's fall. CB rises through a 0.6 um PMOS as GB falls, and FOFF samples
+near the midpoint of the gate's rise. Each latch output drives an inverter of its own, so the pin's
+load never reaches the latch and both outputs carry the same load. The inverters have a threshold
+below half the supply, so the output that stays high, which dips while the latch resolves, does not
+raise its pin.
+
+FOFF's latch waits only while the switch is on, which is its t_pw pulse and so as short as about
+0.6 ns. With its inner nodes charged only through the latch's own NMOS and an equaliser, as FON's
+are, one of the 8 mismatch samples at tt_27 read late at every code, and the search drove PW to 0
+on that leg. FOFF's inner nodes are therefore precharged by two PMOS of their own, which makes its
+latch sample later by about 100 ps; the 0.6 um PMOS of CB, up from 0.38 um, brings it back.
 
 ## What size chooses
 
-| choice | at commit 9f613a9 | rule |
+| choice | at commit c72a94a | rule |
 |---|---|---|
 | rppd length | 61 um | the unit current of the model nearest to 4 uA at tt_27 |
 | comparator sink | 4 units (16 uA) | the least of 1 to 8 units that decides before its leg's turn-off edge starts and releases within 0.65 of the time from its leg's fall below VOUT to the other leg's rise, at every corner |
-| t_d fixed capacitor | 1.3 um | the width that keeps the TD codes where the flag search settles them, at the three corners, farthest from the ends of the range |
-| t_pw fixed capacitor | 0.3 um | the same for PW |
+| t_d fixed capacitor | 1.0 um | the width that keeps the TD codes that the path model predicts farthest from the ends of the range, at the three corners |
+| t_pw fixed capacitor | 0.8 um | the same for PW |
+
+size fails with a message that names the line, the corner and the end when a predicted code keeps
+fewer than `dly.spare_codes` (3) codes from an end of its range (`control::check_codes`, with its
+cases in `tests/control.rs`), and when a line steps by more than 0.08 ns.
 
 The comparator's sink current flows from the leg while the leg is above the trip point, and not
 from VDDA. Its size is set by the release: when the leg falls, the sink must pull the comparator's
@@ -60,8 +81,9 @@ channel is off, the drain capacitance of one-finger devices, and the channel res
 starving device.
 
 A second model of the same path, the path model (`size::path`), follows leg A from leg B's crossing
-of VOUT to leg A's swp gate node by node, in 1 ps steps on the tables. Size does not pick on it
-yet. It differs from size's model in these terms:
+of VOUT to leg A's swp gate node by node, in 1 ps steps on the tables, and size predicts the codes
+with it. It differs from size's line model, which still gives the steps and the bench figures, in
+these terms:
 - The leg near its crossing is the source's sine less VOUT, times the share of it that the power
   path puts across the conducting swp, so the comparator sees the leg clamp as its switch turns on.
 - Below the tables' 1 V sweep a device is saturated down to the voltage at which a parabola meets
@@ -82,10 +104,11 @@ in `tests/cases/control/` (`logic_drain.sp`, `logic_body.sp`, `pmos_cap_off.sp`,
 
 ## Bench figures
 
-The benches ran with `signoff sim signoff/rect144.toml BENCH --corner CORNER`. The cmp, bias and
-flag benches ran on the views that `make emit` writes at commit e43cb11, and these cells are the
-same at commit 9f613a9. The dly bench ran at commit 9f613a9, with the fixed capacitors of 1.3 and
-0.3 um. Predicted figures are those of `build/rect144/predicted.spice` at the commit of each run.
+The benches ran with `signoff sim signoff/rect144.toml BENCH --corner CORNER`. The cmp and bias
+benches ran on the views that `make emit` writes at commit e43cb11, and these cells are the same at
+commit c72a94a. The dly bench ran at commit 624a3d3, with the fixed capacitors of 1.0 and 0.8 um,
+and the flag bench on the flag, drv and swp cells of commit c72a94a (these are the same at 624a3d3).
+Predicted figures are those of `build/rect144/predicted.spice` at the commit of each run.
 
 | figure | tt_27 | ss_85 | ff_m20 |
 |---|---|---|---|
@@ -95,21 +118,22 @@ same at commit 9f613a9. The dly bench ran at commit 9f613a9, with the fixed capa
 | cmp delay at 100 / 300 mV, falling, ps | 1517 / 1179 | 1569 / 1182 | 1460 / 1149 |
 | cmp quiescent current from VDDA, uA | 4.01 | 4.12 | 4.10 |
 | `delay_ratio` (row cmp_delay, 0.75 to 1.33 at tt_27) | 1.257 | 1.308 | 1.237 |
-| t_d at code 0 / 15, ps | 1590 / 2517 | 1652 / 2531 | 1493 / 2426 |
-| t_d step, least / most, ps | 49.1 / 66.4 | 46.5 / 62.8 | 49.4 / 66.7 |
-| t_pw at code 0 / 15, ps | 822 / 1656 | 954 / 1738 | 727 / 1566 |
-| t_pw step, least / most, ps | 47.4 / 59.9 | 44.6 / 57.6 | 47.7 / 59.7 |
+| t_d at code 0 / 15, ps | 1493 / 2418 | 1564 / 2438 | 1397 / 2326 |
+| t_d step, least / most, ps | 48.9 / 66.0 | 46.3 / 62.4 | 49.2 / 66.4 |
+| t_pw at code 0 / 15, ps | 553 / 1325 | 662 / 1394 | 476 / 1245 |
+| t_pw step, least / most, ps | 43.8 / 55.0 | 41.8 / 52.6 | 43.3 / 54.6 |
 | t_d and t_pw monotonic | yes | yes | yes |
-| t_pw at the predicted PW code (8, 9, 7), ps (predicted) | 1255 (1428) | 1405 (1549) | 1123 (1262) |
-| `tp_ratio` (row dly_tp, 0.75 to 1.33 at tt_27) | 0.879 | 0.907 | 0.890 |
+| t_pw at the predicted PW code (7, 9, 6), ps (predicted) | 914 (1059) | 1093 (1261) | 785 (900) |
+| `tp_ratio` (row dly_tp, 0.75 to 1.33 at tt_27) | 0.863 | 0.866 | 0.872 |
 | bias unit current, uA | 4.007 | 4.125 | 4.087 |
 | bias current from VDDA, uA (predicted) | 8.40 (7.96) | 8.55 (8.56) | 8.66 (7.76) |
 | bias unit at VDDA = 1.3 / 1.6 / 2.3 V, uA | 3.67 / 3.88 / 4.08 | 3.62 / 4.00 / 4.19 | 3.78 / 3.95 / 4.16 |
 | bias unit 100 ns after a ramp of VDDA from 0 V, uA | 4.008 | 4.126 | 4.087 |
-| FON decision edge after the midpoint of G's fall, ps | 91.8 | 113.7 | 76.2 |
-| FOFF decision edge before the midpoint of G's rise, ps | -3.5 | -7.4 | 1.2 |
-| flag cell current from VDDA at 144 MHz, uA | 4.87 | 4.69 | 5.06 |
-| flag kickback into LEG / VOUT a cycle, fC | 2.76 / 2.78 | 2.55 / 2.57 | 2.99 / 3.01 |
+| FON samples after the midpoint of G's fall, ps, pins unloaded / with 20 fF | 15.0 / 16.3 | 25.9 / 31.1 | 2.8 / 4.1 |
+| FOFF samples after the midpoint of G's rise, ps, unloaded / with 20 fF | 20.5 / 20.5 | 65.4 / 65.2 | -3.6 / -3.6 |
+| shift of FON / FOFF with 20 fF on both pins, ps | 1.3 / 0.0 | 5.2 / -0.2 | 1.3 / 0.0 |
+| flag cell current from VDDA at 144 MHz, uA | 8.84 | 8.57 | 9.23 |
+| flag kickback into LEG / VOUT a cycle, fC | 2.73 / 2.76 | 2.49 / 2.51 | 2.93 / 2.97 |
 
 `powrix size` also prints the least VDDA at which the reference keeps its devices in saturation
 (the PMOS diode's VSG, the wide NMOS's saturation voltage and the drop across the rppd): 1.25, 1.34
@@ -117,16 +141,23 @@ and 1.18 V at tt_27, ss_85 and ff_m20. The bench agrees: at 1.3 V the unit curre
 value at 2 V at tt_27, 88 % at ss_85 and 92 % at ff_m20, and it starts from 0 V at every corner.
 
 Both ratio rows hold at every CI corner. The comparator's model reads its delay at 100 mV 20 to
-25 % short, and the line model its t_pw 10 to 14 % long. The flag edge is the delay at which the flag's
-decision changes. FON samples about 0.1 ns after the gate's midpoint, so a search on FON settles
-the turn-on about that much early. Its window of wrong decisions is no wider than that edge.
+25 % short, and the line model its t_pw 15 to 16 % long.
+
+The flag bench drives one swp gate through drv, with the switch's drain following LEG, and finds
+each flag's decision edge by bisection of the gate's edge against the leg's crossing at 1.2 V/ns.
+A pin counts as raised when it passes vdd/2 at any time after its gate edge, as the controller
+reads it. FON samples within 26 ps of the midpoint of the gate's fall at every CI corner, and 20 fF
+on the pins moves either edge by at most 5.2 ps. The pulse gate's PMOS of 1.2 um, half of the
+2.4 um before, holds less charge on the t_pw node and lowers the node's threshold, so t_pw at code
+0 is 269, 292 and 251 ps shorter than with 2.4 um (the first dly bench run, at commit 9f613a9),
+4.9 to 5.5 codes of the bench's step.
 
 Two figures of the model are further off, and neither has a row:
-- The flag cell draws 32.5 fC a cycle in an ngspice run of the emitted cell (tt 27 degC, 2 V),
-  against 12.9 fC in the model, which leaves out the crowbar current of the clock inverter on G's
-  edges and of the latches. It stands as a listed miss (`doc/misses.md`).
-- The model puts FON's sampling 225 ps after the gate's midpoint at tt_27 (the clock inverter and
-  half of G's edge), against 92 ps in the bench.
+- The flag cell draws more from VDDA in the bench than the model's charge gives, because the
+  model leaves out the crowbar current of the clock inverters and of the latches (the listed miss
+  of `doc/misses.md`).
+- size takes both flags' sampling lags from the flag bench at tt_27 (15 and 20 ps, `src/kit/mod.rs`),
+  and the bench reads FOFF's 45 ps later at ss_85 and 24 ps earlier at ff_m20.
 
 Under mismatch the flags' offset is large: 12 random samples at tt_27 with held inputs gave a spread
 of 46 mV (FON) and 49 mV (FOFF), about 40 ps at the leg's slope near VOUT. These samples ran outside
@@ -134,33 +165,42 @@ signoff with free seeds, so they are an estimate only.
 
 ## Codes in the block
 
-`powrix size` predicts where the flag search will settle each leg's codes, from the comparator's
-decision on the leg's rise, the latch, the t_d line at VOUT and the driver's delay. The search holds
-the turn-on where FON stops reading early, and FON samples after the gate's fall, so the predicted
-turn-on is the crossing less FON's lag (225, 290 and 183 ps in the model at tt_27, ss_85 and
-ff_m20). The fixed capacitors are picked on these codes.
+`powrix size` predicts where the flag search will settle each leg's codes with the path model
+(`size::path`, below), which follows leg A from the other leg's crossing through the comparator,
+the latch, the t_d line at VOUT, the pulse gate and the driver. The search holds the turn-on where
+FON stops reading early and the turn-off where FOFF stops reading late, so the predicted edges are
+the crossings less the flags' lags (15 and 20 ps, from the flag bench at tt_27). The fixed
+capacitors are picked on these codes, and size fails when a predicted code keeps fewer than 3
+codes from an end of its range.
 
-A first, second simulation of the same path stepped the codes of a run of the block until both
-edges sat within a step of their targets (`python3 tests/cases/control/settle.py CORNER TD PW
-build/rect144`, with the cells of commit e43cb11, before the lag was in the model and with fixed
-capacitors of 1.8 and 0 um). It settled TD at 6, 1 and 9 to 10 and PW at 3, 4 and 3 to 4, against
-the model's 9, 4 and 12 and 6, 6 and 6 of that commit. The model's t_d line at VOUT was 8 % short of
-the run.
-
-With the lag in the model and the capacitors it now picks, the steady bench's search settles the
-codes below (`make signoff` at commit 9f613a9, doc/rect144.md):
+The steady bench's search held the codes below at commit 624a3d3, on the cells that `make emit`
+writes there (`signoff sim signoff/rect144.toml steady --corner CORNER`; doc/rect144.md gives the
+rows). Each leg held the same codes at each corner.
 
 | | tt_27 | ss_85 | ff_m20 |
 |---|---|---|---|
-| TD predicted (held by the search, leg A / leg B) | 8.4 (6 / 6) | 2.9 (1 / 1) | 12.4 (11 / 11) |
-| PW predicted (held by the search) | 7.6 (5 / 5) | 9.1 (6 / 5) | 7.2 (3 / 3) |
-| comparator decision after the crossing, ps, predicted | 346 | 358 | 338 |
-| driver delay at turn-on, ps, predicted | 715 | 913 | 576 |
+| TD predicted (held) | 8.7 (9) | 5.3 (4) | 11.0 (13) |
+| PW predicted (held) | 7.2 (7) | 9.4 (7) | 6.3 (6) |
+| held TD, codes from the bottom / top of 0 to 15 | 9 / 6 | 4 / 11 | 13 / 2 |
+| held PW, codes from the bottom / top | 7 / 8 | 7 / 8 | 6 / 9 |
+| comparator decision after the crossing, ps, predicted | 347 | 358 | 337 |
+| driver delay at turn-on, ps, predicted | 757 | 966 | 609 |
 
-The model reads TD 1 to 2 codes high and PW 3 to 4 codes high. Its FON lag is about twice the flag
-bench's (92 ps at tt_27), and its t_d line is short at VOUT, so the two errors partly cancel in TD.
-With TD at 1 at ss_85, the line keeps one code below the settled one rather than the two that size
-requires of its own prediction.
+The prediction lies within one code of the held code at tt_27 for both lines, for TD at ss_85 and
+for PW at ff_m20. It reads TD 2 codes low at ff_m20 and PW 2.4 codes high at ss_85. At ff_m20 TD
+keeps 2 codes below the top of its line, one fewer than the plan asks, and size, which puts that
+code at 11.0, does not see it. Both stand in `signoff/pending` (rows `powrix:margin:codes` and
+`powrix:margin:prediction`). The reference's unit current is one cause. An operating point of the
+emitted bias cell at VOUT gave 4.27, 4.33 and 4.41 uA at tt_27, ss_85 and ff_m20, against 3.98,
+4.28 and 3.88 uA in the model, 11 % more at ff_m20, where the lines run faster than the model's.
+With that current in size, its TD at ff_m20 came to 13, but its corners then spanned more codes
+than the runs (2.8 to 13.1 against 4 to 13), because the path model's other terms were fitted
+against runs with the model's reference; size keeps the model's reference.
+
+The t_d step was left at its width of 0.3 um. A step 10 % longer (0.33 um) puts size's longest step
+at 81.3 ps at ff_m20, above the 0.08 ns the search needs, and the corners of the runs span 9 codes
+(4 to 13), which fits 3 spare codes at each end once they are centred. The dly bench's longest
+step is 66.4 ps.
 
 ### Segments against runs of the block
 
@@ -187,7 +227,7 @@ sum is its own.
 Within 3 % or 20 ps of the run are 12 of the 54 figures in size's model and 30 in the path model.
 With the parameters planned for the dly cell (pw_units 4.0, pw_cap_w_um 0.55, td_cap_w_um 0.33,
 cells of `make emit` at pw_units 4.0 and pw_cap_w_um 0.55 with the t_d code capacitors widened
-by hand, and `--choice 61,4,1.3,0.8`, because size refuses td_cap_w_um 0.33 at ff_m20 for a step
+in the emitted dly.spice, and `--choice 61,4,1.3,0.8`, because size refuses td_cap_w_um 0.33 at ff_m20 for a step
 of 81.4 ps; `--model size` and `--model path` at commit 70bd673), the counts are 18 and 30, with
 the same pattern of misses.
 

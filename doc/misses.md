@@ -7,7 +7,7 @@ outcome without failing CI. Each one is a known weakness with its reason.
 |---|---|---|---|
 | ft within 10 % of the unity current-gain crossing | `tests/tables.rs`, `misses::ft_within_10_percent_of_the_unity_current_gain_crossing` | The frequency where the AC short-circuit current gain crosses 1 reads 18.5 % (NMOS) and 15.6 % (PMOS) above the table's ft (gm / 2 pi Cgg), at VGS = 2 V, VDS = 1 V, minimum L, tt. | The drain transcapacitance adds to gm at the crossing (about 11 fF at 17 GHz against about 21 fF of Cgg), so the crossing is not the quasi-static ft. The gating test compares with the current gain extrapolated from 10 MHz at -20 dB/decade, which agrees within 0.1 %. |
 | drive charge within 5 % of a run of the chain | `tests/size.rs`, `misses::drive_charge_within_5_percent_of_a_run_of_the_chain` | One drv of the chosen size, driving swp 190 um at 2.1 V (tt, 27 degC, 150 ps input edge), draws 0.928 pC a cycle in ngspice, against 0.821 pC in the model of `powrix size` (ratio 1.13). | The model charges each node of the chain once a cycle from the tables' Cgg and cjd. It leaves out the crowbar current of the stages and the Miller charge of their gate-drain overlaps. The gating test holds the ratio within a third. |
-| flag charge within a third of a run of the cell | `tests/control.rs`, `misses::flag_charge_within_a_third_of_a_run_of_the_cell` | One flag cell of the chosen size (tt, 27 degC, 2 V, G low for a fifth of the cycle around the leg's peak) draws 32.5 fC a cycle from VDDA in ngspice, against 12.9 fC in the model of `powrix size` (ratio 2.5). | The model charges each latch's falling output and inner node and the clock inverter's output once a cycle. It leaves out the crowbar current of the clock inverter (2 um PMOS against 0.3 um NMOS) on G's edges and of the latches while they regenerate. A test holds only the sign of both. |
+| flag charge within a third of a run of the cell | `tests/control.rs`, `misses::flag_charge_within_a_third_of_a_run_of_the_cell` | One flag cell of the chosen size (tt, 27 degC, 2 V, GB high for a fifth of the cycle around the leg's peak) draws 68.8 fC a cycle from VDDA in ngspice, against 39.8 fC in the model of `powrix size` (ratio 1.73). | The model charges each latch's falling output and inner node, one output stage and the two clock inverters' outputs once a cycle. It leaves out the crowbar current of the clock inverters, whose inputs are GB's edges, and of the latches and output stages while they regenerate. A test holds only the sign of both. |
 | a garbled prediction refused by the cmp bench | `tests/cases/benches/test_benches.py`, case `cmp_garbled_prediction` (printed as a listed miss, not run by `make misses`) | With `pred_cmp_delay_ps = 7oo` the cmp deck runs and prints `delay_ratio` near 100 instead of failing. | ngspice reads a number with trailing letters as the number before them (`7oo` as 7, `9o` as 9), and a deck cannot see the text. `powrix size` writes `predicted.spice` from numbers, so only a hand edit can garble it. |
 | flags that flip on every decision read as settled | `tests/cases/steady/test_ctrl.py`, cases `flags_every_other_decision` and `target_moves_3_codes_each_decision` (printed as listed misses, not run by `make misses`) | A plant whose flags rise on every other decision, whatever the codes, leaves `settled` at 1 with codes that no target chose (TD 11 and PW 2 from the start codes 8 and 6). A target that steps 3 codes up and back on alternate decisions also ends with `settled` at 1. | Every decision moves each code, and the step is down to 1 after two turns. Flags that flip on every decision then move each code back and forth by one, which is what the search does at a boundary, so the window test cannot tell the two apart. |
 | flags that flip in pairs of decisions read as settled | `tests/cases/steady/test_ctrl.py`, case `flags_in_pairs_of_decisions` (printed as a listed miss) | A plant whose flags rise on two decisions out of every three, whatever the codes, leaves `settled` at 1. | A settled code may span 2 codes over the last 3 decisions (SPREAD = 2), because in the block the flags at a boundary code are read differently from one decision to the next. Two moves one way and one back span exactly 2 codes. |
