@@ -252,6 +252,30 @@ size's prediction lies within one code of the held code at tt_27 for both lines,
 and for PW at ff_m20, and not for TD at ff_m20 (2.0 codes) or PW at ss_85 (2.4 codes), row
 `powrix:margin:prediction`. doc/control.md ("Codes in the block") gives the causes that were found.
 
+## Sensitivity of the search
+
+Two runs outside CI probe how far the held codes depend on where the search starts and on
+mismatch. Both ran at commit 624a3d3.
+
+With the start VOUT moved by -5 mV and by +5 mV from size's prediction (`signoff sim
+signoff/rect144.toml steady --corner tt_27 --samples 0 --at start_offset=-5m`, and `5m`), the
+search held TD 9 and PW 7 on both legs, as from the prediction itself, and qrev read 0.124 and
+0.124 % against 0.123 %, PCE 66.08 and 66.05 % against 66.06 %. On the first schematic of the
+block a change of 1.2 mV had moved the held codes by one and qrev by up to 2 points.
+
+A draw of 16 further mismatch samples at tt_27 (`signoff sim signoff/rect144.toml steady --corner
+tt_27 --samples 24`, signoff's fixed seed, samples 9 to 24) is a score, not a gate. All 16 settled.
+
+| sample | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 | 20 | 21 | 22 | 23 | 24 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| TD, leg A / B | 10 / 9 | 9 / 7 | 10 / 9 | 9 / 10 | 8 / 10 | 7 / 7 | 8 / 8 | 9 / 10 | 9 / 9 | 8 / 9 | 9 / 9 | 10 / 10 | 13 / 13 | 11 / 11 | 7 / 10 | 8 / 7 |
+| PW, leg A / B | 9 / 10 | 6 / 8 | 8 / 10 | 7 / 6 | 9 / 7 | 6 / 5 | 6 / 9 | 8 / 8 | 3 / 8 | 9 / 7 | 7 / 7 | 8 / 8 | 8 / 8 | 4 / 3 | 9 / 4 | 7 / 8 |
+| qrev, % | 0.96 | 0.37 | 0.70 | 0.14 | 0.97 | 0.11 | 0.67 | 0.60 | 0.34 | 0.54 | 0.22 | 0.21 | 0.05 | 0.00 | 0.92 | 0.65 |
+
+Over all 24 samples qrev stays at or below 1.54 %, PCE between 64.85 and 66.12 % and VCE between
+0.8716 and 0.8974. Sample 21 holds TD 13 on both legs, 2 codes from the top of its line; every
+other code of samples 9 to 24 keeps 3.
+
 ## Power at the worst corner
 
 At ss_85, the corner of the least PCE of the three (sample 5 at tt_27 reads 64.85 %, within 0.01
