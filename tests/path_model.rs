@@ -44,7 +44,7 @@ fn current_meets_the_sweeps_and_follows_the_parabola_between() {
     assert!(close(mos.current(w, vgs, 1.0).unwrap(), i1, 1e-9));
     assert!(close(mos.current(w, vgs, 1.5).unwrap(), mos.id(w, vgs, 1.5).unwrap(), 1e-9));
 
-    // By hand: the saturation line through the upper sweeps, and the saturation voltage at which
+    // Hand figures: the saturation line through the upper sweeps, and the saturation voltage at which
     // isat (2x - x^2) meets the lowest sweep
     let clm = i2 - i1;
     let isat = |v: f64| i1 + clm * (v - 1.0);

@@ -137,6 +137,31 @@ The coldstart controller therefore starts from the earliest turn-on and the shor
 and ff_m20 these codes turn the switches on early, which FON reads correctly, and the output holds at
 1.81 V and 1.58 V until the search moves the codes.
 
+The table above holds for the first t_pw line. The present one is 4.9 to 5.5 of the dly bench's
+steps shorter at code 0, so its PW 0 lies near the first line's PW -5. The block must also rise
+with its turn-off 3 codes later than the reset end code, at ss_85 and at ss_m20, the lowest passive
+level of the full set, because extraction and a slow gate path move the turn-off by that much and
+a stalled start never recovers. The coldstart bench ran with the reset codes TD 0, PW 0 and with
+PW 3 (`signoff sim signoff/rect144.toml coldstart --corner ss_85 --samples 0`, with `--at
+cold_pw=3`, and the same for ss_m20 from a copy of the configuration that includes
+`signoff/rect144_full.limits.toml`), at commit 80566a7:
+
+| corner, reset TD / PW | reach, % | t90, ns | codes after the cold start, leg A / leg B (TD, PW) | steady run's codes |
+|---|---|---|---|---|
+| ss_85, 0 / 0 | 100.4 | 686 | 4, 8 / 4, 8 | 4, 7 / 4, 7 |
+| ss_85, 0 / 3 | 100.2 | 186 | 4, 8 / 4, 7 | 4, 7 / 4, 7 |
+| ss_85, 0 / 6 | CS_SS_PW6_REACH | CS_SS_PW6_T90 | CS_SS_PW6_CODES | 4, 7 / 4, 7 |
+| ss_m20, 0 / 0 | 100.0 | 332 | 2, 3 / 2, 3 | 2, 3 / 2, 3 |
+| ss_m20, 0 / 3 | 100.0 | 186 | 2, 3 / 2, 3 | 2, 3 / 2, 3 |
+
+Both corners rise with the reset end code 3 codes later, and faster than from PW 0, so the reset
+codes stay TD 0 and PW 0. At ss_m20 the steady run holds TD 2 and PW 3, which keep fewer than 3
+codes from the bottom of their lines; ss_m20 is a corner of the full set, outside the CI set that
+the margin of the plan is judged on, and it stands in the row `powrix:margin:codes`.
+
+In the 8 mismatch samples at ss_85 (a record outside CI, from a copy of the configuration with a
+row of 8 samples of coldstart_reach at ss_85), CS_MC_TEXT
+
 ### Held codes at a 50 ps step
 
 A run of the block with both legs' codes held at TD 11 and PW 3 by DC sources, and with nothing
@@ -177,7 +202,8 @@ the load with the codes of 2 kOhm.
 ## Rows at the CI corners
 
 The figures below come from `signoff sim signoff/rect144.toml BENCH --corner CORNER` at commit
-624a3d3 (the steady bench with its 8 samples at tt_27, the coldstart bench at each corner), on the
+624a3d3 (the steady bench with its 8 samples at tt_27) and at commit 80566a7 (the coldstart bench at
+each corner, whose cold search runs 60 periods; the cells are those of 624a3d3), on the
 schematic of every cell except swn and swp, which are judged as their merged extractions. Predicted
 figures are those of `build/rect144/predicted.spice` at the same commit. signoff holds each binding
 row open while rect144 has no layout, so every row below stands in `signoff/pending` with these
@@ -191,8 +217,8 @@ figures.
 | qrev at the VOUT pin, % (no row) | | 0.61 | 1.65 | 0.42 | -1.24 to 1.99 | |
 | ripple, mV (predicted) | <= 100 | 32.6 (34.9) | 28.4 (33.1) | 37.5 (36.5) | 33.3 to 39.6 | 39.6 at sample 3 |
 | ibias, uA (predicted) | <= 100 | 46.0 (28.2) | 42.6 (28.6) | 48.8 (28.6) | 42.1 to 52.3 | 52.3 at sample 4 |
-| coldstart_reach, % | >= 95 | CS_TT_REACH | CS_SS_REACH | CS_FF_REACH | | CS_WORST_REACH |
-| startup (stretch), t90 in ns | <= 2000 | CS_TT_T90 | CS_SS_T90 | CS_FF_T90 | | CS_WORST_T90 |
+| coldstart_reach, % | >= 95 | 100.0 | 100.4 | 100.1 | | 100.0 at tt_27 |
+| startup (stretch), t90 in ns | <= 2000 | 738 | 686 | 748 | | 748 at ff_m20 |
 | pce_stretch, % | >= 75 | 66.06 | 64.86 | 66.14 | | missed |
 | rect_pce, rect_vce, rect_ripple, rect_ibias (tt_27) | 0.75 to 1.33 | 0.928, 1.002, 0.935, 1.629 | | | | rect_ibias missed |
 
