@@ -159,9 +159,20 @@ Two figures of the model are further off, and neither has a row:
 - size takes both flags' sampling lags from the flag bench at tt_27 (15 and 20 ps, `src/kit/mod.rs`),
   and the bench reads FOFF's 45 ps later at ss_85 and 24 ps earlier at ff_m20.
 
-Under mismatch the flags' offset is large: 12 random samples at tt_27 with held inputs gave a spread
-of 46 mV (FON) and 49 mV (FOFF), about 40 ps at the leg's slope near VOUT. These samples ran outside
-signoff with free seeds, so they are an estimate only.
+Under mismatch the flags move far more than over the corners. The flag bench in the 8 mismatch
+samples at tt_27 (a record outside CI, from a copy of the configuration with a row of 8 samples on
+`flag.fon_lag_ps`, at commit 624a3d3) gave:
+
+| sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| FON after the gate's fall, ps | 3.4 | 31.8 | 58.2 | -42.8 | -24.6 | -0.3 | -62.0 | -104.0 |
+| FOFF after the gate's rise, ps | 93.8 | 12.8 | -60.6 | -5.2 | 42.5 | -2.1 | 70.6 | 39.0 |
+| shift of FON / FOFF with 20 fF, ps | 1.3 / 0.0 | 0.0 / 0.0 | 0.0 / 0.0 | 2.6 / 0.0 | 1.3 / 0.0 | 1.3 / 1.3 | 1.3 / 0.0 | 3.9 / 1.3 |
+
+The spread, 52 ps (FON) and 49 ps (FOFF) as a standard deviation, is about 60 mV of offset at the
+leg's slope, mostly the latches' input pairs of 0.6 um by 0.45 um and the clock inverters. It moves
+each held code by about one code a standard deviation, and it is most of the spread of the held
+codes in the samples (doc/rect144.md). The load on the pins still moves each edge by at most 3.9 ps.
 
 ## Codes in the block
 

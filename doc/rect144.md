@@ -137,7 +137,25 @@ The coldstart controller therefore starts from the earliest turn-on and the shor
 and ff_m20 these codes turn the switches on early, which FON reads correctly, and the output holds at
 1.81 V and 1.58 V until the search moves the codes.
 
-The table above holds for the first t_pw line. The present one is 4.9 to 5.5 of the dly bench's
+The same runs with the present lines, codes held from 0 V for 0.7 us by DC sources
+(`tests/cases/held/cold_held.sp` at a 25 ps step, a diagnostic, through `signoff sim` with
+`--at td_code=N --at pw_code=N` at commit 80566a7):
+
+| TD, PW held | VOUT after 0.7 us, ss_85 | VOUT after 0.7 us, ss_m20 |
+|---|---|---|
+| 8, 8 | 1.34 V | 1.37 V |
+| 4, 4 | 1.99 V | 2.10 V |
+| 0, 8 | 2.01 V | 2.11 V |
+| 0, 4 | 1.90 V | 2.10 V |
+| 0, 2 | 1.77 V | 2.05 V |
+| 0, 0 | 1.56 V | 1.95 V |
+
+With TD 0 the block now rises above the passive level (about 1.35 V) at every PW up to 8 at both
+corners, most slowly at PW 0 at ss_85, and it stalls only where the turn-on comes late (TD 8). The
+coldstart bench's hold of 90 periods at TD 0 and PW 0 ends at 1.56 V or more at ss_85, and its
+search then carries the output the rest of the way (t90 of 686 ns above).
+
+The first table holds for the first t_pw line. The present one is 4.9 to 5.5 of the dly bench's
 steps shorter at code 0, so its PW 0 lies near the first line's PW -5. The block must also rise
 with its turn-off 3 codes later than the reset end code, at ss_85 and at ss_m20, the lowest passive
 level of the full set, because extraction and a slow gate path move the turn-off by that much and
@@ -150,17 +168,22 @@ cold_pw=3`, and the same for ss_m20 from a copy of the configuration that includ
 |---|---|---|---|---|
 | ss_85, 0 / 0 | 100.4 | 686 | 4, 8 / 4, 8 | 4, 7 / 4, 7 |
 | ss_85, 0 / 3 | 100.2 | 186 | 4, 8 / 4, 7 | 4, 7 / 4, 7 |
-| ss_85, 0 / 6 | CS_SS_PW6_REACH | CS_SS_PW6_T90 | CS_SS_PW6_CODES | 4, 7 / 4, 7 |
+| ss_85, 0 / 6 | 100.2 | 190 | 4, 8 / 4, 7 | 4, 7 / 4, 7 |
 | ss_m20, 0 / 0 | 100.0 | 332 | 2, 3 / 2, 3 | 2, 3 / 2, 3 |
 | ss_m20, 0 / 3 | 100.0 | 186 | 2, 3 / 2, 3 | 2, 3 / 2, 3 |
 
-Both corners rise with the reset end code 3 codes later, and faster than from PW 0, so the reset
-codes stay TD 0 and PW 0. At ss_m20 the steady run holds TD 2 and PW 3, which keep fewer than 3
+Both corners rise with the reset end code 3 codes later, and ss_85 with it 6 codes later, faster
+than from PW 0, so the reset codes stay TD 0 and PW 0. At ss_m20 the steady run holds TD 2 and PW 3, which keep fewer than 3
 codes from the bottom of their lines; ss_m20 is a corner of the full set, outside the CI set that
 the margin of the plan is judged on, and it stands in the row `powrix:margin:codes`.
 
 In the 8 mismatch samples at ss_85 (a record outside CI, from a copy of the configuration with a
-row of 8 samples of coldstart_reach at ss_85), CS_MC_TEXT
+row of 8 samples of coldstart_reach at ss_85, commit 80566a7), 7 samples rose and settled, with
+reach 99.3 to 100.2 % and t90 672 to 766 ns. In sample 2 the output rose to 1.895 V of the
+steady run's (about 92 %), but the cold search did not settle: it ended with leg A at TD 0 and PW 0 and leg B at
+TD 0 and PW 12, where the steady run of the same sample held TD 6, PW 7 and TD 3, PW 9. So the
+cold start in that sample reads reach 0 %. The cause is not found yet, and the sample stands in the
+row `powrix:margin:coldstart_mc`.
 
 ### Held codes at a 50 ps step
 
@@ -270,7 +293,8 @@ ends of its range (0 to 15). The plan asks for 3 at each end.
 
 Every code of the three corners keeps 3 codes from each end except TD at ff_m20, which keeps 2 from
 the top. Three of the 8 samples keep fewer: sample 3 holds PW 1 on leg A, sample 5 TD 15 on both
-legs and sample 7 TD 14 on leg A. Mismatch spreads TD over 6 to 15 and PW over 1 to 11, so the
+legs and sample 7 TD 14 on leg A. Mismatch spreads TD over 6 to 15 and PW over 1 to 11, mostly
+through the flags' offsets (doc/control.md, "Bench figures"), so the
 samples alone need the whole range of each line. Every sample settles and meets every row, but
 these codes have no margin left for the wiring of the layout (row `powrix:margin:codes`).
 
