@@ -152,7 +152,7 @@ The same runs with the present lines, codes held from 0 V for 0.7 us by DC sourc
 
 With TD 0 the block now rises above the passive level (about 1.35 V) at every PW up to 8 at both
 corners, most slowly at PW 0 at ss_85, and it stalls only where the turn-on comes late (TD 8). The
-coldstart bench's hold of 90 periods at TD 0 and PW 0 ends at 1.56 V or more at ss_85, and its
+coldstart bench's hold of 90 periods at TD 0 and PW 0 ends near 1.5 V at ss_85, and its
 search then carries the output the rest of the way (t90 of 686 ns above).
 
 The first table holds for the first t_pw line. The present one is 4.9 to 5.5 of the dly bench's
