@@ -80,7 +80,8 @@ The next two periods are read together, because leg A's FOFF resolves close to t
 clock edge and was lost at the edge when single periods were read. A step starts at 4 codes, halves
 at each turn and doubles again after three moves the same way.
 
-The search ends after 30 periods (10 decisions). Over its last 3 decisions each code must stay
+The search ends after 30 periods (10 decisions), or 60 (20 decisions) in the coldstart bench,
+whose search starts from TD 0 and PW 0, far from the codes it settles at. Over its last 3 decisions each code must stay
 within 2 codes, no code may be pushed past an end of its range, and PW must lie from 0 to 15. The
 controller then holds the highest TD and the lowest end code of those decisions, which are the
 latest turn-on that was not early and the earliest turn-off that was not late. A search that fails
