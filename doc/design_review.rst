@@ -221,7 +221,7 @@ Third revision of the plan
        midpoint, 20 fF moving an edge by at most 5.2 ps. The dly bench at commit 624a3d3. The steady
        bench at commit 624a3d3 (doc/rect144.md, "Codes against size's prediction"): every code of
        the three corners keeps 3 spare codes except TD at ff_m20 (13), and samples 3, 5 and 7 keep
-       fewer (row ``powrix:margin:codes``). The spare-code check's cases are in
+       fewer (a listed miss in doc/misses.md). The spare-code check's cases are in
        ``tests/control.rs``.
    * - T2
      - The cold start sat at the end of the code range: at ss_85 the block stalled at the passive
@@ -246,7 +246,7 @@ Third revision of the plan
      - The coldstart bench's cold run ends 20 periods after its search (140 periods in place of
        2.2 us).
      - The CI run of the closing note of this piece gives the CPU time; the short steady run costs
-       about 2 CPU-minutes on the schematic, above its ceiling of 1.3 (row ``powrix:budget:steady``).
+       about 2 CPU-minutes on the schematic, above its ceiling of 1.3 (a listed miss in doc/misses.md).
    * - T5
      - A 25 ps run changes no verdict, because signoff judges the deck it runs at 50 ps, and a full
        set at 25 ps would cost about twice as much.

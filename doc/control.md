@@ -200,8 +200,7 @@ rows). Each leg held the same codes at each corner.
 The prediction lies within one code of the held code at tt_27 for both lines, for TD at ss_85 and
 for PW at ff_m20. It reads TD 2 codes low at ff_m20 and PW 2.4 codes high at ss_85. At ff_m20 TD
 keeps 2 codes below the top of its line, one fewer than the plan asks, and size, which puts that
-code at 11.0, does not see it. Both stand in `signoff/pending` (rows `powrix:margin:codes` and
-`powrix:margin:prediction`). The reference's unit current is one cause. An operating point of the
+code at 11.0, does not see it. Both stand as listed misses in `doc/misses.md`. The reference's unit current is one cause. An operating point of the
 emitted bias cell at VOUT gave 4.27, 4.33 and 4.41 uA at tt_27, ss_85 and ff_m20, against 3.98,
 4.28 and 3.88 uA in the model, 11 % more at ff_m20, where the lines run faster than the model's.
 With that current in size, its TD at ff_m20 came to 13, but its corners then spanned more codes

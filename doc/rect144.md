@@ -108,7 +108,7 @@ The short steady form measures 10 periods rather than 30. With 137 PSP instances
 about 1.5 CPU-s a period at a 50 ps step, so 70 periods took 103 s, above the 1.3 CPU-minutes that a
 short run may take. With the flags' output stages (159 instances) a short run of 50 periods took
 105, 125 and 143 CPU-s at ff_m20, tt_27 and ss_85 (commit 624a3d3), 2.1 to 2.9 CPU-s a period, above
-that ceiling again (row `powrix:budget:steady`). The full form measures 200.
+that ceiling again (a listed miss in `doc/misses.md`). The full form measures 200.
 
 The operating point of the block has more than one solution, because of its latches. With mismatch,
 ngspice's gmin and source stepping failed in 6 of 8 samples and the run started from 0 V. The steady
@@ -176,7 +176,7 @@ cold_pw=3`, and the same for ss_m20 from a copy of the configuration that includ
 Both corners rise with the reset end code 3 codes later, and ss_85 with it 6 codes later, faster
 than from PW 0, so the reset codes stay TD 0 and PW 0. At ss_m20 the steady run holds TD 2 and PW 3, which keep fewer than 3
 codes from the bottom of their lines; ss_m20 is a corner of the full set, outside the CI set that
-the margin of the plan is judged on, and it stands in the row `powrix:margin:codes`.
+the margin of the plan is judged on, and it stands with the listed miss on the spare codes in `doc/misses.md`.
 
 In the 8 mismatch samples at ss_85 (a record outside CI, from a copy of the configuration with a
 row of 8 samples of coldstart_reach at ss_85, commit 80566a7), 7 samples rose and settled, with
@@ -184,7 +184,7 @@ reach 99.3 to 100.2 % and t90 672 to 766 ns. In sample 2 the output rose to 1.89
 steady run's (about 92 %), but the cold search did not settle: it ended with leg A at TD 0 and PW 0 and leg B at
 TD 0 and PW 12, where the steady run of the same sample held TD 6, PW 7 and TD 3, PW 9. So the
 cold start in that sample reads reach 0 %. The cause is not found yet, and the sample stands in the
-row `powrix:margin:coldstart_mc`.
+a listed miss in `doc/misses.md`.
 
 ### Held codes at a 50 ps step
 
@@ -297,11 +297,11 @@ the top. Three of the 8 samples keep fewer: sample 3 holds PW 1 on leg A, sample
 legs and sample 7 TD 14 on leg A. Mismatch spreads TD over 6 to 15 and PW over 1 to 11, mostly
 through the flags' offsets (doc/control.md, "Bench figures"), so the
 samples alone need the whole range of each line. Every sample settles and meets every row, but
-these codes have no margin left for the wiring of the layout (row `powrix:margin:codes`).
+these codes have no margin left for the wiring of the layout (a listed miss in `doc/misses.md`).
 
 size's prediction lies within one code of the held code at tt_27 for both lines, for TD at ss_85
-and for PW at ff_m20, and not for TD at ff_m20 (2.0 codes) or PW at ss_85 (2.4 codes), row
-`powrix:margin:prediction`. doc/control.md ("Codes in the block") gives the causes that were found.
+and for PW at ff_m20, and not for TD at ff_m20 (2.0 codes) or PW at ss_85 (2.4 codes), a listed miss in
+`doc/misses.md`. doc/control.md ("Codes in the block") gives the causes that were found.
 
 ## Sensitivity of the search
 
