@@ -87,6 +87,11 @@ controller then holds the highest TD and the lowest end code of those decisions,
 latest turn-on that was not early and the earliest turn-off that was not late. A search that fails
 any of these clears `settled`, and the benches then print figures that fail every row.
 
+Held codes are valid near the die temperature at which they were searched. Codes searched at one
+end of -20 to 85 degC and held at the other fail the binding rows, so the controller at the level
+above searches again when the die temperature moves. The benches search at the corner they run, so
+none of their runs holds codes across temperature.
+
 The span of 2 codes is wider than a bang-bang search needs on a clean flag. In the block the flags
 at a boundary code are read differently from one decision to the next (the output and the other
 leg move with every step), and with a span of 1 code most of the 8 mismatch samples did not settle.
