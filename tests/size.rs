@@ -275,7 +275,7 @@ fn size_prints_every_corner_and_term_and_writes_its_files() {
     let text = String::from_utf8_lossy(&out.stdout);
     assert!(out.status.success(), "{}", String::from_utf8_lossy(&out.stderr));
     for word in [
-        "tt_27", "ss_85", "ff_m20", "PCE %", "VCE", "ripple mV", "ibias uA", "swp channels", "swn", "swp gates", "drv chains", "VDDA", "logic", "timing", "swn halved",
+        "tt_27", "ss_85", "ff_m20", "PCE %", "VCE", "ripple mV", "ibias uA", "swp channels", "swn", "swp gates", "drv chains", "VDDA", "logic", "timing", "swn halved", "swp halved",
         "control: rppd", "bias unit uA", "cmp delay ps", "TD settles at", "PW settles at", "VDDD uA", "PSP instances",
     ] {
         assert!(text.contains(word), "no {word} in:\n{text}");

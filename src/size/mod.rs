@@ -438,6 +438,8 @@ pub struct Sizing {
     pub ideal: Vec<Evaluation>,
     /// The same sizes with each swn device at half width
     pub halved_nmos: Vec<Evaluation>,
+    /// The same sizes and driver with each swp at half width
+    pub halved_pmos: Vec<Evaluation>,
     /// Reverse charge against a late turn-off (the turn-on as settled), at each corner: (late by in ns, qrev %)
     pub late_off: Vec<Vec<(f64, f64)>>,
     pub best: Candidate,
@@ -529,15 +531,18 @@ pub fn size(spec: &Spec, corners: &[Corner], devices: &[CornerDevices], control_
     let sizes = candidates[chosen].sizes;
     let chain = grid[chosen].1.clone();
     let halved = Sizes { nmos_w_um: sizes.nmos_w_um / 2.0, ..sizes };
+    let halved_p = Sizes { pmos_w_um: sizes.pmos_w_um / 2.0, ..sizes };
 
     let mut evaluations = Vec::new();
     let mut ideal = Vec::new();
     let mut halved_nmos = Vec::new();
+    let mut halved_pmos = Vec::new();
     let mut late_off = Vec::new();
     for ((corner, t), &control) in corners.iter().zip(devices).zip(control_a) {
         evaluations.push(evaluate(spec, corner, t, &sizes, &chain, edges, control)?);
         ideal.push(evaluate(spec, corner, t, &sizes, &chain, Edges::IDEAL, control)?);
         halved_nmos.push(evaluate(spec, corner, t, &halved, &chain, edges, control)?);
+        halved_pmos.push(evaluate(spec, corner, t, &halved_p, &chain, edges, control)?);
         let mut points = Vec::new();
         for late_ns in [0.04, 0.08, 0.16] {
             let late = Edges { off_late_s: late_ns * 1e-9, ..edges };
@@ -552,6 +557,7 @@ pub fn size(spec: &Spec, corners: &[Corner], devices: &[CornerDevices], control_
         evaluations,
         ideal,
         halved_nmos,
+        halved_pmos,
         late_off,
         notes: range_ends(spec, &best.sizes),
         best,

@@ -250,6 +250,13 @@ pub fn text(spec: &Spec, sizing: &Sizing) -> String {
     row(&mut t, "", sizing.halved_nmos.iter().zip(evals).map(|(h, e)| format!("{:+.4}", h.settled.vce - e.settled.vce)), "");
     t.push('\n');
 
+    writeln!(t, "swp halved to {} um on each leg, drv unchanged (fault halve_pmos_switch):", s.pmos_w_um / 2.0).unwrap();
+    row(&mut t, "PCE % / change in points", sizing.halved_pmos.iter().map(|e| format!("{:.2}", e.settled.pce_pct)), "");
+    row(&mut t, "", sizing.halved_pmos.iter().zip(evals).map(|(h, e)| format!("{:+.2}", h.settled.pce_pct - e.settled.pce_pct)), "");
+    row(&mut t, "VCE / change", sizing.halved_pmos.iter().map(|e| format!("{:.4}", e.settled.vce)), "");
+    row(&mut t, "", sizing.halved_pmos.iter().zip(evals).map(|(h, e)| format!("{:+.4}", h.settled.vce - e.settled.vce)), "");
+    t.push('\n');
+
     if let Some(control) = &sizing.control {
         control_text(&mut t, spec, control);
     }
