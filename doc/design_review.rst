@@ -65,9 +65,10 @@ First review of the plan
      - costs days
      - A second fault entry on spec:vce, and a prediction of both effects by ``size``.
      - Both entries run (``tests/faults/halve_nmos_switch.patch``). Neither is caught: the steady
-       bench on the fault's copy gave PCE 65.5 % and VCE 0.863 at ss_85, against 65.4 % and 0.873
-       clean. signoff cannot judge a fault in the drawn swn while the rows are held open for the
-       block's layout, so both stand as ``tool:`` rows in ``signoff/pending`` with these figures.
+       bench on the fault's copy gave PCE 64.8 % and VCE 0.858 at ss_85, against 64.9 % and 0.869
+       clean (faults stage of ``.ci/run`` at commit 98eacdd). signoff holds the extracted items of
+       both rows open for the block's layout, so both stand in ``signoff/pending`` with these
+       figures. Rows T3 and the faults halve_nmos_switch_ron and halve_pmos_switch cover the rest.
    * - R6
      - The full set could not list a miss, and ``verify`` could not name the CI set.
      - costs days
@@ -238,8 +239,10 @@ Third revision of the plan
      - costs days
      - The two entries stay as listed misses, a third entry judges swn on sw_ron_n, and
        halve_pmos_switch is the power-path fault that a binding row can catch.
-     - open: rows ``rect144:faults:halve_nmos_switch``, ``rect144:faults:halve_nmos_switch_vce``
-       and the missing halve_pmos_switch entry of the next piece of work.
+     - The entries halve_nmos_switch_ron (sw bench: Ron ratio 2.00 at tt_27) and
+       halve_pmos_switch (VCE 0.808 at ss_85) are caught on the schematic (``signoff run ...
+       --only faults`` on a copy of commit 98eacdd, doc/rect144.md, "The spec faults"); rows
+       ``rect144:faults:halve_nmos_switch`` and ``rect144:faults:halve_nmos_switch_vce`` stay open.
    * - T4
      - The budget has no room for the flags' output stages and the extracted faults.
      - costs days
