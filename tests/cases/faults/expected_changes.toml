@@ -9,6 +9,13 @@ w = 0.5
 free = ["ng"]  # size splits the halved width into its own fingers
 
 [[patch]]
+file = "tests/faults/halve_pmos_switch.patch"
+cell = "swp"
+devices = ["XMP"]
+w = 0.5
+free = ["ng"]  # size splits the halved width into its own fingers
+
+[[patch]]
 file = "tests/faults/starve_comparator_tail.patch"
 cell = "cmp"
 devices = ["XMS2"]

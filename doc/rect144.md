@@ -265,18 +265,32 @@ with this figure.
 
 ### The spec faults
 
-| fault | row | what the steady bench gave on the fault's copy | outcome |
-|---|---|---|---|
-| halve_nmos_switch | spec:pce | PCE 66.6, 65.5 and 67.0 % at tt_27, ss_85 and ff_m20 | not caught, listed (size predicts -0.69 points at ss_85) |
-| halve_nmos_switch_vce | spec:vce | VCE 0.888, 0.863 and 0.907 | not caught, listed (size predicts 0.8608 at ss_85) |
-| starve_comparator_tail | spec:qrev | the search settled at no corner, so qrev printed 100 % | caught |
-| starve_comparator_tail_pce | spec:pce | the same runs, PCE printed 0 | caught |
+The figures of the first four entries come from the faults stage of `.ci/run` at commit 98eacdd;
+those of halve_nmos_switch_ron and halve_pmos_switch from `signoff run signoff/rect144.toml --only
+faults` on a copy of commit 98eacdd with their two entries and the patch added, run outside CI.
+Each entry simulates its own row on the fault's copy, on the schematic of every cell except swn
+and swp, which are their merged extractions.
 
-Halving swn costs 0.01 of VCE and no PCE in the block. signoff cannot judge a fault in the
-drawn swn while the block's rows are held open for want of a layout, so the two halve entries stand
-as `tool:` rows in `signoff/pending`. With a fifth of the sink current each comparator releases in
-4.1 to 5.1 ns (size's prediction), which holds the SR latch into the next half period, and the search
-cannot settle.
+| fault | row | what the fault's copy gave | clean | size predicts | outcome |
+|---|---|---|---|---|---|
+| halve_nmos_switch | spec:pce | PCE 66.1, 64.8 and 66.3 % at tt_27, ss_85 and ff_m20 | 66.1, 64.9 and 66.1 % | 69.38 % at ss_85 (-0.68 points) | not caught, listed |
+| halve_nmos_switch_vce | spec:vce | VCE 0.886, 0.858 and 0.905 | 0.896, 0.869 and 0.913 | 0.8604 at ss_85 | not caught, listed |
+| halve_nmos_switch_ron | spec:sw_ron_n | Ron ratio 2.00 at tt_27 (the sw bench) | 1.000 | size's Ron is that of the full width | caught on the schematic |
+| halve_pmos_switch | spec:vce | VCE 0.846, 0.808 and 0.872 (PCE 67.5, 64.9 and 68.3 %) | 0.896, 0.869 and 0.913 | 0.8433, 0.8112 and 0.8693 | caught on the schematic at tt_27 and ss_85 |
+| starve_comparator_tail | spec:qrev | the search did not settle at tt_27 and ss_85, so qrev printed 100 %; at ff_m20 it settled at TD 1 and PW 8 (leg A), qrev 0.14 % | 0.12, 0.16 and 0.01 % | release 4.1 to 5.1 ns | caught |
+| starve_comparator_tail_pce | spec:pce | the same runs: PCE printed 0 at tt_27 and ss_85, 66.5 % at ff_m20 | 66.1, 64.9 and 66.1 % | | caught |
+
+Halving swn costs about 0.01 of VCE and no PCE in the block: the cross-coupled pair has room. size
+predicts VCE within 0.003, and a loss of 0.5 to 0.7 points of PCE where the block moves by -0.04 to
++0.21 points. signoff judges a fault only on an item that the clean design
+passes, and holds the extracted items of pce and vce open while rect144 has no layout, so the two
+entries on those rows stand in `signoff/pending` with these figures; they are not caught on the
+schematic either. The same halved swn reads twice size's Ron in the sw bench, where its third
+entry catches it. Halving swp, with the driver as sized for the full width, lowers VCE by 0.04 to
+0.06 and is caught on the schematic; PCE rises, as size predicts, because the driver charges half
+the gate. With a fifth of the sink current each comparator releases in 4.1 to 5.1 ns (size's
+prediction), which holds the SR latch into the next half period, and the search cannot settle at
+tt_27 and ss_85.
 
 ## Codes against size's prediction
 

@@ -124,8 +124,8 @@ reads 1.44, 2.40 and 5.52 % at ss_85.
 Halving each swp to 95 um with drv unchanged (the fault halve_pmos_switch) lowers VCE to 0.8433,
 0.8112 and 0.8693 at tt_27, ss_85 and ff_m20 (by 0.0515, 0.0593 and 0.0444) and raises PCE by
 1.64, 0.75 and 2.45 points, since the gate drive falls with the gate. The model predicts that the
-row VCE catches this fault at tt_27 and ss_85 (`make size` with swn of 2 x 360 um, the commit
-that adds these rows to size's report). The steady bench on the fault's copy gave 0.846, 0.808
+row VCE catches this fault at tt_27 and ss_85 (`make size` at commit 54cf166, swn of 2 x 360
+um). The steady bench on the fault's copy gave 0.846, 0.808
 and 0.872 (doc/rect144.md, "The spec faults").
 
 ## PCE and VCE against the switch width
