@@ -94,14 +94,15 @@ def number(text):
 class Result:
     """What one run printed, and what a case found wrong with it."""
 
-    def __init__(self, rc, out, err):
+    def __init__(self, rc, out, err, late=False):
         self.rc = rc
         self.out = out
         self.log = out + err
         self.figures = {}
         for found in re.finditer(r"^(\w+)\s*=\s*(\S+)", out, re.M):
             self.figures.setdefault(found.group(1).lower(), []).append(number(found.group(2)))
-        self.problems = []
+        # A run stopped by the time-out fails every case, whatever its check expects
+        self.problems = [f"ngspice stopped after {TIMEOUT_S} s"] if late else []
 
     def value(self, name):
         values = self.figures.get(name, [])
@@ -191,15 +192,17 @@ def run(name, deck, cells, standin=None, predictions=None, corner=None, env=None
         handle.writelines(f".param {k} = {v}\n" for k, v in (standin or {}).items())
         handle.write("\n" + "\n\n".join(cells) + "\n")
 
+    late = False
     try:
         done = subprocess.run([program, "-b", "run.sp"], cwd=folder, env=env, capture_output=True, text=True,
                               timeout=TIMEOUT_S)
         rc, out, err = done.returncode, done.stdout, done.stderr
-    except subprocess.TimeoutExpired as late:
-        rc, out, err = -1, late.stdout or "", f"ngspice stopped after {TIMEOUT_S} s\n"
+    except subprocess.TimeoutExpired as stopped:
+        late = True
+        rc, out, err = -1, stopped.stdout or "", f"ngspice stopped after {TIMEOUT_S} s\n"
         out = out.decode() if isinstance(out, bytes) else out
     with open(os.path.join(folder, "run.log"), "w") as handle:
         handle.write(out)
     with open(os.path.join(folder, "run.err"), "w") as handle:
         handle.write(err)
-    return Result(rc, out, err)
+    return Result(rc, out, err, late)

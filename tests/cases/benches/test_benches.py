@@ -601,9 +601,6 @@ def steady_cases():
              predictions(pred_ibias_ua="abc"), **common),
         Case("steady_no_cell", "steady", block[1:], fails_early("unknown subckt"), plain, **common),
         Case("steady_renamed_switch", "steady", renamed, refused_or_incomplete, plain, **common),
-        # The case's own folder holds no controller
-        Case("steady_no_controller", "steady", block, no_passing_figure, plain,
-             project=os.path.join(runner.ROOT, runner.WORK, "steady_no_controller"), params=coarse),
         # vvp cannot open the program and ngspice runs on; the controller's running pin never rises,
         # and the deck must stop and name the cause
         Case("steady_no_controller_refused", "steady", block, refused_naming("no controller ran"), plain,
@@ -734,6 +731,11 @@ def figure_checks():
         check(result)
         if not any(want in problem for problem in result.problems):
             problems.append(f"no '{want}' in {result.problems}")
+
+    # A run that the time-out stopped fails even a case that wants no figure and a non-zero exit
+    late = runner.Result(-1, "", "", late=True)
+    if not any("stopped after" in problem for problem in late.problems):
+        problems.append(f"a stopped run has the problems {late.problems}")
     return problems
 
 
